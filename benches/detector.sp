@@ -1,0 +1,26 @@
+rapello test-mode detector rise
+
+.include harness.sp
+.include ../circuits/rapello.sp
+.include ../circuits/lna_core.sp
+
+* -30 dbm, then -20 dbm available from 50 ohm
+.param level=20m
+vtone emf 0 dc 0 sin(0 {level} 3g 20n)
+rsource emf rf_in 50
+rload rf_out 0 50
+
+vsupply vdd_ext 0 {vdd}
+xbench rf_in rf_out vdd_ext det_out harness test_from=1 test_to=1
+
+.control
+save det_out emf xbench.xdut.drain xbench.xdut.xcore.xdetector.gate
+tran 2p 521n 0 5p
+wrdata detector_low.dat v(det_out) v(xbench.xdut.drain) v(xbench.xdut.xcore.xdetector.gate) v(emf)
+alterparam level=63.25m
+reset
+save det_out emf xbench.xdut.drain xbench.xdut.xcore.xdetector.gate
+tran 2p 521n 0 5p
+wrdata detector_high.dat v(det_out) v(xbench.xdut.drain) v(xbench.xdut.xcore.xdetector.gate) v(emf)
+.endc
+.end

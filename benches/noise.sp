@@ -1,0 +1,22 @@
+rapello noise figure
+
+.include harness.sp
+.include ../circuits/rapello.sp
+.include ../circuits/lna_core.sp
+
+* noiseless load, so the figure is the two-port's own
+vsource emf 0 dc 0 ac 1
+* ngspice-45 takes a resistor's instance temp t as t + 300.15 k in .noise,
+* whatever the circuit temperature, so temp=-10.15 holds the source at 290 k
+rsource emf rf_in 50 temp=-10.15
+rload rf_out 0 50 noisy=0
+
+vsupply vdd_ext 0 {vdd}
+xbench rf_in rf_out vdd_ext det_out harness
+
+.control
+noise v(rf_out) vsource lin 21 2.9g 3.1g
+setplot noise1
+wrdata noise.dat inoise_spectrum
+.endc
+.end

@@ -1,0 +1,22 @@
+rapello supply transfer
+
+.include harness.sp
+.include ../circuits/rapello.sp
+.include ../circuits/lna_core.sp
+
+rsource rf_in 0 50
+rload rf_out 0 50
+
+* ripple enters ahead of the bond wire
+vsupply vdd_ext 0 dc {vdd} ac 1
+xbench rf_in rf_out vdd_ext det_out harness
+
+.control
+ac dec 100 10meg 3g
+let transfer = db(v(rf_out))
+meas ac transfer_db max transfer
+let at_peak = transfer ge (transfer_db - 1e-6)
+let transfer_peak_mhz = vecmax(at_peak * real(frequency)) / 1e6
+print transfer_peak_mhz
+.endc
+.end

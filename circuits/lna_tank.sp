@@ -1,0 +1,33 @@
+* output tank, tapped to 50 ohm
+
+.subckt lna_tank drain rf_out vdd vss
+
+* feed filter: 15 ohm and 100 pf keep the tank off the shared rail
+xfeed vdd feed vss rppd w=40u l=2u b=0
+xfilter1 feed vss cap_cmim w=70u l=70u
+xfilter2 feed vss cap_cmim w=70u l=70u
+xfilter3 feed vss cap_cmim w=70u l=70u
+xfilter4 feed vss cap_cmim w=70u l=70u
+xfilter5 feed vss cap_cmim w=70u l=70u
+xfilter6 feed vss cap_cmim w=70u l=70u
+xfilter7 feed vss cap_cmim w=70u l=70u
+xfilter8 feed vss cap_cmim w=70u l=70u
+xfilter9 feed vss cap_cmim w=70u l=70u
+xfilter10 feed vss cap_cmim w=70u l=70u
+xfilter11 feed vss cap_cmim w=70u l=70u
+xfilter12 feed vss cap_cmim w=70u l=70u
+xfilter13 feed vss cap_cmim w=70u l=70u
+xfilter14 feed vss cap_cmim w=70u l=70u
+
+* tank inductor
+xlout feed drain spiral l=3n
+
+* tuning
+xtune drain vss cap_cmim w=12.6u l=12.6u
+
+* tap to the 50 ohm load
+xtap drain rf_out cap_cmim w=20u l=20u
+
+cwire_out rf_out vss 15f
+
+.ends lna_tank

@@ -1,0 +1,29 @@
+Design failures
+===============
+
+Each entry gives what was seen, its cause and the fix, with the run that showed it. Runs named ``signoff sim`` are ``signoff sim signoff/rapello.toml BENCH --corner CORNER --samples 0`` from the project root.
+
+Cascode gate without an RF bypass
+---------------------------------
+
+When the first cut of lna_bias replaced an ideal stand-in, S21 at 3 GHz fell from 11.64 to 11.13 dB, the S11 minimum moved from 3.00 to 2.94 GHz and the least Rollett K fell from 2.64 to 2.20 (``signoff sim`` of sp at tt). The cascode gate was held at RF only by the 3 pF of the bias filter, which leaves 18 ohm at 3 GHz on M2's gate. A 10 pF cap_cmim bypass was added beside M2 in lna_stage, which gave back 11.57 dB. The filter resistor was then cut from 36 to 9 kohm, so the corner stays near 1.4 MHz and the bias still settles within 1 us of bias_en.
+
+Bias loop stuck at power-up at ss_cold
+--------------------------------------
+
+The startup testbench ramps the external supply from zero with bias_en high. At ss_cold the input stage settled at 3.16 mA instead of 5.1 mA, with the stack at 0.62 V and the ideal reference pushing iref to 2.7 V (``signoff sim`` of startup at ss_cold). The copy of iref that feeds the PMOS mirror had its cascode on the stack, which that mirror itself sets, so the loop had a second, starved state. The start-up device then held the mirror node at the stack voltage instead of breaking the state. With the start-up device taken out, the same loop stayed at 3 uA even at tt. The copy now has no cascode, so its current follows iref alone and the loop has one state. The start-up device was removed. M1 settles at 5.05 to 5.15 mA at every corner, and its margin above Vdsat rose from 110 to 140 mV at ss_cold because the copy now runs at a higher Vds.
+
+Transient gain read low with a coarse time step
+-----------------------------------------------
+
+The transient testbench first read 11.40 dB where S21 was 11.64 dB (``signoff sim`` of tran at tt with a 20 ps step limit). Sixteen points a period lose amplitude in the integration. The step limit is now 4 ps, which reads 11.63 dB against 11.64 dB.
+
+Reference current of the harness dropped in a supply sweep
+----------------------------------------------------------
+
+The harness reference was first made to follow the external supply up to 90% of the corner's own supply, so a power-up ramp would start from zero current. In the supply sweep of the bias testbench at ff_cold, whose supply is 1.32 V, this cut iref by 9% at 1.08 V, and the input stage current appeared to move by 8.7% over supply. The reference now follows the supply only below 0.9 V and is a constant 100 uA over the whole supply range, and the same sweep reads 1.0%.
+
+Noise source resistor at 317 K
+------------------------------
+
+ngspice-45 takes a resistor's instance parameter ``temp`` as an offset from 300.15 K in ``.noise``, whatever the circuit temperature, so ``temp=16.85`` put the source resistor at 317 K, which is 0.39 dB of noise figure on a through. The noise testbench and the test decks use ``temp=-10.15``, which gives 290 K at every corner. The tests read 0.0 dB on a through at 27 C and at -40 C.

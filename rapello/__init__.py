@@ -1,0 +1,1 @@
+"""Reductions from ngspice bench output to Rapello figures."""

@@ -1,0 +1,139 @@
+"""Bench figures from the files that each deck leaves in its run folder.
+
+Usage: python3 -m rapello.figures BENCH [FOLDER]
+
+FOLDER defaults to $SIGNOFF_DIR. Figures are printed as "name = value", and
+any file that is missing or cannot be read ends the run with an error.
+"""
+
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import detector, fourier, noise, sparams
+from .waves import read_wrdata
+
+CARRIER = 3e9
+BAND = (2.9e9, 3.1e9)
+STABILITY_BAND = (0.1e9, 12e9)
+ESTIMATE = Path("build/sizing/estimate.json")
+DETECTOR_READS = (50e-9, 500e-9)
+DETECTOR_WINDOW = 2e-9
+
+
+def s_parameters(folder, corner=None, estimate_path=ESTIMATE):
+    off = sparams.read(folder / "sp_off.s2p")
+    on = sparams.read(folder / "sp_on.s2p")
+    s21_off = sparams.s21_db(off, CARRIER)
+    stability = [sparams.k_min(network, *STABILITY_BAND) for network in (off, on)]
+    result = {
+        "s21_db": s21_off,
+        "s11_db": max(sparams.worst_s11_db(network, *BAND) for network in (off, on)),
+        "s11_min_ghz": sparams.s11_min_frequency(off, 2.5e9, 3.5e9) / 1e9,
+        "k_min": min(entry.k for entry in stability),
+        "delta_max": max(entry.delta for entry in stability),
+        "test_shift_db": abs(sparams.s21_db(on, CARRIER) - s21_off),
+    }
+
+    # the sizing estimate exists for the typical corner only
+    if corner == "tt":
+        estimate = json.loads(Path(estimate_path).read_text())
+        s11 = sparams.s_at(off, CARRIER)[0, 0]
+        zin = 50 * (1 + s11) / (1 - s11)
+        result["sizing_error_db"] = abs(s21_off - estimate["s21_db"])
+        result["zin_error_ohm"] = abs(zin - complex(estimate["zin_real"], estimate["zin_imag"]))
+    return result
+
+
+def noise_figure(folder):
+    return {"nf_db": noise.noise_figure_at(folder / "noise.dat", CARRIER)}
+
+
+def transient_gain(folder, window=(1.04e-6, 1.1e-6)):
+    """Output amplitude into the load over the source's open-circuit amplitude, as transducer gain."""
+    time, (output, source) = read_wrdata(folder / "tran.dat")
+    delivered = fourier.amplitude(time, output, CARRIER, *window)
+    available = fourier.amplitude(time, source, CARRIER, *window) / 2
+    return {"gain_db": 20 * math.log10(delivered / available)}
+
+
+def tone_start(time, source):
+    """First sample at which the source has left zero."""
+    moving = np.flatnonzero(np.abs(source) > 0)
+    if len(moving) == 0 or moving[0] == 0:
+        raise ValueError("the source never starts, or starts before the first sample")
+    return float(time[moving[0] - 1])
+
+
+def detector_rise(folder):
+    """Each file holds v(det_out), v(drain), the square-law gate and v(emf)."""
+    result = {}
+    low = read_wrdata(folder / "detector_low.dat")
+    high = read_wrdata(folder / "detector_high.dat")
+    start = tone_start(low[0], low[1][3])
+    if abs(tone_start(high[0], high[1][3]) - start) > 10e-12:
+        raise ValueError("the two detector runs start their tones at different times")
+    for delay in DETECTOR_READS:
+        t_read = start + delay
+        low_out = detector.value_at(low[0], low[1][0], t_read, DETECTOR_WINDOW)
+        high_out = detector.value_at(high[0], high[1][0], t_read, DETECTOR_WINDOW)
+        label = f"{delay * 1e9:.0f}ns"
+        result[f"det_low_{label}_mv"] = low_out * 1e3
+        result[f"det_high_{label}_mv"] = high_out * 1e3
+        result[f"rise_{label}_mv"] = (high_out - low_out) * 1e3
+    result["rise_mv"] = result[f"rise_{DETECTOR_READS[0] * 1e9:.0f}ns_mv"]
+
+    # coupling from the tank to the square-law gate, over the last 20 ns of the high run
+    time, (_, drain, gate, _) = high
+    stop = start + DETECTOR_READS[1]
+    result["gate_ratio"] = (fourier.amplitude(time, gate, CARRIER, stop - 20e-9, stop)
+                            / fourier.amplitude(time, drain, CARRIER, stop - 20e-9, stop))
+    return result
+
+
+def intercept(folder, tones=(2.99e9, 3.01e9), window_length=100e-9):
+    """Input third-order intercept from three two-tone levels, each file holding v(rf_out) and v(emf)."""
+    lower, upper = tones
+    products = (2 * lower - upper, 2 * upper - lower)
+    estimates = []
+    for level in ("low", "mid", "high"):
+        time, (output, source) = read_wrdata(folder / f"iip3_{level}.dat")
+        window = (time[-1] - window_length, time[-1])
+        fundamental = sum(fourier.amplitude(time, output, tone, *window) for tone in tones) / 2
+        distortion = sum(fourier.amplitude(time, output, product, *window) for product in products) / 2
+        drive = sum(fourier.amplitude(time, source, tone, *window) for tone in tones) / 2
+        input_dbm = 10 * math.log10((drive ** 2) / (8 * 50) / 1e-3)
+        estimates.append(input_dbm + 20 * math.log10(fundamental / distortion) / 2)
+    return {"iip3_dbm": estimates[0], "iip3_spread_db": max(estimates) - min(estimates)}
+
+
+def main(arguments):
+    if not 1 <= len(arguments) <= 2:
+        sys.exit(__doc__)
+    bench = arguments[0]
+    folder = Path(arguments[1] if len(arguments) == 2 else os.environ["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if bench == "sp":
+        values = s_parameters(folder, corner)
+    elif bench == "noise":
+        values = noise_figure(folder)
+    elif bench == "tran":
+        values = transient_gain(folder)
+    elif bench == "detector":
+        values = detector_rise(folder)
+    elif bench == "iip3":
+        values = intercept(folder)
+    else:
+        sys.exit(f"no figures for bench {bench}")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            sys.exit(f"{bench}: {name} is {value}")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,39 @@
+gm/id tables of sg13_lv_nmos and sg13_lv_pmos, ten 5 um fingers at l = 0.13 um
+
+.lib cornerMOSlv.lib mos_tt
+.temp 27
+
+vgn gn 0 0.5
+vdn dn 0 0.3
+xn dn gn 0 0 sg13_lv_nmos w=50u l=0.13u ng=10
+
+* pmos mirrored in sign: source and bulk at 0, gate and drain negative
+vgp gp 0 -0.5
+vdp dp 0 -0.3
+xp dp gp 0 0 sg13_lv_pmos w=50u l=0.13u ng=10
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+save @n.xn.nsg13_lv_nmos[ids] @n.xn.nsg13_lv_nmos[gm] @n.xn.nsg13_lv_nmos[gds] @n.xn.nsg13_lv_nmos[gmb]
++ @n.xn.nsg13_lv_nmos[cgs] @n.xn.nsg13_lv_nmos[cgd] @n.xn.nsg13_lv_nmos[cgb] @n.xn.nsg13_lv_nmos[cdd]
++ @n.xn.nsg13_lv_nmos[cgsol] @n.xn.nsg13_lv_nmos[cgdol] @n.xn.nsg13_lv_nmos[cjs] @n.xn.nsg13_lv_nmos[cjd]
++ @n.xn.nsg13_lv_nmos[sid] @n.xn.nsg13_lv_nmos[vdss] @n.xn.nsg13_lv_nmos[vth] gn dn
+dc vgn 0.2 1.0 0.01 vdn 0.1 1.0 0.1
+wrdata nmos.dat @n.xn.nsg13_lv_nmos[ids] @n.xn.nsg13_lv_nmos[gm] @n.xn.nsg13_lv_nmos[gds] @n.xn.nsg13_lv_nmos[gmb]
++ @n.xn.nsg13_lv_nmos[cgs] @n.xn.nsg13_lv_nmos[cgd] @n.xn.nsg13_lv_nmos[cgb] @n.xn.nsg13_lv_nmos[cdd]
++ @n.xn.nsg13_lv_nmos[cgsol] @n.xn.nsg13_lv_nmos[cgdol] @n.xn.nsg13_lv_nmos[cjs] @n.xn.nsg13_lv_nmos[cjd]
++ @n.xn.nsg13_lv_nmos[sid] @n.xn.nsg13_lv_nmos[vdss] @n.xn.nsg13_lv_nmos[vth] v(gn) v(dn)
+
+save @n.xp.nsg13_lv_pmos[ids] @n.xp.nsg13_lv_pmos[gm] @n.xp.nsg13_lv_pmos[gds]
++ @n.xp.nsg13_lv_pmos[cgs] @n.xp.nsg13_lv_pmos[cgd] @n.xp.nsg13_lv_pmos[cgsol] @n.xp.nsg13_lv_pmos[cgdol]
++ @n.xp.nsg13_lv_pmos[vdss] @n.xp.nsg13_lv_pmos[vth] gp dp
+dc vgp -0.2 -1.0 -0.01 vdp -0.1 -1.0 -0.1
+wrdata pmos.dat @n.xp.nsg13_lv_pmos[ids] @n.xp.nsg13_lv_pmos[gm] @n.xp.nsg13_lv_pmos[gds]
++ @n.xp.nsg13_lv_pmos[cgs] @n.xp.nsg13_lv_pmos[cgd] @n.xp.nsg13_lv_pmos[cgsol] @n.xp.nsg13_lv_pmos[cgdol]
++ @n.xp.nsg13_lv_pmos[vdss] @n.xp.nsg13_lv_pmos[vth] v(gp) v(dp)
+.endc
+.end

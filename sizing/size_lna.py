@@ -1,0 +1,295 @@
+#!/usr/bin/env python3
+"""Size the Rapello input stage and tank from the gm/ID tables of sizing/gmid.sp.
+
+Usage: size_lna.py TABLE_FOLDER [ESTIMATE_JSON]
+
+The estimate is a nodal analysis of the small-signal network at the typical
+operating point: both devices with their gds, gmb and capacitances, the lossy
+spirals, the DC block, the pad, the tank and its tap, and the 50 ohm ports.
+"""
+
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+BOLTZMANN = 1.380649e-23
+REFERENCE_TEMPERATURE = 290.0
+DEVICE_TEMPERATURE = 300.15
+FREQUENCY = 3e9
+SPIRAL_Q = 4.5
+SOURCE_RESISTANCE = 50.0
+MIM_DENSITY = 1.5e-15 / 1e-12
+
+TABLE_WIDTH = 50e-6
+TABLE_FINGERS = 10
+
+design = {
+    "drain_current": 5e-3,
+    "m1_fingers": 100,
+    "m2_fingers": 50,
+    "finger_width": 5e-6,
+    "m1_vds": 0.30,
+    "supply": 1.2,
+    "feed_resistance": 14.75,
+    "gate_feed_resistance": 7.5e3,
+    "dc_block": 4 * (41e-6) ** 2 * MIM_DENSITY,
+    "pad": 100e-15,
+    "mixer": 150e-15,
+    "lout": 3.0e-9,
+    "tap": (20e-6) ** 2 * MIM_DENSITY,
+    "feed_filter": 14 * (70e-6) ** 2 * MIM_DENSITY,
+    "detector_load": 23e-15,
+    "wire_in": 15e-15,
+    "wire_gate": 15e-15,
+    "wire_src": 20e-15,
+    "wire_cascode": 15e-15,
+    "wire_drain": 25e-15,
+    "wire_out": 15e-15,
+}
+
+NMOS_COLUMNS = ["vgs", "ids", "gm", "gds", "gmb", "cgs", "cgd", "cgb", "cdd",
+                "cgsol", "cgdol", "cjs", "cjd", "sid", "vdss", "vth", "vgs_node", "vds"]
+
+
+def spiral_resistance(inductance, frequency=FREQUENCY):
+    return 2 * np.pi * frequency * inductance / SPIRAL_Q
+
+
+def read_table(path, columns):
+    """wrdata with wr_singlescale and wr_vecnames: one header line, then one row a point."""
+    lines = Path(path).read_text().splitlines()
+    if len(lines) < 2:
+        raise ValueError(f"{path}: no data")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(columns):
+            raise ValueError(f"{path}:{number}: {len(words)} columns, expected {len(columns)}")
+        rows.append([float(word) for word in words])
+    table = np.array(rows)
+    return {name: table[:, index] for index, name in enumerate(columns)}
+
+
+class DeviceTable:
+    """Per-finger-group parameters of one device type, on a (vds, vgs) grid."""
+
+    def __init__(self, columns):
+        self.vds_grid = np.unique(np.round(np.abs(columns["vds"]), 6))
+        self.vgs_grid = np.unique(np.round(np.abs(columns["vgs"]), 6))
+        shape = (len(self.vds_grid), len(self.vgs_grid))
+        order = np.lexsort((np.abs(columns["vgs"]), np.abs(columns["vds"])))
+        self.values = {name: np.abs(values[order]).reshape(shape) for name, values in columns.items()}
+
+    def at(self, vds, current):
+        """Parameters of the table device carrying `current` at `vds`, interpolated in vds then vgs."""
+        index = np.clip(np.searchsorted(self.vds_grid, vds) - 1, 0, len(self.vds_grid) - 2)
+        weight = (vds - self.vds_grid[index]) / (self.vds_grid[index + 1] - self.vds_grid[index])
+        row = {name: (1 - weight) * grid[index] + weight * grid[index + 1] for name, grid in self.values.items()}
+        if not row["ids"][0] < current < row["ids"][-1]:
+            raise ValueError(f"{current:.3g} A is outside the table at vds {vds} V")
+        vgs = np.interp(np.log(current), np.log(row["ids"]), self.vgs_grid)
+        point = {name: float(np.interp(vgs, self.vgs_grid, grid)) for name, grid in row.items()}
+        point["vgs"] = float(vgs)
+        return point
+
+
+def scaled(point, factor):
+    scaled_point = dict(point)
+    for name in ("ids", "gm", "gds", "gmb", "cgs", "cgd", "cgb", "cdd", "cgsol", "cgdol", "cjs", "cjd", "sid"):
+        scaled_point[name] = point[name] * factor
+    return scaled_point
+
+
+class Network:
+    """Admittance matrix of a linear network, ground is node 0, with its noise current sources."""
+
+    def __init__(self, nodes):
+        self.index = {name: number for number, name in enumerate(nodes)}
+        self.matrix = np.zeros((len(nodes), len(nodes)), dtype=complex)
+        self.noise = []
+
+    def admittance(self, a, b, value, temperature=None):
+        for node, sign in ((a, 1), (b, -1)):
+            if node != "0":
+                self.matrix[self.index[node], self.index[node]] += value
+        if a != "0" and b != "0":
+            self.matrix[self.index[a], self.index[b]] -= value
+            self.matrix[self.index[b], self.index[a]] -= value
+        if temperature is not None:
+            self.noise.append((a, b, 4 * BOLTZMANN * temperature * value.real))
+
+    def transconductance(self, out_plus, out_minus, in_plus, in_minus, value):
+        """Current `value * (v(in_plus) - v(in_minus))` flows from out_plus through the source to out_minus."""
+        for out_node, out_sign in ((out_plus, 1), (out_minus, -1)):
+            for in_node, in_sign in ((in_plus, 1), (in_minus, -1)):
+                if out_node != "0" and in_node != "0":
+                    self.matrix[self.index[out_node], self.index[in_node]] += out_sign * in_sign * value
+
+    def current_noise(self, a, b, density):
+        self.noise.append((a, b, density))
+
+
+def build(sizes, m1, m2, frequency):
+    omega = 2 * np.pi * frequency
+    nodes = ["rf_in", "in", "gate", "src", "cascode", "drain", "rf_out", "feed"]
+    net = Network(nodes)
+    hot = DEVICE_TEMPERATURE
+
+    def spiral(a, b, inductance):
+        net.admittance(a, b, 1 / (spiral_resistance(inductance) + 1j * omega * inductance), hot)
+
+    def capacitor(a, b, value):
+        net.admittance(a, b, 1j * omega * value)
+
+    capacitor("rf_in", "0", design["pad"])
+    spiral("rf_in", "in", sizes["lg"])
+    capacitor("in", "0", design["wire_in"])
+    capacitor("in", "gate", design["dc_block"])
+    net.admittance("gate", "0", 1 / design["gate_feed_resistance"], hot)
+    capacitor("gate", "0", design["wire_gate"])
+    spiral("src", "0", sizes["ls"])
+    capacitor("src", "0", design["wire_src"])
+
+    for device, gate, source, drain in ((m1, "gate", "src", "cascode"), (m2, "0", "cascode", "drain")):
+        net.transconductance(drain, source, gate, source, device["gm"])
+        net.transconductance(drain, source, "0", source, device["gmb"])
+        net.admittance(drain, source, device["gds"])
+        capacitor(gate, source, device["cgs"] + device["cgsol"])
+        capacitor(gate, drain, device["cgd"] + device["cgdol"])
+        capacitor(gate, "0", device["cgb"])
+        capacitor(drain, "0", device["cjd"])
+        capacitor(source, "0", device["cjs"])
+        net.current_noise(drain, source, device["sid"])
+
+    capacitor("cascode", "0", design["wire_cascode"])
+    capacitor("drain", "0", design["wire_drain"] + design["detector_load"] + sizes["tune"])
+    spiral("feed", "drain", design["lout"])
+    capacitor("feed", "0", design["feed_filter"])
+    net.admittance("feed", "0", 1 / design["feed_resistance"], hot)
+    capacitor("drain", "rf_out", design["tap"])
+    capacitor("rf_out", "0", design["mixer"] + design["wire_out"])
+    return net
+
+
+def two_port(net):
+    ports = [net.index["rf_in"], net.index["rf_out"]]
+    inner = [number for number in range(len(net.matrix)) if number not in ports]
+    y = net.matrix
+    reduced = y[np.ix_(ports, ports)] - y[np.ix_(ports, inner)] @ np.linalg.solve(y[np.ix_(inner, inner)], y[np.ix_(inner, ports)])
+    identity = np.eye(2)
+    return (identity - SOURCE_RESISTANCE * reduced) @ np.linalg.inv(identity + SOURCE_RESISTANCE * reduced)
+
+
+def noise_figure(net):
+    """Two-port noise figure with a 290 K source and a noiseless load, induced gate noise left out."""
+    terminated = net.matrix.copy()
+    source, load = net.index["rf_in"], net.index["rf_out"]
+    terminated[source, source] += 1 / SOURCE_RESISTANCE
+    terminated[load, load] += 1 / SOURCE_RESISTANCE
+    impedance = np.linalg.inv(terminated)
+
+    def output_power(a, b, density):
+        transfer = (impedance[load, net.index[a]] if a != "0" else 0) - (impedance[load, net.index[b]] if b != "0" else 0)
+        return density * abs(transfer) ** 2
+
+    from_source = output_power("rf_in", "0", 4 * BOLTZMANN * REFERENCE_TEMPERATURE / SOURCE_RESISTANCE)
+    total = from_source + sum(output_power(*source_entry) for source_entry in net.noise)
+    return 10 * np.log10(total / from_source)
+
+
+def figures(sizes, m1, m2, frequency=FREQUENCY):
+    net = build(sizes, m1, m2, frequency)
+    s = two_port(net)
+    return {
+        "s11": s[0, 0],
+        "s21": s[1, 0],
+        "s21_db": 20 * np.log10(abs(s[1, 0])),
+        "s11_db": 20 * np.log10(abs(s[0, 0])),
+        "zin": SOURCE_RESISTANCE * (1 + s[0, 0]) / (1 - s[0, 0]),
+        "nf_db": noise_figure(net),
+    }
+
+
+def operating_points(nmos):
+    unit_current = design["drain_current"] / (design["m1_fingers"] / TABLE_FINGERS)
+    m1 = scaled(nmos.at(design["m1_vds"], unit_current), design["m1_fingers"] / TABLE_FINGERS)
+    drain = design["supply"] - design["drain_current"] * (design["feed_resistance"] + spiral_resistance(design["lout"]))
+    m2_vds = drain - design["m1_vds"]
+    unit_current = design["drain_current"] / (design["m2_fingers"] / TABLE_FINGERS)
+    m2 = scaled(nmos.at(m2_vds, unit_current), design["m2_fingers"] / TABLE_FINGERS)
+    return m1, m2, drain
+
+
+def match(m1, m2):
+    """Lg and Ls for the least S11 at 3 GHz, then the tuning capacitance for the S21 peak there, three rounds."""
+    sizes = {"lg": 3.3e-9, "ls": 0.45e-9, "tune": 0.1e-12}
+    for _ in range(3):
+        def reflection(values):
+            trial = dict(sizes, lg=values[0] * 1e-9, ls=values[1] * 1e-9)
+            return abs(figures(trial, m1, m2)["s11"])
+
+        best = optimize.minimize(reflection, [sizes["lg"] * 1e9, sizes["ls"] * 1e9], method="Nelder-Mead",
+                                 options={"xatol": 1e-4, "fatol": 1e-6, "maxiter": 400})
+        sizes["lg"], sizes["ls"] = best.x[0] * 1e-9, best.x[1] * 1e-9
+
+        def peak(frequency, tune):
+            return figures(dict(sizes, tune=tune), m1, m2, frequency)["s21_db"]
+
+        def detuning(tune_pf):
+            frequencies = np.linspace(2.5e9, 3.5e9, 101)
+            gains = [peak(frequency, tune_pf * 1e-12) for frequency in frequencies]
+            return (frequencies[int(np.argmax(gains))] - FREQUENCY) ** 2
+
+        tune = optimize.minimize_scalar(detuning, bounds=(0.0, 0.6), method="bounded", options={"xatol": 1e-3, "maxiter": 60})
+        sizes["tune"] = tune.x * 1e-12
+    return sizes
+
+
+def square_side(capacitance):
+    return np.sqrt(capacitance / MIM_DENSITY) * 1e6
+
+
+def main(arguments):
+    if len(arguments) not in (1, 2):
+        sys.exit(__doc__)
+    folder = Path(arguments[0])
+    nmos = DeviceTable(read_table(folder / "nmos.dat", NMOS_COLUMNS))
+    m1, m2, drain = operating_points(nmos)
+    sizes = match(m1, m2)
+    estimate = figures(sizes, m1, m2)
+
+    rows = [
+        ("m1", f"w={design['m1_fingers'] * design['finger_width'] * 1e6:.0f}u l=0.13u ng={design['m1_fingers']}"),
+        ("m1 vgs, gm/id", f"{m1['vgs']:.3f} V, {m1['gm'] / m1['ids']:.1f} /V"),
+        ("m1 gm, gds", f"{m1['gm'] * 1e3:.1f} mS, {m1['gds'] * 1e3:.2f} mS"),
+        ("m1 cgs + cgd", f"{(m1['cgs'] + m1['cgsol']) * 1e15:.0f} + {(m1['cgd'] + m1['cgdol']) * 1e15:.0f} fF"),
+        ("m1 ft", f"{m1['gm'] / (2 * np.pi * (m1['cgs'] + m1['cgsol'] + m1['cgd'] + m1['cgdol'] + m1['cgb'])) / 1e9:.1f} GHz"),
+        ("m2", f"w={design['m2_fingers'] * design['finger_width'] * 1e6:.0f}u l=0.13u ng={design['m2_fingers']}"),
+        ("m2 vgs, gm, gds", f"{m2['vgs']:.3f} V, {m2['gm'] * 1e3:.1f} mS, {m2['gds'] * 1e3:.2f} mS"),
+        ("drain dc", f"{drain:.3f} V"),
+        ("lg", f"{sizes['lg'] * 1e9:.3f} nH, {spiral_resistance(sizes['lg']):.2f} ohm"),
+        ("ls", f"{sizes['ls'] * 1e9:.3f} nH, {spiral_resistance(sizes['ls']):.2f} ohm"),
+        ("reference source rppd", f"{50 * spiral_resistance(sizes['ls']):.0f} ohm"),
+        ("tuning cap", f"{sizes['tune'] * 1e15:.0f} fF, cap_cmim {square_side(sizes['tune']):.1f} um square"),
+        ("zin at 3 GHz", f"{estimate['zin'].real:.1f} {estimate['zin'].imag:+.1f}j ohm"),
+        ("s11 at 3 GHz", f"{estimate['s11_db']:.1f} dB"),
+        ("s21 at 3 GHz", f"{estimate['s21_db']:.2f} dB"),
+        ("nf at 3 GHz", f"{estimate['nf_db']:.2f} dB"),
+    ]
+    for name, value in rows:
+        print(f"{name:24s}{value}")
+
+    if len(arguments) == 2:
+        result = {"generator": "sizing/size_lna.py", "corner": "tt",
+                  "lg_nh": sizes["lg"] * 1e9, "ls_nh": sizes["ls"] * 1e9, "tune_ff": sizes["tune"] * 1e15,
+                  "s21_db": estimate["s21_db"], "s11_db": estimate["s11_db"], "nf_db": estimate["nf_db"],
+                  "zin_real": estimate["zin"].real, "zin_imag": estimate["zin"].imag,
+                  "m1_gm": m1["gm"], "m1_gds": m1["gds"], "m2_gm": m2["gm"], "m2_gds": m2["gds"]}
+        Path(arguments[1]).write_text(json.dumps(result, indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

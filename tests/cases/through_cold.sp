@@ -1,0 +1,15 @@
+rapello noise figure check, through at -40 c
+* ngspice-45 takes a resistor's instance temp t as t + 300.15 k in .noise,
+* whatever the circuit temperature, so temp=-10.15 holds it at 290 k
+.temp -40
+vsrc in 0 dc 0 ac 1
+rsource in out 50 temp=-10.15
+rload out 0 50 noisy=0
+.control
+set num_threads=1
+noise v(out) vsrc lin 3 2.9g 3.1g
+* noise leaves the totals plot current
+setplot noise1
+wrdata inoise.txt inoise_spectrum
+.endc
+.end

@@ -1,0 +1,115 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from rapello import figures
+
+CARRIER = 3e9
+
+
+def uniform_time(stop, step=2e-12):
+    return np.arange(0.0, stop + step / 2, step)
+
+
+def two_port(touchstone, name, s21_db, s11=0.1, s12=0.001):
+    frequency = np.linspace(0.1e9, 12e9, 239)
+    ones = np.ones_like(frequency)
+    return touchstone(name, frequency, s11 * ones, 10 ** (s21_db / 20) * ones, s12 * ones, 0.2 * ones)
+
+
+def test_s_parameters_take_the_worse_test_state(touchstone, tmp_path):
+    two_port(touchstone, "sp_off", 11.0, s11=0.1)
+    two_port(touchstone, "sp_on", 10.7, s11=0.2)
+    values = figures.s_parameters(tmp_path)
+    assert values["s21_db"] == pytest.approx(11.0, abs=1e-6)
+    assert values["test_shift_db"] == pytest.approx(0.3, abs=1e-6)
+    assert values["s11_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-6)
+
+
+def test_s_parameters_in_the_other_order(touchstone, tmp_path):
+    two_port(touchstone, "sp_off", 10.7, s11=0.2, s12=0.01)
+    two_port(touchstone, "sp_on", 11.0, s11=0.1)
+    values = figures.s_parameters(tmp_path)
+    assert values["test_shift_db"] == pytest.approx(0.3, abs=1e-6)
+    assert values["s11_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-6)
+    off_only = (1 - 0.2 ** 2 - 0.2 ** 2 + abs(0.2 * 0.2 - 0.01 * 10 ** (10.7 / 20)) ** 2) / (2 * 0.01 * 10 ** (10.7 / 20))
+    assert values["k_min"] == pytest.approx(off_only, rel=1e-6)
+
+
+def test_sizing_comparison_needs_its_estimate(touchstone, tmp_path):
+    two_port(touchstone, "sp_off", 11.0)
+    two_port(touchstone, "sp_on", 11.0)
+    with pytest.raises(FileNotFoundError):
+        figures.s_parameters(tmp_path, "tt", tmp_path / "missing.json")
+
+    estimate = tmp_path / "estimate.json"
+    estimate.write_text(json.dumps({"s21_db": 11.4, "zin_real": 50.0, "zin_imag": 0.0}))
+    values = figures.s_parameters(tmp_path, "tt", estimate)
+    assert values["sizing_error_db"] == pytest.approx(0.4, abs=1e-6)
+    zin = 50 * (1 + 0.1) / (1 - 0.1)
+    assert values["zin_error_ohm"] == pytest.approx(zin - 50, abs=1e-6)
+
+
+def test_transient_gain_is_transducer_gain(wrdata, tmp_path):
+    time = uniform_time(1.1e-6, 4e-12)
+    source = 0.02 * np.sin(2 * np.pi * CARRIER * time)
+    output = 0.1 * np.sin(2 * np.pi * CARRIER * time + 1.0)
+    wrdata("tran.dat", time, output, time, source)
+    assert figures.transient_gain(tmp_path)["gain_db"] == pytest.approx(20.0, abs=0.01)
+
+    # columns swapped: 0.02 V delivered from 0.05 V available
+    wrdata("tran.dat", time, source, time, output)
+    assert figures.transient_gain(tmp_path)["gain_db"] == pytest.approx(20 * math.log10(0.4), abs=0.01)
+
+
+def detector_file(wrdata, name, start, level, stop=600e-9):
+    time = uniform_time(stop, 10e-12)
+    on = time > start
+    det_out = np.where(on, level, 0.1)
+    drain = np.where(on, 0.2 * np.sin(2 * np.pi * CARRIER * (time - start)), 0.0)
+    gate = 0.85 * drain
+    emf = np.where(on, 0.02 * np.sin(2 * np.pi * CARRIER * (time - start)), 0.0)
+    wrdata(name, time, det_out, time, drain, time, gate, time, emf)
+
+
+def test_detector_rise_and_its_sign(wrdata, tmp_path):
+    detector_file(wrdata, "detector_low.dat", 20e-9, 0.15)
+    detector_file(wrdata, "detector_high.dat", 20e-9, 0.40)
+    values = figures.detector_rise(tmp_path)
+    assert values["rise_mv"] == pytest.approx(250.0, abs=0.5)
+    assert values["gate_ratio"] == pytest.approx(0.85, abs=0.005)
+
+    detector_file(wrdata, "detector_low.dat", 20e-9, 0.40)
+    detector_file(wrdata, "detector_high.dat", 20e-9, 0.15)
+    assert figures.detector_rise(tmp_path)["rise_mv"] == pytest.approx(-250.0, abs=0.5)
+
+
+def test_detector_runs_must_start_together(wrdata, tmp_path):
+    detector_file(wrdata, "detector_low.dat", 20e-9, 0.15)
+    detector_file(wrdata, "detector_high.dat", 30e-9, 0.40)
+    with pytest.raises(ValueError):
+        figures.detector_rise(tmp_path)
+
+
+def test_detector_needs_both_runs(wrdata, tmp_path):
+    detector_file(wrdata, "detector_low.dat", 20e-9, 0.15)
+    with pytest.raises(FileNotFoundError):
+        figures.detector_rise(tmp_path)
+
+
+def test_intercept_of_a_cubic(wrdata, tmp_path):
+    gain, cubic = 4.0, -40.0
+    intercept_amplitude = math.sqrt(4 * gain / (3 * abs(cubic)))
+    expected = 10 * math.log10((2 * intercept_amplitude) ** 2 / (8 * 50) / 1e-3)
+
+    time = uniform_time(150e-9, 4e-12)
+    for level, emf in (("low", 0.01125), ("mid", 0.02), ("high", 0.03557)):
+        source = emf * (np.sin(2 * np.pi * 2.99e9 * time) + np.sin(2 * np.pi * 3.01e9 * time))
+        drive = source / 2
+        output = gain * drive + cubic * drive ** 3
+        wrdata(f"iip3_{level}.dat", time, output, time, source)
+    values = figures.intercept(tmp_path)
+    assert values["iip3_dbm"] == pytest.approx(expected, abs=0.1)
+    assert values["iip3_spread_db"] < 0.2
