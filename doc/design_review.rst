@@ -21,7 +21,7 @@ The plan of the macro was reviewed before any circuit was drawn. Each finding be
      - With gm/gds of 10 to 20 at 0.13 um, the gds of M1 and the output resistance of M2 take S21 at ss_hot to 8.6 to 9.7 dB.
      - blocking
      - The sizing script carries gds of both devices and the cascode node. Lout near 3 nH with C1 near 0.6 pF recovers about 1.4 dB.
-     - ``sp.m1_gm``, ``sp.m1_gds``, ``sp.m2_gm``, ``sp.m2_gds``; ``sp.sizing_error_db`` at most 0.5 dB at tt
+     - ``sp.m1_gm_ms``, ``sp.m1_gds_ms``, ``sp.m2_gm_ms``, ``sp.m2_gds_ms``; ``sp.sizing_error_db`` at most 0.5 dB at tt
    * - R3
      - The gate feed lands on node in, ahead of the DC block, so M1's gate has no DC path.
      - blocking

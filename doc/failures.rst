@@ -27,3 +27,8 @@ Noise source resistor at 317 K
 ------------------------------
 
 ngspice-45 takes a resistor's instance parameter ``temp`` as an offset from 300.15 K in ``.noise``, whatever the circuit temperature, so ``temp=16.85`` put the source resistor at 317 K, which is 0.39 dB of noise figure on a through. The noise testbench and the test decks use ``temp=-10.15``, which gives 290 K at every corner. The tests read 0.0 dB on a through at 27 C and at -40 C.
+
+Planted Ls slip passes the S11 limit
+------------------------------------
+
+The first planted fault entered Ls as 0.059 nH instead of 0.59 nH and was meant to fail the S11 row. In the sign-off fault run it gave -9.0 dB at tt, inside the -8 dB limit, with 15.0 dB of S21, so no S11 item failed. The input impedance at 3 GHz became 26.5 + 12.3j ohm, because the loss of Lg (16.8 ohm) holds up the real part without Ls, so a tenfold error in Ls still leaves a usable match. The case stays in as a listed miss. The same slip moves S21 by 3.3 dB from the sizing script's estimate, which the sizing agreement row catches, and a second slip, Lg entered as 0.40 nH, fails the S11 row at every corner (-3.6 dB at tt).
