@@ -18,24 +18,26 @@ The input stage is a cascode common-source pair with inductive source degenerati
  iref 100 uA, bias_en, test_en, det_out (10 Mohm || 2 pF) -- lna_core
 ```
 
-## Results at the typical corner
+## Results
 
-Every figure below comes from `make typical` (`signoff sim` of the testbenches at tt, 1.2 V, 27 C, on the schematic with estimated wire loads) on 2026-12-24. The layout is not drawn yet, so no figure is from an extracted netlist.
+The tt column comes from `make typical` (`signoff sim` of the testbenches at tt, 1.2 V, 27 C) on 2026-12-24. The worst column comes from the sign-off run of `make check` in CI on the same day, over the corners tt, ss_hot, ss_cold and ff_cold. Both are on the schematic with estimated wire loads, because the layout is not drawn yet, so no figure is from an extracted netlist.
 
-| figure | limit | tt | testbench |
-|---|---|---|---|
-| S21 at 3 GHz | at least 9 dB | 11.61 dB | sp |
-| gain in transient, -30 dBm tone | at least 9 dB | 11.60 dB | tran |
-| noise figure at 3 GHz | at most 5 dB | 2.26 dB | noise |
-| worst S11, 2.9 to 3.1 GHz | at most -8 dB | -25.2 dB | sp |
-| least Rollett K, 0.1 to 12 GHz | above 1 | 2.54 | sp |
-| supply to output transfer, 10 MHz to 3 GHz | at most -20 dB | -31.4 dB (at 266 MHz) | supply |
-| total power, test mode off | at most 12 mW | 6.51 mW | power |
-| detector rise, -30 to -20 dBm, read at 50 ns | at least 30 mV | 272 mV | detector |
-| S21 change with test mode on | at most 0.5 dB | 0.005 dB | sp |
-| input stage current | 5 mA within 5% | 5.12 mA | bias |
+| figure | limit | tt | worst | testbench |
+|---|---|---|---|---|
+| S21 at 3 GHz | at least 9 dB | 11.61 dB | 11.42 dB (ss_hot) | sp |
+| gain in transient, -30 dBm tone | at least 9 dB | 11.60 dB | 11.39 dB (ss_hot) | tran |
+| noise figure at 3 GHz | at most 5 dB | 2.26 dB | 2.59 dB (ss_hot) | noise |
+| worst S11, 2.9 to 3.1 GHz | at most -8 dB | -25.2 dB | -22.5 dB (ss_hot) | sp |
+| least Rollett K, 0.1 to 12 GHz | above 1 | 2.54 | 2.54 (tt) | sp |
+| supply to output transfer, 10 MHz to 3 GHz | at most -20 dB | -31.4 dB (at 266 MHz) | -30.4 dB (ff_cold) | supply |
+| total power, test mode off | at most 12 mW | 6.51 mW | typical only | power |
+| detector rise, -30 to -20 dBm, read at 50 ns | at least 30 mV | 272 mV | 180 mV (ss_hot) | detector |
+| S21 change with test mode on | at most 0.5 dB | 0.005 dB | 0.018 dB (ff_cold) | sp |
+| S21 over 10 mismatch samples at tt | at least 9 dB | | 11.29 dB | sp |
+| detector rise over 10 mismatch samples at tt | at least 30 mV | | 255 mV | detector |
+| input stage current | 5 mA within 5% | 5.12 mA | 5.15 mA (ss_hot) | bias |
 
-The figures at the other corners and over mismatch are in the sign-off report, `build/signoff/rapello/report.json`, after `make check`.
+With test mode on, det_out already reads 130 mV at -30 dBm at tt because the detector idles at its bias current, so a tester reads the rise between the two tone levels rather than an absolute voltage. The report of every row, with the project's own rows from the design review, is `build/signoff/rapello/spec/table.md` after `make check`.
 
 ## Use
 
@@ -46,7 +48,7 @@ make typical
 make check
 ```
 
-`make check` runs the tests of the Python reductions, then `signoff run signoff/rapello.toml`. It took about 5 minutes on 8 cores in CI (4.5 minutes, of which the sign-off run took 4), and `.ci/run` installs what it needs and then calls it.
+`make check` runs the tests of the Python reductions, then `signoff run signoff/rapello.toml`. It took 5.6 minutes on 8 cores in CI, and `.ci/run` installs what it needs and then calls it.
 
 ## Tools
 
