@@ -6,9 +6,12 @@ TYPICAL_BENCHES := tran sp noise supply power detector bias startup
 
 .PHONY: all sizing typical test check signoff supply-sweep clean
 
+# a sweep whose log shows an error must not leave a table behind for the next make
+.DELETE_ON_ERROR:
+
 all: sizing
 
-build/sizing/nmos.dat build/sizing/pmos.dat: sizing/gmid.sp
+build/sizing/nmos.dat build/sizing/pmos.dat &: sizing/gmid.sp
 	mkdir -p build/sizing
 	cd build/sizing && $(NGSPICE) ../../sizing/gmid.sp > gmid.log 2>&1
 	@! grep -i "error" build/sizing/gmid.log

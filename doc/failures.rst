@@ -11,24 +11,24 @@ When the first cut of lna_bias replaced an ideal stand-in, S21 at 3 GHz fell fro
 Bias loop stuck at power-up at ss_cold
 --------------------------------------
 
-The startup testbench ramps the external supply from zero with bias_en high. At ss_cold the input stage settled at 3.16 mA instead of 5.1 mA, with the stack at 0.62 V and the ideal reference pushing iref to 2.7 V (``signoff sim`` of startup at ss_cold). The copy of iref that feeds the PMOS mirror had its cascode on the stack, which that mirror itself sets, so the loop had a second, starved state. The start-up device then held the mirror node at the stack voltage instead of breaking the state. With the start-up device taken out, the same loop stayed at 3 uA even at tt. The copy now has no cascode, so its current follows iref alone and the loop has one state. The start-up device was removed. M1 settles at 5.05 to 5.15 mA at every corner, and its margin above Vdsat rose from 110 to 140 mV at ss_cold because the copy now runs at a higher Vds.
+The startup testbench ramps the external supply from zero with bias_en high. At ss_cold the input stage settled at 3.16 mA instead of 5.1 mA, with the stack at 0.62 V and the ideal reference pushing iref to 2.7 V (``signoff sim`` of startup at ss_cold). The copy of iref that feeds the PMOS mirror had its cascode on the stack, which that mirror itself sets, so the loop had a second, starved state. The start-up device then held the mirror node at the stack voltage instead of breaking the state. With the start-up device taken out, the same loop stayed at 3 uA even at tt. The copy now has no cascode, so its current follows iref alone and the loop has one state. The start-up device was removed. M1 then settled at 5.05 to 5.15 mA at every corner, and its margin above Vdsat rose from 110 to 143 mV at ss_cold because the copy now runs at a higher Vds (``signoff sim`` of startup and of bias at each corner).
 
 Transient gain read low with a coarse time step
 -----------------------------------------------
 
-The transient testbench first read 11.40 dB where S21 was 11.64 dB (``signoff sim`` of tran at tt with a 20 ps step limit). Sixteen points a period lose amplitude in the integration. The step limit is now 4 ps, which reads 11.63 dB against 11.64 dB.
+The transient testbench first read 11.40 dB where S21 was 11.64 dB (``signoff sim`` of tran at tt with a 20 ps step limit). Sixteen points a period lose amplitude in the integration. The step limit is now 4 ps, and the same deck rerun by hand in its run folder with that limit read 11.63 dB against 11.64 dB.
 
 Reference current of the harness dropped in a supply sweep
 ----------------------------------------------------------
 
-The harness reference was first made to follow the external supply up to 90% of the corner's own supply, so a power-up ramp would start from zero current. In the supply sweep of the bias testbench at ff_cold, whose supply is 1.32 V, this cut iref by 9% at 1.08 V, and the input stage current appeared to move by 8.7% over supply. The reference now follows the supply only below 0.9 V and is a constant 100 uA over the whole supply range, and the same sweep reads 1.0%.
+The harness reference was first made to follow the external supply up to 90% of the corner's own supply, so a power-up ramp would start from zero current. In the supply sweep of the bias testbench at ff_cold, whose supply is 1.32 V, this cut iref by 9% at 1.08 V, and the input stage current appeared to move by 8.7% over supply (``signoff sim`` of bias at ff_cold). The reference now follows the supply only below 0.9 V and is a constant 100 uA over the whole supply range, and the same run reads 1.0%.
 
 Noise source resistor at 317 K
 ------------------------------
 
-ngspice-45 takes a resistor's instance parameter ``temp`` as an offset from 300.15 K in ``.noise``, whatever the circuit temperature, so ``temp=16.85`` put the source resistor at 317 K, which is 0.39 dB of noise figure on a through. The noise testbench and the test decks use ``temp=-10.15``, which gives 290 K at every corner. The tests read 0.0 dB on a through at 27 C and at -40 C.
+ngspice-45 takes a resistor's instance parameter ``temp`` as an offset from 300.15 K in ``.noise``, whatever the circuit temperature, so ``temp=16.85`` put the source resistor at 317 K, which is 0.39 dB of noise figure on a through (a deck of one 50 ohm source resistor and a noiseless load, run by hand in .noise at 27, -40 and 85 C). The noise testbench and the test decks use ``temp=-10.15``, which gives 290 K at every corner. The tests read 0.0 dB on a through at 27 C and at -40 C.
 
 Planted Ls slip passes the S11 limit
 ------------------------------------
 
-The first planted fault entered Ls as 0.059 nH instead of 0.59 nH and was meant to fail the S11 row. In the sign-off fault run it gave -9.0 dB at tt, inside the -8 dB limit, with 15.0 dB of S21, so no S11 item failed. The input impedance at 3 GHz became 26.5 + 12.3j ohm, because the loss of Lg (16.8 ohm) holds up the real part without Ls, so a tenfold error in Ls still leaves a usable match. The case stays in as a listed miss. The same slip moves S21 by 3.3 dB from the sizing script's estimate, which the sizing agreement row catches, and a second slip, Lg entered as 0.40 nH, fails the S11 row at every corner (-3.6 dB at tt).
+The first planted fault entered Ls as 0.059 nH instead of 0.59 nH and was meant to fail the S11 row. In the sign-off fault run it gave -9.0 dB at tt, inside the -8 dB limit, with 15.0 dB of S21, so no S11 item failed. The input impedance at 3 GHz became 26.5 + 12.3j ohm, because the loss of Lg (16.8 ohm) holds up the real part without Ls, so a tenfold error in Ls still leaves a usable match. The case stays in as a listed miss. The same slip moves S21 by 3.3 dB from the sizing script's estimate, which the sizing agreement row catches, and a second slip, Lg entered as 0.40 nH, fails the S11 row at every corner in the sign-off fault run (-3.6 dB at tt in ``signoff sim`` of sp on a patched copy).
