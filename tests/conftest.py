@@ -63,3 +63,16 @@ def wrdata(tmp_path):
         return path
 
     return write
+
+
+@pytest.fixture
+def garble():
+    """Rewrite one line of a file with replace(line) and return the path."""
+
+    def damage(path, line, replace):
+        lines = path.read_text().splitlines()
+        lines[line] = replace(lines[line])
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    return damage

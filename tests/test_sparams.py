@@ -100,13 +100,6 @@ def test_band_outside_data_raises(touchstone):
 
 # bad input
 
-def garble(path, line, replace):
-    lines = path.read_text().splitlines()
-    lines[line] = replace(lines[line])
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 @pytest.mark.parametrize("damage", [
     lambda line: line.replace("e+00", "x+00", 1),
     lambda line: line.rsplit(maxsplit=1)[0],
@@ -114,7 +107,7 @@ def garble(path, line, replace):
     lambda line: line.replace("2.000000e-01", "nan", 1),
     lambda line: line.replace("e+09", "e+08", 1),
 ])
-def test_garbled_touchstone_raises(touchstone, damage):
+def test_garbled_touchstone_raises(touchstone, garble, damage):
     path = garble(amplifier(touchstone), 6, damage)
     with pytest.raises(ValueError):
         sparams.read(path)

@@ -14,14 +14,6 @@ def test_pairs_are_split(wrdata):
     assert np.allclose(second, -TIME, rtol=0, atol=1e-20)
 
 
-def damaged(wrdata, replace):
-    path = wrdata("tran.txt", TIME, TIME, TIME, TIME)
-    lines = path.read_text().splitlines()
-    lines[4] = replace(lines[4])
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 @pytest.mark.parametrize("replace", [
     lambda line: line.replace("e-10", "e-1O", 1),
     lambda line: line.rsplit(maxsplit=1)[0],
@@ -30,9 +22,9 @@ def damaged(wrdata, replace):
     lambda line: line.replace("4.00000000e-10", "4.10000000e-10", 1),
     lambda line: line.replace("4.00000000e-10", "nan", 2),
 ])
-def test_damaged_file_raises(wrdata, replace):
+def test_damaged_file_raises(wrdata, garble, replace):
     with pytest.raises(ValueError):
-        read_wrdata(damaged(wrdata, replace))
+        read_wrdata(garble(wrdata("tran.txt", TIME, TIME, TIME, TIME), 4, replace))
 
 
 def test_odd_column_count_raises(wrdata):
