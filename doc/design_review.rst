@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed before any circuit was drawn. Each finding below was shown with a failing case worked by hand, and the plan was changed to fix it. No requirement was eased. The last column names the bench figure or test that now covers the finding. Figures from a bench are printed at every corner unless the column says otherwise.
+The findings and their failing cases below are those of the project's design review of the plan, held before any circuit existed; each failing case was worked out from the plan's figures, not simulated here. The plan was changed to fix each one. No requirement was eased. The last column names the bench figure or test that now covers the finding. Figures from a bench are printed at every corner unless the column says otherwise.
 
 .. list-table::
    :header-rows: 1

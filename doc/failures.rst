@@ -16,7 +16,7 @@ The startup testbench ramps the external supply from zero with bias_en high. At 
 Transient gain read low with a coarse time step
 -----------------------------------------------
 
-The transient testbench first read 11.40 dB where S21 was 11.64 dB (``signoff sim`` of tran at tt with a 20 ps step limit). Sixteen points a period lose amplitude in the integration. The step limit is now 4 ps, and the same deck rerun by hand in its run folder with that limit read 11.63 dB against 11.64 dB.
+The transient testbench first read 11.40 dB where S21 was 11.64 dB (``signoff sim`` of tran at tt with a 20 ps step limit). Sixteen points a period lose amplitude in the integration. The step limit is now 4 ps, and the same deck rerun directly in ngspice in its run folder with that limit read 11.63 dB against 11.64 dB.
 
 Reference current of the harness dropped in a supply sweep
 ----------------------------------------------------------
@@ -26,9 +26,18 @@ The harness reference was first made to follow the external supply up to 90% of 
 Noise source resistor at 317 K
 ------------------------------
 
-ngspice-45 takes a resistor's instance parameter ``temp`` as an offset from 300.15 K in ``.noise``, whatever the circuit temperature, so ``temp=16.85`` put the source resistor at 317 K, which is 0.39 dB of noise figure on a through (a deck of one 50 ohm source resistor and a noiseless load, run by hand in .noise at 27, -40 and 85 C). The noise testbench and the test decks use ``temp=-10.15``, which gives 290 K at every corner. The tests read 0.0 dB on a through at 27 C and at -40 C.
+ngspice-45 takes a resistor's instance parameter ``temp`` as an offset from 300.15 K in ``.noise``, whatever the circuit temperature, so ``temp=16.85`` put the source resistor at 317 K, which is 0.39 dB of noise figure on a through (a deck of one 50 ohm source resistor and a noiseless load, run directly in ngspice in .noise at 27, -40 and 85 C). The noise testbench and the test decks use ``temp=-10.15``, which gives 290 K at every corner. The tests read 0.0 dB on a through at 27 C and at -40 C.
 
 Planted Ls slip passes the S11 limit
 ------------------------------------
 
 The first planted fault entered Ls as 0.059 nH instead of 0.59 nH and was meant to fail the S11 row. In the sign-off fault run it gave -9.0 dB at tt, inside the -8 dB limit, with 15.0 dB of S21, so no S11 item failed. The input impedance at 3 GHz became 26.5 + 12.3j ohm, because the loss of Lg (16.8 ohm) holds up the real part without Ls, so a tenfold error in Ls still leaves a usable match. The case stays in as a listed miss. The same slip moves S21 by 3.3 dB from the sizing script's estimate, which the sizing agreement row catches, and a second slip, Lg entered as 0.40 nH, fails the S11 row at every corner in the sign-off fault run (-3.6 dB at tt in ``signoff sim`` of sp on a patched copy).
+
+Reference cascode out of saturation at the fast and hot crossing
+----------------------------------------------------------------
+
+The bias testbench deck that ``signoff sim`` wrote for ff_cold was copied to a run folder of its own, its resistor section and temperature changed, a print of the reference cascode's margin above Vdsat added, and run directly in ngspice on 2026-12-24. At ff MOS, res_wcs, 85 C and 1.32 V, M1 drew 5.42 mA, above the 5.25 mA bound of the input stage current row, and moved by 8.4% from 5 mA over the 1.08 to 1.32 V sweep, against the 5% of the supply row, and the reference cascode sat 169 mV below Vdsat. At ff, res_bcs, 85 C the figures were 5.21 mA, 4.2% and -121 mV. At tt, 27 C and 1.2 V the same deck read 5.12 mA and a margin of only 9 mV. These crossings are not among the four corners of the sign-off, so no sign-off row failed.
+
+Cause: the reference is diode connected through its cascode, so the cascode's Vds is the reference gate voltage less the copy of M1's drain voltage, which leaves it a margin of about one threshold less M1's Vds. The threshold falls at ff and 85 C, and the cascode drops into triode. Its larger Vgs then pulls the reference drain below M1's drain, and the mirror runs high. rppd at res_wcs and 85 C also lifts the reference's source drop above the fixed series loss of the spiral model, which adds to the error.
+
+Fix: not made yet; it comes with the crossings in the pending list. The planned fix closes the reference loop through a source follower, so the cascode drain sits one Vgs above the reference gate, and keeps the rppd drop small against M1's Vgs. No attempt at this limit has been run yet, so none is recorded.

@@ -39,6 +39,8 @@ The tt column comes from `make typical` (`signoff sim` of the testbenches at tt,
 
 With test mode on, det_out already reads 130 mV at -30 dBm at tt because the detector idles at its bias current, so a tester reads the rise between the two tone levels rather than an absolute voltage. The report of every row, with the project's own rows from the design review, is `build/signoff/rapello/spec/table.md` after `make check`.
 
+The four sign-off corners do not cover the crossings of the ranges. At ff MOS with res_wcs, 85 C and 1.32 V, the bias testbench deck run directly in ngspice on 2026-12-24 gave an input stage current of 5.42 mA, above its 5.25 mA bound, because the reference cascode leaves saturation. The fix is open in the pending list and described in Design failures, section Reference cascode out of saturation at the fast and hot crossing.
+
 ## Use
 
 Two commands do all the work from a clone. The first simulates the macro at the typical corner and prints the table of figures; the second runs the tests and the whole sign-off.
@@ -48,7 +50,7 @@ make typical
 make check
 ```
 
-`make check` runs the tests of the Python reductions, then `signoff run signoff/rapello.toml`. It took 5.6 minutes on 8 cores in CI, and `.ci/run` installs what it needs and then calls it.
+`make check` runs the tests of the Python reductions, then `signoff run signoff/rapello.toml`. `.ci/run` installs what it needs and then calls it. On a fresh clone of commit 6a33a05 with an empty HOME on 2026-12-24, `.ci/run` took 3.5 minutes on 8 cores, 202 s of it in the sign-off simulations.
 
 ## Tools
 
@@ -88,4 +90,4 @@ Items that are not met or not built yet are listed in `signoff/pending`, which C
 | `tests/` | tests of the reductions, their input decks in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the design review table and the record of design failures |
 
-`make sizing` runs the gm/ID sweep and prints the sizes of M1, M2, Lg, Ls and the tuning capacitor with the script's own estimate of S21, noise figure and input impedance at 3 GHz. The netlists carry those sizes by hand.
+`make sizing` runs the gm/ID sweep and prints the sizes of M1, M2, Lg, Ls and the tuning capacitor with the script's own estimate of S21, noise figure and input impedance at 3 GHz. The netlists are not generated; they carry those sizes as written.
