@@ -1,30 +1,44 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 NGSPICE := SPICE_USERINIT_DIR=$(KIT_SPICE) PDK=ihp-sg13g2 ngspice -b
 CONFIG := signoff/rapello.toml
 TYPICAL_BENCHES := tran sp noise supply power detector bias startup
 
-.PHONY: all sizing typical test check signoff supply-sweep clean
+.PHONY: all venv sizing layout typical test check signoff supply-sweep clean
 
 # a sweep whose log shows an error must not leave a table behind for the next make
 .DELETE_ON_ERROR:
 
-all: sizing
+all: sizing layout
+
+# every python step and every post of the sign-off runs in this environment
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/ready
 
 build/sizing/nmos.dat build/sizing/pmos.dat &: sizing/gmid.sp
 	mkdir -p build/sizing
 	cd build/sizing && $(NGSPICE) ../../sizing/gmid.sp > gmid.log 2>&1
 	@! grep -i "error" build/sizing/gmid.log
 
-build/sizing/estimate.json: sizing/size_lna.py build/sizing/nmos.dat
+build/sizing/estimate.json: sizing/size_lna.py build/sizing/nmos.dat $(VENV)/ready
 	$(PYTHON) sizing/size_lna.py build/sizing build/sizing/estimate.json
 
 sizing: build/sizing/estimate.json
 
+build/gds/lna_core.gds doc/lna_core.png &: layout/lna_core.py $(VENV)/ready
+	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds doc/lna_core.png
+
+layout: build/gds/lna_core.gds
+
 typical: sizing
 	signoff sim $(CONFIG) $(TYPICAL_BENCHES) --corner tt --samples 0
 
-test:
+test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 signoff: sizing

@@ -6,8 +6,9 @@ rapello noise figure
 
 * noiseless load, so the figure is the two-port's own
 vsource emf 0 dc 0 ac 1
-* ngspice-45 takes a resistor's instance temp t as t + 300.15 k in .noise,
-* whatever the circuit temperature, so temp=-10.15 holds the source at 290 k
+* in .noise, ngspice-45 takes a resistor's instance temp as an offset from tnom,
+* so tnom is pinned at 27 c and temp=-10.15 holds the source at 290 k at every corner
+.options tnom=27
 rsource emf rf_in 50 temp=-10.15
 rload rf_out 0 50 noisy=0
 

@@ -15,8 +15,19 @@ xbench rf_in rf_out vdd_ext det_out harness
 ac dec 100 10meg 3g
 let transfer = db(v(rf_out))
 meas ac transfer_db max transfer
-let at_peak = transfer ge (transfer_db - 1e-6)
-let transfer_peak_mhz = vecmax(at_peak * real(frequency)) / 1e6
+
+* frequency of the worst point, found by index
+* a missed peak leaves found at -1, and the index error voids the run
+let peak = vecmax(transfer)
+let found = -1
+let index = 0
+while index < length(transfer)
+  if transfer[index] >= peak
+    let found = index
+  end
+  let index = index + 1
+end
+let transfer_peak_mhz = real(frequency[found]) / 1e6
 print transfer_peak_mhz
 .endc
 .end

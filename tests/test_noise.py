@@ -42,6 +42,13 @@ def test_matched_3_db_attenuator(ngspice):
     assert noise_figure_at(output, 3e9) == pytest.approx(3.0, abs=0.05)
 
 
+@pytest.mark.parametrize("deck, expected", [("attenuator_hot.sp", 3.49), ("attenuator_cold.sp", 2.56)])
+def test_attenuator_at_circuit_temperature(ngspice, deck, expected):
+    # F = 1 + (L - 1) T / 290 K with L = 2, so the reading moves only if the source stays at 290 K
+    output = ngspice(deck) / "inoise.txt"
+    assert noise_figure_at(output, 3e9) == pytest.approx(expected, abs=0.01)
+
+
 def test_file_form_raises(wrdata, tmp_path):
     frequency = np.array([2.9e9, 3.0e9, 3.1e9])
     path = wrdata("inoise.txt", frequency, np.full(3, THERMAL))

@@ -1,6 +1,7 @@
 rapello noise figure check, matched 3 dB attenuator
-* ngspice-45 takes a resistor's instance temp t as t + 300.15 k in .noise,
-* whatever the circuit temperature, so temp=-10.15 holds it at 290 k
+* in .noise, ngspice-45 takes a resistor's instance temp as an offset from tnom,
+* so tnom is pinned at 27 c and temp=-10.15 holds the resistor at 290 k
+.options tnom=27
 vsrc in 0 dc 0 ac 1
 rsource in a 50 temp=-10.15
 rseries1 a mid 8.55 temp=-10.15
