@@ -26,7 +26,7 @@ The harness reference was first made to follow the external supply up to 90% of 
 Noise source resistor at 317 K
 ------------------------------
 
-ngspice-45 takes a resistor's instance parameter ``temp`` as an offset from 300.15 K in ``.noise``, whatever the circuit temperature, so ``temp=16.85`` put the source resistor at 317 K, which is 0.39 dB of noise figure on a through (a deck of one 50 ohm source resistor and a noiseless load, run directly in ngspice in .noise at 27, -40 and 85 C). The noise testbench and the test decks use ``temp=-10.15``, which gives 290 K at every corner. The tests read 0.0 dB on a through at 27 C and at -40 C.
+In ``.noise``, ngspice-45 takes a resistor's instance parameter ``temp`` as an offset from TNOM, not from the circuit temperature. With TNOM at its default of 27 C, ``temp=16.85`` put the source resistor at 317 K, which is 0.39 dB of noise figure on a through (a deck of one 50 ohm source resistor and a noiseless load, run directly in ngspice in .noise at 27, -40 and 85 C). The first fix took the offset to be from a fixed 300.15 K, which holds only while TNOM stays at 27 C, and with TNOM at 50 C the same deck puts the source at 313 K. Every noise deck, the noise testbench and the test decks alike, now sets ``.options tnom=27`` and keeps ``temp=-10.15``, so the source is at 290 K at every corner. The tests read 0.0 dB on a through at 27 C and at -40 C, and a matched 3 dB attenuator at the circuit temperature reads 3.49 dB at 85 C and 2.56 dB at -40 C (``pytest tests/test_noise.py``).
 
 Planted Ls slip passes the S11 limit
 ------------------------------------
