@@ -13,15 +13,6 @@ vsupply vdd_ext 0 {vdd}
 xbench rf_in rf_out vdd_ext det_out harness test_from=0 test_to=0
 
 .control
-save all @n.xbench.xdut.xcore.xstage.xm1.nsg13_lv_nmos[gm] @n.xbench.xdut.xcore.xstage.xm1.nsg13_lv_nmos[gds]
-+ @n.xbench.xdut.xcore.xstage.xm2.nsg13_lv_nmos[gm] @n.xbench.xdut.xcore.xstage.xm2.nsg13_lv_nmos[gds]
-op
-let m1_gm_ms = @n.xbench.xdut.xcore.xstage.xm1.nsg13_lv_nmos[gm] * 1e3
-let m1_gds_ms = @n.xbench.xdut.xcore.xstage.xm1.nsg13_lv_nmos[gds] * 1e3
-let m2_gm_ms = @n.xbench.xdut.xcore.xstage.xm2.nsg13_lv_nmos[gm] * 1e3
-let m2_gds_ms = @n.xbench.xdut.xcore.xstage.xm2.nsg13_lv_nmos[gds] * 1e3
-print m1_gm_ms m1_gds_ms m2_gm_ms m2_gds_ms
-
 sp lin 239 0.1g 12g
 wrs2p sp_off.s2p
 alterparam harness test_from=1

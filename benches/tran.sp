@@ -14,10 +14,12 @@ vsupply vdd_ext 0 {vdd}
 xbench rf_in rf_out vdd_ext det_out harness bias_from=0 bias_to=1 bias_delay=20n
 
 .control
-save rf_out emf xbench.iref @n.xbench.xdut.xcore.xstage.xm1.nsg13_lv_nmos[ids]
+* m1's current is read in the series loss of ls, a schematic part, because the
+* extracted core renumbers its devices
+save rf_out emf xbench.iref @r.xbench.xdut.xls.rseries[i]
 tran 2p 1.1u 0 4p
 wrdata tran.dat v(rf_out) v(emf)
-let m1_current = @n.xbench.xdut.xcore.xstage.xm1.nsg13_lv_nmos[ids]
+let m1_current = @r.xbench.xdut.xls.rseries[i]
 meas tran iref_off_v find v(xbench.iref) at=1n
 meas tran m1_off find m1_current at=1n
 meas tran m1_on avg m1_current from=0.9u to=1u
