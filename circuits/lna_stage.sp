@@ -21,11 +21,4 @@ xbypass2 cas_gate vss cap_cmim w=41u l=41u
 xbypass3 cas_gate vss cap_cmim w=41u l=41u
 xbypass4 cas_gate vss cap_cmim w=41u l=41u
 
-* estimated wire loads, removed once the core is extracted
-cwire_in in vss 15f
-cwire_gate gate vss 15f
-cwire_src src vss 20f
-cwire_cascode cascode vss 15f
-cwire_drain drain vss 25f
-
 .ends lna_stage
