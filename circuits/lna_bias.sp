@@ -1,37 +1,73 @@
 .subckt lna_bias iref bias_en gate cas_gate det_bias vdd vss
 
-* reference unit, always on so iref is sunk in both states
-xref ref_drain iref ref_source vss sg13_lv_nmos w=10u l=0.13u ng=2   ; 1:50 copy of m1
-xref_degen ref_source vss vss rppd w=4u l=1.62u b=0                   ; 123 ohm, 50 x ls dc loss
-xref_cascode iref stack ref_drain vss sg13_lv_nmos w=5u l=0.13u ng=1 ; 1:50 copy of m2
-xref_cap iref vss cap_cmim w=26u l=26u                                ; 1 pf, holds iref at enable
+* iref input, on in both states
+* every sink is a stacked pair of l=2u devices on one gate, so the lower device runs at the
+* same vds in the input and in each copy, and no copy moves with its drain
+xin_top iref iref in_mid vss sg13_lv_nmos w=20u l=2u ng=5           ; 100 ua, the only path in power-down
+xin in_mid iref vss vss sg13_lv_nmos w=20u l=2u ng=5
 
-* copy of iref for the pmos mirror
-* it has no cascode, so its current never waits for the stack and the loop has no
-* zero-current state at power-up
-xcopy mirror iref copy_source vss sg13_lv_nmos w=5u l=0.13u ng=1     ; half of ref, 50 ua
-xcopy_degen copy_source vss vss rppd w=2u l=1.62u b=0                 ; 246 ohm
+* sink gates, opened in power-down
+xsink_pass_n iref bias_en sink_gate vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsink_pass_p iref enable_b sink_gate vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xsink_pull sink_gate enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* pmos mirror
-xp_diode mirror mirror vdd vdd sg13_lv_pmos w=80u l=1u ng=20          ; 50 ua
-xp_stack stack mirror vdd vdd sg13_lv_pmos w=160u l=1u ng=40          ; 100 ua
-xp_det det_source mirror vdd vdd sg13_lv_pmos w=16u l=1u ng=4         ; 10 ua
+* sink copies
+xn_mirror_top mirror sink_gate mirror_mid vss sg13_lv_nmos w=20u l=2u ng=5 ; 100 ua
+xn_mirror mirror_mid sink_gate vss vss sg13_lv_nmos w=20u l=2u ng=5
+xn_shift_top shift sink_gate shift_mid vss sg13_lv_nmos w=8u l=2u ng=2    ; 40 ua
+xn_shift shift_mid sink_gate vss vss sg13_lv_nmos w=8u l=2u ng=2
+xn_loop_top ref_gate sink_gate loop_mid vss sg13_lv_nmos w=8u l=2u ng=2   ; 40 ua
+xn_loop loop_mid sink_gate vss vss sg13_lv_nmos w=8u l=2u ng=2
+
+* pmos mirror, 2 ua/um
+* xp_cascode holds the diode's drain at ref_top's level, so xp_ref copies it at equal vds
+* and stays exact where it leaves saturation at 1.08 V
+xp_diode mirror_drain mirror vdd vdd sg13_lv_pmos w=50u l=1u ng=10  ; 100 ua
+xp_cascode mirror_drain shift mirror vdd sg13_lv_pmos w=25u l=0.5u ng=5 ; 2.5 x xloop, same density
+xp_ref ref_top mirror vdd vdd sg13_lv_pmos w=265u l=1u ng=53        ; 530 ua, 490 ua to the reference and 40 ua to xloop
+xp_stack stack mirror vdd vdd sg13_lv_pmos w=50u l=1u ng=10         ; 100 ua
+xp_det det_drain mirror vdd vdd sg13_lv_pmos w=5u l=1u ng=1          ; 10 ua
+xp_det_cascode det_drain shift det_bias vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 ; same density as xloop
+xp_off mirror bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* reference, 1:10 of m1
+* ten single-finger devices, because the kit draws its length error once per device
+xref1 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref2 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref3 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref4 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref5 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref6 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref7 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref8 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref9 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref10 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref_degen ref_source vss vss rppd w=20u l=1.62u b=0                ; 24.7 ohm, 10 x ls dc loss
+xref_cascode ref_top stack ref_drain vss sg13_lv_nmos w=25u l=0.13u ng=5 ; 1:10 of m2
+
+* replica drain
+* xloop holds ref_top one xshift_res drop below vdd, so the reference cascode's drain
+* follows vdd as m2's drain does; the drop is 0.3 V because xp_ref leaves saturation below it
+xshift_res vdd shift_top vss rppd w=1u l=28.6u b=0                   ; 7.5 kohm
+xshift_diode shift_top shift shift vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xloop ref_top shift ref_gate vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xloop_cap ref_gate vss cap_cmim w=58u l=58u                         ; 5 pf, dominant pole of the loop
+xref_pull ref_gate enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * cascode bias stack
 * stack sits one m2 vgs above the drain voltage wanted for m1 and the reference
 xstack_diode stack stack stack_source vss sg13_lv_nmos w=5u l=0.13u ng=1 ; m2 current density
 xstack_offset stack_source vss vss rppd w=1u l=10.9u b=0                  ; 2.9 kohm, sets m1 vds
-xstack_cap stack vss cap_cmim w=26u l=26u                                ; 1 pf, holds stack at enable
 
 * enable inverter
 xinv_p enable_b bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xinv_n enable_b bias_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * m1 gate feed
-xgate_pass_n iref bias_en gate_switched vss sg13_lv_nmos w=10u l=0.13u ng=1
-* the pmos sits in its own well tied to iref, because with the well at vdd the body
+xgate_pass_n ref_gate bias_en gate_switched vss sg13_lv_nmos w=10u l=0.13u ng=1
+* the pmos sits in its own well tied to ref_gate, because with the well at vdd the body
 * effect leaves the switch at about 10 kohm near mid-rail at ss, 1.08 V, -40 C
-xgate_pass_p iref enable_b gate_switched iref sg13_lv_pmos w=20u l=0.13u ng=1
+xgate_pass_p ref_gate enable_b gate_switched ref_gate sg13_lv_pmos w=20u l=0.13u ng=1
 xgate_pull gate_switched enable_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xgate_feed gate_switched gate vss rppd w=1u l=28.6u b=0               ; 7.5 kohm
 
@@ -41,8 +77,5 @@ xcas_pass_p stack enable_b cas_switched vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xcas_filter cas_switched cas_gate vss rppd w=0.5u l=17u b=0           ; 9 kohm
 xcas_cap cas_gate vss cap_cmim w=45u l=45u                            ; 3 pf, 1.4 mhz with the stage bypass
 xcas_pull cas_gate enable_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-
-* detector bias switch
-xdet_switch det_source enable_b det_bias vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 .ends lna_bias

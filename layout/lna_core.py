@@ -293,6 +293,475 @@ def draw_stage(top, pcell, x, y):
     return {net: (level, tuple(round(v, 3) for v in box)) for net, (level, box) in landings.items()}
 
 
+def draw_bias(top, pcell, x, y):
+    """draws lna_bias into gdstk cell `top` with its lower-left corner at (x, y)"""
+
+    # device sizes, in um
+    ref_units = 10                              # xref1 .. xref10, one 5 um finger each
+    ref_finger = 5.0
+    cascode_fingers = 5                         # xref_cascode
+    degen = (20.0, 1.62)                        # xref_degen w, l
+    stack_offset = (1.0, 10.9)                  # xstack_offset w, l
+    line_resistors = [                          # horizontal rppd: name, w, l, left net, right net
+        ("shift_res", 1.0, 28.6, "shift_top", "vdd"),
+        ("gate_feed", 1.0, 28.6, "gate_switched", "gate"),
+        ("cas_filter", 0.5, 17.0, "cas_switched", "cas_gate"),
+    ]
+    sink_finger, sink_length = 4.0, 2.0         # every l=2u sink, ng fingers of 4 um
+    # sink row, left to right: (group, unit) with unit "left", "full" or "right"
+    sink_units = [("in", "left"), ("mirror", "full"), ("in", "full"), ("shift", "full"),
+                  ("loop", "full"), ("in", "full"), ("mirror", "full"), ("mirror", "right")]
+    sink_nets = {                               # group: (middle node, drain, gate)
+        "in": ("in_mid", "iref", "iref"),
+        "mirror": ("mirror_mid", "mirror", "sink_gate"),
+        "shift": ("shift_mid", "shift", "sink_gate"),
+        "loop": ("loop_mid", "ref_gate", "sink_gate"),
+    }
+    mirror_finger, mirror_length = 5.0, 1.0     # common pmos row, one drain net per column pair
+    mirror_groups = {"mirror_drain": 10, "ref_top": 53, "stack": 10, "det_drain": 1}
+    # single devices, bottom row nmos and top row pmos: name, w, l, ng, drain, gate, source
+    switches_n = [
+        ("gate_pass_n", 10.0, 0.13, 1, "ref_gate", "bias_en", "gate_switched"),
+    ]
+    switches_n_right = [
+        ("sink_pass_n", 2.0, 0.13, 1, "iref", "bias_en", "sink_gate"),
+        ("sink_pull", 1.0, 0.13, 1, "sink_gate", "enable_b", "vss"),
+        ("ref_pull", 1.0, 0.13, 1, "ref_gate", "enable_b", "vss"),
+        ("inv_n", 0.5, 0.13, 1, "enable_b", "bias_en", "vss"),
+        ("gate_pull", 2.0, 0.13, 1, "gate_switched", "enable_b", "vss"),
+        ("cas_pass_n", 2.0, 0.13, 1, "stack", "bias_en", "cas_switched"),
+        ("cas_pull", 2.0, 0.13, 1, "cas_gate", "enable_b", "vss"),
+    ]
+    switches_p = [
+        ("p_cascode", 25.0, 0.5, 5, "mirror_drain", "shift", "mirror"),
+        ("shift_diode", 10.0, 0.5, 2, "shift", "shift", "shift_top"),
+        ("loop", 10.0, 0.5, 2, "ref_gate", "shift", "ref_top"),
+        ("p_det_cascode", 2.5, 0.5, 1, "det_bias", "shift", "det_drain"),
+        ("p_off", 1.0, 0.13, 1, "mirror", "bias_en", "vdd"),
+        ("sink_pass_p", 4.0, 0.13, 1, "iref", "enable_b", "sink_gate"),
+        ("inv_p", 1.0, 0.13, 1, "enable_b", "bias_en", "vdd"),
+        ("cas_pass_p", 4.0, 0.13, 1, "stack", "enable_b", "cas_switched"),
+    ]
+    gate_pass_p = ("gate_pass_p", 20.0, 0.13, 1, "ref_gate", "enable_b", "gate_switched")
+    caps = [("loop_cap", 58.0, "ref_gate"), ("cas_cap", 45.0, "cas_gate")]
+
+    # channel buses, bottom to top, with their widths
+    buses = [("vss", 2.0), ("sink_gate", 0.3), ("iref", 2.0), ("enable_b", 0.3), ("ref_gate", 0.3),
+             ("stack", 0.3), ("gate", 2.0), ("gate_switched", 0.3), ("cas_switched", 0.3),
+             ("cas_gate", 2.0), ("shift_top", 0.3), ("shift", 0.3), ("bias_en", 2.0), ("mirror", 0.3),
+             ("mirror_drain", 0.3), ("ref_top", 0.3), ("det_drain", 0.3), ("vdd", 2.0)]
+    landing_side = {"gate": "left", "cas_gate": "left", "iref": "right", "bias_en": "right",
+                    "vss": "right", "vdd": "right"}
+
+    m1, m2, m3, m4, m5, tm1 = METALS[:6]
+    v1, v2, v3 = VIAS[:3]
+
+    def box(layer, x0, y0, x1, y1):
+        rect(top, layer, x + x0, y + y0, x + x1, y + y1)
+
+    def place(cell, dx, dy, rotation=0):
+        top.add(gdstk.Reference(cell, (x + dx, y + dy), rotation=rotation))
+
+    def cuts(layer, x0, y0, x1, y1, size=0.19, space=0.22):
+        fill_cuts(top, layer, x + x0, y + y0, x + x1, y + y1, size, space)
+
+    def square(layer, cx, cy, half):
+        box(layer, cx - half, cy - half, cx + half, cy + half)
+
+    def pin(cx, cy):
+        """via1 on a metal1 column, with the column widened around it"""
+        box(m1, cx - 0.13, cy - 0.25, cx + 0.13, cy + 0.25)
+        square(v1, cx, cy, 0.095)
+        square(m2, cx, cy, 0.15)
+
+    # channel geometry
+    channel = 15.0
+    bus_y = {}
+    level = channel
+    for net, width in buses:
+        bus_y[net] = (level, level + width)
+        level += width + 0.3
+    channel_top = level
+    spans = {net: [] for net, _ in buses}
+    verticals = []
+
+    def free(px, y0, y1):
+        return all(abs(px - xb) >= 0.509 or y0 >= b1 + 0.21 or b0 >= y1 + 0.21 for _, xb, b0, b1 in verticals)
+
+    def tap(net, px, py, via2=True, pad=(0.15, 0.25)):
+        """metal3 from (px, py) to the net's channel bus, pad is the metal2 half width and half height"""
+        low, high = bus_y[net]
+        centre = (low + high) / 2
+        if via2:
+            box(m2, px - pad[0], py - pad[1], px + pad[0], py + pad[1])
+            square(v2, px, py, 0.095)
+        y0, y1 = sorted((py, centre))
+        box(m3, px - 0.15, y0 - 0.25, px + 0.15, y1 + 0.15 if y1 == centre else y1 + 0.25)
+        if y1 != centre:
+            box(m3, px - 0.15, y0 - 0.15, px + 0.15, y1 + 0.25)
+        square(v3, px, centre, 0.095)
+        spans[net] += [px - 0.25, px + 0.25]
+        verticals.append((net, px, y0 - 0.25, y1 + 0.25))
+
+    def gate_bar(fingers, length, dy, side):
+        """poly bar joining fingers (left edges) below (side -1) or above (side 1) the active at dy"""
+        low = dy - 0.62 if side < 0 else dy + 0.18
+        for fx in fingers:
+            left, right = (fx, fx + length) if length >= 0.3 else (fx + length / 2 - 0.15, fx + length / 2 + 0.15)
+            box(GATPOLY, left, low, right, low + 0.44)
+            cuts(CONT, left + 0.07, low + 0.14, right - 0.07, low + 0.30, 0.16, 0.18)
+        return low + 0.07, low + 0.37
+
+    escapes = []
+
+    def mos(kind, name, w, l, ng, drain, gate, source, dx, dy, up):
+        """one device with straps on metal2, its gate contacted below and taken out at the right"""
+        pitch = l + 0.38
+        finger = round(w / ng, 3)
+        cell = pcell("bias_" + name, kind, w=f"{w}u", l=f"{l}u", ng=str(ng))
+        place(cell, dx, dy)
+        width = pitch * ng + 0.3
+        columns = [dx + 0.15 + pitch * k for k in range(ng + 1)]
+        fingers = [dx + 0.34 + pitch * k for k in range(ng)]
+        band = gate_bar(fingers, l, dy, -1)
+        gate_x = dx + width + 0.45
+        box(m1, min(fingers[0], fingers[0] + l / 2 - 0.15), band[0], dx + width + 0.1, band[1])
+        square(v1, dx + width - 0.1, (band[0] + band[1]) / 2, 0.095)
+        box(m2, dx + width - 0.25, band[0], gate_x + 0.15, band[1])
+        tap(gate, gate_x, (band[0] + band[1]) / 2)
+
+        # drain on odd columns, source on even ones
+        near = dy + finger - 0.3 if up else dy + 0.3
+        far = dy + finger - 0.9 if up else dy + 0.9
+        if ng == 1:
+            far = near
+        pad = (0.3, 0.15) if ng > 1 else (0.15, 0.25)
+        shift = 0.0 if ng > 1 else 0.1
+        for net, first, level in ((drain, 1, near), (source, 0, far)):
+            own = columns[first::2]
+            for cx in own:
+                pin(cx, level)
+            if len(own) > 1:
+                box(m2, own[0] - 0.15, level - 0.15, own[-1] + 0.15, level + 0.15)
+            if net == "vss" and up:
+                box(m2, own[0] - 0.15, 0.3, own[0] + 0.15, level + 0.25)
+                square(v1, own[0], 0.55, 0.095)
+            elif net == "det_bias":
+                escapes.append((own[0], level))
+            else:
+                box(m2, own[0] - pad[0], level + shift - pad[1], own[0] + pad[0], level + shift + pad[1])
+                tap(net, own[0], level + shift, pad=pad)
+        return width
+
+    # reference row: ten 5 um units, gates joined below, dummies at both ends
+    rx, ry = 1.5, 2.0
+    ref_cell = pcell("bias_ref", "nmos", w=f"{ref_units * ref_finger:g}u", l="0.13u", ng=str(ref_units))
+    dummy_cell = pcell("bias_ref_dummy", "nmos", w=f"{ref_finger:g}u", l="0.13u", ng="1")
+    place(ref_cell, rx, ry)
+    ref_columns = [rx + 0.15 + 0.51 * k for k in range(ref_units + 1)]
+    ref_fingers = [rx + 0.34 + 0.51 * k for k in range(ref_units)]
+    box(GATPOLY, ref_fingers[0] - 0.085, ry - 0.62, ref_fingers[-1] + 0.215, ry - 0.18)
+    for fx in ref_fingers:
+        box(CONT, fx - 0.015, ry - 0.48, fx + 0.145, ry - 0.32)
+    box(m1, ref_fingers[0] - 0.085, ry - 0.55, ref_fingers[-1] + 0.215, ry - 0.25)
+    ref_row_right = rx + 0.51 * ref_units + 0.3
+    for dummy_x in (rx - 1.11, ref_row_right + 0.3):
+        place(dummy_cell, dummy_x, ry)
+        box(GATPOLY, dummy_x + 0.255, ry + ref_finger + 0.18, dummy_x + 0.555, ry + ref_finger + 0.62)
+        box(CONT, dummy_x + 0.325, ry + ref_finger + 0.32, dummy_x + 0.485, ry + ref_finger + 0.48)
+        box(m1, dummy_x + 0.07, ry + ref_finger - 0.1, dummy_x + 0.74, ry + ref_finger + 0.62)
+    box(m1, rx - 1.04, 0.5, rx - 0.88, ry)
+    box(m1, ref_row_right + 0.88, 0.5, ref_row_right + 1.04, ry)
+
+    # ref_gate out from the middle of the gate band
+    square(v1, ref_fingers[0] + 0.065, ry - 0.4, 0.095)
+    tap("ref_gate", ref_fingers[0] + 0.065, ry - 0.4)
+
+    # degeneration resistor on the right, ref_source plate over the lower half of the row
+    degen_x = ref_row_right + 1.04 + 0.6 + 2.23
+    place(pcell("bias_degen", "rppd", w=f"{degen[0]:g}u", l=f"{degen[1]:g}u", b="0"), degen_x, ry,
+          rotation=math.pi / 2)
+    plate = (ry + 0.3, ry + 2.3)
+    for cx in ref_columns[0::2]:
+        box(m1, cx - 0.13, plate[0], cx + 0.13, plate[1])
+        cuts(v1, cx - 0.095, plate[0] + 0.05, cx + 0.095, plate[1] - 0.05)
+    box(m2, rx, plate[0], degen_x - 1.75, plate[1])
+    cuts(v1, degen_x - 1.995, plate[0] + 0.05, degen_x - 1.805, plate[1] - 0.05)
+    box(m1, degen_x + 0.13, 0.5, degen_x + 0.43, ry + 0.1)
+
+    # reference cascode one pitch to the right, sources on the reference drains
+    cx0, cy = rx + 0.51, ry + ref_finger + 1.2
+    place(pcell("bias_cascode", "nmos", w=f"{cascode_fingers * ref_finger:g}u", l="0.13u",
+                ng=str(cascode_fingers)), cx0, cy)
+    cascode_columns = [cx0 + 0.15 + 0.51 * k for k in range(cascode_fingers + 1)]
+    for k, cx in enumerate(ref_columns[1::2]):
+        reach = cy if 2 * k < len(cascode_columns) else ry + ref_finger + 0.9
+        box(m1, cx - 0.08, ry + ref_finger, cx + 0.08, reach)
+        pin(cx, ry + ref_finger + 0.6)
+    box(m2, ref_columns[1] - 0.15, ry + ref_finger + 0.45, ref_columns[-2] + 0.15, ry + ref_finger + 0.75)
+
+    # stack diode beside the cascode on the same gate bar
+    sx = cx0 + 0.51 * (cascode_fingers + 2)
+    place(pcell("bias_stack_diode", "nmos", w=f"{ref_finger:g}u", l="0.13u", ng="1"), sx, cy)
+    stack_fingers = [cx0 + 0.34 + 0.51 * k for k in range(cascode_fingers)] + [sx + 0.34]
+    box(GATPOLY, stack_fingers[0] - 0.085, cy + ref_finger + 0.18, stack_fingers[-1] + 0.215, cy + ref_finger + 0.62)
+    for fx in stack_fingers:
+        box(CONT, fx - 0.015, cy + ref_finger + 0.32, fx + 0.145, cy + ref_finger + 0.48)
+    box(m1, stack_fingers[0] - 0.085, cy + ref_finger + 0.25, sx + 0.52, cy + ref_finger + 0.55)
+    box(m1, sx + 0.07, cy + ref_finger - 0.1, sx + 0.23, cy + ref_finger + 0.3)
+    square(v1, cascode_columns[3], cy + ref_finger + 0.4, 0.095)
+    tap("stack", cascode_columns[3], cy + ref_finger + 0.4)
+
+    # cascode drains to ref_top
+    for cx in cascode_columns[1::2]:
+        pin(cx, cy + 1.0)
+    box(m2, cascode_columns[1] - 0.15, cy + 0.85, cascode_columns[-1] + 0.15, cy + 1.15)
+    tap("ref_top", cascode_columns[1], cy + 1.0)
+
+    # offset resistor, stack_source at its top
+    ox = degen_x + 0.61 + 0.9
+    place(pcell("bias_stack_offset", "rppd", w=f"{stack_offset[0]:g}u", l=f"{stack_offset[1]:g}u", b="0"), ox, ry)
+    box(m1, ox + 0.02, 0.5, ox + stack_offset[0] - 0.02, ry - 0.13)
+    top_pad = ry + stack_offset[1] + 0.28
+    pin(sx + 0.66, cy + 3.5)
+    box(m2, sx + 0.51, cy + 3.35, ox + stack_offset[0] / 2 + 0.15, cy + 3.65)
+    box(m2, ox + stack_offset[0] / 2 - 0.15, cy + 3.35, ox + stack_offset[0] / 2 + 0.15, top_pad + 0.25)
+    square(v1, ox + stack_offset[0] / 2, top_pad, 0.095)
+
+    # gate feed switch
+    dx = ox + stack_offset[0] + 0.9
+    for name, w, l, ng, drain, gate, source in switches_n:
+        dx += mos("nmos", name, w, l, ng, drain, gate, source, dx, ry, True) + 1.6
+
+    # sink row: stacked l=2u pairs, units of four fingers between vss columns
+    pitch = sink_length + 0.38
+    columns, gates = [], []
+    for group, unit in sink_units:
+        middle, drain, gate = sink_nets[group]
+        if unit == "left":
+            columns += [drain, middle, "vss"]
+        elif unit == "full":
+            columns += [middle, drain, middle, "vss"]
+        else:
+            columns += [middle, drain]
+        gates += [gate] * (2 if unit != "full" else 4)
+    sink_x = dx + 4.0
+    sink_cell = pcell("bias_sinks", "nmos", w=f"{sink_finger * len(gates):g}u", l=f"{sink_length:g}u",
+                      ng=str(len(gates)))
+    place(sink_cell, sink_x, ry)
+    sink_width = pitch * len(gates) + 0.3
+    sink_dummy = pcell("bias_sink_dummy", "nmos", w=f"{sink_finger:g}u", l=f"{sink_length:g}u", ng="1")
+    for dummy_x in (sink_x - 0.42 - pitch - 0.3, sink_x + sink_width + 0.42):
+        place(sink_dummy, dummy_x, ry)
+        box(GATPOLY, dummy_x + 0.34, ry - 0.62, dummy_x + 0.34 + sink_length, ry - 0.18)
+        cuts(CONT, dummy_x + 0.41, ry - 0.48, dummy_x + 0.27 + sink_length, ry - 0.32, 0.16, 0.18)
+        box(m1, dummy_x + 0.07, ry - 0.55, dummy_x + pitch + 0.23, ry - 0.25)
+        box(m1, dummy_x + 0.07, 0.5, dummy_x + 0.23, ry)
+        box(m1, dummy_x + pitch + 0.07, ry - 0.55, dummy_x + pitch + 0.23, ry)
+
+    sink_columns = [sink_x + 0.15 + pitch * k for k in range(len(columns))]
+    sink_fingers = [sink_x + 0.34 + pitch * k for k in range(len(gates))]
+    lanes = {"vss": 0.35, "in_mid": 0.9, "mirror_mid": 1.45, "shift_mid": 2.0, "loop_mid": 2.0,
+             "iref": 2.55, "mirror": 3.1, "shift": 3.65, "ref_gate": 3.65}
+    for net, lane in lanes.items():
+        own = [c for c, n in zip(sink_columns, columns) if n == net]
+        for cx in own:
+            pin(cx, ry + lane)
+        box(m2, own[0] - 0.15, ry + lane - 0.15, own[-1] + 0.15, ry + lane + 0.15)
+    for cx in [c for c, n in zip(sink_columns, columns) if n == "vss"]:
+        box(m2, cx - 0.15, 0.3, cx + 0.15, ry + lanes["vss"])
+        square(v1, cx, 0.55, 0.095)
+
+    # iref gates below, joined to the iref drains; copies' gates above
+    iref_fingers = [f for f, g in zip(sink_fingers, gates) if g == "iref"]
+    copy_fingers = [f for f, g in zip(sink_fingers, gates) if g == "sink_gate"]
+    low = gate_bar(iref_fingers, sink_length, ry, -1)
+    iref_columns = [c for c, n in zip(sink_columns, columns) if n == "iref"]
+    box(m1, min(iref_fingers[0], iref_columns[0] - 0.08), low[0],
+        max(iref_fingers[-1] + sink_length, iref_columns[-1] + 0.08), low[1])
+    for cx in iref_columns:
+        box(m1, cx - 0.08, low[0], cx + 0.08, ry)
+    high = gate_bar(copy_fingers, sink_length, ry + sink_finger, 1)
+    box(m1, copy_fingers[0], high[0], copy_fingers[-1] + sink_length, high[1])
+
+    def first(net):
+        return next(c for c, n in zip(sink_columns, columns) if n == net)
+
+    tap("iref", first("iref"), ry + lanes["iref"], pad=(0.3, 0.15))
+    tap("mirror", first("mirror"), ry + lanes["mirror"], pad=(0.3, 0.15))
+    tap("shift", first("shift"), ry + lanes["shift"], pad=(0.3, 0.15))
+    tap("ref_gate", first("ref_gate"), ry + lanes["ref_gate"], pad=(0.3, 0.15))
+    sink_gate_x = copy_fingers[0] + sink_length / 2
+    box(m1, sink_gate_x - 0.15, high[0], sink_gate_x + 0.15, high[1])
+    square(v1, sink_gate_x, (high[0] + high[1]) / 2, 0.095)
+    tap("sink_gate", sink_gate_x, (high[0] + high[1]) / 2)
+
+    # switches right of the sink row
+    dx = sink_x + sink_width + 0.42 + pitch + 0.3 + 1.2
+    for name, w, l, ng, drain, gate, source in switches_n_right:
+        dx += mos("nmos", name, w, l, ng, drain, gate, source, dx, ry, True) + 1.2
+    bottom_right = dx
+
+    # resistor line above the sink row
+    ryl = ry + sink_finger + 1.6
+    rxl = sink_x + 1.0
+    while True:
+        ends, start = [], rxl
+        for name, w, l, left, right in line_resistors:
+            origin = start + l + 0.61
+            ends += [(left, origin - l - 0.28), (right, origin + 0.28)]
+            start = origin + 0.61 + 1.2
+        if all(free(px, ryl, sum(bus_y[net]) / 2) for net, px in ends):
+            break
+        rxl += 0.25
+    for name, w, l, left, right in line_resistors:
+        origin = rxl + l + 0.61
+        place(pcell("bias_" + name, "rppd", w=f"{w:g}u", l=f"{l:g}u", b="0"), origin, ryl, rotation=math.pi / 2)
+        for net, px in ((left, origin - l - 0.28), (right, origin + 0.28)):
+            square(v1, px, ryl + w / 2, 0.095)
+            tap(net, px, ryl + w / 2)
+        rxl = origin + 0.61 + 1.2
+
+    # top band: common pmos row interleaved, drains in pairs, single fingers at the ends
+    ty = channel_top + 1.3
+    mp = mirror_length + 0.38
+    pairs = [n for n, count in mirror_groups.items() for _ in range(count // 2)]
+    singles = [n for n, count in mirror_groups.items() if count % 2]
+    others = [n for n in pairs if n != "ref_top"]
+    main_pairs = [n for n in pairs if n == "ref_top"]
+    step = len(pairs) / max(1, len(others))
+    slots = {round(step * (k + 0.5)) for k in range(len(others))}
+    spread = [others.pop(0) if k in slots and others else main_pairs.pop() for k in range(len(pairs))]
+    drains = [singles[-1]] + spread + [singles[0]]
+    n_fingers = 2 * len(drains) - 2
+    px0 = 3.1
+    mirror_cell = pcell("bias_mirror", "pmos", w=f"{mirror_finger * n_fingers:g}u", l=f"{mirror_length:g}u",
+                        ng=str(n_fingers))
+    place(mirror_cell, px0, ty)
+    mcols = [px0 + 0.15 + mp * k for k in range(n_fingers + 1)]
+    mfingers = [px0 + 0.34 + mp * k for k in range(n_fingers)]
+    row_right = px0 + mp * n_fingers + 0.3
+    rail = ty + mirror_finger + 0.6
+
+    # sources up to the vdd rail, drains to lanes at the foot of the row
+    for cx in mcols[1::2]:
+        box(m1, cx - 0.08, ty + mirror_finger, cx + 0.08, rail + 0.2)
+    mlanes = {"det_drain": 0.3, "mirror_drain": 0.3, "stack": 0.85, "ref_top": 1.4}
+    for net, lane in mlanes.items():
+        own = [c for c, n in zip(mcols[0::2], drains) if n == net]
+        for cx in own:
+            pin(cx, ty + lane)
+        box(m2, own[0] - 0.15, ty + lane - 0.15, own[-1] + 0.15, ty + lane + 0.15)
+        tap(net, own[0], ty + lane, pad=(0.3, 0.15))
+
+    # gate band below, dummies at both ends with gate and columns on vdd
+    box(GATPOLY, mfingers[0], ty - 0.62, mfingers[-1] + mirror_length, ty - 0.18)
+    cuts(CONT, mfingers[0] + 0.07, ty - 0.48, mfingers[-1] + mirror_length - 0.07, ty - 0.32, 0.16, 0.18)
+    box(m1, mfingers[0], ty - 0.55, mfingers[-1] + mirror_length, ty - 0.25)
+    gate_pin = mfingers[len(mfingers) // 2] + 0.5
+    square(v1, gate_pin, ty - 0.4, 0.095)
+    tap("mirror", gate_pin, ty - 0.4)
+    mdummy = pcell("bias_mirror_dummy", "pmos", w=f"{mirror_finger:g}u", l=f"{mirror_length:g}u", ng="1")
+    for dummy_x in (px0 - 0.42 - mp - 0.3, row_right + 0.42):
+        place(mdummy, dummy_x, ty)
+        box(GATPOLY, dummy_x + 0.34, ty - 0.62, dummy_x + 0.34 + mirror_length, ty - 0.18)
+        cuts(CONT, dummy_x + 0.41, ty - 0.48, dummy_x + 0.27 + mirror_length, ty - 0.32, 0.16, 0.18)
+        box(m1, dummy_x + 0.07, ty - 0.55, dummy_x + mp + 0.23, ty - 0.25)
+        for cx in (dummy_x + 0.15, dummy_x + mp + 0.15):
+            box(m1, cx - 0.08, ty - 0.55, cx + 0.08, rail + 0.2)
+
+    box(PSD, px0 - 0.42 - mp - 0.3 - 0.18, ty - 0.3, row_right + 0.42 + mp + 0.3 + 0.18, ty + mirror_finger + 0.3)
+
+    # pmos switches and cascodes right of the row, in the same well
+    dx = row_right + 0.42 + mp + 0.3 + 1.5
+    for name, w, l, ng, drain, gate, source in switches_p:
+        dx += mos("pmos", name, w, l, ng, drain, gate, source, dx, ty, False) + 1.2
+    well_right = dx - 0.5
+
+    # well tie along the top of the row
+    well_left = px0 - 0.42 - mp - 0.3 - 0.6
+    tap_length = round(well_right - well_left - 0.6, 1)
+    place(pcell("bias_ntap", "ntap1", w="1u", l=f"{tap_length:g}u"), well_left + 0.3 + tap_length, rail - 0.1,
+          rotation=math.pi / 2)
+    box(m1, well_left + 0.38, rail - 0.02, well_left + 0.3 + tap_length - 0.08, rail + 0.82)
+    box(NWELL, well_left, ty - 0.31, well_right, rail + 1.24)
+    for px in (well_left + 0.6, row_right + 0.42 + mp / 2 + 0.15):
+        pin(px, rail + 0.4)
+        tap("vdd", px, rail + 0.4)
+
+    # gate feed pmos in its own well on ref_gate
+    name, w, l, ng, drain, gate, source = gate_pass_p
+    gx = well_right + 2.2
+    mos("pmos", name, w, l, ng, drain, gate, source, gx, ty, False)
+    own_tap = pcell("bias_gate_ntap", "ntap1", w="1u", l="3u")
+    place(own_tap, gx + 1.7, ty + 1.0)
+    box(NWELL, gx - 0.35, ty - 0.31, gx + 2.94, ty + w + 0.31)
+    pin(gx + 2.2, ty + 2.5)
+    tap("ref_gate", gx + 2.2, ty + 2.5)
+    block_width = gx + 4.0
+
+    # caps above the top band, each plate out through a tab at its foot
+    capy = rail + 1.24 + 4.0
+    cap_x = 1.6
+    for (name, size, net), vss_tab in zip(caps, (24.0, 20.0)):
+        place(pcell("bias_" + name, "cmim", w=f"{size:g}u", l=f"{size:g}u"), cap_x, capy)
+        tab = cap_x + 6.0
+        while not free(tab + 1.0, channel, capy):
+            tab += 0.5
+        box(tm1, tab, capy - 3.4, tab + 2.0, capy + 1.0)
+        via_stack(top, x + tab, y + capy - 3.4, x + tab + 2.0, y + capy - 1.4, 3, 6)
+        tap(net, tab + 1.0, capy - 2.4, via2=False)
+        tab = cap_x + vss_tab
+        while not free(tab + 1.0, channel, capy):
+            tab += 0.5
+        box(m5, tab, capy - 3.4, tab + 2.0, capy - 0.6)
+        via_stack(top, x + tab, y + capy - 3.4, x + tab + 2.0, y + capy - 1.4, 3, 5)
+        tap("vss", tab + 1.0, capy - 2.4, via2=False)
+        cap_x += size + 2.2
+    block_height = capy + max(size for _, size, _ in caps) + 1.2
+
+    # det_bias straight up to the top edge
+    ex, ey = escapes[0]
+    box(m2, ex - 0.15, ey - 0.25, ex + 0.15, ey + 0.25)
+    square(v2, ex, ey, 0.095)
+    box(m3, ex - 0.15, ey - 0.25, ex + 0.15, block_height)
+    box(m3, ex - 1.0, block_height - 2.0, ex + 1.0, block_height)
+    verticals.append(("det_bias", ex, ey - 0.25, block_height))
+
+    # vss from the substrate strip at both ends
+    ptap(top, x + 0.3, y + 0.3, x + block_width - 0.3, y + 0.8)
+    for px in (0.6, block_width - 0.6):
+        box(m2, px - 0.15, 0.3, px + 0.15, 0.8)
+        square(v1, px, 0.55, 0.095)
+        tap("vss", px, 0.55)
+
+    # buses, port nets out to their edge
+    landings = {}
+    for net, width in buses:
+        low, high = bus_y[net]
+        left, right = min(spans[net]), max(spans[net])
+        side = landing_side.get(net)
+        if side == "left":
+            left = 0.0
+            landings[net] = (4, (0.0, low, 2.0, high))
+        elif side == "right":
+            right = block_width
+            landings[net] = (4, (block_width - 2.0, low, block_width, high))
+        box(m4, left, low, right, high)
+    landings["det_bias"] = (3, (ex - 1.0, block_height - 2.0, ex + 1.0, block_height))
+
+    # metal3 verticals must not meet
+    for i, (net_a, xa, a0, a1) in enumerate(verticals):
+        for net_b, xb, b0, b1 in verticals[i + 1:]:
+            if net_a != net_b and abs(xa - xb) < 0.509 and a0 < b1 + 0.21 and b0 < a1 + 0.21:
+                print(f"lna_bias: metal3 clash {net_a} at {xa:.2f} and {net_b} at {xb:.2f}")
+
+    print("lna_bias: %.1f x %.1f um, ref_source plate %.2f ohm" % (
+        block_width, block_height, bus_resistance(2, degen_x - 1.75 - rx, plate[1] - plate[0])))
+    return {net: (level, (round(x + b[0], 3), round(y + b[1], 3), round(x + b[2], 3), round(y + b[3], 3)))
+            for net, (level, b) in landings.items()}
+
+
 def draw_detector(top, pcell, x, y):
     """draws lna_detector into gdstk cell `top` with its lower-left corner at (x, y)"""
 
@@ -547,10 +1016,23 @@ def main(gds_path, png_path):
     pcell = PcellMaker(library)
     top = library.new_cell("lna_core")
 
-    # blocks
+    # blocks: the bias to the right of m1 and m2, the detector above the drain
     stage = draw_stage(top, pcell, 0.0, 0.0)
+    bias = draw_bias(top, pcell, 219.2, 16.0)
     detector_x, detector_y = stage["drain"][1][0] - 6.0, stage["drain"][1][3] + 6.0
     detector = draw_detector(top, pcell, detector_x, detector_y)
+
+    # gate straight across, cas_gate with one jog
+    level, (x0, y0, x1, y1) = stage["gate"]
+    _, (bx0, by0, bx1, by1) = bias["gate"]
+    via_stack(top, x0, y0, x1, y1, level, 4)
+    wire(top, 4, x0, by0, bx1, by1)
+    level, (x0, y0, x1, y1) = stage["cas_gate"]
+    _, (bx0, by0, bx1, by1) = bias["cas_gate"]
+    via_stack(top, x0, y0, x1, y1, level, 4)
+    wire(top, 4, x0, y0, 219.2, y1)
+    wire(top, 4, 217.2, by0, 219.2, y1)
+    wire(top, 4, 217.2, by0, bx1, by1)
 
     # drain: stage to detector, and a strap out to the left for the tank
     sx0, sy0, sx1, sy1 = stage["drain"][1]
@@ -559,13 +1041,51 @@ def main(gds_path, png_path):
     via_stack(top, sx0 - 20.0, sy1 + 1.0, sx0, sy1 + 5.0, 4, 5)
     label(top, 5, sx0 - 19.0, sy1 + 3.0, "drain")
 
+    # det_bias over the top of the detector
+    _, (bx0, by0, bx1, by1) = bias["det_bias"]
+    _, (dx0, dy0, dx1, dy1) = detector["det_bias"]
+    route_y = detector_y + 54.0
+    wire(top, 3, bx0, by1, bx1, route_y + 2.0)
+    via_stack(top, bx0, route_y, bx1, route_y + 2.0, 3, 4)
+    wire(top, 4, dx1 + 0.5, route_y, bx1, route_y + 2.0)
+    wire(top, 4, dx1 + 0.5, dy0, dx1 + 2.5, route_y + 2.0)
+    wire(top, 4, dx0, dy0, dx1 + 2.5, dy1)
+
+    # vdd on metal5 around the right and over the top, into the landings on metal4
+    _, (bx0, by0, bx1, by1) = bias["vdd"]
+    _, (dx0, dy0, dx1, dy1) = detector["vdd"]
+    trunk_x, top_y = bx1 + 4.0, route_y + 6.0
+    wire(top, 4, bx0, by0, trunk_x + 3.0, by1)
+    via_stack(top, trunk_x, by0, trunk_x + 3.0, by1, 4, 5)
+    wire(top, 5, trunk_x, by0, trunk_x + 3.0, top_y + 3.0)
+    wire(top, 5, dx1 + 3.5, top_y, trunk_x + 3.0, top_y + 3.0)
+    wire(top, 5, dx1 + 3.5, dy0, dx1 + 5.5, top_y + 3.0)
+    via_stack(top, dx1 + 3.5, dy0, dx1 + 5.5, dy1, 4, 5)
+    wire(top, 4, dx0, dy0, dx1 + 5.5, dy1)
+    label(top, 5, trunk_x + 1.5, top_y + 1.5, "vdd")
+
+    # vss: stage, bias and detector on one trunk below the bias and up the gap
+    _, (bx0, by0, bx1, by1) = bias["vss"]
+    _, (sx0, sy0, sx1, sy1) = stage["vss"]
+    _, (dx0, dy0, dx1, dy1) = detector["vss"]
+    bottom_y = 10.0
+    wire(top, 4, bx0, by0, trunk_x - 2.0, by1)
+    wire(top, 4, trunk_x - 5.0, bottom_y, trunk_x - 2.0, by1)
+    wire(top, 4, 216.7, bottom_y, trunk_x - 2.0, bottom_y + 3.0)
+    wire(top, 4, 216.7, bottom_y, 218.7, sy1)
+    wire(top, 4, sx0, sy0, 218.7, sy1)
+    via_stack(top, 216.7, sy0, 218.7, sy1, 4, 5)
+    wire(top, 5, 216.7, sy0, 218.7, dy1)
+    via_stack(top, dx1 + 0.5, dy0, dx1 + 2.5, dy1, 4, 5)
+    wire(top, 5, dx1 + 0.5, dy0, 218.7, dy1)
+    wire(top, 4, dx0, dy0, dx1 + 2.5, dy1)
+    label(top, 4, trunk_x - 3.5, bottom_y + 1.5, "vss")
+
     # ports of the core on the blocks' own landings
-    for net in ("in", "src"):
-        level, (x0, y0, x1, y1) = stage[net]
-        label(top, level, (x0 + x1) / 2, (y0 + y1) / 2, net)
-    for net in ("test_en", "det_out"):
-        level, (x0, y0, x1, y1) = detector[net]
-        label(top, level, (x0 + x1) / 2, (y0 + y1) / 2, net)
+    for block, nets in ((stage, ("in", "src")), (bias, ("iref", "bias_en")), (detector, ("test_en", "det_out"))):
+        for net in nets:
+            level, (x0, y0, x1, y1) = block[net]
+            label(top, level, (x0 + x1) / 2, (y0 + y1) / 2, net)
 
     os.makedirs(os.path.dirname(gds_path) or ".", exist_ok=True)
     library.write_gds(gds_path)
