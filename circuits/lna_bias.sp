@@ -14,18 +14,17 @@ xsink_pull sink_gate enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * sink copies
 xn_mirror_top mirror sink_gate mirror_mid vss sg13_lv_nmos w=20u l=2u ng=5 ; 100 ua
 xn_mirror mirror_mid sink_gate vss vss sg13_lv_nmos w=20u l=2u ng=5
-xn_shift_top shift sink_gate shift_mid vss sg13_lv_nmos w=8u l=2u ng=2    ; 40 ua
-xn_shift shift_mid sink_gate vss vss sg13_lv_nmos w=8u l=2u ng=2
 xn_loop_top ref_gate sink_gate loop_mid vss sg13_lv_nmos w=8u l=2u ng=2   ; 40 ua
 xn_loop loop_mid sink_gate vss vss sg13_lv_nmos w=8u l=2u ng=2
 
 * pmos mirror, 2 ua/um
-* xp_cascode holds the diode's drain at ref_top's level, so xp_ref copies it at equal vds
-* and stays exact where it leaves saturation at 1.08 V
+* the cascodes on shift hold the diode's, xp_stack's and xp_det's drains at ref_top's level,
+* so every copy runs at xp_ref's vds and stays exact where it leaves saturation at 1.08 V
 xp_diode mirror_drain mirror vdd vdd sg13_lv_pmos w=50u l=1u ng=10  ; 100 ua
 xp_cascode mirror_drain shift mirror vdd sg13_lv_pmos w=25u l=0.5u ng=5 ; 2.5 x xloop, same density
 xp_ref ref_top mirror vdd vdd sg13_lv_pmos w=265u l=1u ng=53        ; 530 ua, 490 ua to the reference and 40 ua to xloop
-xp_stack stack mirror vdd vdd sg13_lv_pmos w=50u l=1u ng=10         ; 100 ua
+xp_stack stack_copy mirror vdd vdd sg13_lv_pmos w=50u l=1u ng=10    ; 100 ua
+xp_stack_cascode stack_copy shift stack_sense vdd sg13_lv_pmos w=25u l=0.5u ng=5 ; same density as xloop
 xp_det det_drain mirror vdd vdd sg13_lv_pmos w=5u l=1u ng=1          ; 10 ua
 xp_det_cascode det_drain shift det_bias vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 ; same density as xloop
 xp_off mirror bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -47,17 +46,29 @@ xref_cascode ref_top stack ref_drain vss sg13_lv_nmos w=25u l=0.13u ng=5 ; 1:10 
 
 * replica drain
 * xloop holds ref_top one xshift_res drop below vdd, so the reference cascode's drain
-* follows vdd as m2's drain does; the drop is 0.3 V because xp_ref leaves saturation below it
+* follows vdd as m2's drain does
+* xshift_bottom sets the leg current in place of a sink, because shift sits near 0.2 V at
+* 1.08 V, where no sink copy stays saturated
+* the drop grows from about 0.25 V at 1.08 V to 0.4 V at 1.32 V, which only moves the
+* common vds of the pmos copies
 xshift_res vdd shift_top vss rppd w=1u l=28.6u b=0                   ; 7.5 kohm
 xshift_diode shift_top shift shift vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xshift_bottom shift shift_bottom vss rppd w=1u l=17.2u b=0            ; 4.5 kohm
+xshift_switch shift_bottom bias_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xloop ref_top shift ref_gate vdd sg13_lv_pmos w=10u l=0.5u ng=2
 xloop_cap ref_gate vss cap_cmim w=58u l=58u                         ; 5 pf, dominant pole of the loop
 xref_pull ref_gate enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * cascode bias stack
 * stack sits one m2 vgs above the drain voltage wanted for m1 and the reference
-xstack_diode stack stack stack_source vss sg13_lv_nmos w=5u l=0.13u ng=1 ; m2 current density
-xstack_offset stack_source vss vss rppd w=1u l=10.9u b=0                  ; 2.9 kohm, sets m1 vds
+* a copy feeding stack directly has about 0.1 V at ss, 1.08 V and reads 12% low, so xp_stack
+* feeds the replica's drain instead and xstack_follower moves stack until the replica takes
+* all of it
+* xstack_feed only biases the follower and its current need not be exact
+xstack_replica stack_sense stack stack_source vss sg13_lv_nmos w=5u l=0.13u ng=1 ; m2 current density
+xstack_offset stack_source vss vss rppd w=1u l=9.4u b=0                   ; 2.5 kohm, sets m1 vds
+xstack_feed stack mirror vdd vdd sg13_lv_pmos w=30u l=1u ng=6       ; 45 to 65 ua
+xstack_follower vss stack_sense stack stack sg13_lv_pmos w=100u l=0.13u ng=20 ; own well, keeps its vsg below the replica's vgs less vdsat
 
 * enable inverter
 xinv_p enable_b bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
