@@ -148,58 +148,62 @@ def draw_stage(top, pcell, x, y):
     top_edge = y + 85.2
     m1_bottom, m1_top, m2_bottom = y + 33.0, y + 39.2, y + 50.1
 
-    # gate bands sit beside source stripes and the cascode gate band, never beside the
-    # cascode node, to keep wiring out of the gate-drain capacitance of m1
-    # each row: (active bottom, gate band below or above, net of even columns,
-    # net of lower stripe, net of upper stripe)
+    # each node leaves its fingers on its own side of the row, so no stripe of one node lies
+    # beside or over metal of the other. the m1 rows meet the cascode node in the gap between
+    # them, and m2 takes the cascode node below and the drain above.
+    # each row: (active bottom, gate band below or above, net of even columns, net of odd columns)
     rows = [
-        (m1_bottom, -1, "src", "src", "cascode"),
-        (m1_top, 1, "src", "cascode", "src"),
-        (m2_bottom, -1, "cascode", "cascode", "drain"),
+        (m1_bottom, -1, "src", "cascode"),
+        (m1_top, 1, "src", "cascode"),
+        (m2_bottom, -1, "cascode", "drain"),
     ]
+    columns = [rx + 0.15 + 0.51 * k for k in range(51)]
+
+    # m2's drain columns keep metal1 and contacts on their upper 2.1 um only. a full column
+    # beside each cascode column gave 26 fF of drain to cascode coupling within the device,
+    # enough to take k below 1.5, while the shorter contact row costs well under an ohm of drain
+    # resistance.
+    drain_contact_from = 2.9
+    cascode_cell = row_cell.copy("stage_row_cascode")
+    drain_columns = [(0.07 + 0.51 * k, 0.23 + 0.51 * k) for k in range(1, 51, 2)]
+
+    def on_drain_column(polygon):
+        (left, _), (right, _) = polygon.bounding_box()
+        return any(abs(left - low) < 1e-3 and abs(right - high) < 1e-3 for low, high in drain_columns)
+
+    trimmed = [polygon for polygon in cascode_cell.polygons
+               if (polygon.layer, polygon.datatype) in ((8, 0), (8, 2)) and on_drain_column(polygon)]
+    trimmed += [polygon for polygon in cascode_cell.polygons
+                if (polygon.layer, polygon.datatype) == CONT and on_drain_column(polygon)
+                and polygon.bounding_box()[0][1] < drain_contact_from]
+    cascode_cell.remove(*trimmed)
+    for low, high in drain_columns:
+        rect(cascode_cell, metal[1], low, drain_contact_from - 0.05, high, 5.0)
+    pcell.library.add(cascode_cell)
+    stripe_width = 2.5
+    source_stripes = [(m1_bottom, m1_bottom + stripe_width), (m1_top + 5.0 - stripe_width, m1_top + 5.0)]
     bands = []
-    source_stripes = []
-    for bottom, side, even_net, lower_net, upper_net in rows:
-        top.add(gdstk.Reference(row_cell, (rx, bottom)))
-        stripes = {lower_net: (bottom, bottom + 2.3), upper_net: (bottom + 2.7, bottom + 5.0)}
+    for bottom, side, even_net, odd_net in rows:
+        top.add(gdstk.Reference(cascode_cell if bottom == m2_bottom else row_cell, (rx, bottom)))
 
-        # fingers widened for via1
-        for k in range(51):
-            centre = rx + 0.15 + 0.51 * k
-            rect(top, metal[1], centre - 0.105, bottom, centre + 0.105, bottom + 5.0)
-            net = even_net if k % 2 == 0 else next(n for n in stripes if n != even_net)
-            low, high = stripes[net]
-            for i in range(5):
-                cut = low + 0.08 + 0.48 * i
-                rect(top, via[1], centre - 0.095, cut, centre + 0.095, cut + 0.19)
-
-        # stripes on metal2 to metal4, the cascode ones of m1 drawn later as one plate
-        for net, (low, high) in stripes.items():
-            if net == "cascode" and bottom != m2_bottom:
-                continue
-            if net == "src":
-                source_stripes.append((low, high))
-            for level in (2, 3, 4):
-                rect(top, metal[level], rx, low, rx + row_length, high)
-            for level in (2, 3):
-                fill_cuts(top, via[level], rx + 0.05, low + 0.05, rx + row_length - 0.05, high - 0.05,
-                          *VIA_RULES[level - 1][:2])
-
-        # gate bar and band
+        # gate bar, its metal1 band, and the upper levels kept 1.1 um off the source stripe
         if side < 0:
             bar, band = (bottom - 0.62, bottom - 0.18), (bottom - 2.7, bottom - 0.3)
-            band_cuts = (band[0], bottom - 0.75)
+            upper = (band[0], bottom - 1.1)
         else:
             bar, band = (bottom + 5.18, bottom + 5.62), (bottom + 5.3, bottom + 7.7)
-            band_cuts = (bottom + 5.75, band[1])
+            upper = (bottom + 6.1, band[1])
         rect(top, GATPOLY, rx + 0.255, bar[0], rx + 25.545, bar[1])
         for k in range(50):
             centre = rx + 0.405 + 0.51 * k
             rect(top, CONT, centre - 0.08, bar[0] + 0.14, centre + 0.08, bar[0] + 0.3)
-        rect(top, metal[1], rx + 0.2, band[0], rx + 25.6, band[1])
-        fill_cuts(top, via[1], rx + 0.25, band_cuts[0] + 0.05, rx + 25.55, band_cuts[1] - 0.05, 0.19, 0.29)
-        fill_cuts(top, via[2], rx + 0.25, band[0] + 0.05, rx + 25.55, band[1] - 0.05, 0.19, 0.29)
-        bands.append(band)
+        if bottom == m2_bottom:
+            rect(top, metal[1], rx - 1.3, band[0], rx + 27.1, band[1])
+        else:
+            rect(top, metal[1], rx + 0.2, band[0], rx + 25.6, band[1])
+            fill_cuts(top, via[1], rx + 0.25, upper[0] + 0.05, rx + 25.55, upper[1] - 0.05, 0.19, 0.29)
+            fill_cuts(top, via[2], rx + 0.25, upper[0] + 0.05, rx + 25.55, upper[1] - 0.05, 0.19, 0.29)
+        bands.append((band, upper))
 
         # dummies with gate, source and drain on vss
         for dummy_x in (rx - 1.11, rx + row_length + 0.3):
@@ -214,6 +218,29 @@ def draw_stage(top, pcell, x, y):
         rect(top, metal[1], cx + 4.0, bottom + 2.0, rx - 0.9, bottom + 3.0)
         rect(top, metal[1], rx + row_length + 0.9, bottom + 2.0, cx + 34.2, bottom + 3.0)
 
+    # source fingers: widened under the stripe for five via1 each
+    for index, (low, high) in enumerate(source_stripes):
+        for centre in columns[0::2]:
+            rect(top, metal[1], centre - 0.105, low, centre + 0.105, high)
+            fill_cuts(top, via[1], centre - 0.095, low + 0.05, centre + 0.095, high - 0.05, 0.19, 0.29)
+
+    # cascode fingers of m1: the odd columns run on through the gap between the rows
+    plate = (m1_bottom + 5.1, m1_top - 0.1)
+    for centre in columns[1::2]:
+        rect(top, metal[1], centre - 0.08, m1_bottom + 5.0, centre + 0.08, m1_top)
+        rect(top, metal[1], centre - 0.105, plate[0] + 0.305, centre + 0.105, plate[1] - 0.305)
+        fill_cuts(top, via[1], centre - 0.095, plate[0] + 0.355, centre + 0.095, plate[1] - 0.355, 0.19, 0.29)
+
+    # cascode fingers of m2: one via1 at the foot of each even column
+    for centre in columns[0::2]:
+        rect(top, metal[1], centre - 0.105, m2_bottom, centre + 0.105, m2_bottom + 0.3)
+        fill_cuts(top, via[1], centre - 0.095, m2_bottom + 0.05, centre + 0.095, m2_bottom + 0.24, 0.19, 0.29)
+
+    # drain fingers: one via1 each just above the active
+    for centre in columns[1::2]:
+        rect(top, metal[1], centre - 0.105, m2_bottom + 4.9, centre + 0.105, m2_bottom + 5.45)
+        fill_cuts(top, via[1], centre - 0.095, m2_bottom + 5.2, centre + 0.095, m2_bottom + 5.39, 0.19, 0.29)
+
     # substrate ring
     ring = (y + 27.0, y + 59.0)
     ptap(top, cx + 3.6, ring[0], cx + 4.6, ring[1])
@@ -222,51 +249,67 @@ def draw_stage(top, pcell, x, y):
         ptap(top, cx + 5.0, low, cx + 33.42, low + 1.0)
         rect(top, metal[1], cx + 3.6, low, cx + 34.82, low + 1.0)
 
-    # source: both stripes to metal5, out at the bottom on topmetal1 from the middle
+    # source: both stripes on metal2 to metal5, out at the bottom on topmetal1 from the middle
     for low, high in source_stripes:
-        rect(top, metal[5], rx, low, rx + row_length, high)
-        fill_cuts(top, via[4], rx + 0.05, low + 0.05, rx + row_length - 0.05, high - 0.05, 0.19, 0.29)
+        for level in (2, 3, 4, 5):
+            rect(top, metal[level], rx, low, rx + row_length, high)
+        for level in (2, 3, 4):
+            fill_cuts(top, via[level], rx + 0.05, low + 0.05, rx + row_length - 0.05, high - 0.05,
+                      *VIA_RULES[level - 1][:2])
         fill_cuts(top, via[5], middle - 3.58, low + 0.42, middle + 3.58, high - 0.42, 0.42, 0.42)
     rect(top, metal[6], middle - 4.0, y, middle + 4.0, source_stripes[1][1])
     via_stack(top, middle - 4.0, y, middle + 4.0, y + 3.0, 3, 6)
 
-    # cascode node: m1 plate between the rows, joined to m2 on topmetal1
-    plate = (m1_bottom + 2.7, m1_top + 2.3)
+    # cascode node: plate in the gap of the m1 rows, collector under m2, joined on topmetal1
     for level in (2, 3, 4, 5):
-        rect(top, metal[level], rx, plate[0], rx + row_length, plate[1])
+        rect(top, metal[level], rx + 0.05, plate[0], rx + row_length - 0.05, plate[1])
     for level in (2, 3, 4):
-        fill_cuts(top, via[level], rx + 0.05, plate[0] + 0.05, rx + row_length - 0.05, plate[1] - 0.05,
+        fill_cuts(top, via[level], rx + 0.1, plate[0] + 0.05, rx + row_length - 0.1, plate[1] - 0.05,
+                  *VIA_RULES[level - 1][:2])
+    collector = (m2_bottom - 2.2, m2_bottom + 0.3)
+    for level in (2, 3, 4):
+        rect(top, metal[level], rx + 0.05, collector[0], rx + row_length - 0.05, collector[1])
+    for level in (2, 3):
+        fill_cuts(top, via[level], rx + 0.1, collector[0] + 0.05, rx + row_length - 0.1, collector[1] - 0.05,
                   *VIA_RULES[level - 1][:2])
     for offset in (-8.0, 8.0):
         strap = (middle + offset - 1.5, middle + offset + 1.5)
-        fill_cuts(top, via[5], strap[0] + 0.42, plate[0] + 0.42, strap[1] - 0.42, plate[1] - 0.42, 0.42, 0.42)
-        via_stack(top, strap[0], m2_bottom, strap[1], m2_bottom + 2.3, 4, 6)
-        rect(top, metal[6], strap[0], plate[0], strap[1], m2_bottom + 2.3)
+        fill_cuts(top, via[5], strap[0] + 0.42, plate[0] + 0.1, strap[1] - 0.42, plate[1] - 0.1, 0.42, 0.42)
+        via_stack(top, strap[0], collector[0], strap[1], collector[1], 4, 6)
+        rect(top, metal[6], strap[0], plate[0] - 0.5, strap[1], collector[1])
 
-    # drain stripe and its exit to the top edge
-    drain = (m2_bottom + 2.7, m2_bottom + 5.0)
-    rect(top, metal[5], rx, drain[0], rx + row_length, drain[1])
-    fill_cuts(top, via[4], rx + 0.05, drain[0] + 0.05, rx + row_length - 0.05, drain[1] - 0.05, 0.19, 0.29)
+    # drain: collector above m2 and its exit to the top edge
+    drain = (m2_bottom + 5.15, m2_bottom + 7.45)
+    for level in (2, 3, 4, 5):
+        rect(top, metal[level], rx, drain[0], rx + row_length, drain[1])
+    for level in (2, 3, 4):
+        fill_cuts(top, via[level], rx + 0.05, drain[0] + 0.05, rx + row_length - 0.05, drain[1] - 0.05,
+                  *VIA_RULES[level - 1][:2])
     via_stack(top, middle - 3.0, drain[1] + 0.3, middle + 3.0, top_edge, 4, 5)
     rect(top, metal[4], middle - 3.0, drain[1], middle + 3.0, drain[1] + 0.3)
     rect(top, metal[5], middle - 3.0, drain[1], middle + 3.0, drain[1] + 0.3)
 
     # gate: bands to the right-hand landing, fed from the dc block at the middle
-    for low, high in bands[:2]:
+    gate_bands = [upper for band, upper in bands[:2]]
+    for low, high in gate_bands:
         for level in (2, 3):
             rect(top, metal[level], rx + 0.2, low, right, high)
         via_stack(top, cx, low, middle + 1.5, high, 4, 5)
         fill_cuts(top, via[3], middle - 1.45, low + 0.05, middle + 1.45, high - 0.05, 0.19, 0.29)
     for level in (2, 3):
-        rect(top, metal[level], right - 3.0, bands[0][0], right, bands[1][1])
+        rect(top, metal[level], right - 3.0, gate_bands[0][0], right, gate_bands[1][1])
     for level in (4, 5):
-        rect(top, metal[level], cx, bands[0][1], cx + 3.0, bands[1][0])
-    rect(top, metal[5], x + 176.0, bands[0][0], cx + 3.0, y + 42.2)
+        rect(top, metal[level], cx, gate_bands[0][1], cx + 3.0, gate_bands[1][0])
+    rect(top, metal[5], x + 176.0, gate_bands[0][0], cx + 3.0, y + 42.2)
 
-    # cascode gate: band to the right-hand landing and to the bypass top plates
-    low, high = bands[2]
-    for level in (2, 3):
-        rect(top, metal[level], cx, low, right, high)
+    # cascode gate: metal1 band past the dummies, out on metal2 at both ends, clear of the
+    # cascode collector above it
+    low, high = bands[2][0]
+    fill_cuts(top, via[1], rx - 1.25, low + 0.05, rx - 0.3, high - 0.05, 0.19, 0.29)
+    fill_cuts(top, via[1], rx + 26.1, low + 0.05, rx + 27.05, high - 0.05, 0.19, 0.29)
+    rect(top, metal[2], cx, low, rx - 0.25, high)
+    rect(top, metal[2], rx + 26.05, low, right, high)
+    via_stack(top, right - 3.0, low, right, high, 2, 3)
     via_stack(top, cx, low, cx + 3.0, high, 2, 6)
     rect(top, metal[6], x + 175.5, low, cx + 3.0, high)
 
@@ -278,8 +321,7 @@ def draw_stage(top, pcell, x, y):
     rect(top, metal[1], cx + 34.0, ring[0], right, ring[0] + 1.0)
 
     # source bus: each row's stripe is fed from its middle on four levels
-    width = source_stripes[0][1] - source_stripes[0][0]
-    conductance = sum(1 / bus_resistance(level, row_length / 2, width) for level in (2, 3, 4, 5))
+    conductance = sum(1 / bus_resistance(level, row_length / 2, stripe_width) for level in (2, 3, 4, 5))
     print(f"source bus resistance = {1 / conductance:.3f} ohm")
 
     landings = {
