@@ -343,24 +343,24 @@ def draw_bias(top, pcell, x, y):
     ref_finger = 5.0
     cascode_fingers = 5                         # xref_cascode
     degen = (20.0, 1.62)                        # xref_degen w, l
-    stack_offset = (1.0, 10.9)                  # xstack_offset w, l
+    stack_offset = (1.0, 9.4)                   # xstack_offset w, l
     line_resistors = [                          # horizontal rppd: name, w, l, left net, right net
         ("shift_res", 1.0, 28.6, "shift_top", "vdd"),
+        ("shift_bottom", 1.0, 17.2, "shift", "shift_bottom"),
         ("gate_feed", 1.0, 28.6, "gate_switched", "gate"),
         ("cas_filter", 0.5, 17.0, "cas_switched", "cas_gate"),
     ]
     sink_finger, sink_length = 4.0, 2.0         # every l=2u sink, ng fingers of 4 um
     # sink row, left to right: (group, unit) with unit "left", "full" or "right"
-    sink_units = [("in", "left"), ("mirror", "full"), ("in", "full"), ("shift", "full"),
-                  ("loop", "full"), ("in", "full"), ("mirror", "full"), ("mirror", "right")]
+    sink_units = [("in", "left"), ("mirror", "full"), ("in", "full"), ("loop", "full"),
+                  ("in", "full"), ("mirror", "full"), ("mirror", "right")]
     sink_nets = {                               # group: (middle node, drain, gate)
         "in": ("in_mid", "iref", "iref"),
         "mirror": ("mirror_mid", "mirror", "sink_gate"),
-        "shift": ("shift_mid", "shift", "sink_gate"),
         "loop": ("loop_mid", "ref_gate", "sink_gate"),
     }
     mirror_finger, mirror_length = 5.0, 1.0     # common pmos row, one drain net per column pair
-    mirror_groups = {"mirror_drain": 10, "ref_top": 53, "stack": 10, "det_drain": 1}
+    mirror_groups = {"mirror_drain": 10, "ref_top": 53, "stack_copy": 10, "stack": 6, "det_drain": 1}
     # single devices, bottom row nmos and top row pmos: name, w, l, ng, drain, gate, source
     switches_n = [
         ("gate_pass_n", 10.0, 0.13, 1, "ref_gate", "bias_en", "gate_switched"),
@@ -373,9 +373,11 @@ def draw_bias(top, pcell, x, y):
         ("gate_pull", 2.0, 0.13, 1, "gate_switched", "enable_b", "vss"),
         ("cas_pass_n", 2.0, 0.13, 1, "stack", "bias_en", "cas_switched"),
         ("cas_pull", 2.0, 0.13, 1, "cas_gate", "enable_b", "vss"),
+        ("shift_switch", 2.0, 0.13, 1, "shift_bottom", "bias_en", "vss"),
     ]
     switches_p = [
         ("p_cascode", 25.0, 0.5, 5, "mirror_drain", "shift", "mirror"),
+        ("p_stack_cascode", 25.0, 0.5, 5, "stack_copy", "shift", "stack_sense"),
         ("shift_diode", 10.0, 0.5, 2, "shift", "shift", "shift_top"),
         ("loop", 10.0, 0.5, 2, "ref_gate", "shift", "ref_top"),
         ("p_det_cascode", 2.5, 0.5, 1, "det_bias", "shift", "det_drain"),
@@ -385,13 +387,15 @@ def draw_bias(top, pcell, x, y):
         ("cas_pass_p", 4.0, 0.13, 1, "stack", "enable_b", "cas_switched"),
     ]
     gate_pass_p = ("gate_pass_p", 20.0, 0.13, 1, "ref_gate", "enable_b", "gate_switched")
+    follower = ("stack_follower", 100.0, 0.13, 20, "vss", "stack_sense", "stack")
     caps = [("loop_cap", 58.0, "ref_gate"), ("cas_cap", 45.0, "cas_gate")]
 
     # channel buses, bottom to top, with their widths
     buses = [("vss", 2.0), ("sink_gate", 0.3), ("iref", 2.0), ("enable_b", 0.3), ("ref_gate", 0.3),
              ("stack", 0.3), ("gate", 2.0), ("gate_switched", 0.3), ("cas_switched", 0.3),
              ("cas_gate", 2.0), ("shift_top", 0.3), ("shift", 0.3), ("bias_en", 2.0), ("mirror", 0.3),
-             ("mirror_drain", 0.3), ("ref_top", 0.3), ("det_drain", 0.3), ("vdd", 2.0)]
+             ("mirror_drain", 0.3), ("ref_top", 0.3), ("det_drain", 0.3), ("vdd", 2.0),
+             ("stack_copy", 0.3), ("stack_sense", 0.3), ("shift_bottom", 0.3)]
     landing_side = {"gate": "left", "cas_gate": "left", "iref": "right", "bias_en": "right",
                     "vss": "right", "vdd": "right"}
 
@@ -542,17 +546,27 @@ def draw_bias(top, pcell, x, y):
         pin(cx, ry + ref_finger + 0.6)
     box(m2, ref_columns[1] - 0.15, ry + ref_finger + 0.45, ref_columns[-2] + 0.15, ry + ref_finger + 0.75)
 
-    # stack diode beside the cascode on the same gate bar
+    # stack replica beside the cascode on the same gate bar
     sx = cx0 + 0.51 * (cascode_fingers + 2)
-    place(pcell("bias_stack_diode", "nmos", w=f"{ref_finger:g}u", l="0.13u", ng="1"), sx, cy)
+    place(pcell("bias_stack_replica", "nmos", w=f"{ref_finger:g}u", l="0.13u", ng="1"), sx, cy)
     stack_fingers = [cx0 + 0.34 + 0.51 * k for k in range(cascode_fingers)] + [sx + 0.34]
     box(GATPOLY, stack_fingers[0] - 0.085, cy + ref_finger + 0.18, stack_fingers[-1] + 0.215, cy + ref_finger + 0.62)
     for fx in stack_fingers:
         box(CONT, fx - 0.015, cy + ref_finger + 0.32, fx + 0.145, cy + ref_finger + 0.48)
     box(m1, stack_fingers[0] - 0.085, cy + ref_finger + 0.25, sx + 0.52, cy + ref_finger + 0.55)
-    box(m1, sx + 0.07, cy + ref_finger - 0.1, sx + 0.23, cy + ref_finger + 0.3)
     square(v1, cascode_columns[3], cy + ref_finger + 0.4, 0.095)
     tap("stack", cascode_columns[3], cy + ref_finger + 0.4)
+    replica_drain = (sx + 0.15, cy + 2.0)
+    pin(*replica_drain)
+
+    # cascode row dummies, each over a reference dummy and tied down to it
+    for dummy_x in (cx0 - 1.11, sx + 1.11):
+        place(dummy_cell, dummy_x, cy)
+        box(GATPOLY, dummy_x + 0.255, cy + ref_finger + 0.18, dummy_x + 0.555, cy + ref_finger + 0.62)
+        box(CONT, dummy_x + 0.325, cy + ref_finger + 0.32, dummy_x + 0.485, cy + ref_finger + 0.48)
+        box(m1, dummy_x + 0.07, cy + ref_finger - 0.1, dummy_x + 0.74, cy + ref_finger + 0.62)
+    box(m1, cx0 - 1.04, ry + ref_finger + 0.5, cx0 - 0.88, cy + 0.3)
+    box(m1, sx + 1.11 + 0.58, ry + ref_finger + 0.5, sx + 1.11 + 0.74, cy + 0.3)
 
     # cascode drains to ref_top
     for cx in cascode_columns[1::2]:
@@ -567,7 +581,8 @@ def draw_bias(top, pcell, x, y):
     top_pad = ry + stack_offset[1] + 0.28
     pin(sx + 0.66, cy + 3.5)
     box(m2, sx + 0.51, cy + 3.35, ox + stack_offset[0] / 2 + 0.15, cy + 3.65)
-    box(m2, ox + stack_offset[0] / 2 - 0.15, cy + 3.35, ox + stack_offset[0] / 2 + 0.15, top_pad + 0.25)
+    box(m2, ox + stack_offset[0] / 2 - 0.15, min(cy + 3.35, top_pad - 0.25), ox + stack_offset[0] / 2 + 0.15,
+        max(cy + 3.65, top_pad + 0.25))
     square(v1, ox + stack_offset[0] / 2, top_pad, 0.095)
 
     # gate feed switch
@@ -603,8 +618,8 @@ def draw_bias(top, pcell, x, y):
 
     sink_columns = [sink_x + 0.15 + pitch * k for k in range(len(columns))]
     sink_fingers = [sink_x + 0.34 + pitch * k for k in range(len(gates))]
-    lanes = {"vss": 0.35, "in_mid": 0.9, "mirror_mid": 1.45, "shift_mid": 2.0, "loop_mid": 2.0,
-             "iref": 2.55, "mirror": 3.1, "shift": 3.65, "ref_gate": 3.65}
+    lanes = {"vss": 0.35, "in_mid": 0.9, "mirror_mid": 1.45, "loop_mid": 2.0,
+             "iref": 2.55, "mirror": 3.1, "ref_gate": 3.65}
     for net, lane in lanes.items():
         own = [c for c, n in zip(sink_columns, columns) if n == net]
         for cx in own:
@@ -631,7 +646,6 @@ def draw_bias(top, pcell, x, y):
 
     tap("iref", first("iref"), ry + lanes["iref"], pad=(0.3, 0.15))
     tap("mirror", first("mirror"), ry + lanes["mirror"], pad=(0.3, 0.15))
-    tap("shift", first("shift"), ry + lanes["shift"], pad=(0.3, 0.15))
     tap("ref_gate", first("ref_gate"), ry + lanes["ref_gate"], pad=(0.3, 0.15))
     sink_gate_x = copy_fingers[0] + sink_length / 2
     box(m1, sink_gate_x - 0.15, high[0], sink_gate_x + 0.15, high[1])
@@ -669,7 +683,11 @@ def draw_bias(top, pcell, x, y):
     mp = mirror_length + 0.38
     pairs = [n for n, count in mirror_groups.items() for _ in range(count // 2)]
     singles = [n for n, count in mirror_groups.items() if count % 2]
-    others = [n for n in pairs if n != "ref_top"]
+    # the smaller copies take turns, so xp_diode and xp_stack spread alike
+    queues = [[n] * (mirror_groups[n] // 2) for n in mirror_groups if n != "ref_top"]
+    others = []
+    while any(queues):
+        others += [queue.pop() for queue in queues if queue]
     main_pairs = [n for n in pairs if n == "ref_top"]
     step = len(pairs) / max(1, len(others))
     slots = {round(step * (k + 0.5)) for k in range(len(others))}
@@ -688,7 +706,7 @@ def draw_bias(top, pcell, x, y):
     # sources up to the vdd rail, drains to lanes at the foot of the row
     for cx in mcols[1::2]:
         box(m1, cx - 0.08, ty + mirror_finger, cx + 0.08, rail + 0.2)
-    mlanes = {"det_drain": 0.3, "mirror_drain": 0.3, "stack": 0.85, "ref_top": 1.4}
+    mlanes = {"det_drain": 0.3, "mirror_drain": 0.3, "stack_copy": 0.85, "stack": 1.4, "ref_top": 1.95}
     for net, lane in mlanes.items():
         own = [c for c, n in zip(mcols[0::2], drains) if n == net]
         for cx in own:
@@ -741,6 +759,34 @@ def draw_bias(top, pcell, x, y):
     pin(gx + 2.2, ty + 2.5)
     tap("ref_gate", gx + 2.2, ty + 2.5)
     block_width = gx + 4.0
+
+    # stack follower right of the caps, above the row, in its own well on stack
+    name, w, l, ng, drain, gate, source = follower
+    finger = w / ng
+    width = 0.51 * ng + 0.3
+    fy = rail + 1.24 + 1.9 + 0.31
+    fx = 1.6 + sum(size + 2.2 for _, size, _ in caps) + 1.0
+    ex = escapes[0][0]
+    while not (all(free(px, channel, fy + 1.0) for px in (fx + 0.15, fx + 0.66, fx + width + 0.45))
+               and (fx + width + 1.0 < ex - 0.6 or fx > ex + 0.6)):
+        fx += 0.25
+    mos("pmos", name, w, l, ng, drain, gate, source, fx, fy, False)
+    tap_y = fy + finger + 0.5
+    follower_tap = round(width - 0.2, 1)
+    place(pcell("bias_follower_ntap", "ntap1", w="1u", l=f"{follower_tap:g}u"), fx + 0.1 + follower_tap, tap_y,
+          rotation=math.pi / 2)
+    box(m1, fx + 0.18, tap_y + 0.08, fx + 0.1 + follower_tap - 0.08, tap_y + 0.92)
+    for k in range(0, ng + 1, 2):
+        cx = fx + 0.15 + 0.51 * k
+        box(m1, cx - 0.08, fy + finger, cx + 0.08, tap_y + 0.3)
+    box(NWELL, fx - 0.4, fy - 0.31, fx + width + 0.4, tap_y + 1.31)
+
+    # replica drain out to the right, clear of the row's verticals
+    px, py = replica_drain
+    while not free(px + 0.35, py, bus_y["stack_sense"][1]):
+        px += 0.05
+    box(m2, replica_drain[0] - 0.15, py - 0.15, px + 0.5, py + 0.15)
+    tap("stack_sense", px + 0.35, py)
 
     # caps above the top band, each plate out through a tab at its foot
     capy = rail + 1.24 + 4.0
