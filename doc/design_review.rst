@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings and their failing cases below are those of the project's design review of the plan, held before any circuit existed; each failing case was worked out from the plan's figures, not simulated here. The plan was changed to fix each one. No requirement was eased. The last column names the bench figure or test that now covers the finding. Figures from a bench are printed at every corner unless the column says otherwise.
+Findings R1 to R8 come from the design review of the plan, held before any circuit existed, and R9 to R13 from its second round, after the first cut, on the corners, the power-down and the layout. Each failing case was worked out from the plan's figures or the first cut's runs by the reviewer, not simulated here, except where the row says so. The plan was changed to fix each one. No requirement was eased. The last column names the bench figure or test that now covers the finding. Figures from a bench are printed at every corner unless the column says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -52,3 +52,28 @@ The findings and their failing cases below are those of the project's design rev
      - minor
      - The noise testbench has a noiseless load and a source held at 290 K.
      - ``tests/test_noise.py``: a through reads 0.0 dB (also at -40 C) and a matched 3 dB pad reads 3.0 dB
+   * - R9
+     - The power-down as first planned steered the reference cascode's gate low with the replica stack off, so iref had no path and rose above the rail, and with the gate feed opened there was no DC path at all.
+     - blocking
+     - iref enters a long NMOS input diode that stays on in power-down and is its only path there. The 1:10 reference, its cascode, the mirrors and the stack are all off, the gate feed opens with a series switch, and M1's gate and cas_gate are pulled low on their own side. This differs from the plan, in which the reference unit and its cascode sink iref, because the redesign (R12) feeds the reference from iref through long devices.
+     - ``enable.iref_on_v``, ``enable.iref_off_v`` and their headroom below vdd_ext, ``enable.off_current_na`` at most 10 uA, ``enable.m1_peak_ma`` and ``enable.settle_us`` after bias_en rises again; ``bias.iref_off_v``
+   * - R10
+     - The claim was that ngspice holds a resistor's temp as absolute, so the noise source sat at the circuit temperature. Refuted by the reviewer's own simulation: the offset is from TNOM.
+     - refuted
+     - Every noise deck sets ``.options tnom=27``, so temp=-10.15 holds the source at 290 K at every corner.
+     - ``tests/test_noise.py``: a matched 3 dB attenuator at the circuit temperature reads 3.49 dB at 85 C and 2.56 dB at -40 C
+   * - R11
+     - At ff, 85 C and wcs, M2's drain follows vdd while the reference cascode's drain sat at the iref pin, and the stage's output conductance turned the 0.4 to 0.7 V difference into 5.26 to 5.42 mA.
+     - serious
+     - The reference cascode's drain is held one resistor drop below vdd by a loop, so it follows vdd as M2's drain does. The current and supply-sweep rows hold at every corner.
+     - ``bias.m1_current_ma`` and ``bias.m1_supply_error_pct`` at every corner, ``bias.ref_cascode_margin_mv`` at least 50 mV, ``loop.loop_settle_us`` for the loop's step response
+   * - R12
+     - A 10 um reference unit has a current sigma of 3.5 to 4.6% against M1, so ten seeds rarely all fall within 5%.
+     - serious
+     - A 1:10 reference of ten single M1 fingers at 490 uA, fed from iref through l=2 um sinks and l=1 um PMOS mirrors, sized from the kit's mismatch library (NMOS threshold 3.9 mV um).
+     - ``bias.m1_current_ma`` over ten mismatch seeds at tt, on the extracted core
+   * - R13
+     - A 100-finger row tapped at one end has 1.1 to 1.9 ohm of source bus, which costs 2.6 to 4.5% of the current, and the capacitance-only extraction cannot show it.
+     - serious
+     - M1's source and gate are taken from the middle of its rows on stacked Metal2 to Metal5.
+     - the layout script prints the source-bus estimate from the drawn widths, below 0.2 ohm (``make layout``)

@@ -40,4 +40,25 @@ The bias testbench deck that ``signoff sim`` wrote for ff_cold was copied to a r
 
 Cause: the reference is diode connected through its cascode, so the cascode's Vds is the reference gate voltage less the copy of M1's drain voltage, which leaves it a margin of about one threshold less M1's Vds. The threshold falls at ff and 85 C, and the cascode drops into triode. Its larger Vgs then pulls the reference drain below M1's drain, and the mirror runs high. rppd at res_wcs and 85 C also lifts the reference's source drop above the fixed series loss of the spiral model, which adds to the error.
 
-Fix: not made yet; it comes with the crossings in the pending list. The planned fix closes the reference loop through a source follower, so the cascode drain sits one Vgs above the reference gate, and keeps the rppd drop small against M1's Vgs. No attempt at this limit has been run yet, so none is recorded.
+Fix: lna_bias was redesigned (section Bias redesign below). The reference is now a 1:10 unit of ten M1 fingers fed by a PMOS mirror, and its cascode's drain is held by a loop one resistor drop below vdd, so it follows vdd as M2's drain does. Its cascode keeps 282 to 453 mV above Vdsat, and M1's current stays within 4.86 to 5.08 mA and within 3.9% of 5 mA over supply at the five corners of the sign-off, ff_hot included (``signoff sim`` of bias at each corner on the schematic, run folders of the redesign).
+
+Bias redesign
+-------------
+
+The redesign met these failures on the way, each seen in ``signoff sim`` of bias, startup or enable on the schematic at the corner named.
+
+Reference current rose with supply. With the replica drain in place, the supply sweep still read 5.5% at tt. The PMOS copy that feeds the reference ran at 0.24 to 0.29 V of Vsd, below saturation. A PMOS cascode now holds the mirror diode's drain at the reference drain's level, so the copy runs at its reference's Vds, and the sweep reads 2.3%.
+
+Sink mirror moved with the supply. A single l=2 um NMOS copy that feeds the PMOS diode moved 2.5% over the supply range at tt. Each sink is now a stacked pair of l=2 um devices on one gate, whose lower device runs at the same Vds in the input and in every copy.
+
+Detector copy 7% high. The 10 uA copy ran at about 0.8 V of Vsd against the diode's 0.27 V and read 10.7 uA. It now has a cascode on the same gate as the loop device and reads 10.1 uA.
+
+Shift sink starved at 1.08 V. The 40 uA sink of the shift leg read 30.6, 32.5 and 34.7 uA at ss_hot, ss_cold and ff_hot, because its drain sits at 0.16 to 0.24 V, below what the stacked sink needs. The leg current is now set by a 4.5 kohm rppd with an enable switch. Its value need not be exact, because every PMOS cascode on the shift gate runs at matched density.
+
+Stack copy in triode. The 100 uA copy that feeds the cascode-gate stack read 87.4 to 107.1 uA, because the stack sits within about 0.1 V of vdd at ss and 1.08 V. The copy now feeds the replica's drain through a cascode, and a PMOS follower moves the stack until the replica takes all of the copy's current. The copy reads 98.1 to 103.8 uA.
+
+Turn-on overshoot of the first servo. With a 20 uA feed to the follower, M1 peaked at 6.29 mA at tt and 8.49 mA at ff_cold after bias_en rose (enable testbench). The feed could not charge the cascode filter fast enough, and the reference loop drove its gate to the rail. The feed is now about 60 uA with a wider follower, and the peak equals the settled value at every corner.
+
+Replica in triode. With a 20 um by 0.5 um follower, its Vsg was about 0.5 V and the replica sat below Vdsat (Vds 0.14 V against 0.20 V at tt). The follower is now a wide, short device in its own well tied to the stack.
+
+Bias deck lost its operating point. The bias testbench still probed the removed net shift_mid, which ngspice created as a floating node, and every figure of the run was lost. The probes follow the netlist now.

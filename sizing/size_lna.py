@@ -39,16 +39,27 @@ design = {
     "pad": 100e-15,
     "mixer": 150e-15,
     "lout": 3.0e-9,
+    "ls": 0.59e-9,
     "tap": (20e-6) ** 2 * MIM_DENSITY,
     "feed_filter": 14 * (70e-6) ** 2 * MIM_DENSITY,
     "detector_load": 23e-15,
-    "wire_in": 15e-15,
-    "wire_gate": 15e-15,
-    "wire_src": 20e-15,
-    "wire_cascode": 15e-15,
-    "wire_drain": 25e-15,
     "wire_out": 15e-15,
 }
+
+# wiring of the drawn core, summed by net pair from its extraction at tt
+# (signoff extract signoff/lna_core.toml lna_core); the quiet bias nets and cas_gate count as ground
+WIRING = [
+    ("in", "0", 21.9e-15),
+    ("in", "gate", 17.2e-15),
+    ("gate", "0", 142.5e-15),
+    ("gate", "src", 17.8e-15),
+    ("gate", "cascode", 10.0e-15),
+    ("src", "0", 9.4e-15),
+    ("src", "cascode", 67.9e-15),
+    ("cascode", "0", 12.1e-15),
+    ("cascode", "drain", 14.8e-15),
+    ("drain", "0", 19.1e-15),
+]
 
 NMOS_COLUMNS = ["vgs", "ids", "gm", "gds", "gmb", "cgs", "cgd", "cgb", "cdd",
                 "cgsol", "cgdol", "cjs", "cjd", "sid", "vdss", "vth", "vgs_node", "vds"]
@@ -146,12 +157,9 @@ def build(sizes, m1, m2, frequency):
 
     capacitor("rf_in", "0", design["pad"])
     spiral("rf_in", "in", sizes["lg"])
-    capacitor("in", "0", design["wire_in"])
     capacitor("in", "gate", design["dc_block"])
     net.admittance("gate", "0", 1 / design["gate_feed_resistance"], hot)
-    capacitor("gate", "0", design["wire_gate"])
     spiral("src", "0", sizes["ls"])
-    capacitor("src", "0", design["wire_src"])
 
     for device, gate, source, drain in ((m1, "gate", "src", "cascode"), (m2, "0", "cascode", "drain")):
         net.transconductance(drain, source, gate, source, device["gm"])
@@ -164,8 +172,9 @@ def build(sizes, m1, m2, frequency):
         capacitor(source, "0", device["cjs"])
         net.current_noise(drain, source, device["sid"])
 
-    capacitor("cascode", "0", design["wire_cascode"])
-    capacitor("drain", "0", design["wire_drain"] + design["detector_load"] + sizes["tune"])
+    capacitor("drain", "0", design["detector_load"] + sizes["tune"])
+    for a, b, value in WIRING:
+        capacitor(a, b, value)
     spiral("feed", "drain", design["lout"])
     capacitor("feed", "0", design["feed_filter"])
     net.admittance("feed", "0", 1 / design["feed_resistance"], hot)
@@ -224,16 +233,20 @@ def operating_points(nmos):
 
 
 def match(m1, m2):
-    """Lg and Ls for the least S11 at 3 GHz, then the tuning capacitance for the S21 peak there, three rounds."""
-    sizes = {"lg": 3.3e-9, "ls": 0.45e-9, "tune": 0.1e-12}
-    for _ in range(3):
-        def reflection(values):
-            trial = dict(sizes, lg=values[0] * 1e-9, ls=values[1] * 1e-9)
-            return abs(figures(trial, m1, m2)["s11"])
+    """Lg for the S11 minimum at 3 GHz with Ls held, then the tuning capacitance for the S21 peak there, three rounds.
 
-        best = optimize.minimize(reflection, [sizes["lg"] * 1e9, sizes["ls"] * 1e9], method="Nelder-Mead",
-                                 options={"xatol": 1e-4, "fatol": 1e-6, "maxiter": 400})
-        sizes["lg"], sizes["ls"] = best.x[0] * 1e-9, best.x[1] * 1e-9
+    Ls stays at the first cut's 0.59 nH, because its series loss sets the reference's source rppd
+    and the wiring of the drawn core would otherwise pull it to over 1 nH at the cost of 2 dB of S21.
+    """
+    sizes = {"lg": 3.3e-9, "ls": design["ls"], "tune": 0.1e-12}
+    for _ in range(3):
+        def centring(lg_nh):
+            frequencies = np.linspace(2.5e9, 3.5e9, 201)
+            reflections = [abs(figures(dict(sizes, lg=lg_nh * 1e-9), m1, m2, frequency)["s11"]) for frequency in frequencies]
+            return (frequencies[int(np.argmin(reflections))] - FREQUENCY) ** 2 + 1e12 * min(reflections) ** 2
+
+        best = optimize.minimize_scalar(centring, bounds=(2.0, 5.0), method="bounded", options={"xatol": 1e-3, "maxiter": 80})
+        sizes["lg"] = best.x * 1e-9
 
         def peak(frequency, tune):
             return figures(dict(sizes, tune=tune), m1, m2, frequency)["s21_db"]
@@ -272,7 +285,7 @@ def main(arguments):
         ("drain dc", f"{drain:.3f} V"),
         ("lg", f"{sizes['lg'] * 1e9:.3f} nH, {spiral_resistance(sizes['lg']):.2f} ohm"),
         ("ls", f"{sizes['ls'] * 1e9:.3f} nH, {spiral_resistance(sizes['ls']):.2f} ohm"),
-        ("reference source rppd", f"{50 * spiral_resistance(sizes['ls']):.0f} ohm"),
+        ("reference source rppd", f"{10 * spiral_resistance(sizes['ls']):.1f} ohm"),
         ("tuning cap", f"{sizes['tune'] * 1e15:.0f} fF, cap_cmim {square_side(sizes['tune']):.1f} um square"),
         ("zin at 3 GHz", f"{estimate['zin'].real:.1f} {estimate['zin'].imag:+.1f}j ohm"),
         ("s11 at 3 GHz", f"{estimate['s11_db']:.1f} dB"),
