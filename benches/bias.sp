@@ -27,25 +27,25 @@ evdd p_vdd 0 xbench.vdd 0 1
 eiref p_iref 0 xbench.iref 0 1
 egate p_gate 0 xbench.xdut.xcore.gate 0 1
 esrc p_src 0 xbench.xdut.src 0 1
-ecascode p_cascode 0 xbench.xdut.xcore.xstage.cascode 0 1
+ecascode p_cascode 0 xbench.xdut.xcore.xstage_cascode 0 1
 ecas_gate p_cas_gate 0 xbench.xdut.xcore.cas_gate 0 1
 edrain p_drain 0 xbench.xdut.drain 0 1
 edet_bias p_det_bias 0 xbench.xdut.xcore.det_bias 0 1
-esink_gate p_sink_gate 0 xbench.xdut.xcore.xbias.sink_gate 0 1
-emirror p_mirror 0 xbench.xdut.xcore.xbias.mirror 0 1
-emirror_drain p_mirror_drain 0 xbench.xdut.xcore.xbias.mirror_drain 0 1
-eref_gate p_ref_gate 0 xbench.xdut.xcore.xbias.ref_gate 0 1
-eref_top p_ref_top 0 xbench.xdut.xcore.xbias.ref_top 0 1
-eref_drain p_ref_drain 0 xbench.xdut.xcore.xbias.ref_drain 0 1
-eref_source p_ref_source 0 xbench.xdut.xcore.xbias.ref_source 0 1
-ein_mid p_in_mid 0 xbench.xdut.xcore.xbias.in_mid 0 1
-emirror_mid p_mirror_mid 0 xbench.xdut.xcore.xbias.mirror_mid 0 1
-eloop_mid p_loop_mid 0 xbench.xdut.xcore.xbias.loop_mid 0 1
-edet_drain p_det_drain 0 xbench.xdut.xcore.xbias.det_drain 0 1
-estack p_stack 0 xbench.xdut.xcore.xbias.stack 0 1
-estack_copy p_stack_copy 0 xbench.xdut.xcore.xbias.stack_copy 0 1
-estack_sense p_stack_sense 0 xbench.xdut.xcore.xbias.stack_sense 0 1
-estack_source p_stack_source 0 xbench.xdut.xcore.xbias.stack_source 0 1
+esink_gate p_sink_gate 0 xbench.xdut.xcore.xbias_sink_gate 0 1
+emirror p_mirror 0 xbench.xdut.xcore.xbias_mirror 0 1
+emirror_drain p_mirror_drain 0 xbench.xdut.xcore.xbias_mirror_drain 0 1
+eref_gate p_ref_gate 0 xbench.xdut.xcore.xbias_ref_gate 0 1
+eref_top p_ref_top 0 xbench.xdut.xcore.xbias_ref_top 0 1
+eref_drain p_ref_drain 0 xbench.xdut.xcore.xbias_ref_drain 0 1
+eref_source p_ref_source 0 xbench.xdut.xcore.xbias_ref_source 0 1
+ein_mid p_in_mid 0 xbench.xdut.xcore.xbias_in_mid 0 1
+emirror_mid p_mirror_mid 0 xbench.xdut.xcore.xbias_mirror_mid 0 1
+eloop_mid p_loop_mid 0 xbench.xdut.xcore.xbias_loop_mid 0 1
+edet_drain p_det_drain 0 xbench.xdut.xcore.xbias_det_drain 0 1
+estack p_stack 0 xbench.xdut.xcore.xbias_stack 0 1
+estack_copy p_stack_copy 0 xbench.xdut.xcore.xbias_stack_copy 0 1
+estack_sense p_stack_sense 0 xbench.xdut.xcore.xbias_stack_sense 0 1
+estack_source p_stack_source 0 xbench.xdut.xcore.xbias_stack_source 0 1
 
 * one finger of m1, m2 and the reference cascode for vdsat
 xm1_finger p_cascode p_gate p_src 0 nprobe

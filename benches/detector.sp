@@ -14,13 +14,13 @@ vsupply vdd_ext 0 {vdd}
 xbench rf_in rf_out vdd_ext det_out harness test_from=1 test_to=1
 
 .control
-save det_out emf xbench.xdut.drain xbench.xdut.xcore.xdetector.gate
+save det_out emf xbench.xdut.drain xbench.xdut.xcore.xdetector_gate
 tran 2p 521n 0 5p
-wrdata detector_low.dat v(det_out) v(xbench.xdut.drain) v(xbench.xdut.xcore.xdetector.gate) v(emf)
+wrdata detector_low.dat v(det_out) v(xbench.xdut.drain) v(xbench.xdut.xcore.xdetector_gate) v(emf)
 alterparam level=63.25m
 reset
-save det_out emf xbench.xdut.drain xbench.xdut.xcore.xdetector.gate
+save det_out emf xbench.xdut.drain xbench.xdut.xcore.xdetector_gate
 tran 2p 521n 0 5p
-wrdata detector_high.dat v(det_out) v(xbench.xdut.drain) v(xbench.xdut.xcore.xdetector.gate) v(emf)
+wrdata detector_high.dat v(det_out) v(xbench.xdut.drain) v(xbench.xdut.xcore.xdetector_gate) v(emf)
 .endc
 .end

@@ -12,10 +12,10 @@ vsupply vdd_ext 0 {vdd}
 xbench rf_in rf_out vdd_ext det_out harness iref_step=0.05 iref_step_at=4u
 
 .control
-save @r.xbench.xdut.xls.rseries[i] xbench.xdut.xcore.xbias.stack xbench.xdut.xcore.xbias.ref_gate
+save @r.xbench.xdut.xls.rseries[i] xbench.xdut.xcore.xbias_stack xbench.xdut.xcore.xbias_ref_gate
 tran 2n 12u 0 2n
 let m1_current = @r.xbench.xdut.xls.rseries[i]
-let stack_v = v(xbench.xdut.xcore.xbias.stack)
+let stack_v = v(xbench.xdut.xcore.xbias_stack)
 
 * m1 before, after and at its peak
 meas tran m1_before avg m1_current from=3.8u to=4u

@@ -62,3 +62,19 @@ Turn-on overshoot of the first servo. With a 20 uA feed to the follower, M1 peak
 Replica in triode. With a 20 um by 0.5 um follower, its Vsg was about 0.5 V and the replica sat below Vdsat (Vds 0.14 V against 0.20 V at tt). The follower is now a wide, short device in its own well tied to the stack.
 
 Bias deck lost its operating point. The bias testbench still probed the removed net shift_mid, which ngspice created as a floating node, and every figure of the run was lost. The probes follow the netlist now.
+
+Extracted core unstable near 12 GHz
+-----------------------------------
+
+The first drawing of the core passed DRC and LVS, but its extraction gave a least Rollett K of 0.64 at tt, with |S22| just above 1 from 11.6 to 12 GHz (``signoff sim signoff/lna_core.toml sp --corner tt``). The schematic gave 2.45. Removing each extracted coupling capacitor in turn from the simulated netlist, rerun directly in ngspice, pointed at the 44 fF between M2's drain and the cascode node: without it K rose to 2.92. Most of that capacitance was the Metal1 drain and source columns of M2's own fingers facing each other, stacked up to Metal5 over the whole row. The cascode row was redrawn so that the cascode node is picked up at the foot of each finger and the drain above the active area, each collected on its own side, and each drain column's Metal1 was cut back to the top 2.1 um of the finger in a copy of the PCell. The coupling fell to 14.8 fF and K to 2.12 at tt. The drain contacts left on each finger add a resistance that the capacitance-only extraction cannot show; it is estimated well under an ohm.
+
+Sizing script against the extracted core
+----------------------------------------
+
+The sizing agreement row holds the script's S21 at 3 GHz within 0.5 dB of the bench at tt. On the extracted core it was missed three times, each in ``signoff sim`` of sp at tt on the extracted core.
+
+1. The estimated wire loads of the script were replaced by the wiring capacitance of the extracted core, summed by net pair. The script then moved Ls to 1.12 nH for an exact match at 2 dB less S21, so Ls was held at 0.59 nH, whose series loss sets the reference's source rppd, and Lg alone was sized. With the script's Lg of 3.64 nH in the netlist, the bench read 10.47 dB against the script's 11.06 dB (0.60 dB), and its S11 minimum sat at 2.89 GHz.
+2. The script now sizes Lg so that the S11 minimum over frequency falls at 3 GHz, which is what the S11 centre row checks. It gives 3.57 nH. The bench needs 3.45 nH to centre its minimum (2.99 GHz), and then reads 10.56 dB against 11.09 dB (0.53 dB), with the input impedance within 0.8 ohm.
+3. The extracted core writes every finger as a device of its own, whose overlap capacitance the kit gives 0.9 fF higher per finger than a finger of a multi-finger device (a deck of one 5 um finger beside a ten-finger device, run directly in ngspice). Taking the overlap from a lone finger raised the script's M1 capacitance from 371 + 221 fF to 461 + 311 fF, but then the script sized Lg at 2.99 nH for 9.86 dB, where the bench reads about 10.7 dB and centres at 3.2 GHz, so this overcorrects and was taken out.
+
+The netlist carries Lg of 3.45 nH, which centres the bench, and the row stays open in the pending list with its figure.
