@@ -3,9 +3,9 @@ PYTHON := $(VENV)/bin/python
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 NGSPICE := SPICE_USERINIT_DIR=$(KIT_SPICE) PDK=ihp-sg13g2 ngspice -b
 CONFIG := signoff/rapello.toml
-TYPICAL_BENCHES := tran sp noise supply power detector bias startup
+TYPICAL_BENCHES := tran sp noise supply power detector bias startup enable loop
 
-.PHONY: all venv sizing layout typical test check signoff supply-sweep clean
+.PHONY: all venv sizing layout rules typical test check signoff supply-sweep clean
 
 # a sweep whose log shows an error must not leave a table behind for the next make
 .DELETE_ON_ERROR:
@@ -35,18 +35,23 @@ build/gds/lna_core.gds doc/lna_core.png &: layout/lna_core.py $(VENV)/ready
 
 layout: build/gds/lna_core.gds
 
-typical: sizing
+# the substrate-tie distance and the spacing beside wide lines, measured again on the built gds
+rules: build/gds/lna_core.gds
+	$(PYTHON) layout/rules.py build/gds/lna_core.gds lna_core
+
+typical: sizing layout
 	signoff sim $(CONFIG) $(TYPICAL_BENCHES) --corner tt --samples 0
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: sizing
+signoff: sizing layout rules
+	signoff run signoff/lna_core.toml
 	signoff run $(CONFIG)
 
 check: test signoff
 
-supply-sweep: sizing
+supply-sweep: sizing layout
 	signoff sim $(CONFIG) bias --corner tt --samples 0
 
 clean:
