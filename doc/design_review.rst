@@ -21,17 +21,17 @@ Findings R1 to R8 come from the design review of the plan, held before any circu
      - With gm/gds of 10 to 20 at 0.13 um, the gds of M1 and the output resistance of M2 take S21 at ss_hot to 8.6 to 9.7 dB.
      - blocking
      - The sizing script carries gds of both devices and the cascode node. Lout near 3 nH with C1 near 0.6 pF recovers about 1.4 dB.
-     - ``sp.m1_gm_ms``, ``sp.m1_gds_ms``, ``sp.m2_gm_ms``, ``sp.m2_gds_ms``; ``sp.sizing_error_db`` at most 0.5 dB at tt
+     - ``sp.sizing_error_db`` at most 0.5 dB at tt, open on the extracted core at 0.53 dB (see the pending list)
    * - R3
      - The gate feed lands on node in, ahead of the DC block, so M1's gate has no DC path.
      - blocking
      - lna_stage has separate ports for M1's gate after the block and for M2's gate, and the bias lands there.
-     - ``bias.vgs_match_mv`` at most 5 mV at tt; ``tran.m1_current_ma``
+     - ``bias.vgs_match_uv`` at most 5000 uV at tt; ``tran.m1_current_ma``
    * - R4
      - The DC loss of Ls and the diode reference's Vds leave the mirror 20 to 30% off, and a vdd-derived cascode gate moves M1's Vds by 0.19 V over supply.
      - serious
      - Reference source rppd of 50 times the series resistance of Ls, a reference cascode, and a cascode gate from a Vgs replica stack.
-     - ``bias.m1_current_ma``, ``bias.m1_margin_mv`` and ``bias.m2_margin_mv``; ``bias.m1_supply_error_pct`` over 1.08 to 1.32 V at tt (``make supply-sweep``)
+     - ``bias.m1_current_ma``, ``bias.m1_margin_mv`` and ``bias.m2_margin_mv``; ``bias.m1_supply_error_pct`` over 1.08 to 1.32 V at every corner
    * - R5
      - At ff_cold the matched-stage gain formula is 0.9 to 1.1 dB above the transistors.
      - serious
@@ -51,7 +51,7 @@ Findings R1 to R8 come from the design review of the plan, held before any circu
      - A load at the corner's temperature adds T/(T0 GT) to the noise factor, and a through would read 3 dB.
      - minor
      - The noise testbench has a noiseless load and a source held at 290 K.
-     - ``tests/test_noise.py``: a through reads 0.0 dB (also at -40 C) and a matched 3 dB pad reads 3.0 dB
+     - ``tests/test_noise.py``: a through reads 0.0 dB (also at -40 C) and a matched 3 dB pad at 290 K reads 3.0 dB
    * - R9
      - The power-down as first planned steered the reference cascode's gate low with the replica stack off, so iref had no path and rose above the rail, and with the gate feed opened there was no DC path at all.
      - blocking

@@ -78,3 +78,8 @@ The sizing agreement row holds the script's S21 at 3 GHz within 0.5 dB of the be
 3. The extracted core writes every finger as a device of its own, whose overlap capacitance the kit gives 0.9 fF higher per finger than a finger of a multi-finger device (a deck of one 5 um finger beside a ten-finger device, run directly in ngspice). Taking the overlap from a lone finger raised the script's M1 capacitance from 371 + 221 fF to 461 + 311 fF, but then the script sized Lg at 2.99 nH for 9.86 dB, where the bench reads about 10.7 dB and centres at 3.2 GHz, so this overcorrects and was taken out.
 
 The netlist carries Lg of 3.45 nH, which centres the bench, and the row stays open in the pending list with its figure.
+
+Input stage current at the slow and cold crossings
+--------------------------------------------------
+
+Each bench was run once at the six crossings of the ranges on the extracted core (``signoff sim signoff/crossings.toml``, run folders under one scratch folder per crossing, on 2026-12-24). At ss MOS, -40 C and res_bcs, the input stage current moved 5.39% (1.32 V) and 5.40% (1.08 V) from 5 mA over the supply sweep, against the 5% of the supply row, and read 4.73 mA at 1.08 V in the bias and startup testbenches, below the 4.75 mA bound. Every other figure held at every crossing. The sign-off corner ss_cold has res_wcs and reads 4.86 mA and 2.9%, so the miss comes with the lower rppd of res_bcs. The likely cause, not yet confirmed by a run, is that the reference's source rppd is 10 times the spiral's series loss, which has no process spread, so at res_bcs the reference needs less gate voltage for its 490 uA and M1's gate follows it down. No fix has been tried, and the item stays in the pending list.

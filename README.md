@@ -18,39 +18,42 @@ The input stage is a cascode common-source pair with inductive source degenerati
  iref 100 uA, bias_en, test_en, det_out (10 Mohm || 2 pF) -- lna_core
 ```
 
+## Layout
+
+The drawn core, lna_core, holds the input stage, the bias and the detector. It is drawn by `layout/lna_core.py`, which places the kit's PCells (made one at a time by KLayout's Python module) and wires them with hand-placed rectangles and via stacks. `make layout` writes `build/gds/lna_core.gds` and the picture below.
+
+![lna_core](doc/lna_core.png)
+
+| block | size (um) | contents |
+|---|---|---|
+| lna_stage | 216.2 x 85.2 | M1 in two rows of 50 fingers of 5 um and M2 in one row of 50, each row with a dummy at both ends; DC block and cascode-gate bypass, eight 41 um cap_cmim |
+| lna_bias | 151.8 x 109.1 | 1:10 reference of ten M1 fingers beside M1's rows and its cascode of M2's finger, long NMOS sinks and the PMOS mirror each in one interleaved row with dummies, loop and filter capacitors |
+| lna_detector | 16.8 x 51.6 | square-law device and replica as a common-centroid row with dummies, interleaved PMOS mirror, coupling, sense and bias capacitors |
+
+The core is 58,294 um2 and passes the kit's DRC decks and LVS in `signoff run signoff/lna_core.toml`. M1's source is taken from the middle of its rows on Metal2 to Metal5, and the layout script prints its estimate of the source-bus resistance from the drawn widths, 0.133 ohm, which is 0.67 mV at 5 mA. `layout/rules.py` measures two of the kit's rules again on the built GDS: the worst distance from N+ outside a well to a substrate tie is 14.51 um (at most 20 um), and every space beside a wide line meets its rule (least 0.250 um on Metal1 beside lines over 0.3 um, 0.300 um on Metal2 to Metal5). Both figures are from `make layout rules` on the commit that CI ran below.
+
 ## Results
 
-The tt column comes from `make typical` (`signoff sim` of the testbenches at tt, 1.2 V, 27 C) on 2026-12-24. The worst column comes from the sign-off run of `make check` in CI on the same day, over the corners tt, ss_hot, ss_cold and ff_cold. Both are on the schematic with estimated wire loads, because the layout is not drawn yet, so no figure is from an extracted netlist.
+The extracted columns come from the sign-off run of `make check` in CI (named under Use), in which every row is judged with lna_core extracted (capacitance only) and the spirals, tank and decoupling bank as schematics, at the corners tt, ss_hot, ss_cold, ff_cold and ff_hot. The schematic column comes from `signoff sim signoff/rapello.toml ... --corner tt --schematic` of every testbench at tt on the commit that mended the bias, on 2026-12-24.
 
-| figure | limit | tt | worst | testbench |
-|---|---|---|---|---|
-| S21 at 3 GHz | at least 9 dB | 11.61 dB | 11.42 dB (ss_hot) | sp |
-| gain in transient, -30 dBm tone | at least 9 dB | 11.60 dB | 11.39 dB (ss_hot) | tran |
-| noise figure at 3 GHz | at most 5 dB | 2.26 dB | 2.59 dB (ss_hot) | noise |
-| worst S11, 2.9 to 3.1 GHz | at most -8 dB | -25.2 dB | -22.5 dB (ss_hot) | sp |
-| least Rollett K, 0.1 to 12 GHz | above 1 | 2.54 | 2.54 (tt) | sp |
-| supply to output transfer, 10 MHz to 3 GHz | at most -20 dB | -31.4 dB (at 266 MHz) | -30.4 dB (ff_cold) | supply |
-| total power, test mode off | at most 12 mW | 6.51 mW | typical only | power |
-| detector rise, -30 to -20 dBm, read at 50 ns | at least 30 mV | 272 mV | 180 mV (ss_hot) | detector |
-| S21 change with test mode on | at most 0.5 dB | 0.005 dB | 0.018 dB (ff_cold) | sp |
-| S21 over 10 mismatch samples at tt | at least 9 dB | | 11.29 dB | sp |
-| detector rise over 10 mismatch samples at tt | at least 30 mV | | 255 mV | detector |
-| input stage current | 5 mA within 5% | 5.12 mA | 5.15 mA (ss_hot) | bias |
+RESULTS_TABLE
 
-With test mode on, det_out already reads 130 mV at -30 dBm at tt because the detector idles at its bias current, so a tester reads the rise between the two tone levels rather than an absolute voltage. The report of every row, with the project's own rows from the design review, is `build/signoff/rapello/spec/table.md` after `make check`.
+Extraction moved the figures mostly through the input and the cascode. The DC-block bottom plates and the gate wiring add about 140 fF to M1's gate, and each extracted finger is simulated as a device of its own with more overlap capacitance, so Lg was trimmed from 4.0 to 3.45 nH to centre the S11 minimum at 2.99 GHz, and S21 at tt fell by about 1 dB. The first drawing left 44 fF between M2's drain and the cascode node, which took the least Rollett K to 0.64; the redrawn cascode row has 14.8 fF and K stays above 1.9 at every corner (Design failures, section Extracted core unstable near 12 GHz).
 
-The four sign-off corners do not cover the crossings of the ranges. At ff MOS with res_wcs, 85 C and 1.32 V, the bias testbench deck run directly in ngspice on 2026-12-24 gave an input stage current of 5.42 mA, above its 5.25 mA bound, because the reference cascode leaves saturation. The fix is open in the pending list and described in Design failures, section Reference cascode out of saturation at the fast and hot crossing.
+With test mode on and no tone, det_out idles at 77 mV at tt on the schematic, because the detector idles at its bias current. It reads 110 mV at -30 dBm and 366 mV at -20 dBm, 50 ns after each tone starts (the same detector run, whose output file holds det_out before the tone). A tester therefore reads the rise between the two tone levels rather than an absolute voltage. The report of every row, with the project's own rows from the design review, is `build/signoff/rapello/spec/table.md` after `make check`.
+
+Each testbench was also run once at the six crossings of the ranges on the extracted core (Recorded runs, section Crossings of the ranges). At ss MOS, -40 C and res_bcs the input stage current moves 5.4% over the supply sweep and reads 4.73 mA at 1.08 V, outside its bounds, and the item is open in the pending list.
 
 ## Use
 
-Two commands do all the work from a clone. The first simulates the macro at the typical corner and prints the table of figures; the second runs the tests and the whole sign-off.
+Two commands do all the work from a clone. The first builds the Python environment under `build/venv` from `requirements.txt`, draws the core and simulates the macro at the typical corner with the core extracted, and prints the table of figures. The second runs the tests, the project's rule script and both sign-off configurations.
 
 ```
 make typical
 make check
 ```
 
-`make check` runs the tests of the Python reductions, then `signoff run signoff/rapello.toml`. `.ci/run` installs what it needs and then calls it. On a fresh clone of commit 6a33a05 with an empty HOME on 2026-12-24, `.ci/run` took 3.5 minutes on 8 cores, 202 s of it in the sign-off simulations.
+`make check` runs the tests of the Python reductions and the rule checks, `make layout rules`, then `signoff run signoff/lna_core.toml` (the drawn core alone: DRC, LVS, extraction, its S21 row and the planted layout fault) and `signoff run signoff/rapello.toml` (the macro with the core extracted). `.ci/run` installs the system packages it needs and then calls `make check`. CI_TIME
 
 ## Tools
 
@@ -61,7 +64,8 @@ The project needs these tools on the machine.
 | `signoff` | The project's sign-off command. It runs every testbench at the typical, slow and fast corners and over mismatch, holds each figure to the specification, and plants the faults listed in `signoff/rapello.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. |
 | ngspice 45 | every simulation |
 | IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | device models of sg13_lv MOS, rppd and cap_cmim |
-| Python 3.11 with `requirements.txt` | the reductions in `rapello/` and the sizing script |
+| Python 3.11 with `requirements.txt` | the reductions in `rapello/`, the sizing script, the layout script (gdstk and KLayout's Python module) and the rule script, in `build/venv` |
+| KLayout, Magic and Netgen | DRC, extraction and LVS inside `signoff` |
 
 Items that are not met or not built yet are listed in `signoff/pending`, which CI prints. While any stands, the verdict is `SIGNOFF OPEN` at best.
 
@@ -86,8 +90,9 @@ Items that are not met or not built yet are listed in `signoff/pending`, which C
 | `benches/` | the shared harness and one plain ngspice deck for each testbench |
 | `rapello/` | Python reductions of S-parameters, noise, Fourier amplitude and detector readings, and the figures that each testbench prints |
 | `sizing/` | the gm/ID sweep of sg13_lv_nmos and sg13_lv_pmos and the sizing script of the input stage and tank |
-| `signoff/` | the sign-off configuration, the specification's limits and the open items |
-| `tests/` | tests of the reductions, their input decks in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review table and the record of design failures |
+| `signoff/` | the sign-off configurations of the macro and of the drawn core, the specification's limits, the hand-run configuration of the crossings and the open items |
+| `tests/` | tests of the reductions and of the rule script, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `layout/` | the layout script of lna_core and the project's rule script |
+| `doc/` | the design review table, the record of design failures, the recorded runs and the layout picture |
 
-`make sizing` runs the gm/ID sweep and prints the sizes of M1, M2, Lg, Ls and the tuning capacitor with the script's own estimate of S21, noise figure and input impedance at 3 GHz. The netlists are not generated; they carry those sizes as written.
+`make sizing` runs the gm/ID sweep and prints the sizes of M1, M2, Lg, Ls and the tuning capacitor with the script's own estimate of S21, noise figure and input impedance at 3 GHz. The netlists are not generated; they carry those sizes as written, except Lg, which is 3.45 nH against the script's 3.57 nH so that the extracted core's S11 minimum sits at 3 GHz (Design failures, section Sizing script against the extracted core).
