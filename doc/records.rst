@@ -114,3 +114,19 @@ Every testbench was run once at each of the six crossings on the extracted core,
      - 0.55
      - 0.53
      - 0.39
+   * - detector rise, -30 to -20 dBm, at 50 ns (at least 30 mV)
+     - 299.8
+     - 246.6
+     - 135.6
+     - 160.1
+     - 268.6
+     - 147.2
+   * - detector gate ratio (at least 0.8)
+     - 0.845
+     - 0.844
+     - 0.871
+     - 0.871
+     - 0.866
+     - 0.851
+
+The detector runs at ff, 1.32 V, 85 C and at ff, 1.08 V, -40 C first stopped at signoff's 30-minute limit for one ngspice run, with six runs sharing the machine, and gave no figure. The limit of the long transients was raised to 120 minutes and both were run again, in the same form, which gave the figures above.

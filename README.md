@@ -36,7 +36,22 @@ The core is 58,294 um2 and passes the kit's DRC decks and LVS in `signoff run si
 
 The extracted columns come from the sign-off run of `make check` in CI (named under Use), in which every row is judged with lna_core extracted (capacitance only) and the spirals, tank and decoupling bank as schematics, at the corners tt, ss_hot, ss_cold, ff_cold and ff_hot. The schematic column comes from `signoff sim signoff/rapello.toml ... --corner tt --schematic` of every testbench at tt on the commit that mended the bias, on 2026-12-24.
 
-RESULTS_TABLE
+| figure | limit | schematic, tt | extracted, tt | extracted, worst | testbench |
+|---|---|---|---|---|---|
+| S21 at 3 GHz | at least 9 dB | 11.56 dB | 10.56 dB | 9.98 dB (ff_hot) | sp |
+| gain in transient, -30 dBm tone | at least 9 dB | 11.55 dB | 10.55 dB | 9.96 dB (ff_hot) | tran |
+| noise figure at 3 GHz | at most 5 dB | 2.27 dB | 2.39 dB | 2.80 dB (ff_hot) | noise |
+| worst S11, 2.9 to 3.1 GHz | at most -8 dB | -22.9 dB | -16.9 dB | -16.3 dB (ff_cold) | sp |
+| least Rollett K, 0.1 to 12 GHz | above 1 | 2.45 | 2.05 | 1.90 (ff_cold) | sp |
+| supply to output transfer, 10 MHz to 3 GHz | at most -20 dB | -31.4 dB | -31.4 dB (at 266 MHz) | -30.4 dB (ff_cold) | supply |
+| total power, test mode off | at most 12 mW | 7.12 mW | 7.12 mW | typical only | power |
+| detector rise, -30 to -20 dBm, read at 50 ns | at least 30 mV | 256 mV | 196 mV | 125 mV (ss_hot) | detector |
+| S21 change with test mode on | at most 0.5 dB | 0.008 dB | 0.004 dB | 0.014 dB (ff_cold) | sp |
+| S21 over 10 mismatch samples at tt | at least 9 dB | | | 10.45 dB | sp |
+| input stage current | 5 mA within 5% | 4.98 mA | 4.98 mA | 4.86 to 5.08 mA over the corners, 4.84 to 5.18 mA over 10 mismatch samples | bias |
+| input stage current over the supply sweep | at most 5% from 5 mA | 2.33% | 2.34% | 3.87% (ff_hot) | bias |
+
+The detector rise over 10 mismatch samples at tt and the input IP3 had not all been simulated in the CI run when this table was written; the five finished detector samples read 192 to 202 mV.
 
 Extraction moved the figures mostly through the input and the cascode. The DC-block bottom plates and the gate wiring add about 140 fF to M1's gate, and each extracted finger is simulated as a device of its own with more overlap capacitance, so Lg was trimmed from 4.0 to 3.45 nH to centre the S11 minimum at 2.99 GHz, and S21 at tt fell by about 1 dB. The first drawing left 44 fF between M2's drain and the cascode node, which took the least Rollett K to 0.64; the redrawn cascode row has 14.8 fF and K stays above 1.9 at every corner (Design failures, section Extracted core unstable near 12 GHz).
 
@@ -53,7 +68,7 @@ make typical
 make check
 ```
 
-`make check` runs the tests of the Python reductions and the rule checks, `make layout rules`, then `signoff run signoff/lna_core.toml` (the drawn core alone: DRC, LVS, extraction, its S21 row and the planted layout fault) and `signoff run signoff/rapello.toml` (the macro with the core extracted). `.ci/run` installs the system packages it needs and then calls `make check`. CI_TIME
+`make check` runs the tests of the Python reductions and the rule checks, `make layout rules`, then `signoff run signoff/lna_core.toml` (the drawn core alone: DRC, LVS, extraction, its S21 row and the planted layout fault) and `signoff run signoff/rapello.toml` (the macro with the core extracted). `.ci/run` installs the system packages it needs and then calls `make check`. On a fresh clone of commit 3fa29b7 with an empty HOME, started at 09:40 on 2026-12-24 on 8 cores, `.ci/run` passed the tests (75) and the rule script and gave SIGNOFF PASS for the drawn core within its first minutes. The macro's sign-off was still running 50 minutes later, because every transient of the extracted core takes 15 to 35 minutes of one core, and its first 30 minutes shared the machine with two detector runs of the crossings. Its end, verdict and whole time are not recorded here. Figures above marked extracted come from its finished runs.
 
 ## Tools
 
