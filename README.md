@@ -51,7 +51,7 @@ The extracted columns come from the sign-off run of `make check` in CI (named un
 | input stage current | 5 mA within 5% | 4.98 mA | 4.98 mA | 4.86 to 5.08 mA over the corners, 4.84 to 5.18 mA over 10 mismatch samples | bias |
 | input stage current over the supply sweep | at most 5% from 5 mA | 2.33% | 2.34% | 3.87% (ff_hot) | bias |
 
-The detector rise over 10 mismatch samples at tt and the input IP3 had not all been simulated in the CI run when this table was written; the five finished detector samples read 192 to 202 mV.
+The detector rise over the 10 mismatch samples at tt and the input IP3 (1.83 dBm at tt) were met in the same run; the table does not give their worst values.
 
 Extraction moved the figures mostly through the input and the cascode. The DC-block bottom plates and the gate wiring add about 140 fF to M1's gate, and each extracted finger is simulated as a device of its own with more overlap capacitance, so Lg was trimmed from 4.0 to 3.45 nH to centre the S11 minimum at 2.99 GHz, and S21 at tt fell by about 1 dB. The first drawing left 44 fF between M2's drain and the cascode node, which took the least Rollett K to 0.64; the redrawn cascode row has 14.8 fF and K stays above 1.9 at every corner (Design failures, section Extracted core unstable near 12 GHz).
 
@@ -68,7 +68,7 @@ make typical
 make check
 ```
 
-`make check` runs the tests of the Python reductions and the rule checks, `make layout rules`, then `signoff run signoff/lna_core.toml` (the drawn core alone: DRC, LVS, extraction, its S21 row and the planted layout fault) and `signoff run signoff/rapello.toml` (the macro with the core extracted). `.ci/run` installs the system packages it needs and then calls `make check`. On a fresh clone of commit 3fa29b7 with an empty HOME, started at 09:40 on 2026-12-24 on 8 cores, `.ci/run` passed the tests (75) and the rule script and gave SIGNOFF PASS for the drawn core within its first minutes. The macro's sign-off was still running 50 minutes later, because every transient of the extracted core takes 15 to 35 minutes of one core, and its first 30 minutes shared the machine with two detector runs of the crossings. Its end, verdict and whole time are not recorded here. Figures above marked extracted come from its finished runs.
+`make check` runs the tests of the Python reductions and the rule checks, `make layout rules`, then `signoff run signoff/lna_core.toml` (the drawn core alone: DRC, LVS, extraction, its S21 row and the planted layout fault) and `signoff run signoff/rapello.toml` (the macro with the core extracted). `.ci/run` installs the system packages it needs and then calls `make check`. On a fresh clone of commit 3fa29b7 with an empty HOME, started at 09:40 on 2026-12-24 on 8 cores, `.ci/run` took 5507 s (92 minutes) and failed. The tests (75), the rule script and the drawn core's sign-off (SIGNOFF PASS) passed, and the macro's spec check met 31 of 33 items, the two others being open in the pending list. It ended SIGNOFF FAIL on two rows of the pending list that no longer matched the fault run (the Ls slip is now caught, and its sizing twin cannot catch while the sizing row is open). Commit 301851a mends the list, and CI has not been run again on it. Every transient of the extracted core takes 15 to 35 minutes of one core, which sets the CI time. The extracted figures above come from that run.
 
 ## Tools
 
