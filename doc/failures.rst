@@ -31,7 +31,7 @@ In ``.noise``, ngspice-45 takes a resistor's instance parameter ``temp`` as an o
 Planted Ls slip passes the S11 limit
 ------------------------------------
 
-The first planted fault entered Ls as 0.059 nH instead of 0.59 nH and was meant to fail the S11 row. In the sign-off fault run it gave -9.0 dB at tt, inside the -8 dB limit, with 15.0 dB of S21, so no S11 item failed. The input impedance at 3 GHz became 26.5 + 12.3j ohm, because the loss of Lg (16.8 ohm) holds up the real part without Ls, so a tenfold error in Ls still leaves a usable match. The case stayed in as a listed miss. On the extracted core, with Lg trimmed to 3.45 nH, the same slip fails the S11 row (fault run of the CI sign-off of commit 3fa29b7), so it is no longer a miss. The same slip moves S21 by 3.3 dB from the sizing script's estimate, which the sizing agreement row catches, and a second slip, Lg entered as a tenth of its value, fails the S11 row at every corner in the sign-off fault run (-3.6 dB at tt in ``signoff sim`` of sp on a patched copy).
+The first planted fault entered Ls as 0.059 nH instead of 0.59 nH and was meant to fail the S11 row. In the sign-off fault run it gave -9.0 dB at tt, inside the -8 dB limit, with 15.0 dB of S21, so no S11 item failed. The input impedance at 3 GHz became 26.5 + 12.3j ohm, because the loss of Lg (16.8 ohm) holds up the real part without Ls, so a tenfold error in Ls still leaves a usable match. The case stayed in as a listed miss. On the extracted core, with Lg trimmed to 3.45 nH, the same slip fails the S11 row (fault run of the CI sign-off of commit 3fa29b7), so it is no longer a miss. With Lg at 3.50 nH and the tuning capacitor at 12.1 um, the same slip reads -7.3 dB of S11 and moves S21 by 2.48 dB from the sizing script's estimate, which the sizing agreement row catches, and a second slip, Lg entered as a tenth of its value, reads -3.4 dB of S11 (both in ``signoff sim`` of sp at tt on a patched copy of the extracted macro).
 
 Reference cascode out of saturation at the fast and hot crossing
 ----------------------------------------------------------------
@@ -71,13 +71,15 @@ The first drawing of the core passed DRC and LVS, but its extraction gave a leas
 Sizing script against the extracted core
 ----------------------------------------
 
-The sizing agreement row holds the script's S21 at 3 GHz within 0.5 dB of the bench at tt. On the extracted core it was missed three times, each in ``signoff sim`` of sp at tt on the extracted core.
+The sizing agreement row holds the script's S21 at 3 GHz within 0.5 dB of the bench at tt. On the extracted core it was missed three times and met at the fourth attempt, each run in ``signoff sim`` of sp at tt on the extracted core.
 
 1. The estimated wire loads of the script were replaced by the wiring capacitance of the extracted core, summed by net pair. The script then moved Ls to 1.12 nH for an exact match at 2 dB less S21, so Ls was held at 0.59 nH, whose series loss sets the reference's source rppd, and Lg alone was sized. With the script's Lg of 3.64 nH in the netlist, the bench read 10.47 dB against the script's 11.06 dB (0.60 dB), and its S11 minimum sat at 2.89 GHz.
 2. The script now sizes Lg so that the S11 minimum over frequency falls at 3 GHz, which is what the S11 centre row checks. It gives 3.57 nH. The bench needs 3.45 nH to centre its minimum (2.99 GHz), and then reads 10.56 dB against 11.09 dB (0.53 dB), with the input impedance within 0.8 ohm.
 3. The extracted core writes every finger as a device of its own, whose overlap capacitance the kit gives 0.9 fF higher per finger than a finger of a multi-finger device (a deck of one 5 um finger beside a ten-finger device, run directly in ngspice). Taking the overlap from a lone finger raised the script's M1 capacitance from 371 + 221 fF to 461 + 311 fF, but then the script sized Lg at 2.99 nH for 9.86 dB, where the bench reads about 10.7 dB and centres at 3.2 GHz, so this overcorrects and was taken out.
 
-The netlist carries Lg of 3.45 nH, which centres the bench, and the row stays open in the pending list with its figure.
+Attempt 3 drew a wrong lesson. The lone finger in that deck used the kit's default ``pre_layout=1``, which adds the kit's own estimate of overlap and fringe; the extracted fingers carry ``pre_layout=0`` and their diffusions as drawn, and their capacitance comes from the extraction instead. A node-by-node AC run of the extracted macro at 3 GHz against the script's network (one deck at tt, outside the sign-off) then showed where the rest of the gap lay: the cascode gate is not a ground. M2's gate-drain capacitance couples the drain swing onto cas_gate, whose bypass bank of about 13 pF leaves 83 mV there for 1.4 V on the cascode node, and the script held that gate at ground.
+
+4. The script now takes the NMOS table from one 5 um finger as the extraction writes it (its diffusions as drawn, ``pre_layout=0``), gives the cascode gate a node of its own with the drawn bypass bank and its extracted wiring, counts the edge capacitance of every cap_cmim, and takes M1's Vds as 0.27 V, where the bias puts it. It sizes Lg at 3.50 nH and the tuning capacitor at 221 fF (12.1 um square) for 10.76 dB. With both values in the netlist, ``signoff sim`` of sp at tt on the extracted core read 10.54 dB (0.22 dB), the input impedance within 0.73 ohm, the S11 minimum at 2.97 GHz and the S21 peak at 3.0 GHz. The row is met, and the planted Ls slip now moves S21 by 2.48 dB from the estimate (the same bench on a patched copy).
 
 Input stage current at the slow and cold crossings
 --------------------------------------------------

@@ -1,11 +1,16 @@
-gm/id tables of sg13_lv_nmos and sg13_lv_pmos, ten 5 um fingers at l = 0.13 um
+gm/id tables of sg13_lv_nmos and sg13_lv_pmos at l = 0.13 um
+
+* the nmos is one 5 um finger as the extraction of the drawn core writes it:
+* its own diffusion on each side and pre_layout=0, which drops the kit's
+* estimate of overlap and fringe that the extracted wiring now carries
+* the pmos stays ten 5 um fingers with the kit's own estimate
 
 .lib cornerMOSlv.lib mos_tt
 .temp 27
 
 vgn gn 0 0.5
 vdn dn 0 0.3
-xn dn gn 0 0 sg13_lv_nmos w=50u l=0.13u ng=10
+xn dn gn 0 0 sg13_lv_nmos w=5u l=0.13u ad=0.95p pd=5.38u as=0.95p ps=5.38u pre_layout=0
 
 * pmos mirrored in sign: source and bulk at 0, gate and drain negative
 vgp gp 0 -0.5

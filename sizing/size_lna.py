@@ -22,43 +22,58 @@ FREQUENCY = 3e9
 SPIRAL_Q = 4.5
 SOURCE_RESISTANCE = 50.0
 MIM_DENSITY = 1.5e-15 / 1e-12
+MIM_EDGE = 40e-18 / 1e-6
 
-TABLE_WIDTH = 50e-6
-TABLE_FINGERS = 10
+# the nmos table is one drawn 5 um finger (sizing/gmid.sp)
+TABLE_WIDTH = 5e-6
+TABLE_FINGERS = 1
+
+
+def mim(width, length):
+    """cap_cmim at tt: plate area and edge."""
+    return width * length * MIM_DENSITY + 2 * (width + length) * MIM_EDGE
+
 
 design = {
     "drain_current": 5e-3,
     "m1_fingers": 100,
     "m2_fingers": 50,
     "finger_width": 5e-6,
-    "m1_vds": 0.30,
+    "m1_vds": 0.27,                      # the cascode gate's bias leaves 0.27 V on M1 at tt
     "supply": 1.2,
     "feed_resistance": 14.75,
     "gate_feed_resistance": 7.5e3,
-    "dc_block": 4 * (41e-6) ** 2 * MIM_DENSITY,
+    "dc_block": 4 * mim(41e-6, 41e-6),
+    "cas_bypass": 4 * mim(41e-6, 41e-6) + mim(45e-6, 45e-6),   # stage bypass and the bias's filter cap
     "pad": 100e-15,
     "mixer": 150e-15,
     "lout": 3.0e-9,
     "ls": 0.59e-9,
-    "tap": (20e-6) ** 2 * MIM_DENSITY,
-    "feed_filter": 14 * (70e-6) ** 2 * MIM_DENSITY,
+    "tap": mim(20e-6, 20e-6),
+    "feed_filter": 14 * mim(70e-6, 70e-6),
     "detector_load": 23e-15,
     "wire_out": 15e-15,
 }
 
 # wiring of the drawn core, summed by net pair from its extraction at tt
-# (signoff extract signoff/lna_core.toml lna_core); the quiet bias nets and cas_gate count as ground
+# (signoff extract signoff/lna_core.toml lna_core); the quiet bias nets count as ground,
+# and cas_gate is a node of its own, since M2's gate-drain capacitance drives it
 WIRING = [
-    ("in", "0", 21.9e-15),
+    ("in", "0", 13.2e-15),
+    ("in", "cas_gate", 8.7e-15),
     ("in", "gate", 17.2e-15),
-    ("gate", "0", 142.5e-15),
+    ("gate", "0", 138.7e-15),
     ("gate", "src", 17.8e-15),
-    ("gate", "cascode", 10.0e-15),
+    ("gate", "cascode", 9.9e-15),
+    ("gate", "cas_gate", 6.0e-15),
     ("src", "0", 9.4e-15),
     ("src", "cascode", 67.9e-15),
-    ("cascode", "0", 12.1e-15),
+    ("cascode", "0", 3.2e-15),
+    ("cascode", "cas_gate", 8.9e-15),
     ("cascode", "drain", 14.8e-15),
-    ("drain", "0", 19.1e-15),
+    ("drain", "0", 19.3e-15),
+    ("drain", "cas_gate", 1.7e-15),
+    ("cas_gate", "0", 93.9e-15),
 ]
 
 NMOS_COLUMNS = ["vgs", "ids", "gm", "gds", "gmb", "cgs", "cgd", "cgb", "cdd",
@@ -145,7 +160,7 @@ class Network:
 
 def build(sizes, m1, m2, frequency):
     omega = 2 * np.pi * frequency
-    nodes = ["rf_in", "in", "gate", "src", "cascode", "drain", "rf_out", "feed"]
+    nodes = ["rf_in", "in", "gate", "src", "cascode", "drain", "rf_out", "feed", "cas_gate"]
     net = Network(nodes)
     hot = DEVICE_TEMPERATURE
 
@@ -161,7 +176,9 @@ def build(sizes, m1, m2, frequency):
     net.admittance("gate", "0", 1 / design["gate_feed_resistance"], hot)
     spiral("src", "0", sizes["ls"])
 
-    for device, gate, source, drain in ((m1, "gate", "src", "cascode"), (m2, "0", "cascode", "drain")):
+    capacitor("cas_gate", "0", design["cas_bypass"])
+
+    for device, gate, source, drain in ((m1, "gate", "src", "cascode"), (m2, "cas_gate", "cascode", "drain")):
         net.transconductance(drain, source, gate, source, device["gm"])
         net.transconductance(drain, source, "0", source, device["gmb"])
         net.admittance(drain, source, device["gds"])
@@ -262,7 +279,8 @@ def match(m1, m2):
 
 
 def square_side(capacitance):
-    return np.sqrt(capacitance / MIM_DENSITY) * 1e6
+    """Side of the square cap_cmim whose plate and edge give this capacitance."""
+    return (-4 * MIM_EDGE + np.sqrt(16 * MIM_EDGE ** 2 + 4 * MIM_DENSITY * capacitance)) / (2 * MIM_DENSITY) * 1e6
 
 
 def main(arguments):
