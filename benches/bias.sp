@@ -39,6 +39,7 @@ eref_top p_ref_top 0 xbench.xdut.xcore.xbias_ref_top 0 1
 eref_drain p_ref_drain 0 xbench.xdut.xcore.xbias_ref_drain 0 1
 eref_source p_ref_source 0 xbench.xdut.xcore.xbias_ref_source 0 1
 ein_mid p_in_mid 0 xbench.xdut.xcore.xbias_in_mid 0 1
+ein_drain p_in_drain 0 xbench.xdut.xcore.xbias_in_drain 0 1
 emirror_mid p_mirror_mid 0 xbench.xdut.xcore.xbias_mirror_mid 0 1
 eloop_mid p_loop_mid 0 xbench.xdut.xcore.xbias_loop_mid 0 1
 edet_drain p_det_drain 0 xbench.xdut.xcore.xbias_det_drain 0 1
@@ -53,7 +54,7 @@ xm2_finger p_drain p_cas_gate p_cascode 0 nprobe
 xref_cascode_finger p_ref_top p_stack p_ref_drain 0 nprobe
 
 * mirror copies at full size
-xin_copy p_iref p_iref p_in_mid 0 nprobe w=20u l=2u ng=5
+xin_copy p_in_drain p_iref p_in_mid 0 nprobe w=20u l=2u ng=5
 xn_mirror_copy p_mirror p_sink_gate p_mirror_mid 0 nprobe w=20u l=2u ng=5
 xn_loop_copy p_ref_gate p_sink_gate p_loop_mid 0 nprobe w=8u l=2u ng=2
 xp_diode_copy p_mirror_drain p_mirror p_vdd p_vdd pprobe w=50u l=1u ng=10

@@ -1,21 +1,24 @@
 .subckt lna_bias iref bias_en gate cas_gate det_bias vdd vss
 
 * iref input, on in both states
-* every sink is a stacked pair of l=2u devices on one gate, so the lower device runs at the
-* same vds in the input and in each copy, and no copy moves with its drain
-xin_top iref iref in_mid vss sg13_lv_nmos w=20u l=2u ng=5           ; 100 ua, the only path in power-down
-xin in_mid iref vss vss sg13_lv_nmos w=20u l=2u ng=5
+* every sink is a stacked pair of l=2u devices, a self-biased cascode: the upper devices' gates
+* sit one xin_res drop above the lower devices' gates, so the lower devices run saturated at
+* the same vds in the input and in each copy, and a copy moves 1 to 2% where its drain moves
+* from 0.45 to 0.9 v, against 5% with both gates on one net
+xin_res iref in_drain vss rppd w=1u l=8u b=0                        ; 2.1 kohm, 0.2 v at 100 ua
+xin_top in_drain iref in_mid vss sg13_lv_nmos w=20u l=2u ng=5       ; 100 ua, the only path in power-down
+xin in_mid in_drain vss vss sg13_lv_nmos w=20u l=2u ng=5
 
 * sink gates, opened in power-down
 xsink_pass_n iref bias_en sink_gate vss sg13_lv_nmos w=2u l=0.13u ng=1
 xsink_pass_p iref enable_b sink_gate vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xsink_pull sink_gate enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* sink copies
+* sink copies: upper gates switched, lower gates on the input's
 xn_mirror_top mirror sink_gate mirror_mid vss sg13_lv_nmos w=20u l=2u ng=5 ; 100 ua
-xn_mirror mirror_mid sink_gate vss vss sg13_lv_nmos w=20u l=2u ng=5
+xn_mirror mirror_mid in_drain vss vss sg13_lv_nmos w=20u l=2u ng=5
 xn_loop_top ref_gate sink_gate loop_mid vss sg13_lv_nmos w=8u l=2u ng=2   ; 40 ua
-xn_loop loop_mid sink_gate vss vss sg13_lv_nmos w=8u l=2u ng=2
+xn_loop loop_mid in_drain vss vss sg13_lv_nmos w=8u l=2u ng=2
 
 * pmos mirror, 2 ua/um
 * the cascodes on shift hold the diode's, xp_stack's and xp_det's drains at ref_top's level,

@@ -345,6 +345,7 @@ def draw_bias(top, pcell, x, y):
     degen = (20.0, 1.62)                        # xref_degen w, l
     stack_offset = (1.0, 9.4)                   # xstack_offset w, l
     line_resistors = [                          # horizontal rppd: name, w, l, left net, right net
+        ("in_res", 1.0, 8.0, "iref", "in_drain"),
         ("shift_res", 1.0, 28.6, "shift_top", "vdd"),
         ("shift_bottom", 1.0, 17.2, "shift", "shift_bottom"),
         ("gate_feed", 1.0, 28.6, "gate_switched", "gate"),
@@ -354,11 +355,11 @@ def draw_bias(top, pcell, x, y):
     # sink row, left to right: (group, unit) with unit "left", "full" or "right"
     sink_units = [("in", "left"), ("mirror", "full"), ("in", "full"), ("loop", "full"),
                   ("in", "full"), ("mirror", "full"), ("mirror", "right")]
-    sink_nets = {                               # group: (middle node, drain, gate)
-        "in": ("in_mid", "iref", "iref"),
+    sink_nets = {                               # group: (middle node, drain, upper gate)
+        "in": ("in_mid", "in_drain", "iref"),
         "mirror": ("mirror_mid", "mirror", "sink_gate"),
         "loop": ("loop_mid", "ref_gate", "sink_gate"),
-    }
+    }                                           # every lower gate is in_drain
     mirror_finger, mirror_length = 5.0, 1.0     # common pmos row, one drain net per column pair
     mirror_groups = {"mirror_drain": 10, "ref_top": 53, "stack_copy": 10, "stack": 6, "det_drain": 1}
     # single devices, bottom row nmos and top row pmos: name, w, l, ng, drain, gate, source
@@ -395,7 +396,7 @@ def draw_bias(top, pcell, x, y):
              ("stack", 0.3), ("gate", 2.0), ("gate_switched", 0.3), ("cas_switched", 0.3),
              ("cas_gate", 2.0), ("shift_top", 0.3), ("shift", 0.3), ("bias_en", 2.0), ("mirror", 0.3),
              ("mirror_drain", 0.3), ("ref_top", 0.3), ("det_drain", 0.3), ("vdd", 2.0),
-             ("stack_copy", 0.3), ("stack_sense", 0.3), ("shift_bottom", 0.3)]
+             ("stack_copy", 0.3), ("stack_sense", 0.3), ("shift_bottom", 0.3), ("in_drain", 0.3)]
     landing_side = {"gate": "left", "cas_gate": "left", "iref": "right", "bias_en": "right",
                     "vss": "right", "vdd": "right"}
 
@@ -592,16 +593,22 @@ def draw_bias(top, pcell, x, y):
 
     # sink row: stacked l=2u pairs, units of four fingers between vss columns
     pitch = sink_length + 0.38
-    columns, gates = [], []
+    # gates: each finger's net, with None for a lower finger (gate in_drain);
+    # units: the upper fingers of each unit with their gate net
+    columns, gates, units = [], [], []
     for group, unit in sink_units:
         middle, drain, gate = sink_nets[group]
         if unit == "left":
             columns += [drain, middle, "vss"]
+            places = [gate, None]
         elif unit == "full":
             columns += [middle, drain, middle, "vss"]
+            places = [None, gate, gate, None]
         else:
             columns += [middle, drain]
-        gates += [gate] * (2 if unit != "full" else 4)
+            places = [None, gate]
+        units.append((gate, [len(gates) + k for k, g in enumerate(places) if g]))
+        gates += places
     sink_x = dx + 4.0
     sink_cell = pcell("bias_sinks", "nmos", w=f"{sink_finger * len(gates):g}u", l=f"{sink_length:g}u",
                       ng=str(len(gates)))
@@ -619,7 +626,7 @@ def draw_bias(top, pcell, x, y):
     sink_columns = [sink_x + 0.15 + pitch * k for k in range(len(columns))]
     sink_fingers = [sink_x + 0.34 + pitch * k for k in range(len(gates))]
     lanes = {"vss": 0.35, "in_mid": 0.9, "mirror_mid": 1.45, "loop_mid": 2.0,
-             "iref": 2.55, "mirror": 3.1, "ref_gate": 3.65}
+             "in_drain": 2.55, "mirror": 3.1, "ref_gate": 3.65}
     for net, lane in lanes.items():
         own = [c for c, n in zip(sink_columns, columns) if n == net]
         for cx in own:
@@ -629,28 +636,41 @@ def draw_bias(top, pcell, x, y):
         box(m2, cx - 0.15, 0.3, cx + 0.15, ry + lanes["vss"])
         square(v1, cx, 0.55, 0.095)
 
-    # iref gates below, joined to the iref drains; copies' gates above
-    iref_fingers = [f for f, g in zip(sink_fingers, gates) if g == "iref"]
-    copy_fingers = [f for f, g in zip(sink_fingers, gates) if g == "sink_gate"]
-    low = gate_bar(iref_fingers, sink_length, ry, -1)
-    iref_columns = [c for c, n in zip(sink_columns, columns) if n == "iref"]
-    box(m1, min(iref_fingers[0], iref_columns[0] - 0.08), low[0],
-        max(iref_fingers[-1] + sink_length, iref_columns[-1] + 0.08), low[1])
-    for cx in iref_columns:
+    # lower gates below, joined to the input's drains (in_drain)
+    lower_fingers = [f for f, g in zip(sink_fingers, gates) if g is None]
+    low = gate_bar(lower_fingers, sink_length, ry, -1)
+    drain_columns = [c for c, n in zip(sink_columns, columns) if n == "in_drain"]
+    box(m1, min(lower_fingers[0], drain_columns[0] - 0.08), low[0],
+        max(lower_fingers[-1] + sink_length, drain_columns[-1] + 0.08), low[1])
+    for cx in drain_columns:
         box(m1, cx - 0.08, low[0], cx + 0.08, ry)
-    high = gate_bar(copy_fingers, sink_length, ry + sink_finger, 1)
-    box(m1, copy_fingers[0], high[0], copy_fingers[-1] + sink_length, high[1])
+
+    # upper gates above, one metal1 piece a unit: sink_gate on metal2 over the pieces,
+    # iref on metal2 one line higher, reached by a metal1 riser
+    high = gate_bar([f for f, g in zip(sink_fingers, gates) if g], sink_length, ry + sink_finger, 1)
+    upper_line = (high[1] + 0.3, high[1] + 0.6)
+    centres = {"sink_gate": [], "iref": []}
+    for net, members in units:
+        left, right = sink_fingers[members[0]], sink_fingers[members[-1]] + sink_length
+        centre = (left + right) / 2
+        box(m1, left, high[0], right, high[1])
+        if net == "sink_gate":
+            square(v1, centre, (high[0] + high[1]) / 2, 0.095)
+        else:
+            box(m1, centre - 0.15, high[0], centre + 0.15, upper_line[1])
+            square(v1, centre, sum(upper_line) / 2, 0.095)
+        centres[net].append(centre)
+    box(m2, centres["sink_gate"][0] - 0.15, high[0], centres["sink_gate"][-1] + 0.15, high[1])
+    box(m2, centres["iref"][0] - 0.15, upper_line[0], centres["iref"][-1] + 0.15, upper_line[1])
 
     def first(net):
         return next(c for c, n in zip(sink_columns, columns) if n == net)
 
-    tap("iref", first("iref"), ry + lanes["iref"], pad=(0.3, 0.15))
+    tap("in_drain", first("in_drain"), ry + lanes["in_drain"], pad=(0.3, 0.15))
     tap("mirror", first("mirror"), ry + lanes["mirror"], pad=(0.3, 0.15))
     tap("ref_gate", first("ref_gate"), ry + lanes["ref_gate"], pad=(0.3, 0.15))
-    sink_gate_x = copy_fingers[0] + sink_length / 2
-    box(m1, sink_gate_x - 0.15, high[0], sink_gate_x + 0.15, high[1])
-    square(v1, sink_gate_x, (high[0] + high[1]) / 2, 0.095)
-    tap("sink_gate", sink_gate_x, (high[0] + high[1]) / 2)
+    tap("sink_gate", centres["sink_gate"][-1], (high[0] + high[1]) / 2, pad=(0.3, 0.15))
+    tap("iref", centres["iref"][1], sum(upper_line) / 2, pad=(0.3, 0.15))
 
     # switches right of the sink row
     dx = sink_x + sink_width + 0.42 + pitch + 0.3 + 1.2
