@@ -65,7 +65,7 @@ Findings R1 to R8 come from the design review of the plan, held before any circu
    * - R11
      - At ff, 85 C and wcs, M2's drain follows vdd while the reference cascode's drain sat at the iref pin, and the stage's output conductance turned the 0.4 to 0.7 V difference into 5.26 to 5.42 mA.
      - serious
-     - The reference cascode's drain is held one resistor drop below vdd by a loop, so it follows vdd as M2's drain does. The current and supply-sweep rows hold at every corner.
+     - The reference cascode's drain is held one resistor drop below vdd by a loop, so it follows vdd as M2's drain does, and the iref sinks are self-biased cascodes, so the copy that feeds the PMOS mirror no longer moves with its drain. The current and supply-sweep rows hold at every corner and at the six crossings.
      - ``bias.m1_current_ma`` and ``bias.m1_supply_error_pct`` at every corner, ``bias.ref_cascode_margin_mv`` at least 50 mV, ``loop.loop_settle_us`` for the loop's step response
    * - R12
      - A 10 um reference unit has a current sigma of 3.5 to 4.6% against M1, so ten seeds rarely all fall within 5%.

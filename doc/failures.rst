@@ -49,7 +49,7 @@ The redesign met these failures on the way, each seen in ``signoff sim`` of bias
 
 Reference current rose with supply. With the replica drain in place, the supply sweep still read 5.5% at tt. The PMOS copy that feeds the reference ran at 0.24 to 0.29 V of Vsd, below saturation. A PMOS cascode now holds the mirror diode's drain at the reference drain's level, so the copy runs at its reference's Vds, and the sweep reads 2.3%.
 
-Sink mirror moved with the supply. A single l=2 um NMOS copy that feeds the PMOS diode moved 2.5% over the supply range at tt. Each sink is now a stacked pair of l=2 um devices on one gate, whose lower device runs at the same Vds in the input and in every copy.
+Sink mirror moved with the supply. A single l=2 um NMOS copy that feeds the PMOS diode moved 2.5% over the supply range at tt. Each sink is now a stacked pair of l=2 um devices, whose lower device runs at the same Vds in the input and in every copy (first on one gate, then as a self-biased cascode, see Input stage current at the slow and cold crossings).
 
 Detector copy 7% high. The 10 uA copy ran at about 0.8 V of Vsd against the diode's 0.27 V and read 10.7 uA. It now has a cascode on the same gate as the loop device and reads 10.1 uA.
 
@@ -84,4 +84,8 @@ Attempt 3 drew a wrong lesson. The lone finger in that deck used the kit's defau
 Input stage current at the slow and cold crossings
 --------------------------------------------------
 
-Each bench was run once at the six crossings of the ranges on the extracted core (``signoff sim signoff/crossings.toml``, run folders under one scratch folder per crossing, on 2026-12-24). At ss MOS, -40 C and res_bcs, the input stage current moved 5.39% (1.32 V) and 5.40% (1.08 V) from 5 mA over the supply sweep, against the 5% of the supply row, and read 4.73 mA at 1.08 V in the bias and startup testbenches, below the 4.75 mA bound. Every other figure held at every crossing. The sign-off corner ss_cold has res_wcs and reads 4.86 mA and 2.9%, so the miss comes with the lower rppd of res_bcs. The likely cause, not yet confirmed by a run, is that the reference's source rppd is 10 times the spiral's series loss, which has no process spread, so at res_bcs the reference needs less gate voltage for its 490 uA and M1's gate follows it down. No fix has been tried, and the item stays in the pending list.
+Each bench was run once at the six crossings of the ranges on the extracted core (``signoff sim signoff/crossings.toml``, run folders under one scratch folder per crossing, on 2026-12-24). At ss MOS, -40 C and res_bcs, the input stage current moved 5.39% (1.32 V) and 5.40% (1.08 V) from 5 mA over the supply sweep, against the 5% of the supply row, and read 4.73 mA at 1.08 V in the bias and startup testbenches, below the 4.75 mA bound. Every other figure held at every crossing.
+
+The probes of the bias testbench split the 4.73 mA in two, in ``signoff sim`` of bias at ss_cold and at the crossing. The ratio of M1 to the reference read 10.15 at res_wcs and 9.89 at res_bcs: the reference's source rppd is ten times the spiral's series loss, which has no process spread, so the 10% spread of rppd moves the ratio by about 1.3% each way. The reference itself read 478 uA against 494 uA at tt, because the sink copy that feeds the PMOS diode read 98.2 uA for 100 uA of iref. Its drain sat at 0.45 V against the input's 0.59 V, and with both devices of each stacked pair on one gate the lower device is in triode, so the pair's output resistance is low: from 0.45 to 0.9 V of drain the copy moved 5.3% (a deck of the input pair and one copy, run directly in ngspice at ss, -40 C).
+
+Fix: the stacked sinks are now a self-biased cascode. A 2.1 kohm rppd between iref and the input's drain puts the upper gates 0.2 V above the lower ones, so the lower devices run saturated at one Vds in the input and in every copy. The same deck moved the copy 1.0 to 2.1% from 0.45 to 0.9 V over ss, -40 C to ff, 85 C. The layout gained the resistor and an upper gate bar split by unit, and passed DRC and LVS at the first run. In ``signoff sim`` of bias on the extracted core, the crossing at ss, 1.08 V, -40 C, bcs read 4.82 mA and 3.64%, ff, 1.32 V, 85 C, wcs read 5.18 mA and 3.55%, and tt read 4.97 mA and 1.49%; iref sits 0.37 V below the supply at the slow crossing, where it sat 0.49 V below. The ratio's share is left as it is.

@@ -11,7 +11,9 @@ Input stage current over supply
 Crossings of the ranges
 -----------------------
 
-Every testbench was run once at each of the six crossings on the extracted core, on 2026-12-24, with ``signoff sim signoff/crossings.toml BENCHES --corner CROSSING --samples 0 -j 1`` and a run folder of its own for each crossing, on the commit that added the extracted-name probes (the detector testbench in a second run of the same form). The configuration adds the crossings as corners to the sign-off configuration and is never run by ``make check``. Misses are in bold.
+Every testbench was run once at each of the six crossings on the extracted core, on 2026-12-24, on commit ef5baf8 (the self-biased iref sinks, with Lg at 3.50 nH and the 12.1 um tuning capacitor), with ``signoff sim signoff/crossings.toml BENCHES --corner CROSSING --samples 0 -j 1``: iip3, tran and detector each in a run folder of its own for each crossing, and the other testbenches together in one more folder for each crossing, eight at a time on the machine's eight cores. The configuration adds the crossings as corners to the sign-off configuration and is never run by ``make check``. The figures below were copied from the runs' printed lines. Misses would be in bold; there are none. The rows bound at tt alone are not part of the table, since the sizing script estimates tt only and the match is centred at tt and moves with process by design. With the crossings given as corners they were still judged, so each run of the other testbenches ended with exit status 1: the sizing and input impedance agreement printed no figure away from tt, and the S11 minimum sat at 2.93 to 2.94 GHz at the three ff crossings and 2.98 to 2.99 GHz at the three ss crossings.
+
+The first run of this table, on commit 571b03a, before the sizing and sink changes, missed the input stage current at ss, -40 C, bcs (4.73 mA at 1.08 V, 5.40% over the supply sweep); its cause and fix are in Design failures, section Input stage current at the slow and cold crossings.
 
 .. list-table::
    :header-rows: 1
@@ -24,33 +26,33 @@ Every testbench was run once at each of the six crossings on the extracted core,
      - ff 1.08 V -40 C wcs
      - ss 1.32 V 85 C bcs
    * - S21 at 3 GHz (at least 9 dB)
-     - 11.15
-     - 10.95
-     - 9.98
-     - 10.21
-     - 10.89
-     - 10.16
+     - 11.04
+     - 10.94
+     - 10.01
+     - 10.17
+     - 10.87
+     - 10.08
    * - worst S11, 2.9 to 3.1 GHz (at most -8 dB)
-     - -17.1
      - -16.9
+     - -16.8
+     - -15.9
+     - -15.9
      - -16.4
-     - -16.5
-     - -17.0
      - -16.2
    * - least Rollett K (above 1)
-     - 1.90
+     - 1.91
      - 1.96
-     - 2.13
-     - 2.09
-     - 1.99
-     - 2.10
+     - 2.14
+     - 2.11
+     - 2.00
+     - 2.12
    * - noise figure (at most 5 dB)
-     - 1.89
-     - 1.89
-     - 2.80
-     - 2.79
-     - 1.89
+     - 1.92
+     - 1.90
      - 2.82
+     - 2.83
+     - 1.92
+     - 2.85
    * - supply transfer (at most -20 dB)
      - -30.4
      - -30.4
@@ -59,68 +61,75 @@ Every testbench was run once at each of the six crossings on the extracted core,
      - -32.4
      - -30.4
    * - transient gain (at least 9 dB)
-     - 11.15
+     - 11.03
      - 10.94
-     - 9.96
-     - 10.19
-     - 10.87
+     - 9.99
      - 10.15
+     - 10.85
+     - 10.08
    * - input IP3 (dBm)
-     - 1.10
-     - 0.37
-     - 2.67
-     - 4.12
-     - 2.07
-     - 1.85
+     - 1.09
+     - 0.50
+     - 2.69
+     - 4.17
+     - 2.06
+     - 1.92
    * - input stage current (4.75 to 5.25 mA)
-     - 4.93
-     - **4.73**
-     - 5.03
-     - 5.21
-     - 5.02
-     - 4.94
+     - 4.89
+     - 4.82
+     - 5.08
+     - 5.18
+     - 5.00
+     - 4.95
    * - current over the supply sweep (at most 5%)
-     - **5.39**
-     - **5.40**
-     - 3.87
-     - 4.22
-     - 4.20
-     - 4.81
+     - 3.63
+     - 3.64
+     - 3.20
+     - 3.55
+     - 1.00
+     - 3.68
    * - start-up current (4.75 to 5.25 mA)
-     - 4.93
-     - **4.73**
-     - 5.03
-     - 5.21
-     - 5.02
-     - 4.94
+     - 4.89
+     - 4.82
+     - 5.08
+     - 5.18
+     - 5.00
+     - 4.95
    * - reference cascode above Vdsat (at least 50 mV)
-     - 524
-     - 447
-     - 282
-     - 361
-     - 330
-     - 479
+     - 526
+     - 442
+     - 281
+     - 364
+     - 331
+     - 480
    * - off-state current beyond iref (at most 10 uA), nA
-     - 4.2
-     - 4.1
-     - 351
-     - 371
-     - 8.5
-     - 22.8
+     - 4.0
+     - 3.9
+     - 472.1
+     - 505.1
+     - 8.9
+     - 39.7
+   * - iref below the supply when on (at least 0.05 V)
+     - 0.61
+     - 0.37
+     - 0.41
+     - 0.65
+     - 0.42
+     - 0.59
    * - loop settling after an iref step (at most 2 us)
      - 0.36
-     - 0.42
+     - 0.39
      - 0.56
      - 0.55
-     - 0.53
+     - 0.52
      - 0.39
    * - detector rise, -30 to -20 dBm, at 50 ns (at least 30 mV)
-     - 299.8
-     - 246.6
-     - 135.6
-     - 160.1
-     - 268.6
-     - 147.2
+     - 292.7
+     - 247.4
+     - 136.7
+     - 158.6
+     - 267.1
+     - 145.2
    * - detector gate ratio (at least 0.8)
      - 0.845
      - 0.844
@@ -128,5 +137,3 @@ Every testbench was run once at each of the six crossings on the extracted core,
      - 0.871
      - 0.866
      - 0.851
-
-The detector runs at ff, 1.32 V, 85 C and at ff, 1.08 V, -40 C first stopped at signoff's 30-minute limit for one ngspice run, with six runs sharing the machine, and gave no figure. The limit of the long transients was raised to 120 minutes and both were run again, in the same form, which gave the figures above.

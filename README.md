@@ -27,7 +27,7 @@ The drawn core, lna_core, holds the input stage, the bias and the detector. It i
 | block | size (um) | contents |
 |---|---|---|
 | lna_stage | 216.2 x 85.2 | M1 in two rows of 50 fingers of 5 um and M2 in one row of 50, each row with a dummy at both ends; DC block and cascode-gate bypass, eight 41 um cap_cmim |
-| lna_bias | 151.8 x 109.1 | 1:10 reference of ten M1 fingers beside M1's rows and its cascode of M2's finger, long NMOS sinks and the PMOS mirror each in one interleaved row with dummies, loop and filter capacitors |
+| lna_bias | 151.8 x 109.7 | 1:10 reference of ten M1 fingers beside M1's rows and its cascode of M2's finger, long NMOS sinks and the PMOS mirror each in one interleaved row with dummies, loop and filter capacitors |
 | lna_detector | 16.8 x 51.6 | square-law device and replica as a common-centroid row with dummies, interleaved PMOS mirror, coupling, sense and bias capacitors |
 
 The core is 58,294 um2 and passes the kit's DRC decks and LVS in `signoff run signoff/lna_core.toml`. M1's source is taken from the middle of its rows on Metal2 to Metal5, and the layout script prints its estimate of the source-bus resistance from the drawn widths, 0.133 ohm, which is 0.67 mV at 5 mA. `layout/rules.py` measures two of the kit's rules again on the built GDS: the worst distance from N+ outside a well to a substrate tie is 14.51 um (at most 20 um), and every space beside a wide line meets its rule (least 0.250 um on Metal1 beside lines over 0.3 um, 0.300 um on Metal2 to Metal5). Both figures are from `make layout rules` on the commit that CI ran below.
@@ -57,7 +57,7 @@ Extraction moved the figures mostly through the input and the cascode. The DC-bl
 
 With test mode on and no tone, det_out idles at 77 mV at tt on the schematic, because the detector idles at its bias current. It reads 110 mV at -30 dBm and 366 mV at -20 dBm, 50 ns after each tone starts (the same detector run, whose output file holds det_out before the tone). A tester therefore reads the rise between the two tone levels rather than an absolute voltage. The report of every row, with the project's own rows from the design review, is `build/signoff/rapello/spec/table.md` after `make check`.
 
-Each testbench was also run once at the six crossings of the ranges on the extracted core (Recorded runs, section Crossings of the ranges). At ss MOS, -40 C and res_bcs the input stage current moves 5.4% over the supply sweep and reads 4.73 mA at 1.08 V, outside its bounds, and the item is open in the pending list.
+Each testbench was also run once at the six crossings of the ranges on the extracted core (Recorded runs, section Crossings of the ranges), and every figure held there. The input stage current read 4.82 to 5.18 mA over the crossings and moved at most 3.68% over the supply sweep, after the iref sinks became self-biased cascodes (Design failures, section Input stage current at the slow and cold crossings).
 
 ## Use
 
