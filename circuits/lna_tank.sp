@@ -23,7 +23,7 @@ xfilter14 feed vss cap_cmim w=70u l=70u
 xlout feed drain spiral l=3n
 
 * tuning
-xtune drain vss cap_cmim w=12.1u l=12.1u
+xtune drain vss cap_cmim w=12u l=12u
 
 * tap to the 50 ohm load
 xtap drain rf_out cap_cmim w=20u l=20u

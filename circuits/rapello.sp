@@ -1,7 +1,7 @@
 * rapello 3 ghz lna macro
 
 .subckt rapello rf_in rf_out vdd vss iref bias_en test_en det_out
-xlg rf_in in spiral l=3.5n
+xlg rf_in in spiral l=3.46n
 xls src vss spiral l=0.59n
 xcore in src drain vdd vss iref bias_en test_en det_out lna_core
 xtank drain rf_out vdd vss lna_tank

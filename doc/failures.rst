@@ -31,7 +31,7 @@ In ``.noise``, ngspice-45 takes a resistor's instance parameter ``temp`` as an o
 Planted Ls slip passes the S11 limit
 ------------------------------------
 
-The first planted fault entered Ls as 0.059 nH instead of 0.59 nH and was meant to fail the S11 row. In the sign-off fault run it gave -9.0 dB at tt, inside the -8 dB limit, with 15.0 dB of S21, so no S11 item failed. The input impedance at 3 GHz became 26.5 + 12.3j ohm, because the loss of Lg (16.8 ohm) holds up the real part without Ls, so a tenfold error in Ls still leaves a usable match. The case stayed in as a listed miss. On the extracted core, with Lg trimmed to 3.45 nH, the same slip fails the S11 row (fault run of the CI sign-off of commit 3fa29b7), so it is no longer a miss. With Lg at 3.50 nH and the tuning capacitor at 12.1 um, the same slip reads -7.3 dB of S11 and moves S21 by 2.48 dB from the sizing script's estimate, which the sizing agreement row catches, and a second slip, Lg entered as a tenth of its value, reads -3.4 dB of S11 (both in ``signoff sim`` of sp at tt on a patched copy of the extracted macro). The CI sign-off of commit 2c24056 caught all three planted circuit faults.
+The first planted fault entered Ls as 0.059 nH instead of 0.59 nH and was meant to fail the S11 row. In the sign-off fault run it gave -9.0 dB at tt, inside the -8 dB limit, with 15.0 dB of S21, so no S11 item failed. The input impedance at 3 GHz became 26.5 + 12.3j ohm, because the loss of Lg (16.8 ohm) holds up the real part without Ls, so a tenfold error in Ls still leaves a usable match. The case stayed in as a listed miss. On the extracted core, with Lg trimmed to 3.45 nH, the same slip fails the S11 row (fault run of the CI sign-off of commit 3fa29b7), so it is no longer a miss. With Lg at 3.46 nH and the tuning capacitor at 12.0 um, the same slip reads -7.3 dB of S11 and moves S21 by 2.47 dB from the sizing script's estimate, which the sizing agreement row catches, and a second slip, Lg entered as a tenth of its value, reads -3.4 dB of S11 (both in ``signoff sim`` of sp at tt on a patched copy of the extracted macro). The CI sign-off of commit 2c24056, with Lg at 3.50 nH, caught all three planted circuit faults.
 
 Reference cascode out of saturation at the fast and hot crossing
 ----------------------------------------------------------------
@@ -80,6 +80,8 @@ The sizing agreement row holds the script's S21 at 3 GHz within 0.5 dB of the be
 Attempt 3 drew a wrong lesson. The lone finger in that deck used the kit's default ``pre_layout=1``, which adds the kit's own estimate of overlap and fringe; the extracted fingers carry ``pre_layout=0`` and their diffusions as drawn, and their capacitance comes from the extraction instead. A node-by-node AC run of the extracted macro at 3 GHz against the script's network (one deck at tt, outside the sign-off) then showed where the rest of the gap lay: the cascode gate is not a ground. M2's gate-drain capacitance couples the drain swing onto cas_gate, whose bypass bank of about 13 pF leaves 83 mV there for 1.4 V on the cascode node, and the script held that gate at ground.
 
 4. The script now takes the NMOS table from one 5 um finger as the extraction writes it (its diffusions as drawn, ``pre_layout=0``), gives the cascode gate a node of its own with the drawn bypass bank and its extracted wiring, counts the edge capacitance of every cap_cmim, and takes M1's Vds as 0.27 V, where the bias puts it. It sizes Lg at 3.50 nH and the tuning capacitor at 221 fF (12.1 um square) for 10.76 dB. With both values in the netlist, ``signoff sim`` of sp at tt on the extracted core read 10.54 dB (0.22 dB), the input impedance within 0.73 ohm, the S11 minimum at 2.97 GHz and the S21 peak at 3.0 GHz. The row is met, and the planted Ls slip now moves S21 by 2.48 dB from the estimate (the same bench on a patched copy).
+
+The sink change below redrew part of the bias block, and its extraction (the CI sign-off of commit 2c24056) put 5.4 fF more on M1's gate and 3.0 fF more on cas_gate than the table held. With the table refreshed, the script moved Lg to 3.46 nH. Part of that step was the script's own: it read the S11 minimum and the S21 peak off 5 and 10 MHz grids, so its sizes moved by a grid step at a time (with the old table, 3.50 nH by the grid against 3.47 nH once Brent's method closes in on each extremum). It now closes in on each extremum that way. Its sizes, Lg 3.46 nH and a 220 fF tuning capacitor (12.0 um square), are in the netlists; ``signoff sim`` of sp at tt on the extracted core read 10.53 dB (0.23 dB from the script's 10.76 dB), the input impedance within 0.81 ohm and the S11 minimum at 2.98 GHz.
 
 Input stage current at the slow and cold crossings
 --------------------------------------------------

@@ -25,7 +25,6 @@ MIM_DENSITY = 1.5e-15 / 1e-12
 MIM_EDGE = 40e-18 / 1e-6
 
 # the nmos table is one drawn 5 um finger (sizing/gmid.sp)
-TABLE_WIDTH = 5e-6
 TABLE_FINGERS = 1
 
 
@@ -62,7 +61,7 @@ WIRING = [
     ("in", "0", 13.2e-15),
     ("in", "cas_gate", 8.7e-15),
     ("in", "gate", 17.2e-15),
-    ("gate", "0", 138.7e-15),
+    ("gate", "0", 144.1e-15),
     ("gate", "src", 17.8e-15),
     ("gate", "cascode", 9.9e-15),
     ("gate", "cas_gate", 6.0e-15),
@@ -73,7 +72,7 @@ WIRING = [
     ("cascode", "drain", 14.8e-15),
     ("drain", "0", 19.3e-15),
     ("drain", "cas_gate", 1.7e-15),
-    ("cas_gate", "0", 93.9e-15),
+    ("cas_gate", "0", 96.9e-15),
 ]
 
 NMOS_COLUMNS = ["vgs", "ids", "gm", "gds", "gmb", "cgs", "cgd", "cgb", "cdd",
@@ -249,6 +248,20 @@ def operating_points(nmos):
     return m1, m2, drain
 
 
+def frequency_of_least(value, points=101):
+    """Frequency from 2.5 to 3.5 GHz where value(frequency) is least, and that value.
+
+    A grid finds the dip and Brent's method closes in within one step of it, so the
+    result moves smoothly with the sizes rather than in grid steps.
+    """
+    grid = np.linspace(2.5e9, 3.5e9, points)
+    k = int(np.argmin([value(frequency) for frequency in grid]))
+    step = grid[1] - grid[0]
+    best = optimize.minimize_scalar(value, bounds=(max(grid[0], grid[k] - step), min(grid[-1], grid[k] + step)),
+                                    method="bounded", options={"xatol": 1e5})
+    return best.x, best.fun
+
+
 def match(m1, m2):
     """Lg for the S11 minimum at 3 GHz with Ls held, then the tuning capacitance for the S21 peak there, three rounds.
 
@@ -258,20 +271,17 @@ def match(m1, m2):
     sizes = {"lg": 3.3e-9, "ls": design["ls"], "tune": 0.1e-12}
     for _ in range(3):
         def centring(lg_nh):
-            frequencies = np.linspace(2.5e9, 3.5e9, 201)
-            reflections = [abs(figures(dict(sizes, lg=lg_nh * 1e-9), m1, m2, frequency)["s11"]) for frequency in frequencies]
-            return (frequencies[int(np.argmin(reflections))] - FREQUENCY) ** 2 + 1e12 * min(reflections) ** 2
+            trial = dict(sizes, lg=lg_nh * 1e-9)
+            frequency, reflection = frequency_of_least(lambda f: abs(figures(trial, m1, m2, f)["s11"]))
+            return (frequency - FREQUENCY) ** 2 + 1e12 * reflection ** 2
 
         best = optimize.minimize_scalar(centring, bounds=(2.0, 5.0), method="bounded", options={"xatol": 1e-3, "maxiter": 80})
         sizes["lg"] = best.x * 1e-9
 
-        def peak(frequency, tune):
-            return figures(dict(sizes, tune=tune), m1, m2, frequency)["s21_db"]
-
         def detuning(tune_pf):
-            frequencies = np.linspace(2.5e9, 3.5e9, 101)
-            gains = [peak(frequency, tune_pf * 1e-12) for frequency in frequencies]
-            return (frequencies[int(np.argmax(gains))] - FREQUENCY) ** 2
+            trial = dict(sizes, tune=tune_pf * 1e-12)
+            frequency, _ = frequency_of_least(lambda f: -figures(trial, m1, m2, f)["s21_db"])
+            return (frequency - FREQUENCY) ** 2
 
         tune = optimize.minimize_scalar(detuning, bounds=(0.0, 0.6), method="bounded", options={"xatol": 1e-3, "maxiter": 60})
         sizes["tune"] = tune.x * 1e-12

@@ -53,7 +53,7 @@ The extracted columns come from the sign-off run of `make check` in CI (named un
 
 In the same run the detector rise read at least 189 mV over the 10 mismatch samples at tt, the input IP3 1.88 dBm at tt, and the sizing script's S21 agreed with the bench within 0.25 dB at tt.
 
-Extraction moved the figures mostly through the input and the cascode. The DC-block bottom plates and the gate wiring add about 140 fF to M1's gate, so Lg went from 4.0 to 3.50 nH to bring the S11 minimum back near 3 GHz, and S21 at tt fell by about 1 dB. The sizing script follows the drawn core: its wiring capacitance is the extraction's, summed by net pair, its NMOS table is one finger as the extraction writes it, and the cascode gate has its drawn bypass bank, on which the drain swing leaves about 80 mV through M2's gate-drain capacitance. The first drawing left 44 fF between M2's drain and the cascode node, which took the least Rollett K to 0.64; the redrawn cascode row has 14.8 fF and K stays above 1.9 at every corner (Design failures, section Extracted core unstable near 12 GHz).
+Extraction moved the figures mostly through the input and the cascode. The DC-block bottom plates and the gate wiring add about 140 fF to M1's gate, so Lg went from 4.0 to 3.46 nH to bring the S11 minimum back near 3 GHz, and S21 at tt fell by about 1 dB. The sizing script follows the drawn core: its wiring capacitance is the extraction's, summed by net pair, its NMOS table is one finger as the extraction writes it, and the cascode gate has its drawn bypass bank, on which the drain swing leaves about 80 mV through M2's gate-drain capacitance. The first drawing left 44 fF between M2's drain and the cascode node, which took the least Rollett K to 0.64; the redrawn cascode row has 14.8 fF and K stays above 1.9 at every corner (Design failures, section Extracted core unstable near 12 GHz).
 
 With test mode on and no tone, det_out idles at 77 mV at tt on the schematic, because the detector idles at its bias current. It reads 110 mV at -30 dBm and 366 mV at -20 dBm, 50 ns after each tone starts (the same detector run, whose output file holds det_out before the tone). A tester therefore reads the rise between the two tone levels rather than an absolute voltage. The report of every row, with the project's own rows from the design review, is `build/signoff/rapello/spec/table.md` after `make check`.
 
@@ -110,4 +110,4 @@ Items that are not met or not built yet are listed in `signoff/pending`, which C
 | `layout/` | the layout script of lna_core and the project's rule script |
 | `doc/` | the design review table, the record of design failures, the recorded runs and the layout picture |
 
-`make sizing` runs the gm/ID sweep and prints the sizes of M1, M2, Lg, Ls and the tuning capacitor with the script's own estimate of S21, noise figure and input impedance at 3 GHz. The netlists are not generated; they carry those sizes as written (Lg 3.50 nH, Ls 0.59 nH, a 12.1 um tuning capacitor). The script's S21 agrees with the extracted macro within 0.25 dB at tt in the CI run named under Use, after four attempts (Design failures, section Sizing script against the extracted core).
+`make sizing` runs the gm/ID sweep and prints the sizes of M1, M2, Lg, Ls and the tuning capacitor with the script's own estimate of S21, noise figure and input impedance at 3 GHz. The netlists are not generated; they carry those sizes as written (Lg 3.46 nH, Ls 0.59 nH, a 12.0 um tuning capacitor). The script's S21 agrees with the extracted macro within 0.25 dB at tt in the CI run named under Use, after four attempts (Design failures, section Sizing script against the extracted core).
