@@ -21,7 +21,7 @@ Findings R1 to R8 come from the design review of the plan, held before any circu
      - With gm/gds of 10 to 20 at 0.13 um, the gds of M1 and the output resistance of M2 take S21 at ss_hot to 8.6 to 9.7 dB.
      - blocking
      - The sizing script carries gds of both devices and the cascode node. Lout near 3 nH with C1 near 0.6 pF recovers about 1.4 dB.
-     - ``sp.sizing_error_db`` at most 0.5 dB at tt, 0.23 dB on the extracted core in ``signoff sim`` of sp at tt with the sizes of the refreshed wiring table, once the script took its NMOS table from the drawn finger and gave the cascode gate its bypass bank (Design failures, section Sizing script against the extracted core)
+     - ``sp.sizing_error_db`` at most 0.5 dB at tt, 0.23 dB on the extracted core in ``signoff sim`` of sp at tt and in the CI sign-off of commit 36363a9, once the script took its NMOS table from the drawn finger and gave the cascode gate its bypass bank (Design failures, section Sizing script against the extracted core)
    * - R3
      - The gate feed lands on node in, ahead of the DC block, so M1's gate has no DC path.
      - blocking

@@ -31,7 +31,7 @@ In ``.noise``, ngspice-45 takes a resistor's instance parameter ``temp`` as an o
 Planted Ls slip passes the S11 limit
 ------------------------------------
 
-The first planted fault entered Ls as 0.059 nH instead of 0.59 nH and was meant to fail the S11 row. In the sign-off fault run it gave -9.0 dB at tt, inside the -8 dB limit, with 15.0 dB of S21, so no S11 item failed. The input impedance at 3 GHz became 26.5 + 12.3j ohm, because the loss of Lg (16.8 ohm) holds up the real part without Ls, so a tenfold error in Ls still leaves a usable match. The case stayed in as a listed miss. On the extracted core, with Lg trimmed to 3.45 nH, the same slip fails the S11 row (fault run of the CI sign-off of commit 3fa29b7), so it is no longer a miss. With Lg at 3.46 nH and the tuning capacitor at 12.0 um, the same slip reads -7.3 dB of S11 and moves S21 by 2.47 dB from the sizing script's estimate, which the sizing agreement row catches, and a second slip, Lg entered as a tenth of its value, reads -3.4 dB of S11 (both in ``signoff sim`` of sp at tt on a patched copy of the extracted macro). The CI sign-off of commit 2c24056, with Lg at 3.50 nH, caught all three planted circuit faults.
+The first planted fault entered Ls as 0.059 nH instead of 0.59 nH and was meant to fail the S11 row. In the sign-off fault run it gave -9.0 dB at tt, inside the -8 dB limit, with 15.0 dB of S21, so no S11 item failed. The input impedance at 3 GHz became 26.5 + 12.3j ohm, because the loss of Lg (16.8 ohm) holds up the real part without Ls, so a tenfold error in Ls still leaves a usable match. The case stayed in as a listed miss. On the extracted core, with Lg trimmed to 3.45 nH, the same slip fails the S11 row (fault run of the CI sign-off of commit 3fa29b7), so it is no longer a miss. With Lg at 3.46 nH and the tuning capacitor at 12.0 um, the same slip reads -7.3 dB of S11 and moves S21 by 2.47 dB from the sizing script's estimate, which the sizing agreement row catches, and a second slip, Lg entered as a tenth of its value, reads -3.4 dB of S11 (both in ``signoff sim`` of sp at tt on a patched copy of the extracted macro). The CI sign-off of commit 36363a9 caught all three planted circuit faults.
 
 Reference cascode out of saturation at the fast and hot crossing
 ----------------------------------------------------------------

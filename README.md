@@ -38,20 +38,20 @@ The extracted columns come from the sign-off run of `make check` in CI (named un
 
 | figure | limit | schematic, tt, Lg 4.0 nH | extracted, tt | extracted, worst | testbench |
 |---|---|---|---|---|---|
-| S21 at 3 GHz | at least 9 dB | 11.56 dB | 10.51 dB | 10.01 dB (ff_hot) | sp |
-| gain in transient, -30 dBm tone | at least 9 dB | 11.55 dB | 10.50 dB | 9.99 dB (ff_hot) | tran |
-| noise figure at 3 GHz | at most 5 dB | 2.27 dB | 2.42 dB | 2.82 dB (ff_hot) | noise |
-| worst S11, 2.9 to 3.1 GHz | at most -8 dB | -22.9 dB | -16.3 dB | -15.7 dB (ff_cold) | sp |
-| least Rollett K, 0.1 to 12 GHz | above 1 | 2.45 | 2.05 | 1.91 (ff_cold) | sp |
+| S21 at 3 GHz | at least 9 dB | 11.56 dB | 10.53 dB | 10.03 dB (ff_hot) | sp |
+| gain in transient, -30 dBm tone | at least 9 dB | 11.55 dB | 10.52 dB | 10.01 dB (ff_hot) | tran |
+| noise figure at 3 GHz | at most 5 dB | 2.27 dB | 2.41 dB | 2.81 dB (ff_hot) | noise |
+| worst S11, 2.9 to 3.1 GHz | at most -8 dB | -22.9 dB | -16.4 dB | -15.8 dB (ff_cold) | sp |
+| least Rollett K, 0.1 to 12 GHz | above 1 | 2.45 | 2.04 | 1.91 (ff_cold) | sp |
 | supply to output transfer, 10 MHz to 3 GHz | at most -20 dB | -31.4 dB | -31.4 dB (at 266 MHz) | -30.4 dB (ff_cold) | supply |
 | total power, test mode off | at most 12 mW | 7.12 mW | 7.10 mW | typical only | power |
-| detector rise, -30 to -20 dBm, read at 50 ns | at least 30 mV | 256 mV | 194 mV | 127 mV (ss_hot) | detector |
-| S21 change with test mode on | at most 0.5 dB | 0.008 dB | 0.006 dB | 0.016 dB (ff_cold) | sp |
-| S21 over 10 mismatch samples at tt | at least 9 dB | | | 10.46 dB | sp |
+| detector rise, -30 to -20 dBm, read at 50 ns | at least 30 mV | 256 mV | 195 mV | 128 mV (ss_hot) | detector |
+| S21 change with test mode on | at most 0.5 dB | 0.008 dB | 0.006 dB | 0.017 dB (ff_cold) | sp |
+| S21 over 10 mismatch samples at tt | at least 9 dB | | | 10.48 dB | sp |
 | input stage current | 5 mA within 5% | 4.98 mA | 4.97 mA | 4.93 to 5.08 mA over the corners, 4.90 to 5.17 mA over 10 mismatch samples | bias |
 | input stage current over the supply sweep | at most 5% from 5 mA | 2.33% | 1.49% | 3.20% (ff_hot) | bias |
 
-In the same run the detector rise read at least 189 mV over the 10 mismatch samples at tt, the input IP3 1.88 dBm at tt, and the sizing script's S21 agreed with the bench within 0.25 dB at tt.
+In the same run the detector rise read at least 190 mV over the 10 mismatch samples at tt, the input IP3 1.87 dBm at tt, and the sizing script's S21 agreed with the bench within 0.23 dB at tt.
 
 Extraction moved the figures mostly through the input and the cascode. The DC-block bottom plates and the gate wiring add about 140 fF to M1's gate, so Lg went from 4.0 to 3.46 nH to bring the S11 minimum back near 3 GHz, and S21 at tt fell by about 1 dB. The sizing script follows the drawn core: its wiring capacitance is the extraction's, summed by net pair, its NMOS table is one finger as the extraction writes it, and the cascode gate has its drawn bypass bank, on which the drain swing leaves about 80 mV through M2's gate-drain capacitance. The first drawing left 44 fF between M2's drain and the cascode node, which took the least Rollett K to 0.64; the redrawn cascode row has 14.8 fF and K stays above 1.9 at every corner (Design failures, section Extracted core unstable near 12 GHz).
 
@@ -68,7 +68,7 @@ make typical
 make check
 ```
 
-`make check` runs the tests of the Python reductions and the rule checks, `make layout rules`, then `signoff run signoff/lna_core.toml` (the drawn core alone: DRC, LVS, extraction, its S21 row and the planted layout fault) and `signoff run signoff/rapello.toml` (the macro with the core extracted). `.ci/run` installs the system packages it needs and then calls `make check`. On a fresh clone of commit 2c24056 with an empty HOME, started at 15:52 on 2026-12-24 on 8 cores, `.ci/run` took 4437 s (74 minutes) and passed (exit status 0). The tests (75 passed), the rule script and the drawn core's sign-off (SIGNOFF PASS) passed, and the macro's sign-off ended SIGNOFF OPEN: its spec check met 32 of 33 items, the other being model_s21, which has no bench until the model is built and stands in the pending list, and its three planted faults were caught. Every transient of the extracted core takes 15 to 35 minutes of one core, which sets the CI time. The extracted figures above come from that run.
+`make check` runs the tests of the Python reductions and the rule checks, `make layout rules`, then `signoff run signoff/lna_core.toml` (the drawn core alone: DRC, LVS, extraction, its S21 row and the planted layout fault) and `signoff run signoff/rapello.toml` (the macro with the core extracted). `.ci/run` installs the system packages it needs and then calls `make check`. On a fresh clone of commit 36363a9 with an empty HOME, started at 17:09 on 2026-12-24 on 8 cores, `.ci/run` took 4063 s (68 minutes) and passed (exit status 0). The tests (75 passed), the rule script and the drawn core's sign-off (SIGNOFF PASS) passed, and the macro's sign-off ended SIGNOFF OPEN: its spec check met 32 of 33 items, the other being model_s21, which has no bench until the model is built and stands in the pending list, and its three planted faults were caught. Every transient of the extracted core takes 15 to 35 minutes of one core, which sets the CI time. The extracted figures above come from that run.
 
 ## Tools
 
@@ -110,4 +110,4 @@ Items that are not met or not built yet are listed in `signoff/pending`, which C
 | `layout/` | the layout script of lna_core and the project's rule script |
 | `doc/` | the design review table, the record of design failures, the recorded runs and the layout picture |
 
-`make sizing` runs the gm/ID sweep and prints the sizes of M1, M2, Lg, Ls and the tuning capacitor with the script's own estimate of S21, noise figure and input impedance at 3 GHz. The netlists are not generated; they carry those sizes as written (Lg 3.46 nH, Ls 0.59 nH, a 12.0 um tuning capacitor). The script's S21 agrees with the extracted macro within 0.25 dB at tt in the CI run named under Use, after four attempts (Design failures, section Sizing script against the extracted core).
+`make sizing` runs the gm/ID sweep and prints the sizes of M1, M2, Lg, Ls and the tuning capacitor with the script's own estimate of S21, noise figure and input impedance at 3 GHz. The netlists are not generated; they carry those sizes as written (Lg 3.46 nH, Ls 0.59 nH, a 12.0 um tuning capacitor). The script's S21 agrees with the extracted macro within 0.23 dB at tt in the CI run named under Use, after four attempts (Design failures, section Sizing script against the extracted core).
