@@ -3,9 +3,9 @@ PYTHON := $(VENV)/bin/python
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 NGSPICE := SPICE_USERINIT_DIR=$(KIT_SPICE) PDK=ihp-sg13g2 ngspice -b
 CONFIG := signoff/rapello.toml
-TYPICAL_BENCHES := tran sp noise supply power detector bias startup enable loop
+TYPICAL_BENCHES := tran sp noise supply power detector bias startup enable loop model
 
-.PHONY: all venv sizing layout rules typical test check signoff supply-sweep clean
+.PHONY: all venv sizing layout rules typical test check signoff supply-sweep records datasheet clean
 
 # a sweep whose log shows an error must not leave a table behind for the next make
 .DELETE_ON_ERROR:
@@ -53,6 +53,22 @@ check: test signoff
 
 supply-sweep: sizing layout
 	signoff sim $(CONFIG) bias --corner tt --samples 0
+
+# the recorded runs of doc/records.rst, each in a run folder of its own under build/records;
+# hours of one core in all, so never part of make check; a missed row is a result to record,
+# so make goes on past it (the leading -)
+RECORDS := build/records
+records: sizing layout
+	-signoff sim signoff/records.toml compression iip3 --schematic --corner tt --samples 0 -j 1 --out $(RECORDS)/schematic
+	-signoff sim signoff/records.toml transfer --corner tt --samples 0 -j 1 --out $(RECORDS)/transfer
+	-signoff sim $(CONFIG) sp --corner tt --samples 100 -j 1 --out $(RECORDS)/mismatch_sp
+	-signoff sim $(CONFIG) bias --corner tt --samples 100 -j 1 --out $(RECORDS)/mismatch_bias
+	-signoff sim $(CONFIG) model --corner tt --samples 100 -j 4 --out $(RECORDS)/mismatch_model
+
+# the datasheet's table and plots from the last make check; RUN names that run
+datasheet: $(VENV)/ready
+	@test -n "$(RUN)" || { echo "give RUN=\"commit, date\" of the sign-off run in build/signoff/rapello"; exit 1; }
+	$(PYTHON) -m rapello.datasheet build/signoff/rapello "$(RUN)" doc
 
 clean:
 	rm -rf build

@@ -76,3 +76,9 @@ def garble():
         return path
 
     return damage
+
+
+@pytest.fixture
+def cases():
+    """The folder of test inputs written here."""
+    return CASES

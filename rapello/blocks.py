@@ -1,0 +1,328 @@
+"""Block simulations that give the model its parameters at one corner.
+
+Each block is simulated on its own deck, which includes the corner's header
+and the netlist of the cells that sign-off hands over ($SIGNOFF_HEADER and
+$SIGNOFF_NETLIST): the extracted core where it is drawn, the tank and the
+spirals as schematics. Every run must end cleanly and leave every value that
+its parser looks for; anything else raises, so the bench exits non-zero.
+
+    stage     operating point of the whole macro at this corner; the op
+              values of every finger of M1, M2 and the detector device, summed
+    parts     admittance of each MIM capacitor and rppd size that the core
+              uses, over the model's frequencies
+    tank      two-port admittance of lna_tank from drain to rf_out
+    detector  det_out of the core, test mode on, with its drain pin driven by
+              a 3 GHz tone of a few amplitudes, read 50 ns after the tone starts
+    macro     transistor S-parameters of the whole macro, for the comparison
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import detector, sparams
+from .waves import _rows, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# the model's frequencies: 1 to 5 GHz in 20 MHz steps, 3 GHz on the grid
+FREQUENCIES = np.linspace(1e9, 5e9, 201)
+CARRIER = 3e9
+
+# drain amplitudes of the detector block, volts; 0 is the quiescent reading
+DRAIN_LEVELS = (0.0, 0.03, 0.06, 0.12, 0.24, 0.42, 0.6)
+TONE_START = 2e-9
+DETECTOR_READ = 50e-9
+DETECTOR_WINDOW = 2e-9
+
+# op values read for each finger; names as the kit's PSP model gives them
+OP_VALUES = ("ids", "gm", "gmb", "gds", "cgs", "cgd", "cgb", "cgsol", "cgdol", "cjs", "cjd", "sid", "cigid")
+
+# nets of the core that carry the signal; every other net is an AC ground
+SIGNAL_NETS = ("in", "gate", "src", "xstage_cascode", "drain", "xdetector_gate")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def ngspice(deck_path, folder):
+    """Run one deck in batch mode in folder; any error or missing end voids it."""
+    log = Path(folder) / (Path(deck_path).stem + ".log")
+    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder,
+                            capture_output=True, text=True)
+    log.write_text(result.stdout + "\n--- stderr ---\n" + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"{deck_path}: ngspice exited {result.returncode}, see {log}")
+    for line in (result.stdout + result.stderr).splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or " error" in lowered and "error:" in lowered:
+            raise SimulationError(f"{deck_path}: {line.strip()}")
+        if "failed" in lowered and ("meas" in lowered or "simulation" in lowered):
+            raise SimulationError(f"{deck_path}: {line.strip()}")
+    return result.stdout
+
+
+def printed_values(text, names):
+    """Values that an ngspice print left as 'name = number', each exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise SimulationError(f"{len(missing)} values not printed, first {missing[0]}")
+    return {name: found[name.lower()] for name in names}
+
+
+class CoreNetlist:
+    """The drawn core as sign-off extracted it: devices, parts and wiring capacitance."""
+
+    def __init__(self, text, cell="lna_core"):
+        body = self._body(text, cell)
+        self.devices = []     # (name, model, nets, parameters)
+        self.wiring = {}      # (net, net) sorted -> farads, AC grounds merged to "ground"
+        for line in body:
+            fields = line.split()
+            name = fields[0].lower()
+            if name.startswith("x"):
+                positional = [field for field in fields[1:] if "=" not in field]
+                parameters = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+                self.devices.append((name, positional[-1].lower(), [n.lower() for n in positional[:-1]], parameters))
+            elif name.startswith("c"):
+                a, b = (self._signal(net) for net in fields[1:3])
+                if a != b:
+                    key = tuple(sorted((a, b)))
+                    self.wiring[key] = self.wiring.get(key, 0.0) + _number(fields[3])
+        if not self.devices:
+            raise ValueError(f"the netlist has no devices in {cell}")
+
+    @staticmethod
+    def _body(text, cell):
+        lines, inside = [], False
+        joined = re.sub(r"\n\+", " ", text)
+        for line in joined.splitlines():
+            fields = line.split()
+            if not fields or fields[0].startswith("*"):
+                continue
+            if fields[0].lower() == ".subckt" and fields[1].lower() == cell:
+                inside = True
+            elif fields[0].lower() == ".ends" and inside:
+                return lines
+            elif inside:
+                lines.append(line)
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+
+    @staticmethod
+    def _signal(net):
+        net = net.lower()
+        return net if net in SIGNAL_NETS else "ground"
+
+    def mos(self, gate, channel):
+        """Fingers whose gate is on net gate and whose channel joins the two nets of channel."""
+        found = [name for name, model, nets, _ in self.devices
+                 if model.startswith("sg13_lv_") and nets[1] == gate and set(nets[0:3:2]) == set(channel)]
+        if not found:
+            raise ValueError(f"no device with its gate on {gate} between {channel}")
+        return found
+
+    def parts(self, model, nets):
+        """(w, l) of every instance of model between the two nets, in either order."""
+        found = []
+        for _, name, terminals, parameters in self.devices:
+            if name == model and set(terminals[:2]) == set(nets):
+                found.append((parameters["w"], parameters["l"]))
+        if not found:
+            raise ValueError(f"no {model} between {nets[0]} and {nets[1]}")
+        return found
+
+    def capacitance(self, a, b="ground"):
+        return self.wiring.get(tuple(sorted((a, b))), 0.0)
+
+
+def _number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    text = text.lower()
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)
+
+
+def _head(title):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    return (f"{title}\n.include {header}\n.include {netlist}\n"
+            f".include {ROOT}/circuits/rapello.sp\n")
+
+
+def _ac_sweep():
+    return f"ac lin {len(FREQUENCIES)} {FREQUENCIES[0]:g} {FREQUENCIES[-1]:g}"
+
+
+# --- stage: operating point of the macro, op values of the core's devices -----
+
+STAGE_DEVICES = {
+    "m1": ("gate", ("src", "xstage_cascode")),
+    "m2": ("cas_gate", ("xstage_cascode", "drain")),
+    "detector": ("xdetector_gate", ("xdetector_sense", "vss")),
+}
+CORE = "xbench.xdut.xcore"
+
+
+def stage(folder, core):
+    """Summed op values of M1, M2 and the detector device, and the macro's node voltages."""
+    fingers = {role: core.mos(gate, channel) for role, (gate, channel) in STAGE_DEVICES.items()}
+    names = []
+    lines = []
+    for role, members in fingers.items():
+        for finger in members:
+            vectors = [f"@n.{CORE}.{finger}.n{_model(core, finger)}[{value}]" for value in OP_VALUES]
+            names += vectors
+            lines.append("print " + " ".join(vectors))
+    nodes = ["v(xbench.xdut.drain)", "v(xbench.vdd)", "v(xbench.xdut.src)"]
+    names += nodes
+    deck = (_head("model block: operating point of the macro")
+            + f".include {ROOT}/benches/harness.sp\n"
+            + "vsupply vdd_ext 0 {vdd}\nrsource rf_in 0 50\nrload rf_out 0 50\n"
+            + "xbench rf_in rf_out vdd_ext det_out harness\n"
+            + ".control\nop\n" + "\n".join(lines) + "\nprint " + " ".join(nodes) + "\n.endc\n.end\n")
+    path = Path(folder) / "stage.sp"
+    path.write_text(deck)
+    values = printed_values(ngspice(path, folder), names)
+
+    result = {}
+    for role, members in fingers.items():
+        for value in OP_VALUES:
+            total = sum(values[f"@n.{CORE}.{finger}.n{_model(core, finger)}[{value}]"] for finger in members)
+            result[f"{role}_{value}"] = total / len(members) if value == "cigid" else total
+        result[f"{role}_fingers"] = len(members)
+    result["drain_v"] = values["v(xbench.xdut.drain)"]
+    result["core_vdd_v"] = values["v(xbench.vdd)"]
+    result["src_v"] = values["v(xbench.xdut.src)"]
+    return result
+
+
+def _model(core, finger):
+    return next(model for name, model, _, _ in core.devices if name == finger)
+
+
+# --- parts: MIM capacitors and rppd resistors at this corner --------------------
+
+PART_NETS = {
+    "block": ("cap_cmim", ("in", "gate")),
+    "bypass": ("cap_cmim", ("cas_gate", "vss")),
+    "couple": ("cap_cmim", ("xdetector_gate", "drain")),
+    "feed": ("rppd", ("xbias_gate_switched", "gate")),
+    "detector_bias": ("rppd", ("det_bias", "xdetector_gate")),
+}
+
+
+def parts(folder, core):
+    """Admittance of each group of parts in PART_NETS, in parallel, over the model's frequencies."""
+    instances = []
+    for group, (model, nets) in PART_NETS.items():
+        for index, (w, l) in enumerate(core.parts(model, nets)):
+            terminals = f"p_{group}_{index} 0" + (" 0" if model == "rppd" else "")
+            instances.append((group, index, f"x_{group}_{index} {terminals} {model} w={w} l={l}"))
+    lines = [_head("model block: parts of the core")]
+    for group, index, instance in instances:
+        lines.append(f"v_{group}_{index} p_{group}_{index} 0 dc 0 ac 1")
+        lines.append(instance)
+    currents = " ".join(f"i(v_{group}_{index})" for group, index, _ in instances)
+    lines += [".control", _ac_sweep(), f"wrdata parts.dat {currents}", ".endc", ".end", ""]
+    path = Path(folder) / "parts.sp"
+    path.write_text("\n".join(lines))
+    ngspice(path, folder)
+
+    frequency, vectors = _complex_wrdata(Path(folder) / "parts.dat", len(instances))
+    _check_grid(frequency)
+    result = {}
+    for (group, _, _), current in zip(instances, vectors):
+        # the source's current flows into its + node, so the part draws -i
+        result[group] = result.get(group, 0) - current
+    return result
+
+
+def _complex_wrdata(path, count):
+    """wrdata of complex vectors: a scale, real and imaginary column for each vector."""
+    data = _rows(path)
+    if data.shape[1] != 3 * count:
+        raise ValueError(f"{path}: {data.shape[1]} columns for {count} complex vectors")
+    scale = data[:, 0]
+    for k in range(count):
+        if not np.array_equal(data[:, 3 * k], scale):
+            raise ValueError(f"{path}: scale column {3 * k + 1} differs from column 1")
+    return scale, [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
+
+
+def _check_grid(frequency):
+    if len(frequency) != len(FREQUENCIES) or not np.allclose(frequency, FREQUENCIES, rtol=1e-9):
+        raise ValueError("a block's frequencies are not the model's")
+
+
+# --- tank: two-port from drain to rf_out ----------------------------------------
+
+def tank(folder, vdd):
+    """Y-parameters of lna_tank, drain as port 1 and rf_out as port 2, its supply pin held."""
+    deck = (_head("model block: output tank")
+            + f"vsupply vdd 0 {vdd}\nvport1 drain 0 dc {vdd} ac 1 portnum 1 z0 50\n"
+            + "vport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50\n.csparam Rbase=50\n"
+            + "xtank drain rf_out vdd 0 lna_tank\n"
+            + f".control\nsp lin {len(FREQUENCIES)} {FREQUENCIES[0]:g} {FREQUENCIES[-1]:g}\n"
+            + "wrs2p tank.s2p\n.endc\n.end\n")
+    path = Path(folder) / "tank.sp"
+    path.write_text(deck)
+    ngspice(path, folder)
+    network = sparams.read(Path(folder) / "tank.s2p")
+    _check_grid(network.f)
+    y = network.y
+    return {"y11": y[:, 0, 0], "y12": y[:, 0, 1], "y21": y[:, 1, 0], "y22": y[:, 1, 1]}
+
+
+# --- detector: det_out against drain amplitude ------------------------------------
+
+def detector_transfer(folder, drain_v, core_vdd):
+    """det_out of the core, test mode on, read 50 ns after a tone of each amplitude starts on the drain pin."""
+    stop = TONE_START + DETECTOR_READ + 1e-9
+    runs = []
+    for index, amplitude in enumerate(DRAIN_LEVELS):
+        runs += [f"alterparam amplitude={amplitude}", "reset" if index else "",
+                 f"tran 2p {stop:g} 0 5p", f"wrdata detector_{index}.dat v(det_out)"]
+    deck = (_head("model block: detector transfer")
+            + f".param amplitude=0\nvsupply vdd 0 {core_vdd}\n"
+            + f"vdrain drain 0 dc {drain_v} sin({drain_v} {{amplitude}} {CARRIER:g} {TONE_START:g})\n"
+            + "iiref vdd iref dc 100u\nrsource in_pad 0 50\nxlg in_pad in spiral l=3.46n\n"
+            + "xls src 0 spiral l=0.59n\nrtester det_out 0 10meg\nctester det_out 0 2p\n"
+            + "xcore in src drain vdd 0 iref vdd vdd det_out lna_core\n"
+            + ".control\n" + "\n".join(line for line in runs if line) + "\n.endc\n.end\n")
+    path = Path(folder) / "detector.sp"
+    path.write_text(deck)
+    ngspice(path, folder)
+    readings = []
+    for index in range(len(DRAIN_LEVELS)):
+        time, (output,) = read_wrdata(Path(folder) / f"detector_{index}.dat")
+        readings.append(detector.value_at(time, output, TONE_START + DETECTOR_READ, DETECTOR_WINDOW))
+    return {"drain_amplitude_v": list(DRAIN_LEVELS), "det_out_v": readings}
+
+
+# --- macro: transistor S-parameters -------------------------------------------------
+
+def macro(folder):
+    """S-parameters of the whole macro in its harness, test mode off, over the model's frequencies."""
+    deck = (_head("model comparison: the macro on transistors")
+            + f".include {ROOT}/benches/harness.sp\n"
+            + "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50\nvport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50\n"
+            + ".csparam Rbase=50\nvsupply vdd_ext 0 {vdd}\n"
+            + "xbench rf_in rf_out vdd_ext det_out harness\n"
+            + f".control\nsp lin {len(FREQUENCIES)} {FREQUENCIES[0]:g} {FREQUENCIES[-1]:g}\n"
+            + "wrs2p macro.s2p\n.endc\n.end\n")
+    path = Path(folder) / "macro.sp"
+    path.write_text(deck)
+    ngspice(path, folder)
+    network = sparams.read(Path(folder) / "macro.s2p")
+    _check_grid(network.f)
+    return network

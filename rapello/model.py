@@ -1,0 +1,424 @@
+"""Model of the Rapello macro: gain, match, noise and the test detector.
+
+The model is the inductively degenerated cascode written out as its
+equations, with every element's value taken from block simulations of this
+corner (rapello.blocks), never from the transistor S-parameters that it is
+compared against. All quantities are small-signal phasors at angular
+frequency w; e is the source's open-circuit voltage, Rs its resistance.
+
+Input. The source and the 100 fF pad, the spiral Lg with its series loss
+R_Lg, the core's wiring on its in pin, the DC block and the gate node,
+which carries the gate feed, Cgb and the wiring, and the Miller share of
+Cgd, are folded one node at a time into a Thevenin source (e_k, Z_k). M1
+with its degeneration then loads it with
+
+    Z_core = 1/(jw Cgs) + Z_s (1 + gm/(jw Cgs))
+           = 1/(jw Cgs) + R_Ls + jw Ls + wT Ls - j (wT/w) R_Ls   for Z_s = R_Ls + jw Ls
+
+so that at the pin side of Lg
+
+    Zin = R_Lg + jw Lg + 1/(jw C_block) + Z_core                        (shunts aside)
+        = R_Lg + R_Ls + jw (Lg + Ls) + 1/(jw Cgs) + 1/(jw C_block) + wT Ls - j (wT/w) R_Ls
+
+Z_s holds Ls, its loss, the source node's capacitance and M1's body effect.
+M1's gate resistance, about 0.2 ohm over its 100 fingers, is left out.
+
+Input stage. i_g = e_4/(Z_4 + Z_core), v_gs = i_g/(jw Cgs) and
+i_1 = gm v_gs. For the source alone this is i_1 = Gm e with
+Gm = wT/(jw (Rs + Zin)), whose magnitude is wT/(w |Rs + Zin|), not the
+matched wT/(2 w Rs).
+
+Cascode. The cascode node has G_x = gm2' + gmb2 + jw C_x, where gm2'
+carries the impedance of the cascode gate's bypass. M1's drain-source
+admittance y_ds = gds1 + jw C_ds (the wiring between its interleaved drain
+and source) is folded into its transconductance, gm' = gm/(1 + y_ds Z_x),
+and into its body term, where v_x = -J Z_x. M2's drain-source admittance
+y_dx = gds2 + jw C_dx carries the drain's large swing back into the
+cascode node, which the two-node solution in Macro.cascode keeps. The
+divider is D = (gm2' + gmb2 + y_dx)/(G_x + y_dx + jw Cgd), and the
+cascode's output conductance is g_out = y_dx (1 - D).
+
+Output. The tank is the two-port (y11, y12, y21, y22) of its block
+simulation, drain to rf_out. With the load Y_L = 1/R_L + jw C_mixer
+
+    Y_d   = y11 - y12 y21/(y22 + Y_L) + jw C_d + Y_detector
+    v_d   = -D J/(Y_d + g_out),     J = i_ch - jw Cgd v_g
+    v_out = -y21 v_d/(y22 + Y_L)
+    S21   = 2 v_out/e
+
+Noise. Each source is carried to J, the current that the input stage pulls
+from the cascode node, by its own transfer, and the noise factor is the sum of their powers over the
+source's (at 290 K): the losses of Lg, Ls and the DC block, the gate feed,
+M1's channel noise S_id (from its op point) and its induced gate noise
+S_ig = (2/5) S_id (w Cgs/gm)^2 with correlation j c, M2's channel noise
+and the tank's loss, both divided back through the cascode divider.
+The gate noise takes gd0 = gm, which is stated as an estimate.
+
+Detector. The detector block gives det_out against the drain amplitude;
+the model reads it at the drain amplitude that its gain gives at each input
+level, by monotone interpolation.
+"""
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.constants import k as BOLTZMANN
+from scipy.interpolate import PchipInterpolator
+
+SOURCE_TEMPERATURE = 290.0
+
+# keys that a parameter file must hold, each a number or a list of numbers
+SCALARS = (
+    "source_ohm", "load_ohm", "pad_f", "mixer_f", "lg_h", "lg_ohm", "ls_h", "ls_ohm", "temperature_c",
+    "gm1", "gmb1", "gds1", "c_ds1", "cgs1", "cgd1", "cgb1", "sid1", "c1",
+    "gm2", "gmb2", "gds2", "cgs2", "sid2",
+    "c_in", "c_gate", "c_src", "c_x", "c_drain", "c_drain_x",
+)
+SPECTRA = ("frequency_hz", "y_block", "y_feed", "y_bypass", "y_detector",
+           "tank_y11", "tank_y12", "tank_y21", "tank_y22")
+DETECTOR = ("drain_amplitude_v", "det_out_v")
+
+
+def dbm_to_amplitude(dbm, source_ohm=50.0):
+    """Open-circuit amplitude of a source that makes dbm available into its match."""
+    return math.sqrt(8 * source_ohm * 1e-3 * 10 ** (dbm / 10))
+
+
+def _complex(value, key):
+    array = np.asarray(value, dtype=float)
+    if array.ndim != 2 or array.shape[1] != 2:
+        raise ValueError(f"{key}: expected a list of [real, imaginary] pairs")
+    return array[:, 0] + 1j * array[:, 1]
+
+
+def load_parameters(path):
+    """Read and check a parameter file written by the model bench."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such parameter file")
+    try:
+        raw = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if not isinstance(raw, dict):
+        raise ValueError(f"{path}: not a table of parameters")
+    missing = [key for key in SCALARS + SPECTRA + DETECTOR if key not in raw]
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing)}")
+
+    parameters = {}
+    for key in SCALARS:
+        value = raw[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{path}: {key} is not a finite number")
+        parameters[key] = float(value)
+    parameters["frequency_hz"] = np.asarray(raw["frequency_hz"], dtype=float)
+    count = len(parameters["frequency_hz"])
+    if count < 2 or np.any(np.diff(parameters["frequency_hz"]) <= 0):
+        raise ValueError(f"{path}: frequencies must rise")
+    for key in SPECTRA[1:]:
+        parameters[key] = _complex(raw[key], key)
+        if len(parameters[key]) != count:
+            raise ValueError(f"{path}: {key} has {len(parameters[key])} points for {count} frequencies")
+    for key in DETECTOR:
+        parameters[key] = np.asarray(raw[key], dtype=float)
+    if len(parameters["drain_amplitude_v"]) != len(parameters["det_out_v"]) or len(parameters["det_out_v"]) < 3:
+        raise ValueError(f"{path}: the detector transfer needs three or more matching points")
+    for key, array in parameters.items():
+        if isinstance(array, np.ndarray) and not np.all(np.isfinite(array)):
+            raise ValueError(f"{path}: {key} holds nan or inf")
+    for key in ("source_ohm", "load_ohm", "cgs1", "gm1", "gm2", "lg_h", "ls_h"):
+        if parameters[key] <= 0:
+            raise ValueError(f"{path}: {key} must be positive")
+    return parameters
+
+
+def save_parameters(parameters, path):
+    """Write parameters as the bench hands them to the model; complex spectra as pairs."""
+    out = {}
+    for key, value in parameters.items():
+        if isinstance(value, np.ndarray) and np.iscomplexobj(value):
+            out[key] = [[float(v.real), float(v.imag)] for v in value]
+        elif isinstance(value, np.ndarray):
+            out[key] = [float(v) for v in value]
+        else:
+            out[key] = value
+    Path(path).write_text(json.dumps(out, indent=1))
+
+
+def _at(parameters, key, frequency):
+    grid = parameters["frequency_hz"]
+    if not grid[0] <= frequency <= grid[-1]:
+        raise ValueError(f"{frequency:g} Hz lies outside the blocks' {grid[0]:g} to {grid[-1]:g} Hz")
+    values = parameters[key]
+    return complex(np.interp(frequency, grid, values.real) + 1j * np.interp(frequency, grid, values.imag))
+
+
+def _thevenin(e, z, y_shunt):
+    """Source (e, z) with a shunt admittance across its terminals."""
+    return e / (1 + z * y_shunt), z / (1 + z * y_shunt)
+
+
+class Macro:
+    """The macro's small-signal equations at one corner."""
+
+    def __init__(self, parameters):
+        self.p = parameters
+
+    # --- elements ---------------------------------------------------------------
+
+    def z_lg(self, w):
+        return self.p["lg_ohm"] + 1j * w * self.p["lg_h"]
+
+    def z_source_leg(self, w):
+        """Ls with its loss, beside the source node's capacitance."""
+        p = self.p
+        z_ls = p["ls_ohm"] + 1j * w * p["ls_h"]
+        return 1 / (1 / z_ls + 1j * w * p["c_src"])
+
+    def z_s(self, w):
+        """Source leg as the gate loop sees it, with M1's body and drain-source terms."""
+        z = self.z_source_leg(w)
+        return z / (1 + self.gmb_effective(w) * z)
+
+    def load(self, w):
+        p = self.p
+        return 1 / p["load_ohm"] + 1j * w * p["mixer_f"]
+
+    def tank_with_load(self, w):
+        """Admittance that the loaded tank shows the drain, and v_out/v_d."""
+        p = self.p
+        f = w / (2 * math.pi)
+        y11, y12, y21, y22 = (_at(p, key, f) for key in ("tank_y11", "tank_y12", "tank_y21", "tank_y22"))
+        return y11 - y12 * y21 / (y22 + self.load(w)), -y21 / (y22 + self.load(w))
+
+    def drain_admittance(self, w):
+        """Y_d: the loaded tank, M2's drain capacitance and wiring, and the detector."""
+        p = self.p
+        return (self.tank_with_load(w)[0] + 1j * w * p["c_drain"]
+                + _at(p, "y_detector", w / (2 * math.pi)))
+
+    # --- cascode ----------------------------------------------------------------
+
+    def gm2_effective(self, w):
+        """M2's transconductance, with the bypassed cascode gate as its gate impedance."""
+        p = self.p
+        z_gate = 1 / _at(p, "y_bypass", w / (2 * math.pi))
+        return p["gm2"] / (1 + 1j * w * p["cgs2"] * z_gate)
+
+    def y_dx(self, w):
+        """M2's drain-source admittance: gds2 and the wiring from the drain to the cascode node."""
+        return self.p["gds2"] + 1j * w * self.p["c_drain_x"]
+
+    def cascode(self, w):
+        """Divider D, output conductance g_out and the cascode node's impedance Z_x.
+
+        With G = gm2' + gmb2 + y_dx + jw (C_x + Cgd) at the cascode node and J the current
+        that M1 pulls from it:
+            v_x = (y_dx v_d - J)/G,   v_d = -D J/(Y_d + g_out)
+            D = (gm2' + gmb2 + y_dx)/G,   g_out = y_dx (1 - D)
+            v_x = -J Z_x,   Z_x = (1 + y_dx D/(Y_d + g_out))/G
+        """
+        p = self.p
+        transconductance = self.gm2_effective(w) + p["gmb2"]
+        node = transconductance + self.y_dx(w) + 1j * w * (p["c_x"] + p["cgd1"])
+        divider = (transconductance + self.y_dx(w)) / node
+        g_out = self.y_dx(w) * (1 - divider)
+        z_x = (1 + self.y_dx(w) * divider / (self.drain_admittance(w) + g_out)) / node
+        return divider, g_out, z_x
+
+    # --- input stage --------------------------------------------------------------
+
+    def y_ds(self, w):
+        return self.p["gds1"] + 1j * w * self.p["c_ds1"]
+
+    def gm_effective(self, w):
+        """M1's gm with its drain-source admittance folded in, the cascode node swinging against it."""
+        z_x = self.cascode(w)[2]
+        return self.p["gm1"] / (1 + self.y_ds(w) * z_x)
+
+    def gmb_effective(self, w):
+        z_x = self.cascode(w)[2]
+        return (self.p["gmb1"] + self.y_ds(w)) / (1 + self.y_ds(w) * z_x)
+
+    def z_core(self, w):
+        """Impedance into M1's gate: 1/(jw Cgs) + Z_s (1 + gm/(jw Cgs))."""
+        z_cgs = 1 / (1j * w * self.p["cgs1"])
+        return z_cgs + self.z_s(w) * (1 + self.gm_effective(w) * z_cgs)
+
+    def pull_per_gate_volt(self, w):
+        """J/v_g: the current that M1 and Cgd pull from the cascode node, per volt on the gate.
+
+        v_gs/v_g = kappa = (1/(jw Cgs))/Z_core, v_s/v_g = 1 - kappa, and the channel carries
+        what the source leg takes less the gate current: i_ch = v_s/Z_leg - v_g/Z_core.
+        """
+        p = self.p
+        kappa = (1 / (1j * w * p["cgs1"])) / self.z_core(w)
+        channel = (1 - kappa) / self.z_source_leg(w) - 1 / self.z_core(w)
+        return channel - 1j * w * p["cgd1"]
+
+    def miller(self, w):
+        """Admittance that Cgd puts on the gate node, the cascode node swinging as v_x = -J Z_x."""
+        z_x = self.cascode(w)[2]
+        gain_gx = -z_x * self.pull_per_gate_volt(w)
+        return 1j * w * self.p["cgd1"] * (1 - gain_gx)
+
+    def y_gate(self, w):
+        p = self.p
+        return _at(p, "y_feed", w / (2 * math.pi)) + 1j * w * (p["cgb1"] + p["c_gate"]) + self.miller(w)
+
+    # --- input ------------------------------------------------------------------
+
+    def input_sources(self, w, e=1.0):
+        """Thevenin sources seen at each step of the input: after the pad, at in, after the block, at the gate."""
+        p = self.p
+        f = w / (2 * math.pi)
+        e1, z1 = _thevenin(e, p["source_ohm"], 1j * w * p["pad_f"])
+        e2, z2 = _thevenin(e1, z1 + self.z_lg(w), 1j * w * p["c_in"])
+        e3, z3 = e2, z2 + 1 / _at(p, "y_block", f)
+        e4, z4 = _thevenin(e3, z3, self.y_gate(w))
+        return (e1, z1), (e2, z2), (e3, z3), (e4, z4)
+
+    def zin(self, w):
+        """Impedance into the pin, behind the pad."""
+        p = self.p
+        f = w / (2 * math.pi)
+        z = 1 / (self.y_gate(w) + 1 / self.z_core(w))
+        z = z + 1 / _at(p, "y_block", f)
+        z = 1 / (1j * w * p["c_in"] + 1 / z)
+        z = z + self.z_lg(w)
+        return 1 / (1j * w * p["pad_f"] + 1 / z)
+
+    def wt(self):
+        """wT = gm/(Cgs + Cgd), as a designer reads it off the device."""
+        return self.p["gm1"] / (self.p["cgs1"] + self.p["cgd1"])
+
+    def zin_textbook(self, w):
+        """Zin = R_Lg + R_Ls + jw(Lg + Ls) + 1/(jw Cgs) + wT Ls - j (wT/w) R_Ls, with the DC block."""
+        p = self.p
+        wt = self.wt()
+        c_in = p["cgs1"] + p["cgd1"]
+        return (p["lg_ohm"] + p["ls_ohm"] + 1j * w * (p["lg_h"] + p["ls_h"])
+                + 1 / (1j * w * c_in) + wt * p["ls_h"] - 1j * (wt / w) * p["ls_ohm"]
+                + 1 / _at(p, "y_block", w / (2 * math.pi)))
+
+    def s11(self, w):
+        z = self.zin(w)
+        return (z - self.p["source_ohm"]) / (z + self.p["source_ohm"])
+
+    def gate_voltage(self, w, e=1.0):
+        _, _, _, (e4, z4) = self.input_sources(w, e)
+        return e4 * self.z_core(w) / (z4 + self.z_core(w))
+
+    def i1_per_volt(self, w):
+        """gm v_gs per volt of source, and the gate current."""
+        _, _, _, (e4, z4) = self.input_sources(w)
+        i_g = e4 / (z4 + self.z_core(w))
+        return self.gm_effective(w) * i_g / (1j * w * self.p["cgs1"]), i_g
+
+    # --- output -----------------------------------------------------------------
+
+    def divider(self, w):
+        return self.cascode(w)[0]
+
+    def drain_voltage(self, w, e=1.0):
+        """v_d = -D J/(Y_d + g_out)."""
+        divider, g_out, _ = self.cascode(w)
+        pull = self.pull_per_gate_volt(w) * self.gate_voltage(w, e)
+        return -divider * pull / (self.drain_admittance(w) + g_out)
+
+    def s21(self, w):
+        return 2 * self.tank_with_load(w)[1] * self.drain_voltage(w)
+
+    # --- the matched-stage shortcut of the design review, finding R5 -------------
+
+    def wt_effective(self, w):
+        """wT as the gate node sees it: w |i_1/i_node|, with Cgd's Miller share and the gate's shunts.
+
+        This is the wT for which wT Ls sets the real part of the match, so it is the one that the
+        matched-stage formula takes.
+        """
+        z_cgs = 1 / (1j * w * self.p["cgs1"])
+        return w * abs(self.gm_effective(w) * z_cgs / (1 + self.z_core(w) * self.y_gate(w)))
+
+    def shortcut_gain_db(self, w):
+        """GT = Gm^2 Rs Rp, with the matched Gm = wT/(2 w Rs); the cascode and the detuning left out.
+
+        Written with the source's open-circuit voltage, GT = 4 Gm^2 Rs Rp eta, where Rp is the
+        resistance that the loaded tank shows the drain at w and eta the share of its power that
+        reaches the 50 ohm load.
+        """
+        p = self.p
+        rs = p["source_ohm"]
+        gm = self.wt_effective(w) / (2 * w * rs)
+        y_in, transfer = self.tank_with_load(w)
+        rp = 1 / y_in.real
+        eta = abs(transfer) ** 2 / p["load_ohm"] / y_in.real
+        return 10 * math.log10(4 * gm ** 2 * rs * rp * eta)
+
+    # --- noise ------------------------------------------------------------------
+
+    def noise_factor(self, w):
+        """Noise factor, with each source carried to the input stage's current i_1."""
+        p = self.p
+        f = w / (2 * math.pi)
+        kt = BOLTZMANN * (p["temperature_c"] + 273.15)
+        (e1, z1), (e2, z2), (e3, z3), (e4, z4) = self.input_sources(w)
+        z_core = self.z_core(w)
+        z_cgs = 1 / (1j * w * p["cgs1"])
+        gm = self.gm_effective(w)
+        z_s = self.z_s(w)
+        # each input source reaches the gate, and the gate voltage sets J, the current pulled from
+        # the cascode node; J per volt in series with the core
+        t4 = self.pull_per_gate_volt(w) * z_core / (z4 + z_core)
+        t3 = t4 * e4 / e3                           # per volt in series ahead of the gate node
+        t1 = t3 * e3 / e1                           # per volt in series ahead of Lg, behind the pad
+        t_source = t1 * e1                          # per volt of the source itself
+
+        source = 4 * BOLTZMANN * SOURCE_TEMPERATURE * p["source_ohm"] * abs(t_source) ** 2
+        contributions = {
+            "lg": 4 * kt * p["lg_ohm"] * abs(t1) ** 2,
+            "block": 4 * kt * (1 / _at(p, "y_block", f)).real * abs(t3) ** 2,
+            "feed": 4 * kt * _at(p, "y_feed", f).real * abs(t3 * z3) ** 2,
+        }
+        z_ls = p["ls_ohm"] + 1j * w * p["ls_h"]
+        contributions["ls"] = 4 * kt * p["ls_ohm"] * abs(t4 * z_s / z_ls) ** 2
+
+        # M1: channel noise and induced gate noise, correlated
+        s_id = p["sid1"]
+        s_ig = 0.4 * s_id * (w * p["cgs1"] / p["gm1"]) ** 2
+        t_nd = 1 - t4 * z_s
+        t_ng = gm * z_cgs * ((1 + gm * z_s) * z_cgs / (z4 + z_core) - 1) * t4 / (gm * z_cgs / (z4 + z_core))
+        correlation = 1j * p["c1"]
+        contributions["m1"] = (abs(t_nd) ** 2 * s_id + abs(t_ng) ** 2 * s_ig
+                               + 2 * (t_nd * np.conj(t_ng) * np.conj(correlation)).real * math.sqrt(s_id * s_ig))
+
+        # M2 and the tank's loss, carried back through the cascode divider; M2's noise
+        # reaches the drain in the share 1 - D that the cascode node does not return
+        divider = self.divider(w)
+        contributions["m2"] = p["sid2"] * abs((1 - divider) / divider) ** 2
+        y_in, transfer = self.tank_with_load(w)
+        delivered = abs(transfer) ** 2 / p["load_ohm"]
+        contributions["tank"] = 4 * kt * max(y_in.real - delivered, 0.0) / abs(divider) ** 2
+        total = source + sum(contributions.values())
+        return total / source, {name: value / source for name, value in contributions.items()}
+
+    def nf_db(self, w):
+        return 10 * math.log10(self.noise_factor(w)[0])
+
+    # --- detector ---------------------------------------------------------------
+
+    def det_out(self, dbm, w=2 * math.pi * 3e9):
+        """det_out at an input level, from the detector block's transfer at the model's drain amplitude."""
+        p = self.p
+        amplitude = abs(self.drain_voltage(w, dbm_to_amplitude(dbm, p["source_ohm"])))
+        levels = p["drain_amplitude_v"]
+        if amplitude > levels[-1]:
+            raise ValueError(f"{dbm} dBm gives {amplitude:.3f} V on the drain, beyond the detector block's "
+                             f"{levels[-1]:.3f} V")
+        return float(PchipInterpolator(levels, p["det_out_v"])(amplitude)), amplitude
+
+    def rise_mv(self, low_dbm=-30, high_dbm=-20):
+        return (self.det_out(high_dbm)[0] - self.det_out(low_dbm)[0]) * 1e3

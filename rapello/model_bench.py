@@ -1,0 +1,176 @@
+"""The model bench: block simulations of this corner, the model, and the transistors.
+
+Usage: python -m rapello.model_bench [FOLDER]
+
+Run by sign-off as the command of bench model, once for each corner, in
+$SIGNOFF_DIR (or FOLDER). It simulates the blocks (rapello.blocks), writes
+their values to model_parameters.json, reads that file back into the model
+(rapello.model), simulates the whole macro on transistors, and prints:
+
+    s21_error_db            |model S21 - transistor S21| at 3 GHz, in dB (row model_s21)
+    s21_db, s11_db, nf_db   the model's figures at 3 GHz
+    transistor_s21_db       the whole macro's S21 at 3 GHz, from its sp run here
+    shortcut_error_db       the matched-stage gain GT = Gm^2 Rs Rp less the transistors (review R5)
+    rise_mv                 the model's detector rise, -30 to -20 dBm
+    det_m40_mv ... det_m15_mv  the model's detector output from -40 to -15 dBm
+
+Any failed simulation, unread value or file ends the run with an error.
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import blocks, sparams
+from .model import Macro, load_parameters, save_parameters
+
+CARRIER = 3e9
+DETECTOR_LEVELS_DBM = (-40, -35, -30, -25, -20, -15)
+
+
+def _instance_value(path, instance, key):
+    """A numeric parameter of one instance line in a committed netlist, in SI units."""
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == instance:
+            for field in fields[1:]:
+                if field.lower().startswith(key + "="):
+                    return blocks._number(field.split("=", 1)[1])
+            if key == "value" and len(fields) >= 4:
+                return blocks._number(fields[3])
+    raise ValueError(f"{path}: no {key} on {instance}")
+
+
+def spirals(folder):
+    """Lg and Ls as the macro places them, each simulated as a block: series R and L at 3 GHz."""
+    netlist = blocks.ROOT / "circuits" / "rapello.sp"
+    values = {name: _instance_value(netlist, f"x{name}", "l") for name in ("lg", "ls")}
+    lines = [blocks._head("model block: spirals")]
+    for name, inductance in values.items():
+        lines += [f"v_{name} p_{name} 0 dc 0 ac 1", f"x_{name} p_{name} 0 spiral l={inductance:g}"]
+    lines += [".control", f"ac lin 1 {CARRIER:g} {CARRIER:g}",
+              "print " + " ".join(f"real(i(v_{n})) imag(i(v_{n}))" for n in values), ".endc", ".end", ""]
+    path = Path(folder) / "spirals.sp"
+    path.write_text("\n".join(lines))
+    text = blocks.ngspice(path, folder)
+    printed = blocks.printed_values(text, [f"{part}(i(v_{n}))" for n in values for part in ("real", "imag")])
+    result = {}
+    w = 2 * math.pi * CARRIER
+    for name in values:
+        z = -1 / complex(printed[f"real(i(v_{name}))"], printed[f"imag(i(v_{name}))"])
+        result[f"{name}_ohm"] = z.real
+        result[f"{name}_h"] = z.imag / w
+    return result
+
+
+def harness_capacitance(name):
+    return _instance_value(blocks.ROOT / "benches" / "harness.sp", name, "value")
+
+
+def parameters(folder):
+    """Simulate every block and gather the model's parameters."""
+    core = blocks.CoreNetlist(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    stage = blocks.stage(folder, core)
+    parts = blocks.parts(folder, core)
+    tank = blocks.tank(folder, stage["core_vdd_v"])
+    transfer = blocks.detector_transfer(folder, stage["drain_v"], stage["core_vdd_v"])
+    w = 2 * math.pi * blocks.FREQUENCIES
+    wire = core.capacitance
+
+    # the detector hangs on the drain through its coupling capacitor; its gate sees the
+    # device's gate capacitance, its wiring and the bias resistor
+    detector_gate = (1j * w * (stage["detector_cgs"] + stage["detector_cgsol"] + stage["detector_cgd"]
+                               + stage["detector_cgdol"] + stage["detector_cgb"] + wire("xdetector_gate"))
+                     + parts["detector_bias"])
+    y_couple = parts["couple"] + 1j * w * wire("drain", "xdetector_gate")
+    y_detector = y_couple * detector_gate / (y_couple + detector_gate)
+
+    values = {
+        "source_ohm": 50.0,
+        "load_ohm": 50.0,
+        "pad_f": harness_capacitance("cpad"),
+        "mixer_f": harness_capacitance("cmixer"),
+        "temperature_c": float(os.environ["SIGNOFF_TEMP"]),
+        **spirals(folder),
+        "gm1": stage["m1_gm"],
+        "gmb1": stage["m1_gmb"],
+        "gds1": stage["m1_gds"],
+        "c_ds1": wire("src", "xstage_cascode"),
+        "cgs1": stage["m1_cgs"] + stage["m1_cgsol"] + wire("gate", "src"),
+        "cgd1": stage["m1_cgd"] + stage["m1_cgdol"] + wire("gate", "xstage_cascode"),
+        "cgb1": stage["m1_cgb"],
+        "sid1": stage["m1_sid"],
+        "c1": stage["m1_cigid"],
+        "gm2": stage["m2_gm"],
+        "gmb2": stage["m2_gmb"],
+        "gds2": stage["m2_gds"],
+        "cgs2": stage["m2_cgs"] + stage["m2_cgsol"],
+        "sid2": stage["m2_sid"],
+        "c_in": wire("in"),
+        "c_gate": wire("gate"),
+        "c_src": stage["m1_cjs"] + wire("src"),
+        "c_x": stage["m1_cjd"] + stage["m2_cjs"] + stage["m2_cgs"] + stage["m2_cgsol"] + wire("xstage_cascode"),
+        "c_drain": stage["m2_cjd"] + stage["m2_cgd"] + stage["m2_cgdol"] + wire("drain"),
+        "c_drain_x": wire("drain", "xstage_cascode"),
+        "frequency_hz": blocks.FREQUENCIES,
+        "y_block": parts["block"] + 1j * w * wire("in", "gate"),
+        "y_feed": parts["feed"],
+        "y_bypass": parts["bypass"],
+        "y_detector": y_detector,
+        "tank_y11": tank["y11"],
+        "tank_y12": tank["y12"],
+        "tank_y21": tank["y21"],
+        "tank_y22": tank["y22"],
+        "drain_amplitude_v": np.array(transfer["drain_amplitude_v"]),
+        "det_out_v": np.array(transfer["det_out_v"]),
+    }
+    return values, stage
+
+
+def db(value):
+    return 20 * math.log10(abs(value))
+
+
+def main(arguments):
+    if len(arguments) > 1:
+        sys.exit(__doc__)
+    folder = Path(arguments[0] if arguments else os.environ["SIGNOFF_DIR"]).resolve()
+    values, stage = parameters(folder)
+    path = folder / "model_parameters.json"
+    save_parameters(values, path)
+    model = Macro(load_parameters(path))
+
+    w = 2 * math.pi * CARRIER
+    network = blocks.macro(folder)
+    s = sparams.s_at(network, CARRIER)
+    transistor_s21 = db(s[1, 0])
+    model_s21 = db(model.s21(w))
+    figures = {
+        "s21_error_db": abs(model_s21 - transistor_s21),
+        "s21_db": model_s21,
+        "transistor_s21_db": transistor_s21,
+        "shortcut_s21_db": model.shortcut_gain_db(w),
+        "shortcut_error_db": model.shortcut_gain_db(w) - transistor_s21,
+        "s11_db": db(model.s11(w)),
+        "transistor_s11_db": db(s[0, 0]),
+        "nf_db": model.nf_db(w),
+        "rise_mv": model.rise_mv(),
+        "zin_real_ohm": model.zin(w).real,
+        "zin_imag_ohm": model.zin(w).imag,
+        "wt_over_w": model.wt_effective(w) / w,
+        "m1_current_ma": stage["m1_ids"] * 1e3,
+    }
+    for dbm in DETECTOR_LEVELS_DBM:
+        figures[f"det_m{-dbm}_mv"] = model.det_out(dbm)[0] * 1e3
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            sys.exit(f"model: {name} is {value}")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

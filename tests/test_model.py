@@ -1,0 +1,179 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from rapello import blocks
+from rapello.model import Macro, dbm_to_amplitude, load_parameters, save_parameters
+
+FREQUENCIES = np.linspace(1e9, 5e9, 5)
+SERIES_OHM = 10.0       # the known network's output: 10 ohm in series to the 50 ohm load
+
+
+def known_network(gm=0.1, cgs=1e-12, lg=4.5e-9, ls=0.5e-9):
+    """An ideal series RLC input (Lg, Cgs, wT Ls) and a resistive load, every parasitic zero.
+
+    The cascode is ideal (gm2 far above everything at its node) and the tank is 10 ohm in
+    series from the drain to the 50 ohm load, so the drain sees 60 ohm.
+    """
+    flat = lambda value: np.full(len(FREQUENCIES), value, dtype=complex)
+    return {
+        "source_ohm": 50.0, "load_ohm": 50.0, "pad_f": 0.0, "mixer_f": 0.0,
+        "lg_h": lg, "lg_ohm": 0.0, "ls_h": ls, "ls_ohm": 0.0, "temperature_c": 16.85,
+        "gm1": gm, "gmb1": 0.0, "gds1": 0.0, "c_ds1": 0.0, "cgs1": cgs, "cgd1": 0.0, "cgb1": 0.0,
+        "sid1": 4 * 1.380649e-23 * 290 * gm, "c1": 0.0,
+        "gm2": 1e6, "gmb2": 0.0, "gds2": 0.0, "cgs2": 0.0, "sid2": 0.0,
+        "c_in": 0.0, "c_gate": 0.0, "c_src": 0.0, "c_x": 0.0, "c_drain": 0.0, "c_drain_x": 0.0,
+        "frequency_hz": FREQUENCIES,
+        "y_block": flat(1e6), "y_feed": flat(0), "y_bypass": flat(1e6), "y_detector": flat(0),
+        "tank_y11": flat(1 / SERIES_OHM), "tank_y12": flat(-1 / SERIES_OHM),
+        "tank_y21": flat(-1 / SERIES_OHM), "tank_y22": flat(1 / SERIES_OHM),
+        "drain_amplitude_v": np.array([0.0, 0.1, 0.2, 0.4]),
+        "det_out_v": np.array([0.1, 0.11, 0.14, 0.26]),
+    }
+
+
+def expected(parameters, w):
+    """Zin and S21 of the known network by hand."""
+    p = parameters
+    wt = p["gm1"] / p["cgs1"]
+    zin = 1j * w * (p["lg_h"] + p["ls_h"]) + 1 / (1j * w * p["cgs1"]) + wt * p["ls_h"]
+    i_g = 1 / (p["source_ohm"] + zin)
+    i_d = p["gm1"] * i_g / (1j * w * p["cgs1"])
+    v_out = -i_d * p["load_ohm"]          # all of i_d flows through the series resistor into the load
+    return zin, 2 * v_out
+
+
+def resonance(parameters):
+    return 1 / math.sqrt((parameters["lg_h"] + parameters["ls_h"]) * parameters["cgs1"])
+
+
+def test_known_network_zin_and_s21():
+    parameters = known_network()
+    model = Macro(parameters)
+    for w in (resonance(parameters), 2 * math.pi * 2.5e9, 2 * math.pi * 3.5e9):
+        zin, s21 = expected(parameters, w)
+        assert model.zin(w) == pytest.approx(zin, rel=1e-4)
+        assert model.s21(w) == pytest.approx(s21, rel=1e-4)
+
+
+def test_known_network_match_is_wt_ls():
+    # at resonance the real part is wT Ls = 50 ohm, positive, and S11 vanishes
+    parameters = known_network()
+    model = Macro(parameters)
+    w0 = resonance(parameters)
+    assert model.zin(w0).real == pytest.approx(50.0, rel=1e-4)
+    assert abs(model.zin(w0).imag) < 1e-3
+    assert abs(model.s11(w0)) < 1e-4
+
+
+def test_known_network_gain_catches_factor_of_two():
+    # S21 at resonance: 2 * 50 ohm * gm/(w0 Cgs) / 100 ohm; twice gm is 6 dB more, not equal
+    parameters = known_network()
+    w0 = resonance(parameters)
+    reference = abs(Macro(parameters).s21(w0))
+    assert reference == pytest.approx(100 * (parameters["gm1"] / parameters["cgs1"] / w0) / 100, rel=1e-4)
+    doubled = dict(parameters, gm1=2 * parameters["gm1"])
+    assert abs(Macro(doubled).s21(w0)) != pytest.approx(reference, rel=0.05)
+
+
+def test_review_r5_real_part_of_60_ohm_reads_0_8_db_below_matched():
+    # wT Ls = 60 ohm: Gm = wT/(w0 |Rs + Zin|) is 100/110 of the matched wT/(2 w0 Rs)
+    parameters = known_network(gm=0.12)
+    model = Macro(parameters)
+    w0 = resonance(parameters)
+    assert model.zin(w0).real == pytest.approx(60.0, rel=1e-4)
+    model_db = 20 * math.log10(abs(model.s21(w0)))
+    assert model.shortcut_gain_db(w0) - model_db == pytest.approx(20 * math.log10(110 / 100), abs=0.01)
+    assert model.shortcut_gain_db(w0) - model_db == pytest.approx(0.83, abs=0.01)
+
+
+def test_noise_of_a_lossless_input_is_the_channel_alone():
+    # no loss anywhere: the noise factor is 1 plus M1's channel share, positive and finite
+    parameters = known_network()
+    model = Macro(parameters)
+    factor, shares = model.noise_factor(resonance(parameters))
+    assert factor > 1
+    assert shares["lg"] == 0 and shares["ls"] == 0 and shares["feed"] == 0
+    assert factor == pytest.approx(1 + sum(shares.values()), rel=1e-9)
+
+
+def test_detector_reads_its_transfer_at_the_drain_amplitude():
+    parameters = known_network()
+    model = Macro(parameters)
+    w = 2 * math.pi * 3e9
+    output, amplitude = model.det_out(-30, w)
+    assert amplitude == pytest.approx(abs(model.drain_voltage(w, dbm_to_amplitude(-30))), rel=1e-9)
+    assert 0.1 < output < 0.26
+    with pytest.raises(ValueError):
+        model.det_out(10, w)
+
+
+def test_amplitude_of_minus_30_dbm_is_20_mv():
+    assert dbm_to_amplitude(-30) == pytest.approx(0.02, rel=1e-6)
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "parameters.json"
+    save_parameters(known_network(), path)
+    read = load_parameters(path)
+    w = 2 * math.pi * 3e9
+    assert Macro(read).s21(w) == pytest.approx(Macro(known_network()).s21(w), rel=1e-12)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        load_parameters(tmp_path / "none.json")
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    path = tmp_path / "parameters.json"
+    save_parameters(known_network(), path)
+    path.write_text(path.read_text()[:-40])
+    with pytest.raises(ValueError):
+        load_parameters(path)
+
+
+def test_parameter_file_with_a_missing_key_fails(tmp_path):
+    path = tmp_path / "parameters.json"
+    save_parameters(known_network(), path)
+    data = json.loads(path.read_text())
+    del data["cgs1"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="cgs1"):
+        load_parameters(path)
+
+
+def test_parameter_file_with_text_for_a_number_fails(tmp_path):
+    path = tmp_path / "parameters.json"
+    save_parameters(known_network(), path)
+    data = json.loads(path.read_text())
+    data["gm1"] = "0.1"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="gm1"):
+        load_parameters(path)
+
+
+def test_parameter_file_with_a_short_spectrum_fails(tmp_path):
+    path = tmp_path / "parameters.json"
+    save_parameters(known_network(), path)
+    data = json.loads(path.read_text())
+    data["tank_y21"] = data["tank_y21"][:-1]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="tank_y21"):
+        load_parameters(path)
+
+
+def test_core_netlist_finds_fingers_parts_and_wiring(cases):
+    core = blocks.CoreNetlist((cases / "core_netlist.spice").read_text())
+    assert sorted(core.mos("gate", ("src", "xstage_cascode"))) == ["x1", "x2"]
+    assert core.parts("cap_cmim", ("in", "gate")) == [("41u", "41u"), ("41u", "41u")]
+    # wiring to any net that carries no signal is merged into ground
+    assert core.capacitance("gate") == pytest.approx(3e-15)
+    assert core.capacitance("src", "xstage_cascode") == pytest.approx(2e-15)
+
+
+def test_core_netlist_without_the_cell_fails(cases):
+    with pytest.raises(ValueError):
+        blocks.CoreNetlist((cases / "core_netlist.spice").read_text(), cell="nokit_core")
