@@ -36,7 +36,7 @@ Findings R1 to R8 come from the design review of the plan, held before any circu
      - At ff_cold the matched-stage gain formula is 0.9 to 1.1 dB above the transistors.
      - serious
      - The model computes Gm from the corner's Zin and includes the cascode divider and the drain admittance.
-     - Open: the model is not built yet, see the pending list.
+     - ``model.s21_error_db`` at most 0.7 dB at every corner (row model_s21), with ``model.shortcut_error_db``, the matched-stage formula's gain less the transistors', printed beside it; ``tests/test_model.py``: with wT Ls of 60 ohm the model reads 0.83 dB below the matched formula. In ``signoff sim`` of model at tt and at ff_cold on commit 5031575's circuits the model was within 0.17 and 0.20 dB, and the shortcut read 1.06 and 0.99 dB below the transistors, not above: in this design the lossy Lg holds the real part of the input near 38 ohm, so the loop sees about 88 ohm where the shortcut takes 100. The model bench's figures at every corner are in the datasheet.
    * - R6
      - With bias_en low and the reference leg opened, the ideal iref source has no DC path.
      - serious

@@ -91,3 +91,23 @@ Each bench was run once at the six crossings of the ranges on the extracted core
 The probes of the bias testbench split the 4.73 mA in two, in ``signoff sim`` of bias at ss_cold and at the crossing. The ratio of M1 to the reference read 10.15 at res_wcs and 9.89 at res_bcs: the reference's source rppd is ten times the spiral's series loss, which has no process spread, so the 10% spread of rppd moves the ratio by about 1.3% each way. The reference itself read 478 uA against 494 uA at tt, because the sink copy that feeds the PMOS diode read 98.2 uA for 100 uA of iref. Its drain sat at 0.45 V against the input's 0.59 V, and with both devices of each stacked pair on one gate the lower device is in triode, so the pair's output resistance is low: from 0.45 to 0.9 V of drain the copy moved 5.3% (a deck of the input pair and one copy, run directly in ngspice at ss, -40 C).
 
 Fix: the stacked sinks are now a self-biased cascode. A 2.1 kohm rppd between iref and the input's drain puts the upper gates 0.2 V above the lower ones, so the lower devices run saturated at one Vds in the input and in every copy. The same deck moved the copy 1.0 to 2.1% from 0.45 to 0.9 V over ss, -40 C to ff, 85 C. The layout gained the resistor and an upper gate bar split by unit, and passed DRC and LVS at the first run. In ``signoff sim`` of bias on the extracted core, the crossing at ss, 1.08 V, -40 C, bcs read 4.82 mA and 3.64%, ff, 1.32 V, 85 C, wcs read 5.18 mA and 3.55%, and tt read 4.97 mA and 1.49%; iref sits 0.37 V below the supply at the slow crossing, where it sat 0.49 V below. The ratio's share is left as it is.
+
+Model S21 about 1 dB above the transistors
+------------------------------------------
+
+The first cut of the model read 11.50 dB of S21 at 3 GHz at tt against 10.53 dB for the macro on transistors, with the same shape over frequency (the model's block simulations at tt from a scratch folder, on the circuits of commit 3e7823f). An AC run of the macro with the internal nodes probed showed the cascode node swinging 0.71 V per volt of source against the model's 0.58 V. Cause: the model had solved the cascode node with the drain held still. M2's gds of 2.65 mS against the drain's 3.65 V per volt feeds about a third of M1's current back into the cascode node, which raises its swing, and through M1's gds and Cgd takes gain from the input. The model also took the channel current as gm v_gs alone, leaving out the body term of M1's moving source. Fix: the cascode and the drain are solved together as two nodes (D, g_out and Z_x in the model), M1's gds and the wiring between its drain and source are folded in through Z_x, and the channel current is what the source leg takes less the gate current. The bench then read 10.70 dB against 10.53 dB (0.17 dB) at tt and 10.89 against 10.69 dB (0.20 dB) at ff_cold, and S11 within 0.1 dB from 2.5 to 3.5 GHz (``signoff sim`` of model at tt and at ff_cold).
+
+Detector block too narrow at ff_cold
+------------------------------------
+
+The first model bench at ff_cold stopped with an error: at -15 dBm the model's gain puts 0.463 V on the drain, beyond the detector block's top level of 0.42 V, and the model does not extrapolate (``signoff sim`` of model at ff_cold). A level of 0.6 V was added to the detector block, and the same run then ended cleanly.
+
+Model noise figure above the noise bench
+----------------------------------------
+
+The model's noise figure first read 3.17 dB at tt against 2.41 dB from ``.noise`` in the CI sign-off of commit 36363a9. Its signal and its noise were carried to two different currents: the source's to gm v_gs, which leaves out the body term and Cgd's feedforward that the signal path keeps (6% in amplitude), and M1's channel noise through a loop gain taken from gm v_gs alone. With every source carried to J, the current that the stage pulls from the cascode node, the model reads 2.75 dB at tt, still 0.34 dB above ``.noise`` (model parameters of the ``signoff sim`` of model at tt, evaluated again). Setting the induced gate noise to zero moves it to 2.86 dB, so the estimate of the gate noise (gd0 taken as gm) is not the cause. The rest is not found: the noise figure has no model row, the gap is printed at every corner in the datasheet, and the model's noise figure is not used for any limit.
+
+Input stage current over 100 mismatch seeds
+-------------------------------------------
+
+The bias testbench over 100 fixed mismatch seeds at tt on the extracted core (``signoff sim signoff/rapello.toml bias --corner tt --samples 100``, the circuits of commit 36363a9) read the input stage current from 4.68 to 5.24 mA, mean 4.97 mA and sigma 0.097 mA (1.96%). Two seeds fall below the 4.75 mA bound, seed 91 (4.679 mA) and seed 81 (4.749 mA). The bound row runs 10 seeds, and those held (4.90 to 5.17 mA in the CI sign-off of 36363a9). A sigma of 1.96% leaves 3 sigma at 5.9%, wider than the 5% band, so the band holds for about 99% of parts, not for all. The design review's finding R12 sized the 1:10 reference from the kit's NMOS threshold mismatch alone; the spread of the l=1 um PMOS mirror and the l=2 um sinks adds to it. Not fixed in this change: the reference, its sinks and the PMOS mirror need larger area, which moves the layout of lna_bias. It stands in the pending list as m1_current_spread.

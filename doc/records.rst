@@ -137,3 +137,94 @@ The first run of this table, on commit 571b03a, before the sizing and sink chang
      - 0.871
      - 0.866
      - 0.851
+
+Input compression and intercept at tt
+-------------------------------------
+
+``make records`` runs the single-tone compression deck (``benches/records/compression.sp``) and the two-tone intercept bench at tt on the schematic, in ``signoff sim signoff/records.toml compression iip3 --schematic --corner tt``. The runs recorded here were the same two benches started one at a time with ``signoff sim`` and ``-j 1``, each in a run folder of its own, on 2026-12-24, on the circuits of commit 5031575 (unchanged since 36363a9). The schematic has no wiring capacitance, so its gain is about 1.1 dB above the extracted macro's.
+
+Each tone level is one transient of 60 ns, the tone starting at 20 ns, and the gain is the output power into 50 ohm over the available input power, read from 50 to 60 ns. The input stage current is the mean drop across the series loss of Ls over the same window, over that loss. The bias loop settles in about 1 us, so these readings are taken before it answers the tone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - available input (dBm)
+     - -30
+     - -20
+     - -15
+     - -10
+     - -7
+     - -4
+     - -1
+     - +2
+   * - gain (dB)
+     - 11.65
+     - 11.60
+     - 11.47
+     - 10.84
+     - 9.43
+     - 7.24
+     - 4.76
+     - 2.19
+   * - input stage current (mA)
+     - 4.98
+     - 5.09
+     - 5.33
+     - 5.95
+     - 6.51
+     - 7.18
+     - 7.88
+     - 8.62
+
+The input 1 dB compression point is -9.6 dBm, on a straight line in dB between -10 and -7 dBm. The intercept bench read an input IP3 of 1.07 dBm at tt on the schematic (the spread of its three tone pairs is 0.37 dB), against the stretch row's -10 dBm; the CI sign-off of commit 36363a9 read 1.87 dBm on the extracted core. M1 rectifies large tones, and its mean current rises by 19% at -10 dBm and by 73% at +2 dBm.
+
+Detector transfer and input stage current against input level
+-------------------------------------------------------------
+
+``make records`` runs ``benches/records/transfer.sp`` on the extracted core at tt, test mode on (``signoff sim signoff/records.toml transfer --corner tt``). The run recorded here was that command with ``-j 1`` in a run folder of its own, on 2026-12-24, on the circuits of commit 5031575. Each level is one transient of 72 ns with the tone from 20 ns; det_out is read 50 ns after the tone starts, as the detector row reads it, and the current and gain from 62 to 72 ns. The model's column is the model bench at tt (``signoff sim`` of model at tt, the same circuits), which reads the detector block at the drain amplitude of its own gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - available input (dBm)
+     - -40
+     - -35
+     - -30
+     - -25
+     - -20
+     - -15
+     - -10
+   * - det_out, transistors (mV)
+     - 79.6
+     - 85.1
+     - 102.0
+     - 152.2
+     - 297.1
+     - 625.1
+     - 751.0
+   * - det_out, model (mV)
+     - 80.0
+     - 85.2
+     - 103.0
+     - 155.9
+     - 311.1
+     - 645.7
+     - not modelled
+   * - input stage current (mA)
+     - 4.97
+     - 4.97
+     - 4.98
+     - 5.00
+     - 5.06
+     - 5.24
+     - 5.75
+   * - gain (dB)
+     - 10.51
+     - 10.51
+     - 10.51
+     - 10.50
+     - 10.47
+     - 10.36
+     - 9.95
+
+The detector is square law up to about -25 dBm and saturates above -15 dBm, where its output mirror runs out of headroom: from -15 to -10 dBm it gains only 126 mV. The model stops at -15 dBm, the top of its block's drain levels. The rise of the detector row, -30 to -20 dBm, is 195.1 mV on transistors and 208.1 mV in the model. The input stage current moves 1.8% at -20 dBm and 15.6% at -10 dBm.

@@ -1,0 +1,113 @@
+Rapello datasheet
+=================
+
+Rapello is a 3 GHz low-noise amplifier hard macro on IHP SG13G2 for the receive path of a radio SoC. It gives at least 9 dB of gain with a matched 50 ohm input from 1.08 to 1.32 V and -40 to 85 C, on a supply shared with digital logic through a bond wire, and has a test mode whose output a production tester reads with a DC voltmeter.
+
+Every figure on this page names its run. The table of rows and the plots are written by ``python -m rapello.datasheet`` (``make datasheet``) from the files of one sign-off run, named in the table; the recorded runs are in Recorded runs.
+
+Design
+------
+
+The input stage is a cascode common-source pair with inductive source degeneration: M1 (100 fingers of 5 um, l=0.13 um) with Ls of 0.59 nH in its source and Lg of 3.46 nH ahead of its gate, which together with M1's gate capacitance resonate at 3 GHz and give a real input part of about wT Ls plus the series loss of the spirals. M2 (50 fingers) is the cascode, with its gate bypassed by 13 pF. The drain carries a tank of 3 nH and a 220 fF tuning capacitor, and a 20 um cap_cmim taps it down to the 50 ohm load. The bias holds M1 at 5 mA from a 1:10 reference of ten M1 fingers, fed from the 100 uA iref pin through NMOS sinks and a PMOS mirror, with a loop that holds the reference's cascode drain where M2's drain sits. The test detector is a square-law device on the drain through a 180 fF capacitor, whose current a PMOS mirror turns into a voltage on det_out.
+
+Lg, Ls and the tank inductor are lumped models with a Q of 4.5 at 3 GHz, placed outside the drawn core. The core (input stage, bias and detector) is drawn and extracted; every transistor is sg13_lv, every resistor rppd and every capacitor cap_cmim.
+
+Logic. The macro has no clocked logic. bias_en and test_en are static pins, decoded by a few transistors (an inverter, transmission switches and pull-downs in lna_bias, and one series switch in lna_detector), so there is no logic bench, no OpenROAD flow and no logic fault: none of them has a circuit to act on.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - rf_in
+     - in
+     - RF input from the pad, 50 ohm, DC at 0 V; the DC block is inside
+   * - rf_out
+     - out
+     - RF output to the mixer, DC blocked, for 50 ohm in parallel with the mixer's 150 fF
+   * - vdd
+     - supply
+     - local rail after the bond wire, 1.08 to 1.32 V
+   * - vss
+     - ground
+     - die ground
+   * - iref
+     - in
+     - 100 uA reference current into the pin, sunk in every state
+   * - bias_en
+     - in
+     - CMOS level; high turns the amplifier on
+   * - test_en
+     - in
+     - CMOS level; high turns the detector on (with bias_en high)
+   * - det_out
+     - out
+     - detector voltage for a DC voltmeter, rising with RF amplitude
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - range
+   * - external supply, ahead of a 1 nH, 0.5 ohm bond wire
+     - 1.08 to 1.32 V
+   * - temperature
+     - -40 to 85 C
+   * - process
+     - tt, ss and ff MOS, with rppd and cap_cmim at their typical, worst and best cases
+   * - iref
+     - 100 uA from a source on the same supply
+   * - source
+     - 50 ohm, through a 100 fF pad
+   * - load
+     - 50 ohm in parallel with 150 fF
+   * - det_out load
+     - 10 Mohm in parallel with 2 pF (the tester)
+   * - carrier
+     - 2.9 to 3.1 GHz; the rows are read at 3 GHz
+
+The five corners of the sign-off are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, worst passives), ss_cold (1.08 V, -40 C, worst passives), ff_cold (1.32 V, -40 C, best passives) and ff_hot (1.08 V, 85 C, worst passives). The six other crossings of the ranges were run once by hand (Recorded runs, section Crossings of the ranges).
+
+Figures
+-------
+
+The table below holds every row at every corner and over its mismatch samples, from the sign-off run that it names. The core is extracted (capacitance only) and the tank, spirals and decoupling are schematics in every figure but model_s21, which compares the model with that same netlist. The comparison under it sets the model's S21, S11, noise figure and detector rise beside the transistors' at 3 GHz at each corner.
+
+.. include:: datasheet_table.rst
+
+.. image:: plots/sparameters.png
+
+.. image:: plots/noise.png
+
+.. image:: plots/model.png
+
+.. image:: plots/detector.png
+
+Enable sequences
+----------------
+
+Turn-on. With the supply up and iref flowing, bias_en rising lets M1's gate and the cascode gate charge through their filters. The enable row (turn_on_settling) holds M1's current within 1% of its final value within 2 us of bias_en, and turn_on_peak holds its overshoot under 5.5 mA. In the sign-off of commit 36363a9 the settling took at most 0.85 us and the peak was at most 5.08 mA, at the five corners.
+
+Power-up. With bias_en tied high, the macro starts as the supply ramps from zero: the startup row reads M1's current 3 us after the ramp, 4.82 to 5.18 mA at the crossings and within 4.75 to 5.25 mA at the five corners.
+
+Power-down. With bias_en low, iref still flows into a long NMOS diode that is its only path, the pin stays between the rails (rows iref_off and iref_off_headroom), and M1's gate and the cascode gate are pulled low. The supply current beyond iref is the off-state current, at most 10 uA by the off_current row; the sign-off of commit 36363a9 read at most 472 nA (at 85 C).
+
+Test mode. test_en high switches the detector's current on in its drain path, so its gate bias never moves and S21 changes by under 0.02 dB (test_shift). det_out settles within about 10 ns through the pin's filter; the detector row reads it 50 ns after a tone starts, and a tester reads the rise between two tone levels, -30 and -20 dBm, rather than an absolute voltage, since det_out idles near 80 mV with no tone (77 mV at tt and 79 mV at ff_cold in the model's detector block, ``signoff sim`` of model on the circuits of commit 5031575).
+
+Reference step. A 5% step in iref reaches M1's current through the reference loop and settles within 1% in at most 0.58 us (loop_settling, sign-off of commit 36363a9).
+
+Known limits
+------------
+
+- The detector saturates above about -15 dBm: at tt on the extracted core it reads 625 mV at -15 dBm and 751 mV at -10 dBm (Recorded runs, section Detector transfer and input stage current against input level). Test levels belong between -40 and -20 dBm.
+- The bias current moves with large signals. M1 rectifies the tone: its mean current rises by 1.8% at -20 dBm, 15.6% at -10 dBm on the extracted core, and 73% at +2 dBm on the schematic. The input 1 dB compression point is -9.6 dBm and the input IP3 1.07 dBm at tt on the schematic (Recorded runs, section Input compression and intercept at tt).
+- Over 100 mismatch seeds at tt the input stage current spreads with a sigma of 1.96%, and two seeds of the 100 fall below 4.75 mA, while the bound row's 10 seeds hold (Design failures, section Input stage current over 100 mismatch seeds). It is an open item in the pending list.
+- The model's noise figure reads about 0.3 dB above ``.noise`` at tt (Design failures, section Model noise figure above the noise bench); the noise rows are judged by ``.noise`` alone.
+- The model's detector stops at the top of its block's drain levels, 0.6 V, which the model's linear gain reaches at about -13 dBm at ff_cold.

@@ -4,6 +4,10 @@ Rapello is a 3 GHz low-noise amplifier hard macro for the receive path of a radi
 
 The input stage is a cascode common-source pair with inductive source degeneration, which gives a simultaneous noise and power match. At resonance the real part of the input impedance is Rl + Rg + wT Ls, where Rl is the series loss of Lg and Ls (Size-Efficient 3 GHz CMOS LNA, section II.2). Lg, Ls and the tank inductor are lumped models with a Q of 4.5 at 3 GHz. Every transistor is sg13_lv, every resistor rppd and every capacitor cap_cmim.
 
+The [datasheet](doc/datasheet.rst) is the reference manual: the design and its use, pins, operating conditions, every row at every corner from the last sign-off run, the enable sequences and the known limits, with plots of S21, S11, noise figure and the detector against their sweeps.
+
+The macro has no clocked logic. bias_en and test_en are static pins decoded by a few transistors in lna_bias and lna_detector, so no logic bench, OpenROAD flow or logic fault applies: there is no logic for them to act on.
+
 ## Block diagram
 
 ```
@@ -59,6 +63,12 @@ With test mode on and no tone, det_out idles at 77 mV at tt on the schematic, be
 
 Each testbench was also run once at the six crossings of the ranges on the extracted core (Recorded runs, section Crossings of the ranges), and every figure held there. The input stage current read 4.82 to 5.18 mA over the crossings and moved at most 3.68% over the supply sweep, after the iref sinks became self-biased cascodes (Design failures, section Input stage current at the slow and cold crossings).
 
+## Model
+
+`rapello/model.py` is the macro's small-signal model written as its equations: the input impedance Zin = R_Lg + R_Ls + jw(Lg + Ls) + 1/(jw Cgs) + wT Ls with the pad, DC block and gate-node shunts folded in one node at a time, Gm from the corner's Zin and not the matched-stage shortcut, the cascode node and the drain solved together with M1's and M2's gds and the cascode-node capacitance, the tank as its two-port into 50 ohm and the mixer capacitance, the noise figure from the spirals' loss, the gate feed and M1's channel and gate noise, and the detector's transfer. Its parameters come from block simulations at the same corner, never from the transistor figures that it is compared with: the bench `model` (`rapello/model_bench.py`) runs the macro's operating point and reads the op values of every finger of M1, M2 and the detector on the extracted core, the admittance of the core's capacitors and resistors, the tank's two-port and the detector's output against drain amplitude, writes them to `model_parameters.json`, reads that file into the model, simulates the whole macro on transistors and prints `model.s21_error_db` for the row model_s21 (at most 0.7 dB at every corner), with the model's S21, S11, noise figure and detector rise, and the matched-stage shortcut's error beside its own (design review, finding R5).
+
+`make records` runs the longer records of `doc/records.rst`: compression and intercept on the schematic, the detector transfer and input stage current against input level on the extracted core, and S21, the input stage current and the model's detector rise over 100 mismatch seeds. `make datasheet RUN="commit, date"` writes the datasheet's table and plots from the files of the last `make check`.
+
 ## Use
 
 Two commands do all the work from a clone. The first builds the Python environment under `build/venv` from `requirements.txt`, draws the core and simulates the macro at the typical corner with the core extracted, and prints the table of figures. The second runs the tests, the project's rule script and both sign-off configurations.
@@ -102,12 +112,12 @@ Items that are not met or not built yet are listed in `signoff/pending`, which C
 | path | contents |
 |---|---|
 | `circuits/` | one hand-written ngspice subcircuit for each block: lna_stage, lna_bias, lna_detector, lna_tank, lna_decap, spiral, lna_core and the macro, rapello |
-| `benches/` | the shared harness and one plain ngspice deck for each testbench |
-| `rapello/` | Python reductions of S-parameters, noise, Fourier amplitude and detector readings, and the figures that each testbench prints |
+| `benches/` | the shared harness and one plain ngspice deck for each testbench; `benches/records/` holds the decks of the recorded runs |
+| `rapello/` | Python reductions of S-parameters, noise, Fourier amplitude and detector readings, and the figures that each testbench prints; the model of the macro (`model.py`), its block simulations (`blocks.py`) and command bench (`model_bench.py`), the figures of the recorded runs (`records.py`) and the datasheet's table and plots (`datasheet.py`) |
 | `sizing/` | the gm/ID sweep of sg13_lv_nmos and sg13_lv_pmos and the sizing script of the input stage and tank |
-| `signoff/` | the sign-off configurations of the macro and of the drawn core, the specification's limits, the hand-run configuration of the crossings and the open items |
+| `signoff/` | the sign-off configurations of the macro and of the drawn core, the specification's limits, the hand-run configurations of the crossings and of the recorded runs, and the open items |
 | `tests/` | tests of the reductions and of the rule script, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `layout/` | the layout script of lna_core and the project's rule script |
-| `doc/` | the design review table, the record of design failures, the recorded runs and the layout picture |
+| `doc/` | the datasheet with its generated table and plots, the design review table, the record of design failures, the recorded runs and the layout picture |
 
 `make sizing` runs the gm/ID sweep and prints the sizes of M1, M2, Lg, Ls and the tuning capacitor with the script's own estimate of S21, noise figure and input impedance at 3 GHz. The netlists are not generated; they carry those sizes as written (Lg 3.46 nH, Ls 0.59 nH, a 12.0 um tuning capacitor). The script's S21 agrees with the extracted macro within 0.23 dB at tt in the CI run named under Use, after four attempts (Design failures, section Sizing script against the extracted core).
