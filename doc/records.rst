@@ -208,7 +208,7 @@ Detector transfer and input stage current against input level
      - 103.0
      - 155.9
      - 311.1
-     - 645.7
+     - 647.3
      - not modelled
    * - input stage current (mA)
      - 4.97

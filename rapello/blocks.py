@@ -152,6 +152,27 @@ def _number(text):
     return float(text)
 
 
+def instance_value(path, instance, key):
+    """A numeric parameter of one instance line in a committed netlist, in SI units.
+
+    key "value" takes the fourth field, as of a capacitor line.
+    """
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == instance:
+            for field in fields[1:]:
+                if field.lower().startswith(key + "="):
+                    return _number(field.split("=", 1)[1])
+            if key == "value" and len(fields) >= 4:
+                return _number(fields[3])
+    raise ValueError(f"{path}: no {key} on {instance}")
+
+
+def spiral(name):
+    """Inductance of xlg or xls as the macro places it."""
+    return instance_value(ROOT / "circuits" / "rapello.sp", f"x{name}", "l")
+
+
 def _head(title):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -266,19 +287,24 @@ def _check_grid(frequency):
 
 # --- tank: two-port from drain to rf_out ----------------------------------------
 
-def tank(folder, vdd):
-    """Y-parameters of lna_tank, drain as port 1 and rf_out as port 2, its supply pin held."""
-    deck = (_head("model block: output tank")
-            + f"vsupply vdd 0 {vdd}\nvport1 drain 0 dc {vdd} ac 1 portnum 1 z0 50\n"
-            + "vport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50\n.csparam Rbase=50\n"
-            + "xtank drain rf_out vdd 0 lna_tank\n"
-            + f".control\nsp lin {len(FREQUENCIES)} {FREQUENCIES[0]:g} {FREQUENCIES[-1]:g}\n"
-            + "wrs2p tank.s2p\n.endc\n.end\n")
-    path = Path(folder) / "tank.sp"
+def _two_port(folder, name, title, circuit):
+    """Run circuit with port 1 and port 2 in place over the model's frequencies; its 2-port data."""
+    deck = (_head(title) + circuit
+            + f".csparam Rbase=50\n.control\nsp lin {len(FREQUENCIES)} {FREQUENCIES[0]:g} {FREQUENCIES[-1]:g}\n"
+            + f"wrs2p {name}.s2p\n.endc\n.end\n")
+    path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
     ngspice(path, folder)
-    network = sparams.read(Path(folder) / "tank.s2p")
+    network = sparams.read(Path(folder) / f"{name}.s2p")
     _check_grid(network.f)
+    return network
+
+
+def tank(folder, vdd):
+    """Y-parameters of lna_tank, drain as port 1 and rf_out as port 2, its supply pin held."""
+    network = _two_port(folder, "tank", "model block: output tank",
+                        f"vsupply vdd 0 {vdd}\nvport1 drain 0 dc {vdd} ac 1 portnum 1 z0 50\n"
+                        "vport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50\nxtank drain rf_out vdd 0 lna_tank\n")
     y = network.y
     return {"y11": y[:, 0, 0], "y12": y[:, 0, 1], "y21": y[:, 1, 0], "y22": y[:, 1, 1]}
 
@@ -295,8 +321,8 @@ def detector_transfer(folder, drain_v, core_vdd):
     deck = (_head("model block: detector transfer")
             + f".param amplitude=0\nvsupply vdd 0 {core_vdd}\n"
             + f"vdrain drain 0 dc {drain_v} sin({drain_v} {{amplitude}} {CARRIER:g} {TONE_START:g})\n"
-            + "iiref vdd iref dc 100u\nrsource in_pad 0 50\nxlg in_pad in spiral l=3.46n\n"
-            + "xls src 0 spiral l=0.59n\nrtester det_out 0 10meg\nctester det_out 0 2p\n"
+            + f"iiref vdd iref dc 100u\nrsource in_pad 0 50\nxlg in_pad in spiral l={spiral('lg'):g}\n"
+            + f"xls src 0 spiral l={spiral('ls'):g}\nrtester det_out 0 10meg\nctester det_out 0 2p\n"
             + "xcore in src drain vdd 0 iref vdd vdd det_out lna_core\n"
             + ".control\n" + "\n".join(line for line in runs if line) + "\n.endc\n.end\n")
     path = Path(folder) / "detector.sp"
@@ -313,16 +339,7 @@ def detector_transfer(folder, drain_v, core_vdd):
 
 def macro(folder):
     """S-parameters of the whole macro in its harness, test mode off, over the model's frequencies."""
-    deck = (_head("model comparison: the macro on transistors")
-            + f".include {ROOT}/benches/harness.sp\n"
-            + "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50\nvport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50\n"
-            + ".csparam Rbase=50\nvsupply vdd_ext 0 {vdd}\n"
-            + "xbench rf_in rf_out vdd_ext det_out harness\n"
-            + f".control\nsp lin {len(FREQUENCIES)} {FREQUENCIES[0]:g} {FREQUENCIES[-1]:g}\n"
-            + "wrs2p macro.s2p\n.endc\n.end\n")
-    path = Path(folder) / "macro.sp"
-    path.write_text(deck)
-    ngspice(path, folder)
-    network = sparams.read(Path(folder) / "macro.s2p")
-    _check_grid(network.f)
-    return network
+    return _two_port(folder, "macro", "model comparison: the macro on transistors",
+                     f".include {ROOT}/benches/harness.sp\n"
+                     "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50\nvport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50\n"
+                     "vsupply vdd_ext 0 {vdd}\nxbench rf_in rf_out vdd_ext det_out harness\n")

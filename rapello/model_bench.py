@@ -19,7 +19,6 @@ Any failed simulation, unread value or file ends the run with an error.
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -32,23 +31,9 @@ CARRIER = 3e9
 DETECTOR_LEVELS_DBM = (-40, -35, -30, -25, -20, -15)
 
 
-def _instance_value(path, instance, key):
-    """A numeric parameter of one instance line in a committed netlist, in SI units."""
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0].lower() == instance:
-            for field in fields[1:]:
-                if field.lower().startswith(key + "="):
-                    return blocks._number(field.split("=", 1)[1])
-            if key == "value" and len(fields) >= 4:
-                return blocks._number(fields[3])
-    raise ValueError(f"{path}: no {key} on {instance}")
-
-
 def spirals(folder):
     """Lg and Ls as the macro places them, each simulated as a block: series R and L at 3 GHz."""
-    netlist = blocks.ROOT / "circuits" / "rapello.sp"
-    values = {name: _instance_value(netlist, f"x{name}", "l") for name in ("lg", "ls")}
+    values = {name: blocks.spiral(name) for name in ("lg", "ls")}
     lines = [blocks._head("model block: spirals")]
     for name, inductance in values.items():
         lines += [f"v_{name} p_{name} 0 dc 0 ac 1", f"x_{name} p_{name} 0 spiral l={inductance:g}"]
@@ -68,7 +53,7 @@ def spirals(folder):
 
 
 def harness_capacitance(name):
-    return _instance_value(blocks.ROOT / "benches" / "harness.sp", name, "value")
+    return blocks.instance_value(blocks.ROOT / "benches" / "harness.sp", name, "value")
 
 
 def parameters(folder):
