@@ -93,15 +93,15 @@ The table below holds every row at every corner and over its mismatch samples, f
 Enable sequences
 ----------------
 
-Turn-on. With the supply up and iref flowing, bias_en rising lets M1's gate and the cascode gate charge through their filters. The enable row (turn_on_settling) holds M1's current within 1% of its final value within 2 us of bias_en, and turn_on_peak holds its overshoot under 5.5 mA. In the sign-off of commit 36363a9 the settling took at most 0.85 us and the peak was at most 5.08 mA, at the five corners.
+Turn-on. With the supply up and iref flowing, bias_en rising lets M1's gate and the cascode gate charge through their filters. The enable row (turn_on_settling) holds M1's current within 1% of its final value within 2 us of bias_en, and turn_on_peak holds its overshoot under 5.5 mA. In the CI sign-off of commit ad9701d the settling took at most 0.85 us (ss_cold) and the peak was at most 5.08 mA (ff_hot), at the five corners.
 
-Power-up. With bias_en tied high, the macro starts as the supply ramps from zero: the startup row reads M1's current 3 us after the ramp, 4.82 to 5.18 mA at the crossings and within 4.75 to 5.25 mA at the five corners.
+Power-up. With bias_en tied high, the macro starts as the supply ramps from zero: the startup row reads M1's current 3 us after the ramp: 4.93 to 5.08 mA at the five corners in the CI sign-off of commit ad9701d, and 4.82 to 5.18 mA at the six crossings (Recorded runs, section Crossings of the ranges).
 
-Power-down. With bias_en low, iref still flows into a long NMOS diode that is its only path, the pin stays between the rails (rows iref_off and iref_off_headroom), and M1's gate and the cascode gate are pulled low. The supply current beyond iref is the off-state current, at most 10 uA by the off_current row; the sign-off of commit 36363a9 read at most 472 nA (at 85 C).
+Power-down. With bias_en low, iref still flows into a long NMOS diode that is its only path, the pin stays between the rails (rows iref_off and iref_off_headroom), and M1's gate and the cascode gate are pulled low. The supply current beyond iref is the off-state current, at most 10 uA by the off_current row; the CI sign-off of commit ad9701d read at most 472 nA (ff_hot).
 
 Test mode. test_en high switches the detector's current on in its drain path, so its gate bias never moves and S21 changes by under 0.02 dB (test_shift). det_out settles within about 10 ns through the pin's filter; the detector row reads it 50 ns after a tone starts, and a tester reads the rise between two tone levels, -30 and -20 dBm, rather than an absolute voltage, since det_out idles near 80 mV with no tone (77 mV at tt and 79 mV at ff_cold in the model's detector block, ``signoff sim`` of model on the circuits of commit 5031575).
 
-Reference step. A 5% step in iref reaches M1's current through the reference loop and settles within 1% in at most 0.58 us (loop_settling, sign-off of commit 36363a9).
+Reference step. A 5% step in iref reaches M1's current through the reference loop and settles within 1% in at most 0.58 us (loop_settling, ss_hot, CI sign-off of commit ad9701d).
 
 Known limits
 ------------
@@ -109,5 +109,5 @@ Known limits
 - The detector saturates above about -15 dBm: at tt on the extracted core it reads 625 mV at -15 dBm and 751 mV at -10 dBm (Recorded runs, section Detector transfer and input stage current against input level). Test levels belong between -40 and -20 dBm.
 - The bias current moves with large signals. M1 rectifies the tone: its mean current rises by 1.8% at -20 dBm, 15.6% at -10 dBm on the extracted core, and 73% at +2 dBm on the schematic. The input 1 dB compression point is -9.6 dBm and the input IP3 1.07 dBm at tt on the schematic (Recorded runs, section Input compression and intercept at tt).
 - Over 100 mismatch seeds at tt the input stage current spreads with a sigma of 1.96%, and two seeds of the 100 fall below 4.75 mA, while the bound row's 10 seeds hold (Design failures, section Input stage current over 100 mismatch seeds). It is an open item in the pending list.
-- The model's noise figure reads about 0.3 dB above ``.noise`` at tt (Design failures, section Model noise figure above the noise bench); the noise rows are judged by ``.noise`` alone.
+- The model's noise figure reads 0.23 to 0.44 dB above ``.noise`` at the five corners (Design failures, section Model noise figure above the noise bench); the noise rows are judged by ``.noise`` alone.
 - The model's detector stops at the top of its block's drain levels, 0.6 V, which the model's linear gain reaches at about -13 dBm at ff_cold.

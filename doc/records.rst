@@ -181,7 +181,7 @@ The input 1 dB compression point is -9.6 dBm, on a straight line in dB between -
 Detector transfer and input stage current against input level
 -------------------------------------------------------------
 
-``make records`` runs ``benches/records/transfer.sp`` on the extracted core at tt, test mode on (``signoff sim signoff/records.toml transfer --corner tt``). The run recorded here was that command with ``-j 1`` in a run folder of its own, on 2026-12-24, on the circuits of commit 5031575. Each level is one transient of 72 ns with the tone from 20 ns; det_out is read 50 ns after the tone starts, as the detector row reads it, and the current and gain from 62 to 72 ns. The model's column is the model bench at tt (``signoff sim`` of model at tt, the same circuits), which reads the detector block at the drain amplitude of its own gain.
+``make records`` runs ``benches/records/transfer.sp`` on the extracted core at tt, test mode on (``signoff sim signoff/records.toml transfer --corner tt``). The run recorded here was that command with ``-j 1`` in a run folder of its own, on 2026-12-24, on the circuits of commit 5031575. Each level is one transient of 72 ns with the tone from 20 ns; det_out is read 50 ns after the tone starts, as the detector row reads it, and the current and gain from 62 to 72 ns. The model's column is the model bench at tt (``signoff sim`` of model at tt on commit ad9701d, the same circuits), which reads the detector block at the drain amplitude of its own gain.
 
 .. list-table::
    :header-rows: 1
@@ -228,3 +228,35 @@ Detector transfer and input stage current against input level
      - 9.95
 
 The detector is square law up to about -25 dBm and saturates above -15 dBm, where its output mirror runs out of headroom: from -15 to -10 dBm it gains only 126 mV. The model stops at -15 dBm, the top of its block's drain levels. The rise of the detector row, -30 to -20 dBm, is 195.1 mV on transistors and 208.1 mV in the model. The input stage current moves 1.8% at -20 dBm and 15.6% at -10 dBm.
+
+Model against frequency at every corner
+---------------------------------------
+
+The model's S21 and S11 from 1 to 5 GHz and its noise figure from 1 to 5 GHz at the five corners are the plots model.png and noise.png of the datasheet, drawn by ``python -m rapello.datasheet`` from the model parameters that the model bench of the CI sign-off of commit ad9701d wrote at each corner, with the transistors' S-parameters of the same runs (every tenth point) and the noise testbench's ``.noise``. At 3 GHz the model's S21 was within 0.13 to 0.20 dB of the transistors, its S11 within 0.24 dB, and its noise figure 0.23 to 0.44 dB above ``.noise`` (the datasheet's comparison table). From 2.5 to 3.5 GHz, at every 20 MHz point of the same files, the model's S21 stayed within 0.23 dB of the transistors' (ff_cold) and its S11 within 0.27 dB (ss_cold), computed with the model from each corner's parameter file; this comparison is not a sign-off row.
+
+Mismatch over 100 seeds at tt
+-----------------------------
+
+``make records`` runs the sp and bias testbenches and the model bench over 100 fixed mismatch seeds at tt, on the extracted core. The runs recorded here were those commands on 2026-12-24: sp and bias with ``-j 1``, each in a run folder of its own, on the circuits of commit 5031575 (unchanged since 36363a9), and the model bench with ``-j 4``, started on the code of commit 5031575 with the detector block's 0.6 V level; the later changes to the model's noise figure and to the block decks do not touch the figures below. The detector rise over the seeds is the model's, read from each seed's own detector block at the drain amplitude of that seed's model gain, because the detector testbench on the extracted core takes 15 to 35 minutes of one core a seed; the detector mismatch row runs the detector testbench itself over its 10 seeds in every sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bound)
+     - seeds
+     - mean
+     - sigma
+     - least
+     - greatest
+   * - S21 at 3 GHz, sp testbench (at least 9 dB)
+     - 100
+     - 10.53 dB
+     - 0.073 dB
+     - 10.30 dB
+     - 10.73 dB
+   * - input stage current, bias testbench (4.75 to 5.25 mA)
+     - 100
+     - 4.973 mA
+     - 0.097 mA
+     - **4.679 mA** (seed 91)
+     - 5.242 mA

@@ -52,10 +52,11 @@ The extracted columns come from the sign-off run of `make check` in CI (named un
 | detector rise, -30 to -20 dBm, read at 50 ns | at least 30 mV | 256 mV | 195 mV | 128 mV (ss_hot) | detector |
 | S21 change with test mode on | at most 0.5 dB | 0.008 dB | 0.006 dB | 0.017 dB (ff_cold) | sp |
 | S21 over 10 mismatch samples at tt | at least 9 dB | | | 10.48 dB | sp |
+| model S21 against the transistors at 3 GHz | at most 0.7 dB | | 0.17 dB | 0.20 dB (ff_cold) | model |
 | input stage current | 5 mA within 5% | 4.98 mA | 4.97 mA | 4.93 to 5.08 mA over the corners, 4.90 to 5.17 mA over 10 mismatch samples | bias |
 | input stage current over the supply sweep | at most 5% from 5 mA | 2.33% | 1.49% | 3.20% (ff_hot) | bias |
 
-In the same run the detector rise read at least 190 mV over the 10 mismatch samples at tt, the input IP3 1.87 dBm at tt, and the sizing script's S21 agreed with the bench within 0.23 dB at tt.
+In the same run the detector rise read at least 190 mV over the 10 mismatch samples at tt, the input IP3 1.87 dBm at tt, and the sizing script's S21 agreed with the bench within 0.23 dB at tt. The model bench put the model's S21 within 0.13 to 0.20 dB of the transistors at the five corners, where the matched-stage shortcut of the design review's finding R5 read 0.94 to 1.07 dB below them; the datasheet sets the model's S21, S11, noise figure and detector rise beside the transistors' at every corner.
 
 Extraction moved the figures mostly through the input and the cascode. The DC-block bottom plates and the gate wiring add about 140 fF to M1's gate, so Lg went from 4.0 to 3.46 nH to bring the S11 minimum back near 3 GHz, and S21 at tt fell by about 1 dB. The sizing script follows the drawn core: its wiring capacitance is the extraction's, summed by net pair, its NMOS table is one finger as the extraction writes it, and the cascode gate has its drawn bypass bank, on which the drain swing leaves about 80 mV through M2's gate-drain capacitance. The first drawing left 44 fF between M2's drain and the cascode node, which took the least Rollett K to 0.64; the redrawn cascode row has 14.8 fF and K stays above 1.9 at every corner (Design failures, section Extracted core unstable near 12 GHz).
 
@@ -78,7 +79,7 @@ make typical
 make check
 ```
 
-`make check` runs the tests of the Python reductions and the rule checks, `make layout rules`, then `signoff run signoff/lna_core.toml` (the drawn core alone: DRC, LVS, extraction, its S21 row and the planted layout fault) and `signoff run signoff/rapello.toml` (the macro with the core extracted). `.ci/run` installs the system packages it needs and then calls `make check`. On a fresh clone of commit 36363a9 with an empty HOME, started at 17:09 on 2026-12-24 on 8 cores, `.ci/run` took 4063 s (68 minutes) and passed (exit status 0). The tests (75 passed), the rule script and the drawn core's sign-off (SIGNOFF PASS) passed, and the macro's sign-off ended SIGNOFF OPEN: its spec check met 32 of 33 items, the other being model_s21, which has no bench until the model is built and stands in the pending list, and its three planted faults were caught. Every transient of the extracted core takes 15 to 35 minutes of one core, which sets the CI time. The extracted figures above come from that run.
+`make check` runs the tests of the Python reductions and the rule checks, `make layout rules`, then `signoff run signoff/lna_core.toml` (the drawn core alone: DRC, LVS, extraction, its S21 row and the planted layout fault) and `signoff run signoff/rapello.toml` (the macro with the core extracted). `.ci/run` installs the system packages it needs and then calls `make check`. On a fresh clone of commit ad9701d with an empty HOME, started at 20:56 on 2026-12-24 on 8 cores, `.ci/run` took 7434 s (124 minutes) and passed (exit status 0); four of the cores were running the recorded mismatch runs of the model bench beside it for the whole time. The tests (90 passed), the rule script and the drawn core's sign-off (SIGNOFF PASS) passed, and the macro's sign-off ended SIGNOFF PASS: its spec check met 33 of 33 items at the five corners and over the mismatch samples, model_s21 among them, and its four planted faults were caught, the tank's tuning capacitor entered as 21 um among them. The pending list still holds two of the project's own items, pmos_sizing and m1_current_spread, which are not sign-off rows. Every transient of the extracted core takes 15 to 35 minutes of one core, which sets the CI time, against the 30 minutes that the specification aims at. The extracted figures above come from that run.
 
 ## Tools
 
