@@ -237,7 +237,9 @@ The model's S21 and S11 from 1 to 5 GHz and its noise figure from 1 to 5 GHz at 
 Mismatch over 100 seeds at tt
 -----------------------------
 
-``make records`` runs the sp and bias testbenches and the model bench over 100 fixed mismatch seeds at tt, on the extracted core. The runs recorded here were those commands on 2026-12-24: sp and bias with ``-j 1``, each in a run folder of its own, on the circuits of commit 5031575 (unchanged since 36363a9), and the model bench with ``-j 4``, started on the code of commit 5031575 with the detector block's 0.6 V level; the later changes to the model's noise figure and to the block decks do not touch the figures below. The detector rise over the seeds is the model's, read from each seed's own detector block at the drain amplitude of that seed's model gain, because the detector testbench on the extracted core takes 15 to 35 minutes of one core a seed; the detector mismatch row runs the detector testbench itself over its 10 seeds in every sign-off.
+``make records`` runs the sp and bias testbenches and the model bench over 100 fixed mismatch seeds at tt, on the extracted core. The sp and bias runs recorded here were those commands with ``-j 1`` on 2026-12-24, each in a run folder of its own, on the circuits of commit 5031575 (unchanged since 36363a9). The model bench was started the same way with ``-j 4`` on the code of commit 5031575 (with the detector block's 0.6 V level) and ran seeds 1 to 69; the machine was shared with a CI run, and the 9000 s time-out that the run was started under (``timeout 9000 signoff sim ...``) stopped it during seeds 70 to 73. Seeds 70 to 100 were then run by a scratch script, not committed, that ran the same bench command (``python -m rapello.model_bench``) in a folder of its own for each seed, with the header that ``signoff sim`` writes for a sample and only its seed changed, on commits ad9701d and c5c9efa, whose changes to the model touch neither S21, the detector nor the current. Run so for seed 5, it gave the same figures as ``signoff sim`` to five digits. Seeds 70 to 72, 76 to 81 and 86 to 100 were run with the kit's own ngspice start-up file, which lets ngspice use more than one thread, and seeds 73 to 75 and 82 to 85 with the start-up file that sign-off writes (one thread). Seed 91's input stage current (4.679 mA) and transistor S21 (10.30 dB) from the model bench's stage and macro decks equal those of the bias and sp testbenches for that seed, so the seeds draw the same mismatch there; that the detector block draws the same mismatch for its devices as the detector testbench would was not checked.
+
+The detector rise over the seeds is the model's, read from each seed's detector block at the drain amplitude of that seed's model gain, because the detector testbench on the extracted core takes 15 to 35 minutes of one core a seed; the detector mismatch row runs the detector testbench itself over its 10 seeds in every sign-off (190.3 to 206.3 mV in the CI sign-off of commit ad9701d, where the model reads about 13 mV above the testbench at tt).
 
 .. list-table::
    :header-rows: 1
@@ -260,3 +262,24 @@ Mismatch over 100 seeds at tt
      - 0.097 mA
      - **4.679 mA** (seed 91)
      - 5.242 mA
+   * - detector rise, -30 to -20 dBm, the model (at least 30 mV)
+     - 100
+     - 208.2 mV
+     - 4.5 mV
+     - 193.5 mV (seed 85)
+     - 219.2 mV
+   * - S21 at 3 GHz, the model
+     - 100
+     - 10.70 dB
+     - 0.075 dB
+     - 10.46 dB
+     - 10.90 dB
+   * - model S21 less the transistors', model bench (at most 0.7 dB)
+     - 100
+     - 0.169 dB
+     - 0.0014 dB
+     - 0.164 dB
+     - 0.173 dB
+
+Every seed held S21 and the detector rise. The input stage current missed its band at two seeds, 91 (4.679 mA) and 81 (4.749 mA), which is in bold above and in Design failures, section Input stage current over 100 mismatch seeds; the bound row of every sign-off runs seeds 1 to 10, which hold.
+

@@ -79,7 +79,7 @@ make typical
 make check
 ```
 
-`make check` runs the tests of the Python reductions and the rule checks, `make layout rules`, then `signoff run signoff/lna_core.toml` (the drawn core alone: DRC, LVS, extraction, its S21 row and the planted layout fault) and `signoff run signoff/rapello.toml` (the macro with the core extracted). `.ci/run` installs the system packages it needs and then calls `make check`. On a fresh clone of commit ad9701d with an empty HOME, started at 20:56 on 2026-12-24 on 8 cores, `.ci/run` took 7434 s (124 minutes) and passed (exit status 0); four of the cores were running the recorded mismatch runs of the model bench beside it for the whole time. The tests (90 passed), the rule script and the drawn core's sign-off (SIGNOFF PASS) passed, and the macro's sign-off ended SIGNOFF PASS: its spec check met 33 of 33 items at the five corners and over the mismatch samples, model_s21 among them, and its four planted faults were caught, the tank's tuning capacitor entered as 21 um among them. The pending list still holds two of the project's own items, pmos_sizing and m1_current_spread, which are not sign-off rows. Every transient of the extracted core takes 15 to 35 minutes of one core, which sets the CI time, against the 30 minutes that the specification aims at. The extracted figures above come from that run.
+`make check` runs the tests of the Python reductions and the rule checks, `make layout rules`, then `signoff run signoff/lna_core.toml` (the drawn core alone: DRC, LVS, extraction, its S21 row and the planted layout fault) and `signoff run signoff/rapello.toml` (the macro with the core extracted). `.ci/run` installs the system packages it needs and then calls `make check`. On a fresh clone of commit ad9701d with an empty HOME, started at 20:56 on 2026-12-24 on 8 cores, `.ci/run` took 7434 s (124 minutes) and passed (exit status 0); four or more of the cores were running the recorded mismatch runs of the model bench beside it for the whole time. The tests (90 passed), the rule script and the drawn core's sign-off (SIGNOFF PASS) passed, and the macro's sign-off ended SIGNOFF PASS: its spec check met 33 of 33 items at the five corners and over the mismatch samples, model_s21 among them, and its four planted faults were caught, the tank's tuning capacitor entered as 21 um among them. The pending list still holds two of the project's own items, pmos_sizing and m1_current_spread, which are not sign-off rows. Every transient of the extracted core takes 15 to 35 minutes of one core, which sets the CI time, against the 30 minutes that the specification aims at. The extracted figures above come from that run.
 
 ## Tools
 
