@@ -99,7 +99,7 @@ Power-up. With bias_en tied high, the macro starts as the supply ramps from zero
 
 Power-down. With bias_en low, iref still flows into a long NMOS diode that is its only path, the pin stays between the rails (rows iref_off and iref_off_headroom), and M1's gate and the cascode gate are pulled low. The supply current beyond iref is the off-state current, at most 10 uA by the off_current row; the CI sign-off of commit ad9701d read at most 472 nA (ff_hot).
 
-Test mode. test_en high switches the detector's current on in its drain path, so its gate bias never moves and S21 changes by under 0.02 dB (test_shift). det_out settles within about 10 ns through the pin's filter; the detector row reads it 50 ns after a tone starts, and a tester reads the rise between two tone levels, -30 and -20 dBm, rather than an absolute voltage, since det_out idles near 80 mV with no tone (77 mV at tt and 79 mV at ff_cold in the model's detector block, ``signoff sim`` of model on the circuits of commit 5031575).
+Test mode. test_en high switches the detector's current on in its drain path, so its gate bias never moves and S21 changes by under 0.02 dB (test_shift). The pin's filter has a time constant of about 7.4 ns by the design values of its rppd and the tester's 2 pF (8.2 ns at res_wcs and 85 C, a hand estimate in the detector's netlist, not a simulated figure); the detector row reads det_out 50 ns after a tone starts, and a tester reads the rise between two tone levels, -30 and -20 dBm, rather than an absolute voltage, since det_out idles near 80 mV with no tone (77 mV at tt and 79 mV at ff_cold in the model's detector block, ``signoff sim`` of model on the circuits of commit 5031575).
 
 Reference step. A 5% step in iref reaches M1's current through the reference loop and settles within 1% in at most 0.58 us (loop_settling, ss_hot, CI sign-off of commit ad9701d).
 

@@ -24,7 +24,7 @@ from pathlib import Path
 import numpy as np
 
 from . import detector, sparams
-from .waves import _rows, read_wrdata
+from .waves import read_rows, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -50,7 +50,7 @@ class SimulationError(RuntimeError):
 
 
 def ngspice(deck_path, folder):
-    """Run one deck in batch mode in folder; any error or missing end voids it."""
+    """Run one deck in batch mode in folder; a non-zero exit, an error line or a failed measure voids it."""
     log = Path(folder) / (Path(deck_path).stem + ".log")
     result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder,
                             capture_output=True, text=True)
@@ -67,7 +67,7 @@ def ngspice(deck_path, folder):
 
 
 def printed_values(text, names):
-    """Values that an ngspice print left as 'name = number', each exactly once."""
+    """Values that an ngspice print left as 'name = number'; every name must be there."""
     found = {}
     for line in text.splitlines():
         match = re.match(r"\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
@@ -270,7 +270,7 @@ def parts(folder, core):
 
 def _complex_wrdata(path, count):
     """wrdata of complex vectors: a scale, real and imaginary column for each vector."""
-    data = _rows(path)
+    data = read_rows(path)
     if data.shape[1] != 3 * count:
         raise ValueError(f"{path}: {data.shape[1]} columns for {count} complex vectors")
     scale = data[:, 0]

@@ -111,6 +111,14 @@ def intercept(folder, tones=(2.99e9, 3.01e9), window_length=100e-9):
     return {"iip3_dbm": estimates[0], "iip3_spread_db": max(estimates) - min(estimates)}
 
 
+def report(bench, values):
+    """Print each figure as "name = value" for sign-off; a figure that is not finite ends the run."""
+    for name, value in values.items():
+        if not math.isfinite(value):
+            sys.exit(f"{bench}: {name} is {value}")
+        print(f"{name} = {value:.6g}")
+
+
 def main(arguments):
     if not 1 <= len(arguments) <= 2:
         sys.exit(__doc__)
@@ -129,10 +137,7 @@ def main(arguments):
         values = intercept(folder)
     else:
         sys.exit(f"no figures for bench {bench}")
-    for name, value in values.items():
-        if not math.isfinite(value):
-            sys.exit(f"{bench}: {name} is {value}")
-        print(f"{name} = {value:.6g}")
+    report(bench, values)
 
 
 if __name__ == "__main__":

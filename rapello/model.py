@@ -67,7 +67,8 @@ import numpy as np
 from scipy.constants import k as BOLTZMANN
 from scipy.interpolate import PchipInterpolator
 
-SOURCE_TEMPERATURE = 290.0
+from .noise import REFERENCE_TEMPERATURE
+
 
 # keys that a parameter file must hold, each a number or a list of numbers
 SCALARS = (
@@ -291,19 +292,6 @@ class Macro:
         z = z + self.z_lg(w)
         return 1 / (1j * w * p["pad_f"] + 1 / z)
 
-    def wt(self):
-        """wT = gm/(Cgs + Cgd), as a designer reads it off the device."""
-        return self.p["gm1"] / (self.p["cgs1"] + self.p["cgd1"])
-
-    def zin_textbook(self, w):
-        """Zin = R_Lg + R_Ls + jw(Lg + Ls) + 1/(jw Cgs) + wT Ls - j (wT/w) R_Ls, with the DC block."""
-        p = self.p
-        wt = self.wt()
-        c_in = p["cgs1"] + p["cgd1"]
-        return (p["lg_ohm"] + p["ls_ohm"] + 1j * w * (p["lg_h"] + p["ls_h"])
-                + 1 / (1j * w * c_in) + wt * p["ls_h"] - 1j * (wt / w) * p["ls_ohm"]
-                + 1 / _at(p, "y_block", w / (2 * math.pi)))
-
     def s11(self, w):
         z = self.zin(w)
         return (z - self.p["source_ohm"]) / (z + self.p["source_ohm"])
@@ -311,14 +299,6 @@ class Macro:
     def gate_voltage(self, w, e=1.0):
         _, _, _, (e4, z4) = self.input_sources(w, e)
         return e4 * self.z_core(w) / (z4 + self.z_core(w))
-
-    def i1_per_volt(self, w):
-        """gm v_gs per volt of source, and the gate current."""
-        _, _, _, (e4, z4) = self.input_sources(w)
-        i_g = e4 / (z4 + self.z_core(w))
-        return self.gm_effective(w) * i_g / (1j * w * self.p["cgs1"]), i_g
-
-    # --- output -----------------------------------------------------------------
 
     def divider(self, w):
         return self.cascode(w)[0]
@@ -377,7 +357,7 @@ class Macro:
         t1 = t3 * e3 / e1                           # per volt in series ahead of Lg, behind the pad
         t_source = t1 * e1                          # per volt of the source itself
 
-        source = 4 * BOLTZMANN * SOURCE_TEMPERATURE * p["source_ohm"] * abs(t_source) ** 2
+        source = 4 * BOLTZMANN * REFERENCE_TEMPERATURE * p["source_ohm"] * abs(t_source) ** 2
         contributions = {
             "lg": 4 * kt * p["lg_ohm"] * abs(t1) ** 2,
             "block": 4 * kt * (1 / _at(p, "y_block", f)).real * abs(t3) ** 2,

@@ -25,6 +25,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, sparams
+from .figures import report
 from .model import Macro, load_parameters, save_parameters
 
 CARRIER = 3e9
@@ -151,10 +152,7 @@ def main(arguments):
     }
     for dbm in DETECTOR_LEVELS_DBM:
         figures[f"det_m{-dbm}_mv"] = model.det_out(dbm)[0] * 1e3
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            sys.exit(f"model: {name} is {value}")
-        print(f"{name} = {value:.6g}")
+    report("model", figures)
 
 
 if __name__ == "__main__":

@@ -17,9 +17,8 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from . import detector, fourier
+from .figures import report
 from .waves import read_wrdata
 
 CARRIER = 3e9
@@ -81,10 +80,7 @@ def main(arguments):
         sys.exit(__doc__)
     folder = Path(arguments[1] if len(arguments) == 2 else os.environ["SIGNOFF_DIR"])
     values = compression(folder) if arguments[0] == "compression" else transfer(folder)
-    for name, value in values.items():
-        if not math.isfinite(value):
-            sys.exit(f"{arguments[0]}: {name} is {value}")
-        print(f"{name} = {value:.6g}")
+    report(arguments[0], values)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 
 
-def _rows(path):
+def read_rows(path):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no such file")
@@ -42,7 +42,7 @@ def read_wrdata(path):
     pairs of columns whose scale columns agree. Files written with
     wr_vecnames or wr_singlescale set are rejected.
     """
-    data = _rows(path)
+    data = read_rows(path)
 
     if data.shape[1] % 2:
         raise ValueError(f"{path}: {data.shape[1]} columns, expected scale and value pairs")
