@@ -32,8 +32,8 @@ xp_det det_drain mirror vdd vdd sg13_lv_pmos w=5u l=1u ng=1          ; 10 ua
 xp_det_cascode det_drain shift det_bias vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 ; same density as xloop
 xp_off mirror bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* reference, 1:10 of m1
-* ten single-finger devices, because the kit draws its length error once per device
+* reference, 1:5 of m1
+* twenty single-finger devices, because the kit draws its length error once per device
 xref1 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
 xref2 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
 xref3 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
@@ -44,8 +44,20 @@ xref7 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
 xref8 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
 xref9 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
 xref10 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
-xref_degen ref_source vss vss rppd w=20u l=1.62u b=0                ; 24.7 ohm, 10 x ls dc loss
-xref_cascode ref_top stack ref_drain vss sg13_lv_nmos w=25u l=0.13u ng=5 ; 1:10 of m2
+xref11 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref12 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref13 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref14 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref15 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref16 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref17 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref18 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref19 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref20 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref_degen_left ref_source vss vss rppd w=20u l=1.73u b=0
+xref_degen_right ref_source vss vss rppd w=20u l=1.73u b=0
+xref_cascode_left ref_top cas_gate ref_drain vss sg13_lv_nmos w=25u l=0.13u ng=5
+xref_cascode_right ref_top cas_gate ref_drain vss sg13_lv_nmos w=25u l=0.13u ng=5
 
 * replica drain
 * xloop holds ref_top one xshift_res drop below vdd, so the reference cascode's drain

@@ -9,6 +9,8 @@ import tempfile
 
 import gdstk
 
+import network
+
 # layers (layer, datatype)
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -32,6 +34,17 @@ VIA_RULES = [
     (0.42, 0.42, 0.1, 0.42),
     (0.9, 1.06, 0.5, 0.5),
 ]
+
+# the reference: xref1 to xref20 at 1:5 of m1, and its two degeneration rppd (w and l in um)
+REFERENCE_FINGERS = 20
+REFERENCE_RATIO = 5
+LS_LOSS_OHM = 2 * math.pi * 3e9 * 0.59e-9 / 4.5
+REFERENCE_CURRENT = 1e-3
+REFERENCE_DEGEN = (20.0, 1.73)
+
+# rppd at tt: sheet in ohm a square and each head's contact in ohm um (rsh_rppd and rzspec)
+RPPD_SHEET = 260.0
+RPPD_HEAD = 35.0
 
 # sheet resistance of each metal in ohm a square, high end of the kit's extraction table
 SHEET_OHM = [0.135, 0.103, 0.103, 0.103, 0.103, 0.021, 0.015]
@@ -118,8 +131,9 @@ def bus_resistance(level, length, width):
 def draw_stage(top, pcell, x, y):
     """draws the block into gdstk cell `top` with its lower-left corner at (x, y)"""
     row_cell = pcell("stage_row", "nmos", w="250u", l="0.13u", ng="50")
-    dummy_cell = pcell("stage_dummy", "nmos", w="5u", l="0.13u", ng="1")
+    group_cell = pcell("stage_group", "nmos", w="35u", l="0.13u", ng="7")
     cap_cell = pcell("stage_cmim", "cmim", w="41u", l="41u")
+    degen_cell = pcell("stage_degen", "rppd", w=f"{REFERENCE_DEGEN[0]:g}u", l=f"{REFERENCE_DEGEN[1]:g}u", b="0")
     metal = [None] + METALS
     via = [None] + VIAS
 
@@ -139,14 +153,32 @@ def draw_stage(top, pcell, x, y):
     via_stack(top, x, y + 18.0, x + 5.0, y + 23.0, 3, 6)
     rect(top, metal[6], x, y + 18.0, x + 8.0, y + 23.0)
 
-    # device column
+    # device column: the reference groups sit at both ends of every row, inside one ring
     cx = x + 178.0
-    rx = cx + 6.31
+    rx = cx + 14.67
     row_length = 25.8
     middle = rx + row_length / 2
-    right = cx + 38.2
     top_edge = y + 85.2
     m1_bottom, m1_top, m2_bottom = y + 33.0, y + 39.2, y + 50.1
+    group_length = 3.87
+    gl = rx - 0.3 - group_length
+    ring = (y + 25.0, y + 59.0)
+
+    def mirrored(x0, x1):
+        return 2 * middle - x1, 2 * middle - x0
+
+    def twin(layer, x0, y0, x1, y1):
+        """a shape left of m1 and its mirror image on the right"""
+        for left, right_edge in ((x0, x1), mirrored(x0, x1)):
+            rect(top, layer, left, y0, right_edge, y1)
+
+    def twin_cuts(layer, x0, y0, x1, y1, size=0.19, space=0.29):
+        for left, right_edge in ((x0, x1), mirrored(x0, x1)):
+            fill_cuts(top, layer, left, y0, right_edge, y1, size, space)
+
+    def twin_stack(x0, y0, x1, y1, bottom, upper):
+        for left, right_edge in ((x0, x1), mirrored(x0, x1)):
+            via_stack(top, left, y0, right_edge, y1, bottom, upper)
 
     # each node leaves its fingers on its own side of the row, so no stripe of one node lies
     # beside or over metal of the other. the m1 rows meet the cascode node in the gap between
@@ -168,8 +200,8 @@ def draw_stage(top, pcell, x, y):
     drain_columns = [(0.07 + 0.51 * k, 0.23 + 0.51 * k) for k in range(1, 51, 2)]
 
     def on_drain_column(polygon):
-        (left, _), (right, _) = polygon.bounding_box()
-        return any(abs(left - low) < 1e-3 and abs(right - high) < 1e-3 for low, high in drain_columns)
+        (left, _), (right_edge, _) = polygon.bounding_box()
+        return any(abs(left - low) < 1e-3 and abs(right_edge - high) < 1e-3 for low, high in drain_columns)
 
     trimmed = [polygon for polygon in cascode_cell.polygons
                if (polygon.layer, polygon.datatype) in ((8, 0), (8, 2)) and on_drain_column(polygon)]
@@ -198,67 +230,176 @@ def draw_stage(top, pcell, x, y):
             centre = rx + 0.405 + 0.51 * k
             rect(top, CONT, centre - 0.08, bar[0] + 0.14, centre + 0.08, bar[0] + 0.3)
         if bottom == m2_bottom:
-            rect(top, metal[1], rx - 1.3, band[0], rx + 27.1, band[1])
+            rect(top, metal[1], gl - 1.2, band[0], 2 * middle - gl + 1.2, band[1])
         else:
             rect(top, metal[1], rx + 0.2, band[0], rx + 25.6, band[1])
             fill_cuts(top, via[1], rx + 0.25, upper[0] + 0.05, rx + 25.55, upper[1] - 0.05, 0.19, 0.29)
             fill_cuts(top, via[2], rx + 0.25, upper[0] + 0.05, rx + 25.55, upper[1] - 0.05, 0.19, 0.29)
         bands.append((band, upper))
 
-        # dummies with gate, source and drain on vss
-        for dummy_x in (rx - 1.11, rx + row_length + 0.3):
-            top.add(gdstk.Reference(dummy_cell, (dummy_x, bottom)))
-            pad = (bottom + 5.18, bottom + 5.62) if side < 0 else (bottom - 0.62, bottom - 0.18)
-            rect(top, GATPOLY, dummy_x + 0.255, pad[0], dummy_x + 0.555, pad[1])
-            rect(top, CONT, dummy_x + 0.325, pad[0] + 0.14, dummy_x + 0.485, pad[0] + 0.3)
-            if side < 0:
-                rect(top, metal[1], dummy_x + 0.07, bottom + 4.9, dummy_x + 0.74, pad[1])
-            else:
-                rect(top, metal[1], dummy_x + 0.07, pad[0], dummy_x + 0.74, bottom + 0.1)
-        rect(top, metal[1], cx + 4.0, bottom + 2.0, rx - 0.9, bottom + 3.0)
-        rect(top, metal[1], rx + row_length + 0.9, bottom + 2.0, cx + 34.2, bottom + 3.0)
+        # reference groups: seven fingers, the outer two dummies, live gates on m1's side
+        for group_x in (gl, 2 * middle - gl - group_length):
+            top.add(gdstk.Reference(group_cell, (group_x, bottom)))
+        twin(GATPOLY, gl + 0.765, bar[0], gl + 3.105, bar[1])
+        for k in range(1, 6):
+            centre = gl + 0.405 + 0.51 * k
+            twin(CONT, centre - 0.08, bar[0] + 0.14, centre + 0.08, bar[0] + 0.3)
+        if bottom != m2_bottom:
+            twin(metal[1], gl + 0.765, bar[0] + 0.07, gl + 3.105, bar[1] - 0.07)
+
+    # dummy fingers of the groups: gate and outer column on the neighbouring column's net,
+    # one pad for both m1 rows in the gap between them
+    for offset in (0.0, 3.06):
+        twin(GATPOLY, gl + offset + 0.255, m1_bottom + 5.18, gl + offset + 0.555, m1_top - 0.18)
+        twin(CONT, gl + offset + 0.325, m1_bottom + 5.52, gl + offset + 0.485, m1_bottom + 5.68)
+        twin(metal[1], gl + offset + 0.07, m1_bottom + 4.9, gl + offset + 0.74, m1_top + 0.1)
+        twin(GATPOLY, gl + offset + 0.255, m2_bottom + 5.18, gl + offset + 0.555, m2_bottom + 5.62)
+        twin(CONT, gl + offset + 0.325, m2_bottom + 5.32, gl + offset + 0.485, m2_bottom + 5.48)
+        twin(metal[1], gl + offset + 0.07, m2_bottom + 4.9, gl + offset + 0.74, m2_bottom + 5.62)
+    group_columns = [gl + 0.15 + 0.51 * k for k in range(8)]
 
     # source fingers: widened under the stripe for five via1 each
     for index, (low, high) in enumerate(source_stripes):
         for centre in columns[0::2]:
             rect(top, metal[1], centre - 0.105, low, centre + 0.105, high)
             fill_cuts(top, via[1], centre - 0.095, low + 0.05, centre + 0.095, high - 0.05, 0.19, 0.29)
+        for centre in group_columns[1:6:2]:
+            twin(metal[1], centre - 0.105, low, centre + 0.105, high)
+            twin_cuts(via[1], centre - 0.095, low + 0.05, centre + 0.095, high - 0.05)
 
-    # cascode fingers of m1: the odd columns run on through the gap between the rows
+    # cascode fingers of m1 and drains of the reference: the odd columns run on through the gap
     plate = (m1_bottom + 5.1, m1_top - 0.1)
     for centre in columns[1::2]:
         rect(top, metal[1], centre - 0.08, m1_bottom + 5.0, centre + 0.08, m1_top)
         rect(top, metal[1], centre - 0.105, plate[0] + 0.305, centre + 0.105, plate[1] - 0.305)
         fill_cuts(top, via[1], centre - 0.095, plate[0] + 0.355, centre + 0.095, plate[1] - 0.355, 0.19, 0.29)
+    for centre in group_columns[2:7:2]:
+        twin(metal[1], centre - 0.08, m1_bottom + 5.0, centre + 0.08, m1_top)
+        twin(metal[1], centre - 0.105, plate[0] + 0.305, centre + 0.105, plate[1] - 0.305)
+        twin_cuts(via[1], centre - 0.095, plate[0] + 0.355, centre + 0.095, plate[1] - 0.355)
 
-    # cascode fingers of m2: one via1 at the foot of each even column
+    # cascode fingers of m2 and sources of the reference cascode: one via1 at the foot
     for centre in columns[0::2]:
         rect(top, metal[1], centre - 0.105, m2_bottom, centre + 0.105, m2_bottom + 0.3)
         fill_cuts(top, via[1], centre - 0.095, m2_bottom + 0.05, centre + 0.095, m2_bottom + 0.24, 0.19, 0.29)
+    for centre in group_columns[1:6:2]:
+        twin(metal[1], centre - 0.105, m2_bottom, centre + 0.105, m2_bottom + 0.3)
+        twin_cuts(via[1], centre - 0.095, m2_bottom + 0.05, centre + 0.095, m2_bottom + 0.24)
 
-    # drain fingers: one via1 each just above the active
+    # drain fingers of m2 and the reference cascode: one via1 each just above the active
     for centre in columns[1::2]:
         rect(top, metal[1], centre - 0.105, m2_bottom + 4.9, centre + 0.105, m2_bottom + 5.45)
         fill_cuts(top, via[1], centre - 0.095, m2_bottom + 5.2, centre + 0.095, m2_bottom + 5.39, 0.19, 0.29)
+    for centre in group_columns[2:7:2]:
+        twin(metal[1], centre - 0.105, m2_bottom + 4.9, centre + 0.105, m2_bottom + 5.45)
+        twin_cuts(via[1], centre - 0.095, m2_bottom + 5.2, centre + 0.095, m2_bottom + 5.39)
 
     # substrate ring
-    ring = (y + 27.0, y + 59.0)
-    ptap(top, cx + 3.6, ring[0], cx + 4.6, ring[1])
-    ptap(top, cx + 33.82, ring[0], cx + 34.82, ring[1])
+    ring_left, ring_right = cx + 3.6, 2 * middle - cx - 3.6
+    right = ring_right + 3.38
+    ptap(top, ring_left, ring[0], ring_left + 1.0, ring[1])
+    ptap(top, ring_right - 1.0, ring[0], ring_right, ring[1])
     for low in (ring[0], ring[1] - 1.0):
-        ptap(top, cx + 5.0, low, cx + 33.42, low + 1.0)
-        rect(top, metal[1], cx + 3.6, low, cx + 34.82, low + 1.0)
+        ptap(top, ring_left + 1.4, low, ring_right - 1.4, low + 1.0)
+        rect(top, metal[1], ring_left, low, ring_right, low + 1.0)
 
-    # source: both stripes on metal2 to metal5, out at the bottom on topmetal1 from the middle
+    # source: both stripes on metal2 to metal5, out at the bottom on topmetal1 from the middle.
+    # topmetal1 stops 1.5 um short of the row ends and 1.65 um short of the cascode straps, the
+    # kit's 1.64 um space (TM1.b) from the groups' own topmetal1 and the straps
     for low, high in source_stripes:
         for level in (2, 3, 4, 5):
             rect(top, metal[level], rx, low, rx + row_length, high)
         for level in (2, 3, 4):
             fill_cuts(top, via[level], rx + 0.05, low + 0.05, rx + row_length - 0.05, high - 0.05,
                       *VIA_RULES[level - 1][:2])
-        fill_cuts(top, via[5], middle - 3.58, low + 0.42, middle + 3.58, high - 0.42, 0.42, 0.42)
-    rect(top, metal[6], middle - 4.0, y, middle + 4.0, source_stripes[1][1])
-    via_stack(top, middle - 4.0, y, middle + 4.0, y + 3.0, 3, 6)
+    port = (rx + 1.5, y, rx + row_length - 1.5, y + 6.0)
+    topvia = [(rx + 1.92, rx + row_length - 1.92), (middle - 4.43, middle + 4.43)]
+    topmetal = [(rx + 1.5, y, rx + row_length - 1.5, source_stripes[0][1]),
+                (middle - 4.0, y, middle + 4.0, source_stripes[1][1]),
+                (middle - 4.85, source_stripes[1][0], middle + 4.85, source_stripes[1][1])]
+    for (low, high), (left, right_edge) in zip(source_stripes, topvia):
+        fill_cuts(top, via[5], left, low + 0.42, right_edge, high - 0.42, 0.42, 0.42)
+    for box in topmetal:
+        rect(top, metal[6], *box)
+    via_stack(top, *port, 3, 6)
+
+    # reference sources: the groups' own stripes, with m1's cover up to topmetal1, out on
+    # metal2 to the inner end of the degeneration resistor
+    for low, high in source_stripes:
+        for level in (2, 3, 4, 5, 6):
+            twin(metal[level], gl, low, gl + group_length, high)
+        for level in (2, 3, 4):
+            twin_cuts(via[level], gl + 0.05, low + 0.05, gl + group_length - 0.05, high - 0.05,
+                      *VIA_RULES[level - 1][:2])
+        twin_cuts(via[5], gl + 0.42, low + 0.42, gl + group_length - 0.42, high - 0.42, 0.42, 0.42)
+        twin(metal[2], gl - 3.55, low, gl, high)
+
+    # degeneration resistors, one a side, inside the ring
+    degen_x, degen_y = gl - 3.58, y + 27.0
+    degen_length = REFERENCE_DEGEN[0]
+    top.add(gdstk.Reference(degen_cell, (degen_x, degen_y), rotation=math.pi / 2))
+    top.add(gdstk.Reference(degen_cell, (2 * middle - degen_x, degen_y), rotation=math.pi / 2,
+                            x_reflection=True))
+    head = (degen_y + 0.02, degen_y + degen_length - 0.02)
+    twin(metal[2], gl - 3.55, head[0], gl - 3.05, head[1])
+    twin_cuts(via[1], gl - 3.395, head[0] + 0.05, gl - 3.205, head[1] - 0.05)
+    twin(metal[1], ring_left + 1.0, head[0], degen_x - 1.63, head[1])
+    twin(PSD, ring_left + 0.9, degen_y - 0.18, degen_x - 2.0, degen_y + degen_length + 0.18)
+
+    # the two sides' sources joined below the rows, so both resistors share one node
+    source_joint = (y + 25.9 + 0.5, y + 27.0)
+    twin(metal[2], gl - 3.55, source_joint[0], gl - 3.05, head[0])
+    twin_stack(gl - 3.55, source_joint[0], gl - 3.05, source_joint[1], 2, 4)
+    rect(top, metal[4], gl - 3.55, source_joint[0], 2 * middle - gl + 3.55, source_joint[1])
+
+    # reference drains: gap plate and cascode collector on each side, joined by one strap and
+    # below the rows from side to side
+    twin(metal[2], gl - 0.95, plate[0], gl + group_length - 0.05, plate[1])
+    for level in (3, 4, 5):
+        twin(metal[level], gl + 0.05, plate[0], gl + group_length - 0.05, plate[1])
+    for level in (2, 3, 4):
+        twin_cuts(via[level], gl + 0.1, plate[0] + 0.05, gl + group_length - 0.1, plate[1] - 0.05,
+                  *VIA_RULES[level - 1][:2])
+    twin_cuts(via[2], gl - 0.9, plate[0] + 0.05, gl - 0.5, plate[1] - 0.05)
+    collector = (m2_bottom - 2.2, m2_bottom + 0.3)
+    twin(metal[2], gl + 0.05, collector[0], gl + group_length - 0.05, collector[1])
+    twin(metal[3], gl - 0.95, collector[0], gl + group_length - 0.05, collector[1])
+    twin_cuts(via[2], gl + 0.1, collector[0] + 0.05, gl + group_length - 0.1, collector[1] - 0.05)
+    drain_joint = (y + 26.6, y + 27.0)
+    twin(metal[3], gl - 0.95, drain_joint[0], gl - 0.45, collector[1])
+    twin_cuts(via[2], gl - 0.9, drain_joint[0] + 0.05, gl - 0.5, drain_joint[1] - 0.05)
+    rect(top, metal[2], gl - 0.95, drain_joint[0], 2 * middle - gl + 0.95, drain_joint[1])
+
+    # reference gate: the lower groups drop to a metal2 line below the rows, the upper groups
+    # reach it down a metal3 strap beside the groups
+    gate_line = (y + 29.1, y + 29.6)
+    gate_strap = (gl - 1.7, gl - 1.2)
+    low = m1_bottom - 0.55
+    twin(metal[1], gl + 1.785, gate_line[0], gl + 2.085, low + 0.3)
+    twin_cuts(via[1], gl + 1.84, gate_line[0] + 0.05, gl + 2.03, gate_line[1] - 0.05)
+    low = m1_top + 5.25
+    twin(metal[1], gate_strap[0], low, gl + 0.765, low + 0.3)
+    twin_stack(gate_strap[0], low + 0.3, gate_strap[1], low + 0.8, 1, 3)
+    twin(metal[1], gate_strap[0], low, gate_strap[1], low + 0.8)
+    twin(metal[3], gate_strap[0], gate_line[0], gate_strap[1], low + 0.8)
+    twin_cuts(via[2], gate_strap[0] + 0.05, gate_line[0] + 0.05, gate_strap[1] - 0.05, gate_line[1] - 0.05)
+    rect(top, metal[2], gate_strap[0], gate_line[0], 2 * middle - gate_strap[0], gate_line[1])
+
+    # reference cascode drains: collector above the row, down a metal3 strap to a line below the rows
+    top_line = (y + 27.4, y + 28.6)
+    top_strap = (gl - 2.8, gl - 2.0)
+    drain = (m2_bottom + 5.15, m2_bottom + 7.45)
+    twin(metal[2], top_strap[0], drain[0], gl + group_length, drain[1])
+    twin_cuts(via[2], top_strap[0] + 0.05, drain[0] + 0.05, top_strap[1] - 0.05, drain[1] - 0.05)
+    twin(metal[3], top_strap[0], top_line[0], top_strap[1], drain[1])
+    twin_cuts(via[2], top_strap[0] + 0.05, top_line[0] + 0.05, top_strap[1] - 0.05, top_line[1] - 0.05)
+    rect(top, metal[2], top_strap[0], top_line[0], 2 * middle - top_strap[0], top_line[1])
+
+    # both lines leave on metal4 from the right-hand straps, over the resistor and the ring
+    for (low, high), strap in ((gate_line, gate_strap), (top_line, top_strap)):
+        strap = mirrored(*strap)
+        fill_cuts(top, via[3], strap[0] + 0.05, low + 0.05, strap[1] - 0.05, high - 0.05, 0.19, 0.29)
+        rect(top, metal[4], strap[0], low, right, high)
 
     # cascode node: plate in the gap of the m1 rows, collector under m2, joined on topmetal1
     for level in (2, 3, 4, 5):
@@ -266,7 +407,6 @@ def draw_stage(top, pcell, x, y):
     for level in (2, 3, 4):
         fill_cuts(top, via[level], rx + 0.1, plate[0] + 0.05, rx + row_length - 0.1, plate[1] - 0.05,
                   *VIA_RULES[level - 1][:2])
-    collector = (m2_bottom - 2.2, m2_bottom + 0.3)
     for level in (2, 3, 4):
         rect(top, metal[level], rx + 0.05, collector[0], rx + row_length - 0.05, collector[1])
     for level in (2, 3):
@@ -279,7 +419,6 @@ def draw_stage(top, pcell, x, y):
         rect(top, metal[6], strap[0], plate[0] - 0.5, strap[1], collector[1])
 
     # drain: collector above m2 and its exit to the top edge
-    drain = (m2_bottom + 5.15, m2_bottom + 7.45)
     for level in (2, 3, 4, 5):
         rect(top, metal[level], rx, drain[0], rx + row_length, drain[1])
     for level in (2, 3, 4):
@@ -289,60 +428,158 @@ def draw_stage(top, pcell, x, y):
     rect(top, metal[4], middle - 3.0, drain[1], middle + 3.0, drain[1] + 0.3)
     rect(top, metal[5], middle - 3.0, drain[1], middle + 3.0, drain[1] + 0.3)
 
-    # gate: bands to the right-hand landing, fed from the dc block at the middle
+    # gate: fed from the dc block at the middle, spread on metal2 and metal3 along the rows,
+    # out to the bias on the lower band's metal4
     gate_bands = [upper for band, upper in bands[:2]]
     for low, high in gate_bands:
         for level in (2, 3):
-            rect(top, metal[level], rx + 0.2, low, right, high)
+            rect(top, metal[level], rx + 0.2, low, rx + 25.6, high)
         via_stack(top, cx, low, middle + 1.5, high, 4, 5)
         fill_cuts(top, via[3], middle - 1.45, low + 0.05, middle + 1.45, high - 0.05, 0.19, 0.29)
-    for level in (2, 3):
-        rect(top, metal[level], right - 3.0, gate_bands[0][0], right, gate_bands[1][1])
+    rect(top, metal[4], middle + 1.5, gate_bands[0][0], right, gate_bands[0][1])
     for level in (4, 5):
         rect(top, metal[level], cx, gate_bands[0][1], cx + 3.0, gate_bands[1][0])
     rect(top, metal[5], x + 176.0, gate_bands[0][0], cx + 3.0, y + 42.2)
 
-    # cascode gate: metal1 band past the dummies, out on metal2 at both ends, clear of the
-    # cascode collector above it
+    # cascode gate: metal1 band under m2 and both cascode groups, out on metal2 at both ends,
+    # clear of the cascode collectors above it
     low, high = bands[2][0]
-    fill_cuts(top, via[1], rx - 1.25, low + 0.05, rx - 0.3, high - 0.05, 0.19, 0.29)
-    fill_cuts(top, via[1], rx + 26.1, low + 0.05, rx + 27.05, high - 0.05, 0.19, 0.29)
-    rect(top, metal[2], cx, low, rx - 0.25, high)
-    rect(top, metal[2], rx + 26.05, low, right, high)
-    via_stack(top, right - 3.0, low, right, high, 2, 3)
+    twin_cuts(via[1], gl - 1.15, low + 0.05, gl - 0.55, high - 0.05)
+    rect(top, metal[2], cx, low, gl - 0.5, high)
+    rect(top, metal[2], 2 * middle - gl + 0.5, low, right, high)
     via_stack(top, cx, low, cx + 3.0, high, 2, 6)
     rect(top, metal[6], x + 175.5, low, cx + 3.0, high)
 
     # vss: ring to the bypass bottom plates and to the landing
     via_stack(top, cx, ring[1] - 1.4, cx + 3.0, ring[1] + 1.6, 1, 5)
-    rect(top, metal[1], cx, ring[1] - 1.0, cx + 4.6, ring[1])
+    rect(top, metal[1], cx, ring[1] - 1.0, ring_left + 1.0, ring[1])
     rect(top, metal[5], x + 176.0, ring[1] - 1.4, cx + 3.0, ring[1] + 1.6)
-    via_stack(top, right - 3.0, ring[0], right, ring[0] + 2.6, 1, 4)
-    rect(top, metal[1], cx + 34.0, ring[0], right, ring[0] + 1.0)
 
-    # source bus: each row's stripe is fed from its middle on four levels
-    conductance = sum(1 / bus_resistance(level, row_length / 2, stripe_width) for level in (2, 3, 4, 5))
-    print(f"source bus resistance = {1 / conductance:.3f} ohm")
+    # reference return: the resistors' outer ends on metal2 and metal3 down to a vss bus under
+    # the ring, which meets the core's vss port at the right
+    vss_bus = (y + 20.5, ring[0] + 1.0)
+    column = (ring_left, degen_x - 1.53)
+    for level in (2, 3):
+        twin(metal[level], column[0], vss_bus[0], column[1], head[1])
+    twin_cuts(via[2], column[0] + 0.05, vss_bus[1] + 0.05, column[1] - 0.05, head[1] - 0.05)
+    twin_cuts(via[1], degen_x - 1.875, head[0] + 0.05, degen_x - 1.685, head[1] - 0.05)
+    twin_cuts(via[1], ring_left + 0.05, ring[0] + 1.05, ring_left + 0.95, head[1] - 0.05)
+    for level in (2, 3, 4, 5):
+        rect(top, metal[level], ring_left, vss_bus[0], right, vss_bus[1])
+    for level in (2, 3, 4):
+        fill_cuts(top, via[level], ring_left + 0.05, vss_bus[0] + 0.05, right - 0.05, vss_bus[1] - 0.05,
+                  *VIA_RULES[level - 1][:2])
+    fill_cuts(top, via[1], ring_left + 0.05, ring[0] + 0.05, right - 0.05, ring[0] + 0.95, 0.19, 0.29)
+    rect(top, metal[1], ring_right - 1.0, ring[0], right, ring[0] + 1.0)
+
+    # centroids of the matched fingers, each finger at its gate's middle
+    def centroid(points):
+        return sum(p[0] for p in points) / len(points), sum(p[1] for p in points) / len(points)
+
+    def fingers(xs, bottom):
+        return [(fx, bottom + 2.5) for fx in xs]
+
+    row_fingers = [rx + 0.405 + 0.51 * k for k in range(50)]
+    group_fingers = [gl + 0.405 + 0.51 * k for k in range(1, 6)]
+    group_fingers += [2 * middle - fx for fx in group_fingers]
+    m1 = centroid(fingers(row_fingers, m1_bottom) + fingers(row_fingers, m1_top))
+    reference = centroid(fingers(group_fingers, m1_bottom) + fingers(group_fingers, m1_top))
+    m2 = centroid(fingers(row_fingers, m2_bottom))
+    cascode = centroid(fingers(group_fingers, m2_bottom))
+    geometry = {
+        "centroid_m1_reference_um": math.dist(m1, reference),
+        "centroid_m2_cascode_um": math.dist(m2, cascode),
+        "rows": (rx, rx + row_length),
+        "stripes": source_stripes,
+        "middle": middle,
+        "origin_y": y,
+    }
+
+    # source bus of m1 and source route of the reference, as resistor networks at the kit's
+    # high-end sheet and via values
+    bus = network.source_bus(row=(rx, rx + row_length), stripes=source_stripes, first_column=columns[0],
+                             topvia=topvia, topmetal=topmetal, port=port)
+    route = reference_source(
+        group_left=gl, group_length=group_length, stripes=source_stripes, head=head,
+        column=column, vss_bus=vss_bus, port_x=right - 1.5, middle=middle)
+    geometry.update(bus=bus, route=route)
 
     landings = {
         "in": (4, (x, y + 18.0, x + 5.0, y + 23.0)),
-        "gate": (3, (right - 3.0, y + 37.0, right, y + 40.0)),
-        "cas_gate": (3, (right - 3.0, low, right, high)),
-        "src": (4, (middle - 4.0, y, middle + 4.0, y + 3.0)),
+        "gate": (4, (right - 3.0, gate_bands[0][0], right, gate_bands[0][1])),
+        "cas_gate": (2, (right - 3.0, low, right, high)),
+        "src": (4, port),
         "drain": (4, (middle - 3.0, top_edge - 3.0, middle + 3.0, top_edge)),
-        "vss": (4, (right - 3.0, ring[0], right, ring[0] + 2.6)),
+        "vss": (4, (right - 3.0, vss_bus[0], right, vss_bus[1])),
+        "ref_gate": (4, (right - 1.0, gate_line[0], right, gate_line[1])),
+        "ref_top": (4, (right - 1.0, top_line[0], right, top_line[1])),
     }
-    return {net: (level, tuple(round(v, 3) for v in box)) for net, (level, box) in landings.items()}
+    return {net: (level, tuple(round(v, 3) for v in box)) for net, (level, box) in landings.items()}, geometry
+
+
+
+def reference_degen_ohm(width, length):
+    """one xref_degen at the kit's typical sheet, with its two head contacts (rppd model)"""
+    return RPPD_SHEET * length / (width + 0.006) + 2 * RPPD_HEAD / width
+
+
+def reference_source(group_left, group_length, stripes, head, column, vss_bus, port_x, middle,
+                     corner="high"):
+    """The reference's source path as drawn: finger via1, the groups' stripes and their metal2 out to
+    each resistor's inner head, the head's via1 and metal1, the resistor body in slices along the
+    head, the outer head up the metal2 and metal3 column, and the vss bus to the core's vss port.
+
+    Returns the mean rise of the fingers over the vss port per amp of the reference, with and
+    without the two resistor bodies, and the worst branch's load.
+    """
+    net = network.Network(corner)
+    current = REFERENCE_CURRENT
+    finger = current / REFERENCE_FINGERS
+    body = reference_degen_ohm(*REFERENCE_DEGEN)
+    positions = network.cut_centres(head[0] + 0.05, head[1] - 0.05, 0.19, 0.29)
+    bus_y = sum(vss_bus) / 2
+    currents = {}
+    for side, distance in (("left", port_x - (column[0] + column[1]) / 2),
+                           ("right", port_x - (2 * middle - (column[0] + column[1]) / 2))):
+        for stripe, (low, high) in enumerate(stripes):
+            cuts = len(network.cut_centres(low + 0.05, high - 0.05, 0.19, 0.29))
+            for column_index, fingers in ((1, 1), (3, 2), (5, 2)):
+                node = (side, "finger", stripe, column_index)
+                net.vias(1, node, (side, "stripe", stripe), cuts)
+                currents[node] = finger * fingers
+            centre = (low + high) / 2
+            landing = min(positions, key=lambda p: abs(p - centre))
+            net.line(2, group_length / 2, 4 * (high - low), (side, "stripe", stripe), (side, "edge", stripe))
+            net.line(2, 3.3, high - low, (side, "edge", stripe), (side, "m2", landing))
+
+        # inner head: metal2 over metal1, one via1 a cut, the body in equal slices
+        net.strip(2, 0.5, [(side, "m2", p) for p in positions], positions)
+        net.strip(1, 0.3, [(side, "m1", p) for p in positions], positions)
+        net.strip(1, 0.3, [(side, "outer", p) for p in positions], positions)
+        for p in positions:
+            net.vias(1, (side, "m2", p), (side, "m1", p))
+            net.resistor((side, "m1", p), (side, "outer", p), body * len(positions), tag="rppd")
+            net.vias(1, (side, "outer", p), (side, "column", p))
+
+        # outer head's column on two levels, down to the bus and along it to the port
+        width = 2 * (column[1] - column[0])
+        net.strip(2, width, [(side, "foot")] + [(side, "column", p) for p in positions], [bus_y] + positions)
+        net.line(2, abs(distance), 4 * (vss_bus[1] - vss_bus[0]), (side, "foot"), "vss")
+
+    # the two sides' sources joined below the rows
+    net.resistor(("left", "m2", positions[0]), ("right", "m2", positions[0]),
+                 2 * (net.cut[2] + net.cut[3]) + net.sheet[3] * 2 * (middle - group_left) / 0.6)
+
+    volts = net.solve(currents, "vss")
+    rise = sum(amps * volts[node] for node, amps in currents.items()) / current ** 2
+    return {"ohm": rise, "route_ohm": rise - body / 2, "body_ohm": body, "load": net.worst(volts)}
 
 
 def draw_bias(top, pcell, x, y):
     """draws lna_bias into gdstk cell `top` with its lower-left corner at (x, y)"""
 
     # device sizes, in um
-    ref_units = 10                              # xref1 .. xref10, one 5 um finger each
-    ref_finger = 5.0
-    cascode_fingers = 5                         # xref_cascode
-    degen = (20.0, 1.62)                        # xref_degen w, l
+    replica_finger = 5.0                        # xstack_replica, one finger
     stack_offset = (1.0, 9.4)                   # xstack_offset w, l
     line_resistors = [                          # horizontal rppd: name, w, l, left net, right net
         ("in_res", 1.0, 8.0, "iref", "in_drain"),
@@ -397,7 +634,8 @@ def draw_bias(top, pcell, x, y):
              ("cas_gate", 2.0), ("shift_top", 0.3), ("shift", 0.3), ("bias_en", 2.0), ("mirror", 0.3),
              ("mirror_drain", 0.3), ("ref_top", 0.3), ("det_drain", 0.3), ("vdd", 2.0),
              ("stack_copy", 0.3), ("stack_sense", 0.3), ("shift_bottom", 0.3), ("in_drain", 0.3)]
-    landing_side = {"gate": "left", "cas_gate": "left", "iref": "right", "bias_en": "right",
+    landing_side = {"gate": "left", "cas_gate": "left", "ref_gate": "left", "ref_top": "left",
+                    "iref": "right", "bias_en": "right",
                     "vss": "right", "vdd": "right"}
 
     m1, m2, m3, m4, m5, tm1 = METALS[:6]
@@ -500,83 +738,27 @@ def draw_bias(top, pcell, x, y):
                 tap(net, own[0], level + shift, pad=pad)
         return width
 
-    # reference row: ten 5 um units, gates joined below, dummies at both ends
+    # stack replica, a dummy on each side with gate and columns on vss
     rx, ry = 1.5, 2.0
-    ref_cell = pcell("bias_ref", "nmos", w=f"{ref_units * ref_finger:g}u", l="0.13u", ng=str(ref_units))
-    dummy_cell = pcell("bias_ref_dummy", "nmos", w=f"{ref_finger:g}u", l="0.13u", ng="1")
-    place(ref_cell, rx, ry)
-    ref_columns = [rx + 0.15 + 0.51 * k for k in range(ref_units + 1)]
-    ref_fingers = [rx + 0.34 + 0.51 * k for k in range(ref_units)]
-    box(GATPOLY, ref_fingers[0] - 0.085, ry - 0.62, ref_fingers[-1] + 0.215, ry - 0.18)
-    for fx in ref_fingers:
-        box(CONT, fx - 0.015, ry - 0.48, fx + 0.145, ry - 0.32)
-    box(m1, ref_fingers[0] - 0.085, ry - 0.55, ref_fingers[-1] + 0.215, ry - 0.25)
-    ref_row_right = rx + 0.51 * ref_units + 0.3
-    for dummy_x in (rx - 1.11, ref_row_right + 0.3):
-        place(dummy_cell, dummy_x, ry)
-        box(GATPOLY, dummy_x + 0.255, ry + ref_finger + 0.18, dummy_x + 0.555, ry + ref_finger + 0.62)
-        box(CONT, dummy_x + 0.325, ry + ref_finger + 0.32, dummy_x + 0.485, ry + ref_finger + 0.48)
-        box(m1, dummy_x + 0.07, ry + ref_finger - 0.1, dummy_x + 0.74, ry + ref_finger + 0.62)
-    box(m1, rx - 1.04, 0.5, rx - 0.88, ry)
-    box(m1, ref_row_right + 0.88, 0.5, ref_row_right + 1.04, ry)
-
-    # ref_gate out from the middle of the gate band
-    square(v1, ref_fingers[0] + 0.065, ry - 0.4, 0.095)
-    tap("ref_gate", ref_fingers[0] + 0.065, ry - 0.4)
-
-    # degeneration resistor on the right, ref_source plate over the lower half of the row
-    degen_x = ref_row_right + 1.04 + 0.6 + 2.23
-    place(pcell("bias_degen", "rppd", w=f"{degen[0]:g}u", l=f"{degen[1]:g}u", b="0"), degen_x, ry,
-          rotation=math.pi / 2)
-    plate = (ry + 0.3, ry + 2.3)
-    for cx in ref_columns[0::2]:
-        box(m1, cx - 0.13, plate[0], cx + 0.13, plate[1])
-        cuts(v1, cx - 0.095, plate[0] + 0.05, cx + 0.095, plate[1] - 0.05)
-    box(m2, rx, plate[0], degen_x - 1.75, plate[1])
-    cuts(v1, degen_x - 1.995, plate[0] + 0.05, degen_x - 1.805, plate[1] - 0.05)
-    box(m1, degen_x + 0.13, 0.5, degen_x + 0.43, ry + 0.1)
-
-    # reference cascode one pitch to the right, sources on the reference drains
-    cx0, cy = rx + 0.51, ry + ref_finger + 1.2
-    place(pcell("bias_cascode", "nmos", w=f"{cascode_fingers * ref_finger:g}u", l="0.13u",
-                ng=str(cascode_fingers)), cx0, cy)
-    cascode_columns = [cx0 + 0.15 + 0.51 * k for k in range(cascode_fingers + 1)]
-    for k, cx in enumerate(ref_columns[1::2]):
-        reach = cy if 2 * k < len(cascode_columns) else ry + ref_finger + 0.9
-        box(m1, cx - 0.08, ry + ref_finger, cx + 0.08, reach)
-        pin(cx, ry + ref_finger + 0.6)
-    box(m2, ref_columns[1] - 0.15, ry + ref_finger + 0.45, ref_columns[-2] + 0.15, ry + ref_finger + 0.75)
-
-    # stack replica beside the cascode on the same gate bar
-    sx = cx0 + 0.51 * (cascode_fingers + 2)
-    place(pcell("bias_stack_replica", "nmos", w=f"{ref_finger:g}u", l="0.13u", ng="1"), sx, cy)
-    stack_fingers = [cx0 + 0.34 + 0.51 * k for k in range(cascode_fingers)] + [sx + 0.34]
-    box(GATPOLY, stack_fingers[0] - 0.085, cy + ref_finger + 0.18, stack_fingers[-1] + 0.215, cy + ref_finger + 0.62)
-    for fx in stack_fingers:
-        box(CONT, fx - 0.015, cy + ref_finger + 0.32, fx + 0.145, cy + ref_finger + 0.48)
-    box(m1, stack_fingers[0] - 0.085, cy + ref_finger + 0.25, sx + 0.52, cy + ref_finger + 0.55)
-    square(v1, cascode_columns[3], cy + ref_finger + 0.4, 0.095)
-    tap("stack", cascode_columns[3], cy + ref_finger + 0.4)
+    sx, cy = rx + 1.11, ry
+    place(pcell("bias_stack_replica", "nmos", w=f"{replica_finger:g}u", l="0.13u", ng="1"), sx, cy)
+    box(GATPOLY, sx + 0.255, cy + replica_finger + 0.18, sx + 0.555, cy + replica_finger + 0.62)
+    box(CONT, sx + 0.325, cy + replica_finger + 0.32, sx + 0.485, cy + replica_finger + 0.48)
+    box(m1, sx + 0.255, cy + replica_finger + 0.25, sx + 0.555, cy + replica_finger + 0.55)
+    square(v1, sx + 0.405, cy + replica_finger + 0.4, 0.095)
+    tap("stack", sx + 0.405, cy + replica_finger + 0.4)
     replica_drain = (sx + 0.15, cy + 2.0)
     pin(*replica_drain)
-
-    # cascode row dummies, each over a reference dummy and tied down to it
-    for dummy_x in (cx0 - 1.11, sx + 1.11):
+    dummy_cell = pcell("bias_replica_dummy", "nmos", w=f"{replica_finger:g}u", l="0.13u", ng="1")
+    for dummy_x in (sx - 1.11, sx + 1.11):
         place(dummy_cell, dummy_x, cy)
-        box(GATPOLY, dummy_x + 0.255, cy + ref_finger + 0.18, dummy_x + 0.555, cy + ref_finger + 0.62)
-        box(CONT, dummy_x + 0.325, cy + ref_finger + 0.32, dummy_x + 0.485, cy + ref_finger + 0.48)
-        box(m1, dummy_x + 0.07, cy + ref_finger - 0.1, dummy_x + 0.74, cy + ref_finger + 0.62)
-    box(m1, cx0 - 1.04, ry + ref_finger + 0.5, cx0 - 0.88, cy + 0.3)
-    box(m1, sx + 1.11 + 0.58, ry + ref_finger + 0.5, sx + 1.11 + 0.74, cy + 0.3)
-
-    # cascode drains to ref_top
-    for cx in cascode_columns[1::2]:
-        pin(cx, cy + 1.0)
-    box(m2, cascode_columns[1] - 0.15, cy + 0.85, cascode_columns[-1] + 0.15, cy + 1.15)
-    tap("ref_top", cascode_columns[1], cy + 1.0)
+        box(GATPOLY, dummy_x + 0.255, cy + replica_finger + 0.18, dummy_x + 0.555, cy + replica_finger + 0.62)
+        box(CONT, dummy_x + 0.325, cy + replica_finger + 0.32, dummy_x + 0.485, cy + replica_finger + 0.48)
+        box(m1, dummy_x + 0.07, cy + replica_finger - 0.1, dummy_x + 0.74, cy + replica_finger + 0.62)
+        box(m1, dummy_x + 0.07, 0.5, dummy_x + 0.23, cy)
 
     # offset resistor, stack_source at its top
-    ox = degen_x + 0.61 + 0.9
+    ox = sx + 9.67
     place(pcell("bias_stack_offset", "rppd", w=f"{stack_offset[0]:g}u", l=f"{stack_offset[1]:g}u", b="0"), ox, ry)
     box(m1, ox + 0.02, 0.5, ox + stack_offset[0] - 0.02, ry - 0.13)
     top_pad = ry + stack_offset[1] + 0.28
@@ -864,8 +1046,7 @@ def draw_bias(top, pcell, x, y):
             if net_a != net_b and abs(xa - xb) < 0.509 and a0 < b1 + 0.21 and b0 < a1 + 0.21:
                 print(f"lna_bias: metal3 clash {net_a} at {xa:.2f} and {net_b} at {xb:.2f}")
 
-    print("lna_bias: %.1f x %.1f um, ref_source plate %.2f ohm" % (
-        block_width, block_height, bus_resistance(2, degen_x - 1.75 - rx, plate[1] - plate[0])))
+    print("lna_bias: %.1f x %.1f um" % (block_width, block_height))
     return {net: (level, (round(x + b[0], 3), round(y + b[1], 3), round(x + b[2], 3), round(y + b[3], 3)))
             for net, (level, b) in landings.items()}
 
@@ -1125,22 +1306,53 @@ def main(gds_path, png_path):
     top = library.new_cell("lna_core")
 
     # blocks: the bias to the right of m1 and m2, the detector above the drain
-    stage = draw_stage(top, pcell, 0.0, 0.0)
-    bias = draw_bias(top, pcell, 219.2, 16.0)
+    stage, geometry = draw_stage(top, pcell, 0.0, 0.0)
+    stage_right = max(box[2] for _, box in stage.values())
+    print("centroid distance: m1 to reference %.3f um, m2 to reference cascode %.3f um" % (
+        geometry["centroid_m1_reference_um"], geometry["centroid_m2_cascode_um"]))
+    bus, route = geometry["bus"], geometry["route"]
+    print("m1 source bus %.3f ohm to the src port, high-end values, worst branch at %.2f of its limit (%s)"
+          % (bus.ohm, bus.load, bus.branch))
+    print("reference source %.2f ohm to the vss port: route %.3f ohm, two resistors of %.2f ohm, "
+          "worst branch at %.2f of its limit (%s)" % (route["ohm"], route["route_ohm"], route["body_ohm"],
+                                                      *route["load"]))
+
+    # the reference's source must copy 5 x (ls loss + bus), so the drawn resistor follows the estimate
+    target = REFERENCE_RATIO * (LS_LOSS_OHM + bus.ohm)
+    body = 2 * (target - route["route_ohm"])
+    width = REFERENCE_DEGEN[0]
+    length = (body - 2 * RPPD_HEAD / width) * (width + 0.006) / RPPD_SHEET
+    print("reference source wanted %.3f ohm, %d x (ls loss %.3f + bus %.3f): xref_degen l = %.3f um, drawn %.3f um"
+          % (target, REFERENCE_RATIO, LS_LOSS_OHM, bus.ohm, length, REFERENCE_DEGEN[1]))
+    if abs(length - REFERENCE_DEGEN[1]) > 0.02 * length:
+        sys.exit("lna_core: xref_degen l must be %.2f um to copy the source bus" % length)
+    columns = {"vss": 0.5, "gate": 3.0, "ref_gate": 4.6, "ref_top": 5.7, "cas_gate": 7.3}
+    widths = {"vss": 2.0, "gate": 1.0, "ref_gate": 0.5, "ref_top": 1.0, "cas_gate": 1.0}
+    bias_x = stage_right + 9.2
+    bias = draw_bias(top, pcell, bias_x, 16.0)
     detector_x, detector_y = stage["drain"][1][0] - 6.0, stage["drain"][1][3] + 6.0
     detector = draw_detector(top, pcell, detector_x, detector_y)
 
-    # gate straight across, cas_gate with one jog
+    # stage to bias across the gap: out on the landing's level, a metal3 column, metal4 to the bias
+    for net in ("ref_top", "ref_gate", "cas_gate"):
+        level, (x0, y0, x1, y1) = stage[net]
+        _, (bx0, by0, bx1, by1) = bias[net]
+        c0 = stage_right + columns[net]
+        c1 = c0 + widths[net]
+        wire(top, level, x1, y0, c1, y1)
+        via_stack(top, c0, y0, c1, y1, min(level, 3), max(level, 3))
+        wire(top, 3, c0, min(y0, by0), c1, max(y1, by1))
+        via_stack(top, c0, by0, c1, by1, 3, 4)
+        wire(top, 4, c0, by0, bx1, by1)
     level, (x0, y0, x1, y1) = stage["gate"]
     _, (bx0, by0, bx1, by1) = bias["gate"]
-    via_stack(top, x0, y0, x1, y1, level, 4)
-    wire(top, 4, x0, by0, bx1, by1)
-    level, (x0, y0, x1, y1) = stage["cas_gate"]
-    _, (bx0, by0, bx1, by1) = bias["cas_gate"]
-    via_stack(top, x0, y0, x1, y1, level, 4)
-    wire(top, 4, x0, y0, 219.2, y1)
-    wire(top, 4, 217.2, by0, 219.2, y1)
-    wire(top, 4, 217.2, by0, bx1, by1)
+    c0 = stage_right + columns["gate"]
+    c1 = c0 + widths["gate"]
+    wire(top, 4, x1, y0, c1, y1)
+    via_stack(top, c0, y0, c1, y1, 3, 4)
+    wire(top, 3, c0, y0, c1, by1)
+    via_stack(top, c0, by0, c1, by1, 3, 4)
+    wire(top, 4, c0, by0, bx1, by1)
 
     # drain: stage to detector, and a strap out to the left for the tank
     sx0, sy0, sx1, sy1 = stage["drain"][1]
@@ -1177,15 +1389,17 @@ def main(gds_path, png_path):
     _, (sx0, sy0, sx1, sy1) = stage["vss"]
     _, (dx0, dy0, dx1, dy1) = detector["vss"]
     bottom_y = 10.0
+    v0 = stage_right + columns["vss"]
+    v1 = v0 + widths["vss"]
     wire(top, 4, bx0, by0, trunk_x - 2.0, by1)
     wire(top, 4, trunk_x - 5.0, bottom_y, trunk_x - 2.0, by1)
-    wire(top, 4, 216.7, bottom_y, trunk_x - 2.0, bottom_y + 3.0)
-    wire(top, 4, 216.7, bottom_y, 218.7, sy1)
-    wire(top, 4, sx0, sy0, 218.7, sy1)
-    via_stack(top, 216.7, sy0, 218.7, sy1, 4, 5)
-    wire(top, 5, 216.7, sy0, 218.7, dy1)
+    wire(top, 4, v0, bottom_y, trunk_x - 2.0, bottom_y + 3.0)
+    wire(top, 4, v0, bottom_y, v1, sy1)
+    wire(top, 4, sx0, sy0, v1, sy1)
+    via_stack(top, v0, sy0, v1, sy1, 4, 5)
+    wire(top, 5, v0, sy0, v1, dy1)
     via_stack(top, dx1 + 0.5, dy0, dx1 + 2.5, dy1, 4, 5)
-    wire(top, 5, dx1 + 0.5, dy0, 218.7, dy1)
+    wire(top, 5, dx1 + 0.5, dy0, v1, dy1)
     wire(top, 4, dx0, dy0, dx1 + 2.5, dy1)
     label(top, 4, trunk_x - 3.5, bottom_y + 1.5, "vss")
 
