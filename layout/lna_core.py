@@ -372,7 +372,7 @@ def draw_stage(top, pcell, x, y):
 
     # reference gate: the lower groups drop to a metal2 line below the rows, the upper groups
     # reach it down a metal3 strap beside the groups
-    gate_line = (y + 29.1, y + 29.6)
+    gate_line = (y + 29.4, y + 29.9)
     gate_strap = (gl - 1.7, gl - 1.2)
     low = m1_bottom - 0.55
     twin(metal[1], gl + 1.785, gate_line[0], gl + 2.085, low + 0.3)
@@ -386,7 +386,7 @@ def draw_stage(top, pcell, x, y):
     rect(top, metal[2], gate_strap[0], gate_line[0], 2 * middle - gate_strap[0], gate_line[1])
 
     # reference cascode drains: collector above the row, down a metal3 strap to a line below the rows
-    top_line = (y + 27.4, y + 28.6)
+    top_line = (y + 27.4, y + 29.0)
     top_strap = (gl - 2.8, gl - 2.0)
     drain = (m2_bottom + 5.15, m2_bottom + 7.45)
     twin(metal[2], top_strap[0], drain[0], gl + group_length, drain[1])
@@ -590,15 +590,15 @@ def draw_bias(top, pcell, x, y):
     ]
     sink_finger, sink_length = 4.0, 2.0         # every l=2u sink, ng fingers of 4 um
     # sink row, left to right: (group, unit) with unit "left", "full" or "right"
-    sink_units = [("in", "left"), ("mirror", "full"), ("in", "full"), ("loop", "full"),
-                  ("in", "full"), ("mirror", "full"), ("mirror", "right")]
+    sink_units = [("in", "left"), ("mirror", "full"), ("mirror", "full"), ("in", "full"), ("mirror", "full"),
+                  ("loop", "full"), ("mirror", "full"), ("in", "full"), ("mirror", "full")]
     sink_nets = {                               # group: (middle node, drain, upper gate)
         "in": ("in_mid", "in_drain", "iref"),
         "mirror": ("mirror_mid", "mirror", "sink_gate"),
         "loop": ("loop_mid", "ref_gate", "sink_gate"),
     }                                           # every lower gate is in_drain
-    mirror_finger, mirror_length = 5.0, 1.0     # common pmos row, one drain net per column pair
-    mirror_groups = {"mirror_drain": 10, "ref_top": 53, "stack_copy": 10, "stack": 6, "det_drain": 1}
+    mirror_finger, mirror_length = 5.0, 0.5     # common pmos row, one drain net per column pair
+    mirror_groups = {"mirror_drain": 20, "ref_top": 103, "stack_copy": 10, "stack": 6, "det_drain": 1}
     # single devices, bottom row nmos and top row pmos: name, w, l, ng, drain, gate, source
     switches_n = [
         ("gate_pass_n", 10.0, 0.13, 1, "ref_gate", "bias_en", "gate_switched"),
@@ -614,7 +614,7 @@ def draw_bias(top, pcell, x, y):
         ("shift_switch", 2.0, 0.13, 1, "shift_bottom", "bias_en", "vss"),
     ]
     switches_p = [
-        ("p_cascode", 25.0, 0.5, 5, "mirror_drain", "shift", "mirror"),
+        ("p_cascode", 50.0, 0.5, 10, "mirror_drain", "shift", "mirror"),
         ("p_stack_cascode", 25.0, 0.5, 5, "stack_copy", "shift", "stack_sense"),
         ("shift_diode", 10.0, 0.5, 2, "shift", "shift", "shift_top"),
         ("loop", 10.0, 0.5, 2, "ref_gate", "shift", "ref_top"),
@@ -631,8 +631,8 @@ def draw_bias(top, pcell, x, y):
     # channel buses, bottom to top, with their widths
     buses = [("vss", 2.0), ("sink_gate", 0.3), ("iref", 2.0), ("enable_b", 0.3), ("ref_gate", 0.3),
              ("stack", 0.3), ("gate", 2.0), ("gate_switched", 0.3), ("cas_switched", 0.3),
-             ("cas_gate", 2.0), ("shift_top", 0.3), ("shift", 0.3), ("bias_en", 2.0), ("mirror", 0.3),
-             ("mirror_drain", 0.3), ("ref_top", 0.3), ("det_drain", 0.3), ("vdd", 2.0),
+             ("cas_gate", 2.0), ("shift_top", 0.3), ("shift", 0.3), ("bias_en", 2.0), ("mirror", 0.8),
+             ("mirror_drain", 0.8), ("ref_top", 1.6), ("det_drain", 0.3), ("vdd", 2.0),
              ("stack_copy", 0.3), ("stack_sense", 0.3), ("shift_bottom", 0.3), ("in_drain", 0.3)]
     landing_side = {"gate": "left", "cas_gate": "left", "ref_gate": "left", "ref_top": "left",
                     "iref": "right", "bias_en": "right",
@@ -670,13 +670,26 @@ def draw_bias(top, pcell, x, y):
     spans = {net: [] for net, _ in buses}
     verticals = []
 
-    def free(px, y0, y1):
-        return all(abs(px - xb) >= 0.509 or y0 >= b1 + 0.21 or b0 >= y1 + 0.21 for _, xb, b0, b1 in verticals)
+    def free(px, y0, y1, half=0.15):
+        return all(abs(px - xb) >= half + hb + 0.209 or y0 >= b1 + 0.21 or b0 >= y1 + 0.21
+                   for _, xb, b0, b1, hb in verticals)
 
-    def tap(net, px, py, via2=True, pad=(0.15, 0.25)):
-        """metal3 from (px, py) to the net's channel bus, pad is the metal2 half width and half height"""
+    def tap(net, px, py, via2=True, pad=(0.15, 0.25), count=1):
+        """metal3 from (px, py) to the net's channel bus, pad is the metal2 half width and half height;
+        a net that carries current gets a column of count cuts a row, with via arrays at both ends"""
         low, high = bus_y[net]
         centre = (low + high) / 2
+        if count > 1:
+            half = (0.48 * count - 0.29) / 2 + 0.05
+            if via2:
+                box(m2, px - half, py - 0.3, px + half, py + 0.3)
+                cuts(v2, px - half + 0.05, py - 0.25, px + half - 0.05, py + 0.25, 0.19, 0.29)
+            y0, y1 = min(py - 0.3, low), max(py + 0.3, high)
+            box(m3, px - half, y0, px + half, y1)
+            cuts(v3, px - half + 0.05, low + 0.05, px + half - 0.05, high - 0.05, 0.19, 0.29)
+            spans[net] += [px - half - 0.1, px + half + 0.1]
+            verticals.append((net, px, y0, y1, half))
+            return
         if via2:
             box(m2, px - pad[0], py - pad[1], px + pad[0], py + pad[1])
             square(v2, px, py, 0.095)
@@ -686,7 +699,7 @@ def draw_bias(top, pcell, x, y):
             box(m3, px - 0.15, y0 - 0.15, px + 0.15, y1 + 0.25)
         square(v3, px, centre, 0.095)
         spans[net] += [px - 0.25, px + 0.25]
-        verticals.append((net, px, y0 - 0.25, y1 + 0.25))
+        verticals.append((net, px, y0 - 0.25, y1 + 0.25, 0.15))
 
     def gate_bar(fingers, length, dy, side):
         """poly bar joining fingers (left edges) below (side -1) or above (side 1) the active at dy"""
@@ -699,7 +712,7 @@ def draw_bias(top, pcell, x, y):
 
     escapes = []
 
-    def mos(kind, name, w, l, ng, drain, gate, source, dx, dy, up):
+    def mos(kind, name, w, l, ng, drain, gate, source, dx, dy, up, wide=()):
         """one device with straps on metal2, its gate contacted below and taken out at the right"""
         pitch = l + 0.38
         finger = round(w / ng, 3)
@@ -735,7 +748,7 @@ def draw_bias(top, pcell, x, y):
                 escapes.append((own[0], level))
             else:
                 box(m2, own[0] - pad[0], level + shift - pad[1], own[0] + pad[0], level + shift + pad[1])
-                tap(net, own[0], level + shift, pad=pad)
+                tap(net, own[0], level + shift, pad=pad, count=2 if net in wide else 1)
         return width
 
     # stack replica, a dummy on each side with gate and columns on vss
@@ -758,7 +771,7 @@ def draw_bias(top, pcell, x, y):
         box(m1, dummy_x + 0.07, 0.5, dummy_x + 0.23, cy)
 
     # offset resistor, stack_source at its top
-    ox = sx + 9.67
+    ox = sx + 1.92 + 0.6
     place(pcell("bias_stack_offset", "rppd", w=f"{stack_offset[0]:g}u", l=f"{stack_offset[1]:g}u", b="0"), ox, ry)
     box(m1, ox + 0.02, 0.5, ox + stack_offset[0] - 0.02, ry - 0.13)
     top_pad = ry + stack_offset[1] + 0.28
@@ -849,7 +862,7 @@ def draw_bias(top, pcell, x, y):
         return next(c for c, n in zip(sink_columns, columns) if n == net)
 
     tap("in_drain", first("in_drain"), ry + lanes["in_drain"], pad=(0.3, 0.15))
-    tap("mirror", first("mirror"), ry + lanes["mirror"], pad=(0.3, 0.15))
+    tap("mirror", first("mirror"), ry + lanes["mirror"], pad=(0.3, 0.15), count=2)
     tap("ref_gate", first("ref_gate"), ry + lanes["ref_gate"], pad=(0.3, 0.15))
     tap("sink_gate", centres["sink_gate"][-1], (high[0] + high[1]) / 2, pad=(0.3, 0.15))
     tap("iref", centres["iref"][1], sum(upper_line) / 2, pad=(0.3, 0.15))
@@ -908,13 +921,16 @@ def draw_bias(top, pcell, x, y):
     # sources up to the vdd rail, drains to lanes at the foot of the row
     for cx in mcols[1::2]:
         box(m1, cx - 0.08, ty + mirror_finger, cx + 0.08, rail + 0.2)
-    mlanes = {"det_drain": 0.3, "mirror_drain": 0.3, "stack_copy": 0.85, "stack": 1.4, "ref_top": 1.95}
+    # xp_ref's 1 mA gathers on a wider lane
+    mlanes = {"det_drain": 0.3, "mirror_drain": 0.3, "stack_copy": 0.85, "stack": 1.4, "ref_top": 2.3}
     for net, lane in mlanes.items():
         own = [c for c, n in zip(mcols[0::2], drains) if n == net]
         for cx in own:
             pin(cx, ty + lane)
-        box(m2, own[0] - 0.15, ty + lane - 0.15, own[-1] + 0.15, ty + lane + 0.15)
-        tap(net, own[0], ty + lane, pad=(0.3, 0.15))
+        half = 0.5 if net == "ref_top" else 0.15
+        box(m2, own[0] - 0.15, ty + lane - half, own[-1] + 0.15, ty + lane + half)
+        count = {"ref_top": 3, "mirror_drain": 2}.get(net, 1)
+        tap(net, own[0], ty + lane, pad=(0.3, 0.15), count=count)
 
     # gate band below, dummies at both ends with gate and columns on vdd
     box(GATPOLY, mfingers[0], ty - 0.62, mfingers[-1] + mirror_length, ty - 0.18)
@@ -937,7 +953,8 @@ def draw_bias(top, pcell, x, y):
     # pmos switches and cascodes right of the row, in the same well
     dx = row_right + 0.42 + mp + 0.3 + 1.5
     for name, w, l, ng, drain, gate, source in switches_p:
-        dx += mos("pmos", name, w, l, ng, drain, gate, source, dx, ty, False) + 1.2
+        wide = ("mirror", "mirror_drain") if name == "p_cascode" else ()
+        dx += mos("pmos", name, w, l, ng, drain, gate, source, dx, ty, False, wide) + 1.2
     well_right = dx - 0.5
 
     # well tie along the top of the row
@@ -947,9 +964,15 @@ def draw_bias(top, pcell, x, y):
           rotation=math.pi / 2)
     box(m1, well_left + 0.38, rail - 0.02, well_left + 0.3 + tap_length - 0.08, rail + 0.82)
     box(NWELL, well_left, ty - 0.31, well_right, rail + 1.24)
-    for px in (well_left + 0.6, row_right + 0.42 + mp / 2 + 0.15):
-        pin(px, rail + 0.4)
-        tap("vdd", px, rail + 0.4)
+
+    # vdd: metal2 over the tie's metal1, down to the bus in three columns of via arrays
+    box(m2, well_left + 0.38, rail + 0.05, well_left + 0.3 + tap_length - 0.08, rail + 0.75)
+    cuts(v1, well_left + 0.43, rail + 0.1, well_left + 0.3 + tap_length - 0.13, rail + 0.7, 0.19, 0.29)
+    for share in (0.15, 0.5, 0.85):
+        px = round(well_left + share * tap_length, 2)
+        while not free(px, bus_y["vdd"][0], rail + 0.7, 0.625):
+            px += 0.05
+        tap("vdd", px, rail + 0.4, count=3)
 
     # gate feed pmos in its own well on ref_gate
     name, w, l, ng, drain, gate, source = gate_pass_p
@@ -1016,14 +1039,14 @@ def draw_bias(top, pcell, x, y):
     square(v2, ex, ey, 0.095)
     box(m3, ex - 0.15, ey - 0.25, ex + 0.15, block_height)
     box(m3, ex - 1.0, block_height - 2.0, ex + 1.0, block_height)
-    verticals.append(("det_bias", ex, ey - 0.25, block_height))
+    verticals.append(("det_bias", ex, ey - 0.25, block_height, 0.15))
 
     # vss from the substrate strip at both ends
     ptap(top, x + 0.3, y + 0.3, x + block_width - 0.3, y + 0.8)
-    for px in (0.6, block_width - 0.6):
-        box(m2, px - 0.15, 0.3, px + 0.15, 0.8)
-        square(v1, px, 0.55, 0.095)
-        tap("vss", px, 0.55)
+    for px in (1.0, block_width - 1.0):
+        box(m2, px - 0.625, 0.3, px + 0.625, 0.8)
+        cuts(v1, px - 0.575, 0.35, px + 0.575, 0.75, 0.19, 0.29)
+        tap("vss", px, 0.55, count=3)
 
     # buses, port nets out to their edge
     landings = {}
@@ -1041,9 +1064,9 @@ def draw_bias(top, pcell, x, y):
     landings["det_bias"] = (3, (ex - 1.0, block_height - 2.0, ex + 1.0, block_height))
 
     # metal3 verticals must not meet
-    for i, (net_a, xa, a0, a1) in enumerate(verticals):
-        for net_b, xb, b0, b1 in verticals[i + 1:]:
-            if net_a != net_b and abs(xa - xb) < 0.509 and a0 < b1 + 0.21 and b0 < a1 + 0.21:
+    for i, (net_a, xa, a0, a1, ha) in enumerate(verticals):
+        for net_b, xb, b0, b1, hb in verticals[i + 1:]:
+            if net_a != net_b and abs(xa - xb) < ha + hb + 0.209 and a0 < b1 + 0.21 and b0 < a1 + 0.21:
                 print(f"lna_bias: metal3 clash {net_a} at {xa:.2f} and {net_b} at {xb:.2f}")
 
     print("lna_bias: %.1f x %.1f um" % (block_width, block_height))
