@@ -20,7 +20,7 @@ $(VENV)/ready: requirements.txt
 
 venv: $(VENV)/ready
 
-build/sizing/nmos.dat build/sizing/pmos.dat &: sizing/gmid.sp
+build/sizing/nmos.dat build/sizing/nmos_long.dat build/sizing/pmos.dat build/sizing/sink.dat &: sizing/gmid.sp
 	mkdir -p build/sizing
 	cd build/sizing && $(NGSPICE) ../../sizing/gmid.sp > gmid.log 2>&1
 	@! grep -i "error" build/sizing/gmid.log
@@ -28,7 +28,10 @@ build/sizing/nmos.dat build/sizing/pmos.dat &: sizing/gmid.sp
 build/sizing/estimate.json: sizing/size_lna.py build/sizing/nmos.dat $(VENV)/ready
 	$(PYTHON) sizing/size_lna.py build/sizing build/sizing/estimate.json
 
-sizing: build/sizing/estimate.json
+build/sizing/bias.json: sizing/size_bias.py sizing/size_lna.py circuits/lna_bias.sp build/sizing/nmos.dat $(VENV)/ready
+	$(PYTHON) sizing/size_bias.py build/sizing circuits/lna_bias.sp build/sizing/bias.json
+
+sizing: build/sizing/estimate.json build/sizing/bias.json
 
 build/gds/lna_core.gds doc/lna_core.png &: layout/lna_core.py $(VENV)/ready
 	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds doc/lna_core.png
