@@ -313,7 +313,6 @@ def main(arguments):
         ("drain dc", f"{drain:.3f} V"),
         ("lg", f"{sizes['lg'] * 1e9:.3f} nH, {spiral_resistance(sizes['lg']):.2f} ohm"),
         ("ls", f"{sizes['ls'] * 1e9:.3f} nH, {spiral_resistance(sizes['ls']):.2f} ohm"),
-        ("reference source rppd", f"{10 * spiral_resistance(sizes['ls']):.1f} ohm"),
         ("tuning cap", f"{sizes['tune'] * 1e15:.0f} fF, cap_cmim {square_side(sizes['tune']):.1f} um square"),
         ("zin at 3 GHz", f"{estimate['zin'].real:.1f} {estimate['zin'].imag:+.1f}j ohm"),
         ("s11 at 3 GHz", f"{estimate['s11_db']:.1f} dB"),
