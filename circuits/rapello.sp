@@ -2,7 +2,9 @@
 
 .subckt rapello rf_in rf_out vdd vss iref bias_en test_en det_out
 xlg rf_in in spiral l=3.46n
-xls src vss spiral l=0.59n
+* the layout script's estimate of m1's source bus at the kit's high-end values
+rsource_bus src src_bus 0.30
+xls src_bus vss spiral l=0.59n
 xcore in src drain vdd vss iref bias_en test_en det_out lna_core
 xtank drain rf_out vdd vss lna_tank
 xdecap vdd vss lna_decap
