@@ -15,25 +15,26 @@ xsink_pass_p iref enable_b sink_gate vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xsink_pull sink_gate enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * sink copies: upper gates switched, lower gates on the input's
-xn_mirror_top mirror sink_gate mirror_mid vss sg13_lv_nmos w=20u l=2u ng=5 ; 100 ua
-xn_mirror mirror_mid in_drain vss vss sg13_lv_nmos w=20u l=2u ng=5
+xn_mirror_top mirror sink_gate mirror_mid vss sg13_lv_nmos w=40u l=2u ng=10 ; 200 ua, twice the input to halve its share of the spread
+xn_mirror mirror_mid in_drain vss vss sg13_lv_nmos w=40u l=2u ng=10
 xn_loop_top ref_gate sink_gate loop_mid vss sg13_lv_nmos w=8u l=2u ng=2   ; 40 ua
 xn_loop loop_mid in_drain vss vss sg13_lv_nmos w=8u l=2u ng=2
 
 * pmos mirror, 2 ua/um
 * the cascodes on shift hold the diode's, xp_stack's and xp_det's drains at ref_top's level,
-* so every copy runs at xp_ref's vds and stays exact where it leaves saturation at 1.08 V
-xp_diode mirror_drain mirror vdd vdd sg13_lv_pmos w=50u l=1u ng=10  ; 100 ua
-xp_cascode mirror_drain shift mirror vdd sg13_lv_pmos w=25u l=0.5u ng=5 ; 2.5 x xloop, same density
-xp_ref ref_top mirror vdd vdd sg13_lv_pmos w=265u l=1u ng=53        ; 530 ua, 490 ua to the reference and 40 ua to xloop
-xp_stack stack_copy mirror vdd vdd sg13_lv_pmos w=50u l=1u ng=10    ; 100 ua
+* so every copy runs at xp_ref's vds
+* l=0.5u keeps vdsat near 0.18 v, under the 0.25 v that ref_top leaves at 1.08 v
+xp_diode mirror_drain mirror vdd vdd sg13_lv_pmos w=100u l=0.5u ng=20 ; 200 ua
+xp_cascode mirror_drain shift mirror vdd sg13_lv_pmos w=50u l=0.5u ng=10 ; 5 x xloop, same density
+xp_ref ref_top mirror vdd vdd sg13_lv_pmos w=515u l=0.5u ng=103     ; 1.03 ma, 0.99 ma to the reference and 40 ua to xloop
+xp_stack stack_copy mirror vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10  ; 100 ua
 xp_stack_cascode stack_copy shift stack_sense vdd sg13_lv_pmos w=25u l=0.5u ng=5 ; same density as xloop
-xp_det det_drain mirror vdd vdd sg13_lv_pmos w=5u l=1u ng=1          ; 10 ua
+xp_det det_drain mirror vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1        ; 10 ua
 xp_det_cascode det_drain shift det_bias vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 ; same density as xloop
 xp_off mirror bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* reference, 1:10 of m1
-* ten single-finger devices, because the kit draws its length error once per device
+* reference, 1:5 of m1
+* twenty single-finger devices, because the kit draws its length and width error once per device
 xref1 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
 xref2 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
 xref3 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
@@ -44,8 +45,22 @@ xref7 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
 xref8 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
 xref9 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
 xref10 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
-xref_degen ref_source vss vss rppd w=20u l=1.62u b=0                ; 24.7 ohm, 10 x ls dc loss
-xref_cascode ref_top stack ref_drain vss sg13_lv_nmos w=25u l=0.13u ng=5 ; 1:10 of m2
+xref11 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref12 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref13 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref14 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref15 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref16 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref17 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref18 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref19 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+xref20 ref_drain ref_gate ref_source vss sg13_lv_nmos w=5u l=0.13u ng=1
+* 5 x (ls dc loss 2.471 + source bus 0.30 ohm) less the reference's own route
+xref_degen_left ref_source vss vss rppd w=20u l=1.865u b=0
+xref_degen_right ref_source vss vss rppd w=20u l=1.865u b=0
+* 1:5 of m2, on m2's own gate
+xref_cascode_left ref_top cas_gate ref_drain vss sg13_lv_nmos w=25u l=0.13u ng=5
+xref_cascode_right ref_top cas_gate ref_drain vss sg13_lv_nmos w=25u l=0.13u ng=5
 
 * replica drain
 * xloop holds ref_top one xshift_res drop below vdd, so the reference cascode's drain
@@ -70,7 +85,7 @@ xref_pull ref_gate enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * xstack_feed only biases the follower and its current need not be exact
 xstack_replica stack_sense stack stack_source vss sg13_lv_nmos w=5u l=0.13u ng=1 ; m2 current density
 xstack_offset stack_source vss vss rppd w=1u l=9.4u b=0                   ; 2.5 kohm, sets m1 vds
-xstack_feed stack mirror vdd vdd sg13_lv_pmos w=30u l=1u ng=6       ; 45 to 65 ua
+xstack_feed stack mirror vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6      ; 45 to 65 ua
 xstack_follower vss stack_sense stack stack sg13_lv_pmos w=100u l=0.13u ng=20 ; own well, keeps its vsg below the replica's vgs less vdsat
 
 * enable inverter
