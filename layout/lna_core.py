@@ -237,15 +237,20 @@ def draw_stage(top, pcell, x, y):
             fill_cuts(top, via[2], rx + 0.25, upper[0] + 0.05, rx + 25.55, upper[1] - 0.05, 0.19, 0.29)
         bands.append((band, upper))
 
-        # reference groups: seven fingers, the outer two dummies, live gates on m1's side
+        # reference groups: seven fingers, the outer two dummies, live gates on m1's side; the
+        # cascode groups take stack above the row, clear of m2's cas_gate band below it
         for group_x in (gl, 2 * middle - gl - group_length):
             top.add(gdstk.Reference(group_cell, (group_x, bottom)))
+        if bottom == m2_bottom:
+            bar = (bottom + 5.18, bottom + 5.62)
+            contacted, band_x = range(2, 5), (gl + 1.275, gl + 2.595)
+        else:
+            contacted, band_x = range(1, 6), (gl + 0.765, gl + 3.105)
         twin(GATPOLY, gl + 0.765, bar[0], gl + 3.105, bar[1])
-        for k in range(1, 6):
+        for k in contacted:
             centre = gl + 0.405 + 0.51 * k
             twin(CONT, centre - 0.08, bar[0] + 0.14, centre + 0.08, bar[0] + 0.3)
-        if bottom != m2_bottom:
-            twin(metal[1], gl + 0.765, bar[0] + 0.07, gl + 3.105, bar[1] - 0.07)
+        twin(metal[1], band_x[0], bar[0] + 0.07, band_x[1], bar[1] - 0.07)
 
     # dummy fingers of the groups: gate and outer column on the neighbouring column's net,
     # one pad for both m1 rows in the gap between them
@@ -286,13 +291,15 @@ def draw_stage(top, pcell, x, y):
         twin(metal[1], centre - 0.105, m2_bottom, centre + 0.105, m2_bottom + 0.3)
         twin_cuts(via[1], centre - 0.095, m2_bottom + 0.05, centre + 0.095, m2_bottom + 0.24)
 
-    # drain fingers of m2 and the reference cascode: one via1 each just above the active
+    # drain fingers of m2: one via1 each just above the active; the reference cascode's drains
+    # meet a strip over the upper half of their row, below its gate band
     for centre in columns[1::2]:
         rect(top, metal[1], centre - 0.105, m2_bottom + 4.9, centre + 0.105, m2_bottom + 5.45)
         fill_cuts(top, via[1], centre - 0.095, m2_bottom + 5.2, centre + 0.095, m2_bottom + 5.39, 0.19, 0.29)
+    cascode_drain = (m2_bottom + 2.3, m2_bottom + 4.5)
     for centre in group_columns[2:7:2]:
-        twin(metal[1], centre - 0.105, m2_bottom + 4.9, centre + 0.105, m2_bottom + 5.45)
-        twin_cuts(via[1], centre - 0.095, m2_bottom + 5.2, centre + 0.095, m2_bottom + 5.39)
+        twin(metal[1], centre - 0.105, cascode_drain[0], centre + 0.105, cascode_drain[1])
+        twin_cuts(via[1], centre - 0.095, cascode_drain[0] + 0.05, centre + 0.095, cascode_drain[1] - 0.05)
 
     # substrate ring
     ring_left, ring_right = cx + 3.6, 2 * middle - cx - 3.6
@@ -389,11 +396,18 @@ def draw_stage(top, pcell, x, y):
     top_line = (y + 27.4, y + 29.0)
     top_strap = (gl - 2.8, gl - 2.0)
     drain = (m2_bottom + 5.15, m2_bottom + 7.45)
-    twin(metal[2], top_strap[0], drain[0], gl + group_length, drain[1])
-    twin_cuts(via[2], top_strap[0] + 0.05, drain[0] + 0.05, top_strap[1] - 0.05, drain[1] - 0.05)
-    twin(metal[3], top_strap[0], top_line[0], top_strap[1], drain[1])
+    twin(metal[2], top_strap[0], cascode_drain[0], gl + group_length, cascode_drain[1])
+    twin_cuts(via[2], top_strap[0] + 0.05, cascode_drain[0] + 0.05, top_strap[1] - 0.05, cascode_drain[1] - 0.05)
+    twin(metal[3], top_strap[0], top_line[0], top_strap[1], cascode_drain[1])
     twin_cuts(via[2], top_strap[0] + 0.05, top_line[0] + 0.05, top_strap[1] - 0.05, top_line[1] - 0.05)
     rect(top, metal[2], top_strap[0], top_line[0], 2 * middle - top_strap[0], top_line[1])
+
+    # reference cascode gates: up from their bands over the ring to a stack line along the top
+    stack_line = (ring[1] + 0.5, ring[1] + 1.0)
+    band = (m2_bottom + 5.25, m2_bottom + 5.55)
+    twin_cuts(via[1], gl + 1.79, band[0] + 0.055, gl + 2.08, band[1] - 0.055)
+    twin(metal[2], gl + 1.6, band[0] - 0.05, gl + 2.3, stack_line[1])
+    rect(top, metal[2], gl + 1.6, stack_line[0], right, stack_line[1])
 
     # both lines leave on metal4 from the right-hand straps, over the resistor and the ring
     for (low, high), strap in ((gate_line, gate_strap), (top_line, top_strap)):
@@ -513,6 +527,7 @@ def draw_stage(top, pcell, x, y):
         "vss": (4, (right - 3.0, vss_bus[0], right, vss_bus[1])),
         "ref_gate": (4, (right - 1.0, gate_line[0], right, gate_line[1])),
         "ref_top": (4, (right - 1.0, top_line[0], right, top_line[1])),
+        "stack": (2, (right - 1.0, stack_line[0], right, stack_line[1])),
     }
     return {net: (level, tuple(round(v, 3) for v in box)) for net, (level, box) in landings.items()}, geometry
 
@@ -634,7 +649,7 @@ def draw_bias(top, pcell, x, y):
              ("cas_gate", 2.0), ("shift_top", 0.3), ("shift", 0.3), ("bias_en", 2.0), ("mirror", 0.8),
              ("mirror_drain", 0.8), ("ref_top", 1.6), ("det_drain", 0.3), ("vdd", 2.0),
              ("stack_copy", 0.3), ("stack_sense", 0.3), ("shift_bottom", 0.3), ("in_drain", 0.3)]
-    landing_side = {"gate": "left", "cas_gate": "left", "ref_gate": "left", "ref_top": "left",
+    landing_side = {"gate": "left", "cas_gate": "left", "ref_gate": "left", "ref_top": "left", "stack": "left",
                     "iref": "right", "bias_en": "right",
                     "vss": "right", "vdd": "right"}
 
@@ -682,9 +697,9 @@ def draw_bias(top, pcell, x, y):
         if count > 1:
             half = (0.48 * count - 0.29) / 2 + 0.05
             if via2:
-                box(m2, px - half, py - 0.3, px + half, py + 0.3)
-                cuts(v2, px - half + 0.05, py - 0.25, px + half - 0.05, py + 0.25, 0.19, 0.29)
-            y0, y1 = min(py - 0.3, low), max(py + 0.3, high)
+                box(m2, px - half, py - pad[1], px + half, py + pad[1])
+                cuts(v2, px - half + 0.05, py - pad[1] + 0.05, px + half - 0.05, py + pad[1] - 0.05, 0.19, 0.29)
+            y0, y1 = min(py - pad[1], low), max(py + pad[1], high)
             box(m3, px - half, y0, px + half, y1)
             cuts(v3, px - half + 0.05, low + 0.05, px + half - 0.05, high - 0.05, 0.19, 0.29)
             spans[net] += [px - half - 0.1, px + half + 0.1]
@@ -700,6 +715,15 @@ def draw_bias(top, pcell, x, y):
         square(v3, px, centre, 0.095)
         spans[net] += [px - 0.25, px + 0.25]
         verticals.append((net, px, y0 - 0.25, y1 + 0.25, 0.15))
+
+    def clear(net, places, py, count):
+        """the first of places whose column to the net's bus meets no other net's column"""
+        half = 0.15 if count == 1 else (0.48 * count - 0.29) / 2 + 0.05
+        low, high = bus_y[net]
+        for px in places:
+            if free(px, min(py - 0.3, low), max(py + 0.3, high), half):
+                return px
+        raise SystemExit(f"lna_bias: no clear column for {net}")
 
     def gate_bar(fingers, length, dy, side):
         """poly bar joining fingers (left edges) below (side -1) or above (side 1) the active at dy"""
@@ -746,9 +770,11 @@ def draw_bias(top, pcell, x, y):
                 square(v1, own[0], 0.55, 0.095)
             elif net == "det_bias":
                 escapes.append((own[0], level))
+            elif net in wide:
+                tap(net, clear(net, own, level, 2), level, pad=(0.3, 0.15), count=2)
             else:
                 box(m2, own[0] - pad[0], level + shift - pad[1], own[0] + pad[0], level + shift + pad[1])
-                tap(net, own[0], level + shift, pad=pad, count=2 if net in wide else 1)
+                tap(net, own[0], level + shift, pad=pad)
         return width
 
     # stack replica, a dummy on each side with gate and columns on vss
@@ -930,7 +956,7 @@ def draw_bias(top, pcell, x, y):
         half = 0.5 if net == "ref_top" else 0.15
         box(m2, own[0] - 0.15, ty + lane - half, own[-1] + 0.15, ty + lane + half)
         count = {"ref_top": 3, "mirror_drain": 2}.get(net, 1)
-        tap(net, own[0], ty + lane, pad=(0.3, 0.15), count=count)
+        tap(net, clear(net, own, ty + lane, count), ty + lane, pad=(0.3, 0.15), count=count)
 
     # gate band below, dummies at both ends with gate and columns on vdd
     box(GATPOLY, mfingers[0], ty - 0.62, mfingers[-1] + mirror_length, ty - 0.18)
@@ -1349,15 +1375,15 @@ def main(gds_path, png_path):
           % (target, REFERENCE_RATIO, LS_LOSS_OHM, bus.ohm, length, REFERENCE_DEGEN[1]))
     if abs(length - REFERENCE_DEGEN[1]) > 0.02 * length:
         sys.exit("lna_core: xref_degen l must be %.2f um to copy the source bus" % length)
-    columns = {"vss": 0.5, "gate": 3.0, "ref_gate": 4.6, "ref_top": 5.7, "cas_gate": 7.3}
-    widths = {"vss": 2.0, "gate": 1.0, "ref_gate": 0.5, "ref_top": 1.0, "cas_gate": 1.0}
-    bias_x = stage_right + 9.2
+    columns = {"vss": 0.5, "gate": 3.0, "ref_gate": 4.6, "ref_top": 5.7, "cas_gate": 7.3, "stack": 8.9}
+    widths = {"vss": 2.0, "gate": 1.0, "ref_gate": 0.5, "ref_top": 1.0, "cas_gate": 1.0, "stack": 0.5}
+    bias_x = stage_right + 10.2
     bias = draw_bias(top, pcell, bias_x, 16.0)
     detector_x, detector_y = stage["drain"][1][0] - 6.0, stage["drain"][1][3] + 6.0
     detector = draw_detector(top, pcell, detector_x, detector_y)
 
     # stage to bias across the gap: out on the landing's level, a metal3 column, metal4 to the bias
-    for net in ("ref_top", "ref_gate", "cas_gate"):
+    for net in ("ref_top", "ref_gate", "cas_gate", "stack"):
         level, (x0, y0, x1, y1) = stage[net]
         _, (bx0, by0, bx1, by1) = bias[net]
         c0 = stage_right + columns[net]
