@@ -51,7 +51,7 @@ estack_source p_stack_source 0 xbench.xdut.xcore.xbias_stack_source 0 1
 * one finger of m1, m2 and the reference cascode for vdsat
 xm1_finger p_cascode p_gate p_src 0 nprobe
 xm2_finger p_drain p_cas_gate p_cascode 0 nprobe
-xref_cascode_finger p_ref_top p_cas_gate p_ref_drain 0 nprobe
+xref_cascode_finger p_ref_top p_stack p_ref_drain 0 nprobe
 
 * mirror copies at full size
 xin_copy p_in_drain p_iref p_in_mid 0 nprobe w=20u l=2u ng=5
