@@ -33,7 +33,7 @@ build/sizing/bias.json: sizing/size_bias.py sizing/size_lna.py circuits/lna_bias
 
 sizing: build/sizing/estimate.json build/sizing/bias.json
 
-build/gds/lna_core.gds doc/lna_core.png &: layout/lna_core.py $(VENV)/ready
+build/gds/lna_core.gds doc/lna_core.png &: layout/lna_core.py layout/network.py circuits/rapello.sp $(VENV)/ready
 	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds doc/lna_core.png
 
 layout: build/gds/lna_core.gds

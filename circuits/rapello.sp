@@ -2,8 +2,9 @@
 
 .subckt rapello rf_in rf_out vdd vss iref bias_en test_en det_out
 xlg rf_in in spiral l=3.46n
-* the layout script's estimate of m1's source bus at the kit's high-end values
-rsource_bus src src_bus 0.358
+* m1's source bus less a fifth of the reference's source route, the layout script's estimates at
+* the kit's high-end values; the extraction holds no resistance, and the rest of both paths is matched
+rsource_bus src src_bus 0.128
 xls src_bus vss spiral l=0.59n
 xcore in src drain vdd vss iref bias_en test_en det_out lna_core
 xtank drain rf_out vdd vss lna_tank

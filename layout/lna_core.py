@@ -533,6 +533,16 @@ def draw_stage(top, pcell, x, y):
 
 
 
+def macro_source_bus(path=os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits", "rapello.sp")):
+    """the value of rsource_bus in the macro's netlist"""
+    with open(path) as netlist:
+        for line in netlist:
+            fields = line.split()
+            if fields and fields[0] == "rsource_bus":
+                return float(fields[3])
+    raise SystemExit(f"lna_core: no rsource_bus in {path}")
+
+
 def reference_degen_ohm(width, length):
     """one xref_degen at the kit's typical sheet, with its two head contacts (rppd model)"""
     return RPPD_SHEET * length / (width + 0.006) + 2 * RPPD_HEAD / width
@@ -613,7 +623,7 @@ def draw_bias(top, pcell, x, y):
         "loop": ("loop_mid", "ref_gate", "sink_gate"),
     }                                           # every lower gate is in_drain
     mirror_finger, mirror_length = 5.0, 0.5     # common pmos row, one drain net per column pair
-    mirror_groups = {"mirror_drain": 20, "ref_top": 103, "stack_copy": 10, "stack": 6, "det_drain": 1}
+    mirror_groups = {"mirror_drain": 20, "ref_top": 102, "stack_copy": 10, "stack": 6, "det_drain": 1}
     # single devices, bottom row nmos and top row pmos: name, w, l, ng, drain, gate, source
     switches_n = [
         ("gate_pass_n", 10.0, 0.13, 1, "ref_gate", "bias_en", "gate_switched"),
@@ -933,8 +943,9 @@ def draw_bias(top, pcell, x, y):
     step = len(pairs) / max(1, len(others))
     slots = {round(step * (k + 0.5)) for k in range(len(others))}
     spread = [others.pop(0) if k in slots and others else main_pairs.pop() for k in range(len(pairs))]
-    drains = [singles[-1]] + spread + [singles[0]]
-    n_fingers = 2 * len(drains) - 2
+    # two single fingers take both ends; one takes the left end and the row ends on a source
+    drains = [singles[-1]] + spread + ([singles[0]] if len(singles) == 2 else [])
+    n_fingers = 2 * len(drains) - len(singles)
     px0 = 3.1
     mirror_cell = pcell("bias_mirror", "pmos", w=f"{mirror_finger * n_fingers:g}u", l=f"{mirror_length:g}u",
                         ng=str(n_fingers))
@@ -1375,6 +1386,15 @@ def main(gds_path, png_path):
           % (target, REFERENCE_RATIO, LS_LOSS_OHM, bus.ohm, length, REFERENCE_DEGEN[1]))
     if abs(length - REFERENCE_DEGEN[1]) > 0.02 * length:
         sys.exit("lna_core: xref_degen l must be %.2f um to copy the source bus" % length)
+
+    # the extraction holds no resistance, so the macro's netlist carries what the two source
+    # paths do not share: the bus less a fifth of the reference's route
+    residual = bus.ohm - route["route_ohm"] / REFERENCE_RATIO
+    drawn = macro_source_bus()
+    print("source bus residual %.3f ohm, bus less a fifth of the reference route; rsource_bus in the macro %.3f ohm"
+          % (residual, drawn))
+    if abs(residual - drawn) > 0.005:
+        sys.exit("lna_core: rsource_bus in circuits/rapello.sp must be %.3f ohm" % residual)
     columns = {"vss": 0.5, "gate": 3.0, "ref_gate": 4.6, "ref_top": 5.7, "cas_gate": 7.3, "stack": 8.9}
     widths = {"vss": 2.0, "gate": 1.0, "ref_gate": 0.5, "ref_top": 1.0, "cas_gate": 1.0, "stack": 0.5}
     bias_x = stage_right + 10.2

@@ -39,6 +39,7 @@ bias = {
     "degen_width": 20e-6,
     "loop_current": 40e-6,
     "mirror_gain": 2,                   # xn_mirror over xin
+    "mirror_leg": 201.5e-6,             # xn_mirror as the bias testbench reads it at tt, 0.75% over 2 x iref
     # ref_top and every pmos copy's drain sit one xshift_res drop below vdd
     "pmos_vds_typical": 0.34,           # at tt, 1.2 V
     "pmos_vds_low": 0.25,               # at 1.08 V
@@ -169,9 +170,12 @@ def size(folder):
     if pmos_finger["vdss"] + bias["pmos_vdsat_margin"] > bias["pmos_vds_low"]:
         raise ValueError(f"pmos vdsat {pmos_finger['vdss']:.3f} V leaves under {bias['pmos_vdsat_margin']} V at 1.08 V")
     pmos_devices = {}
+    # xp_ref counts its fingers at the finger current that the diode leg really carries
+    copied = bias["mirror_leg"] / fingers_for(diode_current, bias["pmos_finger_current"])
     for name, current in (("xp_diode", diode_current), ("xp_ref", p_ref_current),
                           ("xp_stack", bias["iref"]), ("xp_det", 10e-6), ("xstack_feed", 60e-6)):
-        fingers = fingers_for(current, bias["pmos_finger_current"])
+        finger_current = copied if name == "xp_ref" else bias["pmos_finger_current"]
+        fingers = fingers_for(current, finger_current)
         pmos_devices[name] = {"width": fingers * bias["pmos_finger_width"], "fingers": fingers,
                               "current": fingers * bias["pmos_finger_current"], "point": pmos_finger}
     # the cascodes run at xloop's density, so each drain sits at ref_top's level
