@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R8 come from the design review of the plan, held before any circuit existed, and R9 to R13 from its second round, after the first cut, on the corners, the power-down and the layout. Each failing case was worked out from the plan's figures or the first cut's runs by the reviewer, not simulated here, except where the row says so. The plan was changed to fix each one. No requirement was eased. The last column names the bench figure or test that now covers the finding. Figures from a bench are printed at every corner unless the column says otherwise.
+Findings R1 to R8 come from the design review of the plan, held before any circuit existed, R9 to R13 from its second round, after the first cut, on the corners, the power-down and the layout, and R14 to R17 from its third round, after the drawn core, on the bias in the layout, the CI time, the low-gain mode and the gate resistance. Each failing case was worked out from the plan's figures or the first cut's runs by the reviewer, not simulated here, except where the row says so. The plan was changed to fix each one. No requirement was eased. The last column names the bench figure or test that now covers the finding. Figures from a bench are printed at every corner unless the column says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,23 @@ Findings R1 to R8 come from the design review of the plan, held before any circu
      - serious
      - M1's source and gate are taken from the middle of its rows on stacked Metal2 to Metal5.
      - the layout script prints the source-bus estimate from the drawn widths, below 0.2 ohm (``make layout``)
+   * - R14
+     - The source bus counted as a network with every via cut, the TopMetal1 trunk and the port stack is 0.20 to 0.43 ohm, not the 0.133 ohm that the layout script printed. At 5 mA the reference does not copy the 1.2 to 2.2 mV, so M1's current falls by 1.3 to 2.5%, and the capacitance-only extraction shows none of it.
+     - serious
+     - The reference (now 1:5, twenty fingers) sits in four groups at the ends of M1's rows inside M1's ring. The layout script estimates M1's bus and the reference's source path as resistor networks at the kit's high-end values and sizes the reference's two rppd so that the path totals five times Ls's loss plus the bus. The macro's netlist carries the bus less a fifth of the reference's route between src and Ls (rsource_bus), and the layout script stops if either value differs from its estimate.
+     - ``make layout`` prints both estimates and the centroid distances; ``bias.m1_current_ma`` at every corner and over 100 seeds at tt (Recorded runs, section Input stage current over 100 seeds)
+   * - R15
+     - A transient of the extracted core at picosecond steps costs 15 to 35 minutes of one core a microsecond, and the 1.1 us gain run and the 521 ns detector runs took CI to 68 minutes on 8 cores.
+     - serious
+     - The gain transient starts from the operating point and reads 20 periods after 20 periods of settling, the detector is read at 50 ns in runs of 54 ns, the intercept from one level in a 50 ns window, and the model's detector block from six short transients. The 500 ns detector reading is a recorded run.
+     - the CI wall time and longest run printed in the README; each short bench against its long form (Recorded runs, section Shortened testbenches)
+   * - R16
+     - In the low-gain mode, a discharged 10 pF bypass switched onto cas_gate pulls it down by about 0.34 V, more than M1's Vds.
+     - serious
+     - Not built yet. The low-gain mode is later work, and this row will name its mode-change testbench when the mode is drawn.
+     - not covered yet (listed in ``signoff/pending``)
+   * - R17
+     - The plain form of sg13_lv_nmos that the schematic and the extraction use has no gate resistance, so the Rg of Re(Zin) is absent from every simulated figure.
+     - minor
+     - Not built yet. The estimate from the drawn gate contacts comes with the layout repairs, which carry it into the sizing script and the model.
+     - not covered yet (listed in ``signoff/pending``)

@@ -361,13 +361,13 @@ def draw_stage(top, pcell, x, y):
 
     # reference drains: gap plate and cascode collector on each side, joined by one strap and
     # below the rows from side to side
-    twin(metal[2], gl - 0.95, plate[0], gl + group_length - 0.05, plate[1])
-    for level in (3, 4, 5):
+    for level in (2, 3):
+        twin(metal[level], gl - 0.95, plate[0], gl + group_length - 0.05, plate[1])
+    for level in (4, 5):
         twin(metal[level], gl + 0.05, plate[0], gl + group_length - 0.05, plate[1])
     for level in (2, 3, 4):
         twin_cuts(via[level], gl + 0.1, plate[0] + 0.05, gl + group_length - 0.1, plate[1] - 0.05,
                   *VIA_RULES[level - 1][:2])
-    twin_cuts(via[2], gl - 0.9, plate[0] + 0.05, gl - 0.5, plate[1] - 0.05)
     collector = (m2_bottom - 2.2, m2_bottom + 0.3)
     twin(metal[2], gl + 0.05, collector[0], gl + group_length - 0.05, collector[1])
     twin(metal[3], gl - 0.95, collector[0], gl + group_length - 0.05, collector[1])
@@ -967,7 +967,8 @@ def draw_bias(top, pcell, x, y):
         half = 0.5 if net == "ref_top" else 0.15
         box(m2, own[0] - 0.15, ty + lane - half, own[-1] + 0.15, ty + lane + half)
         count = {"ref_top": 3, "mirror_drain": 2}.get(net, 1)
-        tap(net, clear(net, own, ty + lane, count), ty + lane, pad=(0.3, 0.15), count=count)
+        tap(net, clear(net, own, ty + lane, count), ty + lane, pad=(0.3, half - 0.05 if count > 1 else 0.15),
+            count=count)
 
     # gate band below, dummies at both ends with gate and columns on vdd
     box(GATPOLY, mfingers[0], ty - 0.62, mfingers[-1] + mirror_length, ty - 0.18)
@@ -1010,6 +1011,9 @@ def draw_bias(top, pcell, x, y):
         while not free(px, bus_y["vdd"][0], rail + 0.7, 0.625):
             px += 0.05
         tap("vdd", px, rail + 0.4, count=3)
+    feed = 10e-3 * sum(mirror_groups.values())
+    print("lna_bias: supply feed %.2f mA in three columns of three cuts a row, %.2f mA a cut"
+          % (feed, feed / 9))
 
     # gate feed pmos in its own well on ref_gate
     name, w, l, ng, drain, gate, source = gate_pass_p
