@@ -53,20 +53,26 @@ def noise_figure(folder):
     return {"nf_db": noise.noise_figure_at(folder / "noise.dat", CARRIER)}
 
 
-def transient_gain(folder, window=(1.04e-6, 1.1e-6)):
-    """Output amplitude into the load over the source's open-circuit amplitude, as transducer gain."""
-    time, (output, source) = read_wrdata(folder / "tran.dat")
-    delivered = fourier.amplitude(time, output, CARRIER, *window)
-    available = fourier.amplitude(time, source, CARRIER, *window) / 2
-    return {"gain_db": 20 * math.log10(delivered / available)}
-
-
 def tone_start(time, source):
     """First sample at which the source has left zero."""
     moving = np.flatnonzero(np.abs(source) > 0)
     if len(moving) == 0 or moving[0] == 0:
         raise ValueError("the source never starts, or starts before the first sample")
     return float(time[moving[0] - 1])
+
+
+def transient_gain(folder, settle_periods=20, read_periods=20):
+    """Output amplitude into the load over the source's open-circuit amplitude, as transducer gain.
+
+    The window starts settle_periods carrier periods after the tone starts
+    and holds read_periods periods.
+    """
+    time, (output, source) = read_wrdata(folder / "tran.dat")
+    start = tone_start(time, source) + settle_periods / CARRIER
+    window = (start, start + read_periods / CARRIER)
+    delivered = fourier.amplitude(time, output, CARRIER, *window)
+    available = fourier.amplitude(time, source, CARRIER, *window) / 2
+    return {"gain_db": 20 * math.log10(delivered / available)}
 
 
 def detector_rise(folder):

@@ -52,16 +52,48 @@ def test_sizing_comparison_needs_its_estimate(touchstone, tmp_path):
     assert values["zin_error_ohm"] == pytest.approx(zin - 50, abs=1e-6)
 
 
+def tone(time, amplitude, start, phase=0.0, frequency=CARRIER):
+    """A sine from start, zero before it, as ngspice's sin source with a delay gives."""
+    return np.where(time > start, amplitude * np.sin(2 * np.pi * frequency * (time - start) + phase), 0.0)
+
+
 def test_transient_gain_is_transducer_gain(wrdata, tmp_path):
-    time = uniform_time(1.1e-6, 4e-12)
-    source = 0.02 * np.sin(2 * np.pi * CARRIER * time)
-    output = 0.1 * np.sin(2 * np.pi * CARRIER * time + 1.0)
+    time = uniform_time(15.4e-9, 4e-12)
+    source = tone(time, 0.02, 2e-9)
+    output = tone(time, 0.1, 2e-9, 1.0)
     wrdata("tran.dat", time, output, time, source)
     assert figures.transient_gain(tmp_path)["gain_db"] == pytest.approx(20.0, abs=0.01)
 
     # columns swapped: 0.02 V delivered from 0.05 V available
     wrdata("tran.dat", time, source, time, output)
     assert figures.transient_gain(tmp_path)["gain_db"] == pytest.approx(20 * math.log10(0.4), abs=0.01)
+
+
+def test_transient_gain_skips_the_settling(wrdata, tmp_path):
+    # twice the amplitude for the first 20 periods after the tone starts: not read
+    time = uniform_time(15.4e-9, 4e-12)
+    source = tone(time, 0.02, 2e-9)
+    settling = np.where(time < 2e-9 + 20 / CARRIER, 2.0, 1.0)
+    wrdata("tran.dat", time, settling * tone(time, 0.1, 2e-9), time, source)
+    assert figures.transient_gain(tmp_path)["gain_db"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_transient_gain_needs_its_read_window(wrdata, garble, tmp_path):
+    # the run stops before 40 periods after the tone starts
+    time = uniform_time(14e-9, 4e-12)
+    wrdata("tran.dat", time, tone(time, 0.1, 2e-9), time, tone(time, 0.02, 2e-9))
+    with pytest.raises(ValueError):
+        figures.transient_gain(tmp_path)
+
+    time = uniform_time(15.4e-9, 4e-12)
+    path = wrdata("tran.dat", time, tone(time, 0.1, 2e-9), time, tone(time, 0.02, 2e-9))
+    garble(path, 2000, lambda line: line.replace("e", "x", 1))
+    with pytest.raises(ValueError):
+        figures.transient_gain(tmp_path)
+
+    path.unlink()
+    with pytest.raises(FileNotFoundError):
+        figures.transient_gain(tmp_path)
 
 
 def detector_file(wrdata, name, start, level, stop=600e-9):
