@@ -61,6 +61,7 @@ RECORDS := build/records
 records: sizing layout
 	-signoff sim signoff/records.toml compression iip3 --schematic --corner tt --samples 0 -j 1 --out $(RECORDS)/schematic
 	-signoff sim signoff/records.toml transfer --corner tt --samples 0 -j 1 --out $(RECORDS)/transfer
+	-signoff sim signoff/records.toml settled --corner tt --samples 0 -j 1 --out $(RECORDS)/settled
 	-signoff sim $(CONFIG) sp --corner tt --samples 100 -j 1 --out $(RECORDS)/mismatch_sp
 	-signoff sim $(CONFIG) bias --corner tt --samples 100 -j 1 --out $(RECORDS)/mismatch_bias
 	-signoff sim $(CONFIG) model --corner tt --samples 100 -j 4 --out $(RECORDS)/mismatch_model

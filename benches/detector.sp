@@ -4,9 +4,10 @@ rapello test-mode detector rise
 .include ../circuits/rapello.sp
 .include ../circuits/lna_core.sp
 
-* -30 dbm, then -20 dbm available from 50 ohm
+* -30 dbm, then -20 dbm available from 50 ohm, each from the operating point with test mode on;
+* det_out is read 50 ns after the tone starts, and the settled reading at 500 ns is a recorded run
 .param level=20m
-vtone emf 0 dc 0 sin(0 {level} 3g 20n)
+vtone emf 0 dc 0 sin(0 {level} 3g 2n)
 rsource emf rf_in 50
 rload rf_out 0 50
 
@@ -15,12 +16,12 @@ xbench rf_in rf_out vdd_ext det_out harness test_from=1 test_to=1
 
 .control
 save det_out emf xbench.xdut.drain xbench.xdut.xcore.xdetector_gate
-tran 2p 521n 0 5p
+tran 2p 54n 0 5p
 wrdata detector_low.dat v(det_out) v(xbench.xdut.drain) v(xbench.xdut.xcore.xdetector_gate) v(emf)
 alterparam level=63.25m
 reset
 save det_out emf xbench.xdut.drain xbench.xdut.xcore.xdetector_gate
-tran 2p 521n 0 5p
+tran 2p 54n 0 5p
 wrdata detector_high.dat v(det_out) v(xbench.xdut.drain) v(xbench.xdut.xcore.xdetector_gate) v(emf)
 .endc
 .end

@@ -21,8 +21,9 @@ CARRIER = 3e9
 BAND = (2.9e9, 3.1e9)
 STABILITY_BAND = (0.1e9, 12e9)
 ESTIMATE = Path("build/sizing/estimate.json")
-DETECTOR_READS = (50e-9, 500e-9)
+DETECTOR_READ = 50e-9
 DETECTOR_WINDOW = 2e-9
+GATE_WINDOW = 20e-9
 
 
 def s_parameters(folder, corner=None, estimate_path=ESTIMATE):
@@ -75,29 +76,36 @@ def transient_gain(folder, settle_periods=20, read_periods=20):
     return {"gain_db": 20 * math.log10(delivered / available)}
 
 
-def detector_rise(folder):
-    """Each file holds v(det_out), v(drain), the square-law gate and v(emf)."""
-    result = {}
+def detector_readings(folder, delay):
+    """det_out of the two detector runs, delay after their tones start, and the gate's coupling.
+
+    Each file holds v(det_out), v(drain), the square-law gate and v(emf). The
+    gate ratio is the 3 GHz amplitude at the square-law gate over that at the
+    drain, in the high run, over the GATE_WINDOW before the reading.
+    """
     low = read_wrdata(folder / "detector_low.dat")
     high = read_wrdata(folder / "detector_high.dat")
     start = tone_start(low[0], low[1][3])
     if abs(tone_start(high[0], high[1][3]) - start) > 10e-12:
         raise ValueError("the two detector runs start their tones at different times")
-    for delay in DETECTOR_READS:
-        t_read = start + delay
-        low_out = detector.value_at(low[0], low[1][0], t_read, DETECTOR_WINDOW)
-        high_out = detector.value_at(high[0], high[1][0], t_read, DETECTOR_WINDOW)
-        label = f"{delay * 1e9:.0f}ns"
-        result[f"det_low_{label}_mv"] = low_out * 1e3
-        result[f"det_high_{label}_mv"] = high_out * 1e3
-        result[f"rise_{label}_mv"] = (high_out - low_out) * 1e3
-    result["rise_mv"] = result[f"rise_{DETECTOR_READS[0] * 1e9:.0f}ns_mv"]
-
-    # coupling from the tank to the square-law gate, over the last 20 ns of the high run
+    t_read = start + delay
+    low_out = detector.value_at(low[0], low[1][0], t_read, DETECTOR_WINDOW)
+    high_out = detector.value_at(high[0], high[1][0], t_read, DETECTOR_WINDOW)
+    label = f"{delay * 1e9:.0f}ns"
     time, (_, drain, gate, _) = high
-    stop = start + DETECTOR_READS[1]
-    result["gate_ratio"] = (fourier.amplitude(time, gate, CARRIER, stop - 20e-9, stop)
-                            / fourier.amplitude(time, drain, CARRIER, stop - 20e-9, stop))
+    return {
+        f"det_low_{label}_mv": low_out * 1e3,
+        f"det_high_{label}_mv": high_out * 1e3,
+        f"rise_{label}_mv": (high_out - low_out) * 1e3,
+        "gate_ratio": (fourier.amplitude(time, gate, CARRIER, t_read - GATE_WINDOW, t_read)
+                       / fourier.amplitude(time, drain, CARRIER, t_read - GATE_WINDOW, t_read)),
+    }
+
+
+def detector_rise(folder):
+    """The detector row's figures: det_out read DETECTOR_READ after each tone starts, and their rise."""
+    result = detector_readings(folder, DETECTOR_READ)
+    result["rise_mv"] = result[f"rise_{DETECTOR_READ * 1e9:.0f}ns_mv"]
     return result
 
 

@@ -1,11 +1,14 @@
 """Figures of the recorded runs (make records), from the files their decks leave.
 
-Usage: python3 -m rapello.records compression|transfer [FOLDER]
+Usage: python3 -m rapello.records compression|transfer|settled [FOLDER]
 
 compression  test mode off, one 3 GHz tone from -30 to +2 dBm on the schematic:
              gain at each level, the input 1 dB compression point, M1's current
 transfer     test mode on, -40 to -10 dBm on the extracted core: det_out read
              50 ns after the tone starts, M1's current and the gain at each level
+settled      the detector testbench's two runs carried on to 504 ns on the extracted
+             core: det_out at -30 and -20 dBm read 500 ns after the tones start, their
+             rise, and the gate ratio over the 20 ns before that reading (finding R1)
 
 M1's current is the mean voltage across Ls's series loss over the last 10 ns,
 over that loss, 2 pi 3 GHz 0.59 nH / 4.5 as the spiral model sets it. Any
@@ -18,7 +21,7 @@ import sys
 from pathlib import Path
 
 from . import detector, fourier
-from .figures import report
+from .figures import detector_readings, report
 from .waves import read_wrdata
 
 CARRIER = 3e9
@@ -26,6 +29,7 @@ TONE_START = 20e-9
 LS_LOSS_OHM = 2 * math.pi * 3e9 * 0.59e-9 / 4.5
 COMPRESSION_DBM = (-30, -20, -15, -10, -7, -4, -1, 2)
 TRANSFER_DBM = (-40, -35, -30, -25, -20, -15, -10)
+SETTLED_READ = 500e-9
 
 
 def _dbm(amplitude, ohm=50.0):
@@ -75,11 +79,18 @@ def transfer(folder):
     return result
 
 
+def settled(folder):
+    return detector_readings(folder, SETTLED_READ)
+
+
+RECORDS = {"compression": compression, "transfer": transfer, "settled": settled}
+
+
 def main(arguments):
-    if not 1 <= len(arguments) <= 2 or arguments[0] not in ("compression", "transfer"):
+    if not 1 <= len(arguments) <= 2 or arguments[0] not in RECORDS:
         sys.exit(__doc__)
     folder = Path(arguments[1] if len(arguments) == 2 else os.environ["SIGNOFF_DIR"])
-    values = compression(folder) if arguments[0] == "compression" else transfer(folder)
+    values = RECORDS[arguments[0]](folder)
     report(arguments[0], values)
 
 

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from rapello import figures
+from rapello import figures, records
 
 CARRIER = 3e9
 
@@ -96,37 +96,64 @@ def test_transient_gain_needs_its_read_window(wrdata, garble, tmp_path):
         figures.transient_gain(tmp_path)
 
 
-def detector_file(wrdata, name, start, level, stop=600e-9):
+def detector_file(wrdata, name, start, level, stop=54e-9):
     time = uniform_time(stop, 10e-12)
-    on = time > start
-    det_out = np.where(on, level, 0.1)
-    drain = np.where(on, 0.2 * np.sin(2 * np.pi * CARRIER * (time - start)), 0.0)
-    gate = 0.85 * drain
-    emf = np.where(on, 0.02 * np.sin(2 * np.pi * CARRIER * (time - start)), 0.0)
-    wrdata(name, time, det_out, time, drain, time, gate, time, emf)
+    det_out = np.where(time > start, level, 0.1)
+    drain = tone(time, 0.2, start)
+    wrdata(name, time, det_out, time, drain, time, 0.85 * drain, time, tone(time, 0.02, start))
 
 
 def test_detector_rise_and_its_sign(wrdata, tmp_path):
-    detector_file(wrdata, "detector_low.dat", 20e-9, 0.15)
-    detector_file(wrdata, "detector_high.dat", 20e-9, 0.40)
+    detector_file(wrdata, "detector_low.dat", 2e-9, 0.15)
+    detector_file(wrdata, "detector_high.dat", 2e-9, 0.40)
     values = figures.detector_rise(tmp_path)
     assert values["rise_mv"] == pytest.approx(250.0, abs=0.5)
+    assert values["det_low_50ns_mv"] == pytest.approx(150.0, abs=0.5)
+    assert values["det_high_50ns_mv"] == pytest.approx(400.0, abs=0.5)
     assert values["gate_ratio"] == pytest.approx(0.85, abs=0.005)
 
-    detector_file(wrdata, "detector_low.dat", 20e-9, 0.40)
-    detector_file(wrdata, "detector_high.dat", 20e-9, 0.15)
+    detector_file(wrdata, "detector_low.dat", 2e-9, 0.40)
+    detector_file(wrdata, "detector_high.dat", 2e-9, 0.15)
     assert figures.detector_rise(tmp_path)["rise_mv"] == pytest.approx(-250.0, abs=0.5)
 
 
+def test_detector_reads_50_ns_after_the_tone(wrdata, tmp_path):
+    # det_out steps from 0.15 to 0.3 V 45 ns after the tone starts: the 50 ns reading sees the step
+    for name, start in (("detector_low.dat", 2e-9), ("detector_high.dat", 2e-9)):
+        time = uniform_time(54e-9, 10e-12)
+        det_out = np.where(time > start + 45e-9, 0.3, 0.15) if name == "detector_high.dat" else 0.15 + 0 * time
+        drain = tone(time, 0.2, start)
+        wrdata(name, time, det_out, time, drain, time, 0.85 * drain, time, tone(time, 0.02, start))
+    assert figures.detector_rise(tmp_path)["rise_mv"] == pytest.approx(150.0, abs=0.5)
+
+
+def test_detector_run_must_cover_its_reading(wrdata, tmp_path):
+    detector_file(wrdata, "detector_low.dat", 2e-9, 0.15, stop=51e-9)
+    detector_file(wrdata, "detector_high.dat", 2e-9, 0.40, stop=51e-9)
+    with pytest.raises(ValueError):
+        figures.detector_rise(tmp_path)
+
+
+def test_settled_reading_of_the_record(wrdata, tmp_path):
+    detector_file(wrdata, "detector_low.dat", 2e-9, 0.15, stop=504e-9)
+    detector_file(wrdata, "detector_high.dat", 2e-9, 0.40, stop=504e-9)
+    values = records.settled(tmp_path)
+    assert values["rise_500ns_mv"] == pytest.approx(250.0, abs=0.5)
+    assert values["gate_ratio"] == pytest.approx(0.85, abs=0.005)
+    detector_file(wrdata, "detector_high.dat", 2e-9, 0.40, stop=54e-9)
+    with pytest.raises(ValueError):
+        records.settled(tmp_path)
+
+
 def test_detector_runs_must_start_together(wrdata, tmp_path):
-    detector_file(wrdata, "detector_low.dat", 20e-9, 0.15)
-    detector_file(wrdata, "detector_high.dat", 30e-9, 0.40)
+    detector_file(wrdata, "detector_low.dat", 2e-9, 0.15)
+    detector_file(wrdata, "detector_high.dat", 3e-9, 0.40)
     with pytest.raises(ValueError):
         figures.detector_rise(tmp_path)
 
 
 def test_detector_needs_both_runs(wrdata, tmp_path):
-    detector_file(wrdata, "detector_low.dat", 20e-9, 0.15)
+    detector_file(wrdata, "detector_low.dat", 2e-9, 0.15)
     with pytest.raises(FileNotFoundError):
         figures.detector_rise(tmp_path)
 
