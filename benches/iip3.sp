@@ -4,10 +4,10 @@ rapello two-tone intercept
 .include ../circuits/rapello.sp
 .include ../circuits/lna_core.sp
 
-* -35, -30 and -25 dbm a tone, 20 mhz apart
-.param level=11.25m
-vlower emf mid dc 0 sin(0 {level} 2.99g)
-vupper mid 0 dc 0 sin(0 {level} 3.01g)
+* -30 dbm a tone, 40 mhz apart, from the operating point; the products are read
+* over 50 ns after 10 ns of settling, and the run goes 1 ns past that window
+vlower emf mid dc 0 sin(0 20m 2.98g)
+vupper mid 0 dc 0 sin(0 20m 3.02g)
 rsource emf rf_in 50
 rload rf_out 0 50
 
@@ -16,17 +16,7 @@ xbench rf_in rf_out vdd_ext det_out harness
 
 .control
 save rf_out emf
-tran 2p 150n 0 4p
-wrdata iip3_low.dat v(rf_out) v(emf)
-alterparam level=20m
-reset
-save rf_out emf
-tran 2p 150n 0 4p
-wrdata iip3_mid.dat v(rf_out) v(emf)
-alterparam level=35.57m
-reset
-save rf_out emf
-tran 2p 150n 0 4p
-wrdata iip3_high.dat v(rf_out) v(emf)
+tran 2p 61n 0 4p
+wrdata iip3.dat v(rf_out) v(emf)
 .endc
 .end

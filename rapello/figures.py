@@ -24,6 +24,9 @@ ESTIMATE = Path("build/sizing/estimate.json")
 DETECTOR_READ = 50e-9
 DETECTOR_WINDOW = 2e-9
 GATE_WINDOW = 20e-9
+IIP3_TONES = (2.98e9, 3.02e9)
+IIP3_SETTLE = 10e-9
+IIP3_WINDOW = 50e-9
 
 
 def s_parameters(folder, corner=None, estimate_path=ESTIMATE):
@@ -109,20 +112,30 @@ def detector_rise(folder):
     return result
 
 
-def intercept(folder, tones=(2.99e9, 3.01e9), window_length=100e-9):
-    """Input third-order intercept from three two-tone levels, each file holding v(rf_out) and v(emf)."""
+def intercept(folder, tones=IIP3_TONES, settle=IIP3_SETTLE, window_length=IIP3_WINDOW):
+    """Input third-order intercept from one two-tone level; iip3.dat holds v(rf_out) and v(emf).
+
+    The window starts settle after the tones start and holds window_length.
+    The tones, their third-order products and every other mixing product lie
+    on a grid of 1/window_length, so each one's bin is read without leakage
+    from the others.
+    """
     lower, upper = tones
     products = (2 * lower - upper, 2 * upper - lower)
-    estimates = []
-    for level in ("low", "mid", "high"):
-        time, (output, source) = read_wrdata(folder / f"iip3_{level}.dat")
-        window = (time[-1] - window_length, time[-1])
-        fundamental = sum(fourier.amplitude(time, output, tone, *window) for tone in tones) / 2
-        distortion = sum(fourier.amplitude(time, output, product, *window) for product in products) / 2
-        drive = sum(fourier.amplitude(time, source, tone, *window) for tone in tones) / 2
-        input_dbm = 10 * math.log10((drive ** 2) / (8 * 50) / 1e-3)
-        estimates.append(input_dbm + 20 * math.log10(fundamental / distortion) / 2)
-    return {"iip3_dbm": estimates[0], "iip3_spread_db": max(estimates) - min(estimates)}
+    for frequency in (*tones, *products):
+        if abs(frequency * window_length - round(frequency * window_length)) > 1e-6:
+            raise ValueError(f"{frequency:g} Hz is not a whole number of periods in {window_length:g} s")
+    time, (output, source) = read_wrdata(folder / "iip3.dat")
+    start = tone_start(time, source) + settle
+    window = (start, start + window_length)
+    fundamental = sum(fourier.amplitude(time, output, tone, *window) for tone in tones) / 2
+    distortion = sum(fourier.amplitude(time, output, product, *window) for product in products) / 2
+    drive = sum(fourier.amplitude(time, source, tone, *window) for tone in tones) / 2
+
+    # available power of each tone: half the open-circuit amplitude, into 50 ohm
+    input_dbm = 10 * math.log10((drive / 2) ** 2 / (2 * 50) / 1e-3)
+    return {"iip3_dbm": input_dbm + 20 * math.log10(fundamental / distortion) / 2,
+            "tone_dbm": input_dbm}
 
 
 def report(bench, values):

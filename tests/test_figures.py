@@ -158,17 +158,59 @@ def test_detector_needs_both_runs(wrdata, tmp_path):
         figures.detector_rise(tmp_path)
 
 
+def two_tones(wrdata, emf, gain, cubic, tones=(2.98e9, 3.02e9), stop=61e-9):
+    """iip3.dat of a memoryless cubic, output = gain d + cubic d^3, driven by d = emf / 2 a tone."""
+    time = uniform_time(stop, 4e-12)
+    source = emf * sum(np.sin(2 * np.pi * frequency * time) for frequency in tones)
+    drive = source / 2
+    return wrdata("iip3.dat", time, gain * drive + cubic * drive ** 3, time, source)
+
+
+def cubic_intercept_dbm(gain, cubic):
+    """Available power of a tone at the input intercept of the cubic: 3/4 |cubic| d^3 = gain d."""
+    drive = math.sqrt(4 * gain / (3 * abs(cubic)))
+    return 10 * math.log10(drive ** 2 / (2 * 50) / 1e-3)
+
+
 def test_intercept_of_a_cubic(wrdata, tmp_path):
     gain, cubic = 4.0, -40.0
-    intercept_amplitude = math.sqrt(4 * gain / (3 * abs(cubic)))
-    expected = 10 * math.log10((2 * intercept_amplitude) ** 2 / (8 * 50) / 1e-3)
-
-    time = uniform_time(150e-9, 4e-12)
-    for level, emf in (("low", 0.01125), ("mid", 0.02), ("high", 0.03557)):
-        source = emf * (np.sin(2 * np.pi * 2.99e9 * time) + np.sin(2 * np.pi * 3.01e9 * time))
-        drive = source / 2
-        output = gain * drive + cubic * drive ** 3
-        wrdata(f"iip3_{level}.dat", time, output, time, source)
+    two_tones(wrdata, 0.02, gain, cubic)
     values = figures.intercept(tmp_path)
-    assert values["iip3_dbm"] == pytest.approx(expected, abs=0.1)
-    assert values["iip3_spread_db"] < 0.2
+    assert values["iip3_dbm"] == pytest.approx(cubic_intercept_dbm(gain, cubic), abs=0.05)
+    assert values["tone_dbm"] == pytest.approx(-30.0, abs=0.01)
+
+    # a quarter of the cubic puts the intercept 6 dB higher, at any level in the cubic's range
+    two_tones(wrdata, 0.035566, gain, cubic / 4)
+    assert figures.intercept(tmp_path)["iip3_dbm"] == pytest.approx(cubic_intercept_dbm(gain, cubic) + 6.02, abs=0.05)
+
+
+def test_intercept_skips_the_settling(wrdata, tmp_path):
+    # ten times the cubic over the first 10 ns: not read
+    path = two_tones(wrdata, 0.02, 4.0, -40.0)
+    data = np.loadtxt(path)
+    time, source = data[:, 0], data[:, 3]
+    drive = source / 2
+    cubic = np.where(time < 10e-9, -400.0, -40.0)
+    wrdata("iip3.dat", time, 4.0 * drive + cubic * drive ** 3, time, source)
+    assert figures.intercept(tmp_path)["iip3_dbm"] == pytest.approx(cubic_intercept_dbm(4.0, -40.0), abs=0.05)
+
+
+def test_intercept_tones_must_fit_the_window(wrdata, tmp_path):
+    two_tones(wrdata, 0.02, 4.0, -40.0)
+    with pytest.raises(ValueError):
+        figures.intercept(tmp_path, tones=(2.99e9, 3.015e9))
+
+
+def test_intercept_needs_its_file_and_window(wrdata, garble, tmp_path):
+    with pytest.raises(FileNotFoundError):
+        figures.intercept(tmp_path)
+
+    # 50 ns are on file, but the window ends 60 ns after the tones start
+    two_tones(wrdata, 0.02, 4.0, -40.0, stop=55e-9)
+    with pytest.raises(ValueError):
+        figures.intercept(tmp_path)
+
+    path = two_tones(wrdata, 0.02, 4.0, -40.0)
+    garble(path, 100, lambda line: line[:20])
+    with pytest.raises(ValueError):
+        figures.intercept(tmp_path)
