@@ -12,7 +12,8 @@ its parser looks for; anything else raises, so the bench exits non-zero.
               uses, over the model's frequencies
     tank      two-port admittance of lna_tank from drain to rf_out
     detector  det_out of the core, test mode on, with its drain pin driven by
-              a 3 GHz tone of a few amplitudes, read 50 ns after the tone starts
+              a 3 GHz tone of a few amplitudes, read 50 ns after the tone starts;
+              the quiescent point from the operating point
     macro     transistor S-parameters of the whole macro, for the comparison
 """
 
@@ -34,7 +35,7 @@ CARRIER = 3e9
 
 # drain amplitudes of the detector block, volts; 0 is the quiescent reading
 DRAIN_LEVELS = (0.0, 0.03, 0.06, 0.12, 0.24, 0.42, 0.6)
-TONE_START = 2e-9
+TONE_START = 0.0
 DETECTOR_READ = 50e-9
 DETECTOR_WINDOW = 2e-9
 
@@ -312,24 +313,32 @@ def tank(folder, vdd):
 # --- detector: det_out against drain amplitude ------------------------------------
 
 def detector_transfer(folder, drain_v, core_vdd):
-    """det_out of the core, test mode on, read 50 ns after a tone of each amplitude starts on the drain pin."""
-    stop = TONE_START + DETECTOR_READ + 1e-9
-    runs = []
+    """det_out of the core, test mode on, read 50 ns after a tone of each amplitude starts on the drain pin.
+
+    The quiescent point is the operating point, because with no tone det_out
+    does not move; each other level is one transient from the operating point.
+    """
+    stop = TONE_START + DETECTOR_READ + 0.5e-9
+    runs = ["op", "print v(det_out)"]
     for index, amplitude in enumerate(DRAIN_LEVELS):
-        runs += [f"alterparam amplitude={amplitude}", "reset" if index else "",
-                 f"tran 2p {stop:g} 0 5p", f"wrdata detector_{index}.dat v(det_out)"]
+        if amplitude:
+            runs += [f"alterparam amplitude={amplitude}", "reset",
+                     f"tran 2p {stop:g} 0 5p", f"wrdata detector_{index}.dat v(det_out)"]
     deck = (_head("model block: detector transfer")
             + f".param amplitude=0\nvsupply vdd 0 {core_vdd}\n"
             + f"vdrain drain 0 dc {drain_v} sin({drain_v} {{amplitude}} {CARRIER:g} {TONE_START:g})\n"
             + f"iiref vdd iref dc 100u\nrsource in_pad 0 50\nxlg in_pad in spiral l={spiral('lg'):g}\n"
             + f"xls src 0 spiral l={spiral('ls'):g}\nrtester det_out 0 10meg\nctester det_out 0 2p\n"
             + "xcore in src drain vdd 0 iref vdd vdd det_out lna_core\n"
-            + ".control\n" + "\n".join(line for line in runs if line) + "\n.endc\n.end\n")
+            + ".control\n" + "\n".join(runs) + "\n.endc\n.end\n")
     path = Path(folder) / "detector.sp"
     path.write_text(deck)
-    ngspice(path, folder)
+    quiescent = printed_values(ngspice(path, folder), ["v(det_out)"])["v(det_out)"]
     readings = []
-    for index in range(len(DRAIN_LEVELS)):
+    for index, amplitude in enumerate(DRAIN_LEVELS):
+        if not amplitude:
+            readings.append(quiescent)
+            continue
         time, (output,) = read_wrdata(Path(folder) / f"detector_{index}.dat")
         readings.append(detector.value_at(time, output, TONE_START + DETECTOR_READ, DETECTOR_WINDOW))
     return {"drain_amplitude_v": list(DRAIN_LEVELS), "det_out_v": readings}

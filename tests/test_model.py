@@ -177,3 +177,63 @@ def test_core_netlist_finds_fingers_parts_and_wiring(cases):
 def test_core_netlist_without_the_cell_fails(cases):
     with pytest.raises(ValueError):
         blocks.CoreNetlist((cases / "core_netlist.spice").read_text(), cell="nokit_core")
+
+
+
+def detector_block(monkeypatch, folder, stop=50.5e-9, printed="v(det_out) = 7.700000e-02\n", damage=None,
+                   written=blocks.DRAIN_LEVELS):
+    """Run blocks.detector_transfer against a stand-in for ngspice.
+
+    The stand-in steps det_out from 77 mV to 77 mV + amplitude^2 / 1 V when
+    the tone starts. damage(text) rewrites the file of the 0.12 V level, and
+    only the levels in written leave a file.
+    """
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+
+    def simulate(path, run_folder):
+        deck = path.read_text()
+        assert "\nop\nprint v(det_out)\n" in deck
+        time = np.arange(0.0, stop + 2.5e-12, 5e-12)
+        for index, amplitude in enumerate(blocks.DRAIN_LEVELS[1:], start=1):
+            assert f"alterparam amplitude={amplitude}\nreset\ntran 2p 5.05e-08 0 5p\n" in deck
+            output = np.where(time > blocks.TONE_START, 0.077 + amplitude ** 2, 0.077)
+            text = "".join(f" {t: .8e}  {v: .8e} \n" for t, v in zip(time, output))
+            if damage and amplitude == 0.12:
+                text = damage(text)
+            if amplitude in written:
+                (run_folder / f"detector_{index}.dat").write_text(text)
+        return printed
+
+    monkeypatch.setattr(blocks, "ngspice", simulate)
+    folder.mkdir(exist_ok=True)
+    return blocks.detector_transfer(folder, 1.0, 1.2)
+
+
+def test_detector_block_takes_its_quiescent_point_from_the_operating_point(monkeypatch, tmp_path):
+    values = detector_block(monkeypatch, tmp_path)
+    assert values["drain_amplitude_v"] == list(blocks.DRAIN_LEVELS)
+    assert values["det_out_v"][0] == pytest.approx(0.077, abs=1e-9)
+    assert not (tmp_path / "detector_0.dat").exists()
+    for amplitude, reading in zip(blocks.DRAIN_LEVELS[1:], values["det_out_v"][1:]):
+        assert reading == pytest.approx(0.077 + amplitude ** 2, abs=1e-9)
+
+
+def test_detector_block_needs_its_operating_point(monkeypatch, tmp_path):
+    with pytest.raises(blocks.SimulationError):
+        detector_block(monkeypatch, tmp_path, printed="no operating point\n")
+
+
+def test_detector_block_needs_every_file(monkeypatch, tmp_path):
+    with pytest.raises(ValueError):
+        detector_block(monkeypatch, tmp_path / "garbled", damage=lambda text: text.replace("e-", "x-", 1))
+    with pytest.raises(ValueError):
+        detector_block(monkeypatch, tmp_path / "empty", damage=lambda text: "")
+    with pytest.raises(FileNotFoundError):
+        detector_block(monkeypatch, tmp_path / "missing", damage=None, written=blocks.DRAIN_LEVELS[:-1])
+
+
+def test_detector_block_run_must_reach_its_reading(monkeypatch, tmp_path):
+    # the 50 ns reading lies beyond a run that stops at 49 ns
+    with pytest.raises(ValueError):
+        detector_block(monkeypatch, tmp_path, stop=49e-9)
