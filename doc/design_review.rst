@@ -16,7 +16,7 @@ Findings R1 to R8 come from the design review of the plan, held before any circu
      - A 50 fF coupling capacitor against 20 to 25 fF of detector gate passes only 0.67 to 0.71 of the drain swing. A 2 kohm output with the pin's 2 pF settles too slowly for a reading at 50 ns. The detector rise at ss_hot falls to 15 to 30 mV.
      - blocking
      - Coupling capacitor of at least four times the detector gate capacitance, counted in the tank. Output voltage rises with amplitude. The pin's 2 pF is the filter capacitor, with the output pole under 10 ns. test_en switches the detector current, never its gate.
-     - ``detector.rise_mv`` and its readings at 50 ns and 500 ns, ``detector.gate_ratio``, ``sp.test_shift_db``
+     - ``detector.rise_mv`` read at 50 ns and ``detector.gate_ratio`` from the same runs, ``sp.test_shift_db``; the settled reading at 500 ns is the record of ``make records`` in Recorded runs, section Detector settled at 500 ns
    * - R2
      - With gm/gds of 10 to 20 at 0.13 um, the gds of M1 and the output resistance of M2 take S21 at ss_hot to 8.6 to 9.7 dB.
      - blocking

@@ -176,7 +176,7 @@ Each tone level is one transient of 60 ns, the tone starting at 20 ns, and the g
      - 7.88
      - 8.62
 
-The input 1 dB compression point is -9.6 dBm, on a straight line in dB between -10 and -7 dBm. The intercept bench read an input IP3 of 1.07 dBm at tt on the schematic (the spread of its three tone pairs is 0.37 dB), against the stretch row's -10 dBm; the CI sign-off of commit 36363a9 read 1.87 dBm on the extracted core. M1 rectifies large tones, and its mean current rises by 19% at -10 dBm and by 73% at +2 dBm.
+The input 1 dB compression point is -9.6 dBm, on a straight line in dB between -10 and -7 dBm. The intercept bench read an input IP3 of 1.07 dBm at tt on the schematic (the spread of its three tone pairs is 0.37 dB), against the stretch row's -10 dBm; the CI sign-off of commit 36363a9 read 1.87 dBm on the extracted core. The intercept bench then drove three tone pairs 20 MHz apart at -35, -30 and -25 dBm. It now drives one pair (section Short testbenches against their long forms), so a later ``make records`` reads one level. M1 rectifies large tones, and its mean current rises by 19% at -10 dBm and by 73% at +2 dBm.
 
 Detector transfer and input stage current against input level
 -------------------------------------------------------------
@@ -283,3 +283,88 @@ The detector rise over the seeds is the model's, read from each seed's detector 
 
 Every seed held S21 and the detector rise. The input stage current missed its band at two seeds, 91 (4.679 mA) and 81 (4.749 mA), which is in bold above and in Design failures, section Input stage current over 100 mismatch seeds; the bound row of every sign-off runs seeds 1 to 10, which hold.
 
+
+Detector settled at 500 ns
+--------------------------
+
+The detector row reads det_out 50 ns after each tone starts. Its settled reading (design review, finding R1) is a record: ``make records`` runs ``benches/records/detector_settled.sp``, the detector testbench's two runs carried on to 504 ns, on the extracted core at tt (``signoff sim signoff/records.toml settled --corner tt --samples 0``). The run recorded here was that command with ``-j 1`` on 2026-12-25, on commit 63012db, in a run folder of its own. It took 1137 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 500 ns after the tone starts
+     - 50 ns after, detector testbench
+   * - det_out at -30 dBm
+     - 102.031 mV
+     - 101.958 mV
+   * - det_out at -20 dBm
+     - 297.788 mV
+     - 297.130 mV
+   * - rise, -30 to -20 dBm (at least 30 mV)
+     - 195.757 mV
+     - 195.171 mV
+   * - gate ratio (at least 0.8)
+     - 0.8600
+     - 0.8600
+
+The 50 ns reading holds 99.7% of the settled rise. The 50 ns column is the short detector testbench of the next section. The long detector testbench of commit a4a9732, which read both times in one run, printed the same 500 ns figures to the digits shown.
+
+Short testbenches against their long forms
+------------------------------------------
+
+Every transient of the extracted core in the sign-off is kept short. The transient gain runs 15.4 ns from the operating point with the tone from 2 ns, settles for 20 carrier periods and is read over the next 20, at the 4 ps step limit that matched S21 (Design failures, section Transient gain read low with a coarse time step). The detector testbench runs two transients of 54 ns and reads det_out 50 ns after each tone starts, with the gate ratio over the 20 ns before that reading. The intercept bench drives one tone pair at -30 dBm a tone, 2.98 and 3.02 GHz, for 61 ns and reads the products from 10 to 60 ns. The model bench's detector block takes its quiescent point from the operating point and runs one transient of 50.5 ns at each of five drain amplitudes (0.03, 0.12, 0.24, 0.42 and 0.6 V).
+
+Each short form was run once at tt against its long form on the same extracted core, on 2026-12-25. The long forms are the decks and figure code of commit a4a9732 (a transient of 1.1 us with the bias turned on at 20 ns and the tone from 1 us, two detector transients of 521 ns, three intercept transients of 150 ns, and seven detector block transients of 53 ns), run with ``signoff sim`` from a scratch copy of the worktree that held those files beside the same circuits and ``build/gds/lna_core.gds``. The short forms were run from the worktree, the testbenches on commit 63012db and the model bench on commit cfc0dfc. Every run was started with ``--corner tt --samples 0 -j 1`` in a run folder of its own, with at most three ngspice runs at once on the machine's 8 cores, which two other jobs shared. The wall times below are from the start of ``signoff sim`` to its exit, so they include the extraction and the post. Every ngspice run uses one thread.
+
+The agreement asked of each short form is 0.05 dB for the transient gain, 2% for the detector rise, 0.5 dB for the input IP3 against the three-level run, and the model bench's figures within their rows. Every short form met it at the first attempt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - testbench, figure
+     - long form
+     - short form
+     - difference
+     - wall time, long
+     - wall time, short
+   * - tran, transient gain
+     - 10.520 dB
+     - 10.521 dB
+     - +0.001 dB
+     - 1038 s
+     - 22 s
+   * - detector, rise at 50 ns
+     - 195.171 mV
+     - 195.171 mV
+     - below 0.001%
+     - 1102 s
+     - 118 s
+   * - detector, gate ratio
+     - 0.8600
+     - 0.8600
+     - below 0.001
+     - same run
+     - same run
+   * - iip3, input IP3
+     - 1.87 dBm
+     - 2.11 dBm
+     - +0.24 dB
+     - 624 s
+     - 81 s
+   * - model, model S21 less the transistors'
+     - 0.169 dB
+     - 0.169 dB
+     - below 0.001 dB
+     - 368 s
+     - 285 s
+   * - model, the model's detector rise
+     - 208.07 mV
+     - 207.38 mV
+     - -0.33%
+     - same run
+     - same run
+
+The three-level intercept run printed the estimate of its -35 dBm pair. Its -30 and -25 dBm pairs read 1.98 and 2.19 dBm, so the one-level figure sits 0.12 dB above the long run's pair at the same level. Moving the start of the short run's window from 2 to 11 ns after the tones start changes its figure by less than 0.02 dB, so that difference is not the settling. The wider tone spacing, which puts the products at 2.94 and 3.06 GHz, and the longer run's later window were not told apart.
+
+The detector block's seven levels first went to six transients and an operating point, whose det_out equals the 0 V transient's to ten digits. That run left every model figure within 0.01 mV and took 347 s, because each transient on the extracted core costs about a minute of one core. Dropping the 0.06 V level then brought the bench to 285 s. The model reads -30 dBm between 0.03 and 0.12 V, so its detector output at -30 dBm rose from 103.02 to 103.69 mV and at -25 dBm fell from 155.93 to 154.98 mV. The other model figures, S21, S11, the noise figure and the input stage current, did not move.
