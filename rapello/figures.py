@@ -21,8 +21,12 @@ CARRIER = 3e9
 BAND = (2.9e9, 3.1e9)
 STABILITY_BAND = (0.1e9, 12e9)
 ESTIMATE = Path("build/sizing/estimate.json")
-DETECTOR_READS = (50e-9, 500e-9)
+DETECTOR_READ = 50e-9
 DETECTOR_WINDOW = 2e-9
+GATE_WINDOW = 20e-9
+IIP3_TONES = (2.98e9, 3.02e9)
+IIP3_SETTLE = 10e-9
+IIP3_WINDOW = 50e-9
 
 
 def s_parameters(folder, corner=None, estimate_path=ESTIMATE):
@@ -53,14 +57,6 @@ def noise_figure(folder):
     return {"nf_db": noise.noise_figure_at(folder / "noise.dat", CARRIER)}
 
 
-def transient_gain(folder, window=(1.04e-6, 1.1e-6)):
-    """Output amplitude into the load over the source's open-circuit amplitude, as transducer gain."""
-    time, (output, source) = read_wrdata(folder / "tran.dat")
-    delivered = fourier.amplitude(time, output, CARRIER, *window)
-    available = fourier.amplitude(time, source, CARRIER, *window) / 2
-    return {"gain_db": 20 * math.log10(delivered / available)}
-
-
 def tone_start(time, source):
     """First sample at which the source has left zero."""
     moving = np.flatnonzero(np.abs(source) > 0)
@@ -69,46 +65,77 @@ def tone_start(time, source):
     return float(time[moving[0] - 1])
 
 
-def detector_rise(folder):
-    """Each file holds v(det_out), v(drain), the square-law gate and v(emf)."""
-    result = {}
+def transient_gain(folder, settle_periods=20, read_periods=20):
+    """Output amplitude into the load over the source's open-circuit amplitude, as transducer gain.
+
+    The window starts settle_periods carrier periods after the tone starts
+    and holds read_periods periods.
+    """
+    time, (output, source) = read_wrdata(folder / "tran.dat")
+    start = tone_start(time, source) + settle_periods / CARRIER
+    window = (start, start + read_periods / CARRIER)
+    delivered = fourier.amplitude(time, output, CARRIER, *window)
+    available = fourier.amplitude(time, source, CARRIER, *window) / 2
+    return {"gain_db": 20 * math.log10(delivered / available)}
+
+
+def detector_readings(folder, delay):
+    """det_out of the two detector runs, delay after their tones start, and the gate's coupling.
+
+    Each file holds v(det_out), v(drain), the square-law gate and v(emf). The
+    gate ratio is the 3 GHz amplitude at the square-law gate over that at the
+    drain, in the high run, over the GATE_WINDOW before the reading.
+    """
     low = read_wrdata(folder / "detector_low.dat")
     high = read_wrdata(folder / "detector_high.dat")
     start = tone_start(low[0], low[1][3])
     if abs(tone_start(high[0], high[1][3]) - start) > 10e-12:
         raise ValueError("the two detector runs start their tones at different times")
-    for delay in DETECTOR_READS:
-        t_read = start + delay
-        low_out = detector.value_at(low[0], low[1][0], t_read, DETECTOR_WINDOW)
-        high_out = detector.value_at(high[0], high[1][0], t_read, DETECTOR_WINDOW)
-        label = f"{delay * 1e9:.0f}ns"
-        result[f"det_low_{label}_mv"] = low_out * 1e3
-        result[f"det_high_{label}_mv"] = high_out * 1e3
-        result[f"rise_{label}_mv"] = (high_out - low_out) * 1e3
-    result["rise_mv"] = result[f"rise_{DETECTOR_READS[0] * 1e9:.0f}ns_mv"]
-
-    # coupling from the tank to the square-law gate, over the last 20 ns of the high run
+    t_read = start + delay
+    low_out = detector.value_at(low[0], low[1][0], t_read, DETECTOR_WINDOW)
+    high_out = detector.value_at(high[0], high[1][0], t_read, DETECTOR_WINDOW)
+    label = f"{delay * 1e9:.0f}ns"
     time, (_, drain, gate, _) = high
-    stop = start + DETECTOR_READS[1]
-    result["gate_ratio"] = (fourier.amplitude(time, gate, CARRIER, stop - 20e-9, stop)
-                            / fourier.amplitude(time, drain, CARRIER, stop - 20e-9, stop))
+    return {
+        f"det_low_{label}_mv": low_out * 1e3,
+        f"det_high_{label}_mv": high_out * 1e3,
+        f"rise_{label}_mv": (high_out - low_out) * 1e3,
+        "gate_ratio": (fourier.amplitude(time, gate, CARRIER, t_read - GATE_WINDOW, t_read)
+                       / fourier.amplitude(time, drain, CARRIER, t_read - GATE_WINDOW, t_read)),
+    }
+
+
+def detector_rise(folder):
+    """The detector row's figures: det_out read DETECTOR_READ after each tone starts, and their rise."""
+    result = detector_readings(folder, DETECTOR_READ)
+    result["rise_mv"] = result[f"rise_{DETECTOR_READ * 1e9:.0f}ns_mv"]
     return result
 
 
-def intercept(folder, tones=(2.99e9, 3.01e9), window_length=100e-9):
-    """Input third-order intercept from three two-tone levels, each file holding v(rf_out) and v(emf)."""
+def intercept(folder, tones=IIP3_TONES, settle=IIP3_SETTLE, window_length=IIP3_WINDOW):
+    """Input third-order intercept from one two-tone level; iip3.dat holds v(rf_out) and v(emf).
+
+    The window starts settle after the tones start and holds window_length.
+    The tones, their third-order products and every other mixing product lie
+    on a grid of 1/window_length, so each one's bin is read without leakage
+    from the others.
+    """
     lower, upper = tones
     products = (2 * lower - upper, 2 * upper - lower)
-    estimates = []
-    for level in ("low", "mid", "high"):
-        time, (output, source) = read_wrdata(folder / f"iip3_{level}.dat")
-        window = (time[-1] - window_length, time[-1])
-        fundamental = sum(fourier.amplitude(time, output, tone, *window) for tone in tones) / 2
-        distortion = sum(fourier.amplitude(time, output, product, *window) for product in products) / 2
-        drive = sum(fourier.amplitude(time, source, tone, *window) for tone in tones) / 2
-        input_dbm = 10 * math.log10((drive ** 2) / (8 * 50) / 1e-3)
-        estimates.append(input_dbm + 20 * math.log10(fundamental / distortion) / 2)
-    return {"iip3_dbm": estimates[0], "iip3_spread_db": max(estimates) - min(estimates)}
+    for frequency in (*tones, *products):
+        if abs(frequency * window_length - round(frequency * window_length)) > 1e-6:
+            raise ValueError(f"{frequency:g} Hz is not a whole number of periods in {window_length:g} s")
+    time, (output, source) = read_wrdata(folder / "iip3.dat")
+    start = tone_start(time, source) + settle
+    window = (start, start + window_length)
+    fundamental = sum(fourier.amplitude(time, output, tone, *window) for tone in tones) / 2
+    distortion = sum(fourier.amplitude(time, output, product, *window) for product in products) / 2
+    drive = sum(fourier.amplitude(time, source, tone, *window) for tone in tones) / 2
+
+    # available power of each tone: half the open-circuit amplitude, into 50 ohm
+    input_dbm = 10 * math.log10((drive / 2) ** 2 / (2 * 50) / 1e-3)
+    return {"iip3_dbm": input_dbm + 20 * math.log10(fundamental / distortion) / 2,
+            "tone_dbm": input_dbm}
 
 
 def report(bench, values):

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from rapello import figures
+from rapello import figures, records
 
 CARRIER = 3e9
 
@@ -52,10 +52,15 @@ def test_sizing_comparison_needs_its_estimate(touchstone, tmp_path):
     assert values["zin_error_ohm"] == pytest.approx(zin - 50, abs=1e-6)
 
 
+def tone(time, amplitude, start, phase=0.0, frequency=CARRIER):
+    """A sine from start, zero before it, as ngspice's sin source with a delay gives."""
+    return np.where(time > start, amplitude * np.sin(2 * np.pi * frequency * (time - start) + phase), 0.0)
+
+
 def test_transient_gain_is_transducer_gain(wrdata, tmp_path):
-    time = uniform_time(1.1e-6, 4e-12)
-    source = 0.02 * np.sin(2 * np.pi * CARRIER * time)
-    output = 0.1 * np.sin(2 * np.pi * CARRIER * time + 1.0)
+    time = uniform_time(15.4e-9, 4e-12)
+    source = tone(time, 0.02, 2e-9)
+    output = tone(time, 0.1, 2e-9, 1.0)
     wrdata("tran.dat", time, output, time, source)
     assert figures.transient_gain(tmp_path)["gain_db"] == pytest.approx(20.0, abs=0.01)
 
@@ -64,52 +69,148 @@ def test_transient_gain_is_transducer_gain(wrdata, tmp_path):
     assert figures.transient_gain(tmp_path)["gain_db"] == pytest.approx(20 * math.log10(0.4), abs=0.01)
 
 
-def detector_file(wrdata, name, start, level, stop=600e-9):
+def test_transient_gain_skips_the_settling(wrdata, tmp_path):
+    # twice the amplitude for the first 20 periods after the tone starts: not read
+    time = uniform_time(15.4e-9, 4e-12)
+    source = tone(time, 0.02, 2e-9)
+    settling = np.where(time < 2e-9 + 20 / CARRIER, 2.0, 1.0)
+    wrdata("tran.dat", time, settling * tone(time, 0.1, 2e-9), time, source)
+    assert figures.transient_gain(tmp_path)["gain_db"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_transient_gain_needs_its_read_window(wrdata, garble, tmp_path):
+    # the run stops before 40 periods after the tone starts
+    time = uniform_time(14e-9, 4e-12)
+    wrdata("tran.dat", time, tone(time, 0.1, 2e-9), time, tone(time, 0.02, 2e-9))
+    with pytest.raises(ValueError):
+        figures.transient_gain(tmp_path)
+
+    time = uniform_time(15.4e-9, 4e-12)
+    path = wrdata("tran.dat", time, tone(time, 0.1, 2e-9), time, tone(time, 0.02, 2e-9))
+    garble(path, 2000, lambda line: line.replace("e", "x", 1))
+    with pytest.raises(ValueError):
+        figures.transient_gain(tmp_path)
+
+    path.unlink()
+    with pytest.raises(FileNotFoundError):
+        figures.transient_gain(tmp_path)
+
+
+def detector_file(wrdata, name, start, level, stop=54e-9):
     time = uniform_time(stop, 10e-12)
-    on = time > start
-    det_out = np.where(on, level, 0.1)
-    drain = np.where(on, 0.2 * np.sin(2 * np.pi * CARRIER * (time - start)), 0.0)
-    gate = 0.85 * drain
-    emf = np.where(on, 0.02 * np.sin(2 * np.pi * CARRIER * (time - start)), 0.0)
-    wrdata(name, time, det_out, time, drain, time, gate, time, emf)
+    det_out = np.where(time > start, level, 0.1)
+    drain = tone(time, 0.2, start)
+    wrdata(name, time, det_out, time, drain, time, 0.85 * drain, time, tone(time, 0.02, start))
 
 
 def test_detector_rise_and_its_sign(wrdata, tmp_path):
-    detector_file(wrdata, "detector_low.dat", 20e-9, 0.15)
-    detector_file(wrdata, "detector_high.dat", 20e-9, 0.40)
+    detector_file(wrdata, "detector_low.dat", 2e-9, 0.15)
+    detector_file(wrdata, "detector_high.dat", 2e-9, 0.40)
     values = figures.detector_rise(tmp_path)
     assert values["rise_mv"] == pytest.approx(250.0, abs=0.5)
+    assert values["det_low_50ns_mv"] == pytest.approx(150.0, abs=0.5)
+    assert values["det_high_50ns_mv"] == pytest.approx(400.0, abs=0.5)
     assert values["gate_ratio"] == pytest.approx(0.85, abs=0.005)
 
-    detector_file(wrdata, "detector_low.dat", 20e-9, 0.40)
-    detector_file(wrdata, "detector_high.dat", 20e-9, 0.15)
+    detector_file(wrdata, "detector_low.dat", 2e-9, 0.40)
+    detector_file(wrdata, "detector_high.dat", 2e-9, 0.15)
     assert figures.detector_rise(tmp_path)["rise_mv"] == pytest.approx(-250.0, abs=0.5)
 
 
+def test_detector_reads_50_ns_after_the_tone(wrdata, tmp_path):
+    # det_out steps from 0.15 to 0.3 V 45 ns after the tone starts: the 50 ns reading sees the step
+    for name, start in (("detector_low.dat", 2e-9), ("detector_high.dat", 2e-9)):
+        time = uniform_time(54e-9, 10e-12)
+        det_out = np.where(time > start + 45e-9, 0.3, 0.15) if name == "detector_high.dat" else 0.15 + 0 * time
+        drain = tone(time, 0.2, start)
+        wrdata(name, time, det_out, time, drain, time, 0.85 * drain, time, tone(time, 0.02, start))
+    assert figures.detector_rise(tmp_path)["rise_mv"] == pytest.approx(150.0, abs=0.5)
+
+
+def test_detector_run_must_cover_its_reading(wrdata, tmp_path):
+    detector_file(wrdata, "detector_low.dat", 2e-9, 0.15, stop=51e-9)
+    detector_file(wrdata, "detector_high.dat", 2e-9, 0.40, stop=51e-9)
+    with pytest.raises(ValueError):
+        figures.detector_rise(tmp_path)
+
+
+def test_settled_reading_of_the_record(wrdata, tmp_path):
+    detector_file(wrdata, "detector_low.dat", 2e-9, 0.15, stop=504e-9)
+    detector_file(wrdata, "detector_high.dat", 2e-9, 0.40, stop=504e-9)
+    values = records.settled(tmp_path)
+    assert values["rise_500ns_mv"] == pytest.approx(250.0, abs=0.5)
+    assert values["gate_ratio"] == pytest.approx(0.85, abs=0.005)
+    detector_file(wrdata, "detector_high.dat", 2e-9, 0.40, stop=54e-9)
+    with pytest.raises(ValueError):
+        records.settled(tmp_path)
+
+
 def test_detector_runs_must_start_together(wrdata, tmp_path):
-    detector_file(wrdata, "detector_low.dat", 20e-9, 0.15)
-    detector_file(wrdata, "detector_high.dat", 30e-9, 0.40)
+    detector_file(wrdata, "detector_low.dat", 2e-9, 0.15)
+    detector_file(wrdata, "detector_high.dat", 3e-9, 0.40)
     with pytest.raises(ValueError):
         figures.detector_rise(tmp_path)
 
 
 def test_detector_needs_both_runs(wrdata, tmp_path):
-    detector_file(wrdata, "detector_low.dat", 20e-9, 0.15)
+    detector_file(wrdata, "detector_low.dat", 2e-9, 0.15)
     with pytest.raises(FileNotFoundError):
         figures.detector_rise(tmp_path)
 
 
+def two_tones(wrdata, emf, gain, cubic, tones=(2.98e9, 3.02e9), stop=61e-9):
+    """iip3.dat of a memoryless cubic, output = gain d + cubic d^3, driven by d = emf / 2 a tone."""
+    time = uniform_time(stop, 4e-12)
+    source = emf * sum(np.sin(2 * np.pi * frequency * time) for frequency in tones)
+    drive = source / 2
+    return wrdata("iip3.dat", time, gain * drive + cubic * drive ** 3, time, source)
+
+
+def cubic_intercept_dbm(gain, cubic):
+    """Available power of a tone at the input intercept of the cubic: 3/4 |cubic| d^3 = gain d."""
+    drive = math.sqrt(4 * gain / (3 * abs(cubic)))
+    return 10 * math.log10(drive ** 2 / (2 * 50) / 1e-3)
+
+
 def test_intercept_of_a_cubic(wrdata, tmp_path):
     gain, cubic = 4.0, -40.0
-    intercept_amplitude = math.sqrt(4 * gain / (3 * abs(cubic)))
-    expected = 10 * math.log10((2 * intercept_amplitude) ** 2 / (8 * 50) / 1e-3)
-
-    time = uniform_time(150e-9, 4e-12)
-    for level, emf in (("low", 0.01125), ("mid", 0.02), ("high", 0.03557)):
-        source = emf * (np.sin(2 * np.pi * 2.99e9 * time) + np.sin(2 * np.pi * 3.01e9 * time))
-        drive = source / 2
-        output = gain * drive + cubic * drive ** 3
-        wrdata(f"iip3_{level}.dat", time, output, time, source)
+    two_tones(wrdata, 0.02, gain, cubic)
     values = figures.intercept(tmp_path)
-    assert values["iip3_dbm"] == pytest.approx(expected, abs=0.1)
-    assert values["iip3_spread_db"] < 0.2
+    assert values["iip3_dbm"] == pytest.approx(cubic_intercept_dbm(gain, cubic), abs=0.05)
+    assert values["tone_dbm"] == pytest.approx(-30.0, abs=0.01)
+
+    # a quarter of the cubic puts the intercept 6 dB higher, at any level in the cubic's range
+    two_tones(wrdata, 0.035566, gain, cubic / 4)
+    assert figures.intercept(tmp_path)["iip3_dbm"] == pytest.approx(cubic_intercept_dbm(gain, cubic) + 6.02, abs=0.05)
+
+
+def test_intercept_skips_the_settling(wrdata, tmp_path):
+    # ten times the cubic over the first 10 ns: not read
+    path = two_tones(wrdata, 0.02, 4.0, -40.0)
+    data = np.loadtxt(path)
+    time, source = data[:, 0], data[:, 3]
+    drive = source / 2
+    cubic = np.where(time < 10e-9, -400.0, -40.0)
+    wrdata("iip3.dat", time, 4.0 * drive + cubic * drive ** 3, time, source)
+    assert figures.intercept(tmp_path)["iip3_dbm"] == pytest.approx(cubic_intercept_dbm(4.0, -40.0), abs=0.05)
+
+
+def test_intercept_tones_must_fit_the_window(wrdata, tmp_path):
+    two_tones(wrdata, 0.02, 4.0, -40.0)
+    with pytest.raises(ValueError):
+        figures.intercept(tmp_path, tones=(2.99e9, 3.015e9))
+
+
+def test_intercept_needs_its_file_and_window(wrdata, garble, tmp_path):
+    with pytest.raises(FileNotFoundError):
+        figures.intercept(tmp_path)
+
+    # 50 ns are on file, but the window ends 60 ns after the tones start
+    two_tones(wrdata, 0.02, 4.0, -40.0, stop=55e-9)
+    with pytest.raises(ValueError):
+        figures.intercept(tmp_path)
+
+    path = two_tones(wrdata, 0.02, 4.0, -40.0)
+    garble(path, 100, lambda line: line[:20])
+    with pytest.raises(ValueError):
+        figures.intercept(tmp_path)
