@@ -41,7 +41,7 @@ Findings R1 to R8 come from the design review of the plan, held before any circu
      - With bias_en low and the reference leg opened, the ideal iref source has no DC path.
      - serious
      - lna_bias sinks iref in both states, and bias_en acts only on M1's gate, the cascode gate and the detector bias.
-     - ``bias.iref_off_v`` and ``tran.iref_off_v``; the transient starts from the bias_en-low state
+     - ``bias.iref_off_v``, and ``enable.iref_off_v`` and ``enable.iref_on_v`` in the enable testbench, which starts from the bias_en-low state
    * - R7
      - Leaving out the series loss of Ls and the pad capacitance puts Lg about 0.4 nH low.
      - minor
