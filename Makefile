@@ -20,7 +20,7 @@ $(VENV)/ready: requirements.txt
 
 venv: $(VENV)/ready
 
-build/sizing/nmos.dat build/sizing/nmos_long.dat build/sizing/pmos.dat build/sizing/sink.dat &: sizing/gmid.sp
+build/sizing/nmos.dat build/sizing/nmos_long.dat build/sizing/pmos.dat build/sizing/pmos_cascode.dat build/sizing/sink.dat &: sizing/gmid.sp
 	mkdir -p build/sizing
 	cd build/sizing && $(NGSPICE) ../../sizing/gmid.sp > gmid.log 2>&1
 	@! grep -i "error" build/sizing/gmid.log

@@ -57,13 +57,13 @@ xref_cascode_finger p_ref_top p_stack p_ref_drain 0 nprobe
 xin_copy p_in_drain p_iref p_in_mid 0 nprobe w=20u l=2u ng=5
 xn_mirror_copy p_mirror p_sink_gate p_mirror_mid 0 nprobe w=40u l=2u ng=10
 xn_loop_copy p_ref_gate p_sink_gate p_loop_mid 0 nprobe w=8u l=2u ng=2
-xp_diode_copy p_mirror_drain p_mirror p_vdd p_vdd pprobe w=100u ng=20
-xp_ref_copy p_ref_top p_mirror p_vdd p_vdd pprobe w=510u ng=102
-xp_stack_copy p_stack_copy p_mirror p_vdd p_vdd pprobe w=50u ng=10
-xp_det_copy p_det_drain p_mirror p_vdd p_vdd pprobe w=5u ng=1
+xp_diode_copy p_mirror_drain p_mirror p_vdd p_vdd pprobe w=100u l=1u ng=20
+xp_ref_copy p_ref_top p_mirror p_vdd p_vdd pprobe w=510u l=1u ng=102
+xp_stack_copy p_stack_copy p_mirror p_vdd p_vdd pprobe w=50u l=1u ng=10
+xp_det_copy p_det_drain p_mirror p_vdd p_vdd pprobe w=5u l=1u ng=1
 xref_copy p_ref_drain p_ref_gate p_ref_source 0 nprobe w=100u l=0.13u ng=20
 xstack_replica_copy p_stack_sense p_stack p_stack_source 0 nprobe w=5u l=0.13u ng=1
-xstack_feed_copy p_stack p_mirror p_vdd p_vdd pprobe w=30u ng=6
+xstack_feed_copy p_stack p_mirror p_vdd p_vdd pprobe w=30u l=1u ng=6
 
 .control
 * bias_en low: iref must still find its way to ground

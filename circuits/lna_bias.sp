@@ -23,13 +23,12 @@ xn_loop loop_mid in_drain vss vss sg13_lv_nmos w=8u l=2u ng=2
 * pmos mirror, 2 ua/um
 * the cascodes on shift hold the diode's, xp_stack's and xp_det's drains at ref_top's level,
 * so every copy runs at xp_ref's vds
-* l=0.5u keeps vdsat near 0.18 v, under the 0.25 v that ref_top leaves at 1.08 v
-xp_diode mirror_drain mirror vdd vdd sg13_lv_pmos w=100u l=0.5u ng=20 ; 200 ua
+xp_diode mirror_drain mirror vdd vdd sg13_lv_pmos w=100u l=1u ng=20 ; 200 ua
 xp_cascode mirror_drain shift mirror vdd sg13_lv_pmos w=50u l=0.5u ng=10 ; 5 x xloop, same density
-xp_ref ref_top mirror vdd vdd sg13_lv_pmos w=510u l=0.5u ng=102     ; 1.03 ma, 0.99 ma to the reference and 40 ua to xloop
-xp_stack stack_copy mirror vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10  ; 100 ua
+xp_ref ref_top mirror vdd vdd sg13_lv_pmos w=510u l=1u ng=102     ; 1.03 ma, 0.99 ma to the reference and 40 ua to xloop
+xp_stack stack_copy mirror vdd vdd sg13_lv_pmos w=50u l=1u ng=10  ; 100 ua
 xp_stack_cascode stack_copy shift stack_sense vdd sg13_lv_pmos w=25u l=0.5u ng=5 ; same density as xloop
-xp_det det_drain mirror vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1        ; 10 ua
+xp_det det_drain mirror vdd vdd sg13_lv_pmos w=5u l=1u ng=1        ; 10 ua
 xp_det_cascode det_drain shift det_bias vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 ; same density as xloop
 xp_off mirror bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
@@ -87,7 +86,7 @@ xref_pull ref_gate enable_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * xstack_feed only biases the follower and its current need not be exact
 xstack_replica stack_sense stack stack_source vss sg13_lv_nmos w=5u l=0.13u ng=1 ; m2 current density
 xstack_offset stack_source vss vss rppd w=1u l=9.4u b=0                   ; 2.5 kohm, sets m1 vds
-xstack_feed stack mirror vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6      ; 45 to 65 ua
+xstack_feed stack mirror vdd vdd sg13_lv_pmos w=30u l=1u ng=6      ; 45 to 65 ua
 xstack_follower vss stack_sense stack stack sg13_lv_pmos w=100u l=0.13u ng=20 ; own well, keeps its vsg below the replica's vgs less vdsat
 
 * enable inverter

@@ -622,7 +622,7 @@ def draw_bias(top, pcell, x, y):
         "mirror": ("mirror_mid", "mirror", "sink_gate"),
         "loop": ("loop_mid", "ref_gate", "sink_gate"),
     }                                           # every lower gate is in_drain
-    mirror_finger, mirror_length = 5.0, 0.5     # common pmos row, one drain net per column pair
+    mirror_finger, mirror_length = 5.0, 1.0     # common pmos row, one drain net per column pair
     mirror_groups = {"mirror_drain": 20, "ref_top": 102, "stack_copy": 10, "stack": 6, "det_drain": 1}
     # single devices, bottom row nmos and top row pmos: name, w, l, ng, drain, gate, source
     switches_n = [
@@ -696,8 +696,9 @@ def draw_bias(top, pcell, x, y):
     verticals = []
 
     def free(px, y0, y1, half=0.15):
-        return all(abs(px - xb) >= half + hb + 0.209 or y0 >= b1 + 0.21 or b0 >= y1 + 0.21
-                   for _, xb, b0, b1, hb in verticals)
+        # a column wider than the plain 0.3 um keeps the wide-line space (M3.e)
+        return all(abs(px - xb) >= half + hb + (0.25 if max(half, hb) > 0.15 else 0.209)
+                   or y0 >= b1 + 0.21 or b0 >= y1 + 0.21 for _, xb, b0, b1, hb in verticals)
 
     def tap(net, px, py, via2=True, pad=(0.15, 0.25), count=1):
         """metal3 from (px, py) to the net's channel bus, pad is the metal2 half width and half height;
@@ -1107,7 +1108,8 @@ def draw_bias(top, pcell, x, y):
     # metal3 verticals must not meet
     for i, (net_a, xa, a0, a1, ha) in enumerate(verticals):
         for net_b, xb, b0, b1, hb in verticals[i + 1:]:
-            if net_a != net_b and abs(xa - xb) < ha + hb + 0.209 and a0 < b1 + 0.21 and b0 < a1 + 0.21:
+            space = 0.25 if max(ha, hb) > 0.15 else 0.209
+            if net_a != net_b and abs(xa - xb) < ha + hb + space and a0 < b1 + 0.21 and b0 < a1 + 0.21:
                 print(f"lna_bias: metal3 clash {net_a} at {xa:.2f} and {net_b} at {xb:.2f}")
 
     print("lna_bias: %.1f x %.1f um" % (block_width, block_height))

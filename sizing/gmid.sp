@@ -3,8 +3,9 @@ gm/id tables of sg13_lv_nmos and sg13_lv_pmos
 * the nmos is one 5 um finger as the extraction of the drawn core writes it:
 * its own diffusion on each side and pre_layout=0, which drops the kit's
 * estimate of overlap and fringe that the extracted wiring now carries
-* the pmos is one 5 um x 0.5 um finger of the bias mirror row and the sink one
-* 4 um x 2 um finger of the iref sinks, both with the kit's own estimate
+* the pmos is one 5 um x 1 um finger of the bias mirror row and one 5 um x 0.5 um
+* finger of its cascodes, and the sink one 4 um x 2 um finger of the iref sinks, all
+* with the kit's own estimate
 * every table device has a copy 2 nm longer (the kit's dl_mm), whose current
 * gives the sizing script the length term of the mismatch
 
@@ -19,8 +20,10 @@ xn_long dn gn 0 0 sg13_lv_nmos w=5u l=0.132u ad=0.95p pd=5.38u as=0.95p ps=5.38u
 * pmos mirrored in sign: source and bulk at 0, gate and drain negative
 vgp gp 0 -0.5
 vdp dp 0 -0.3
-xp dp gp 0 0 sg13_lv_pmos w=5u l=0.5u ng=1
-xp_long dp gp 0 0 sg13_lv_pmos w=5u l=0.502u ng=1
+xp dp gp 0 0 sg13_lv_pmos w=5u l=1u ng=1
+xp_long dp gp 0 0 sg13_lv_pmos w=5u l=1.002u ng=1
+xpc dp gp 0 0 sg13_lv_pmos w=5u l=0.5u ng=1
+xpc_long dp gp 0 0 sg13_lv_pmos w=5u l=0.502u ng=1
 
 vgsink gsink 0 0.5
 vdsink dsink 0 0.3
@@ -50,6 +53,12 @@ save @n.xp.nsg13_lv_pmos[ids] @n.xp.nsg13_lv_pmos[gm] @n.xp.nsg13_lv_pmos[gds]
 dc vgp -0.2 -1.0 -0.01 vdp -0.1 -1.0 -0.05
 wrdata pmos.dat @n.xp.nsg13_lv_pmos[ids] @n.xp.nsg13_lv_pmos[gm] @n.xp.nsg13_lv_pmos[gds]
 + @n.xp.nsg13_lv_pmos[vdss] @n.xp.nsg13_lv_pmos[vth] @n.xp_long.nsg13_lv_pmos[ids] v(gp) v(dp)
+
+save @n.xpc.nsg13_lv_pmos[ids] @n.xpc.nsg13_lv_pmos[gm] @n.xpc.nsg13_lv_pmos[gds]
++ @n.xpc.nsg13_lv_pmos[vdss] @n.xpc.nsg13_lv_pmos[vth] @n.xpc_long.nsg13_lv_pmos[ids] gp dp
+dc vgp -0.2 -1.0 -0.01 vdp -0.1 -1.0 -0.05
+wrdata pmos_cascode.dat @n.xpc.nsg13_lv_pmos[ids] @n.xpc.nsg13_lv_pmos[gm] @n.xpc.nsg13_lv_pmos[gds]
++ @n.xpc.nsg13_lv_pmos[vdss] @n.xpc.nsg13_lv_pmos[vth] @n.xpc_long.nsg13_lv_pmos[ids] v(gp) v(dp)
 
 save @n.xsink.nsg13_lv_nmos[ids] @n.xsink.nsg13_lv_nmos[gm] @n.xsink.nsg13_lv_nmos[gds]
 + @n.xsink.nsg13_lv_nmos[vdss] @n.xsink.nsg13_lv_nmos[vth] @n.xsink_long.nsg13_lv_nmos[ids] gsink dsink

@@ -43,10 +43,11 @@ bias = {
     # ref_top and every pmos copy's drain sit one xshift_res drop below vdd
     "pmos_vds_typical": 0.34,           # at tt, 1.2 V
     "pmos_vds_low": 0.25,               # at 1.08 V
-    "pmos_vdsat_margin": 0.05,
+    "pmos_vdsat_margin": 0.03,
     "pmos_finger_current": 10e-6,       # xp_det's 10 uA in one finger sets the row
     "pmos_finger_width": 5e-6,
-    "pmos_length": 0.5e-6,
+    "pmos_length": 1e-6,
+    "cascode_length": 0.5e-6,
     "cascode_finger_current": 20e-6,    # xloop's density
     "sink_finger_current": 20e-6,
     "sink_finger_width": 4e-6,
@@ -134,6 +135,7 @@ def size(folder):
     nmos = Table(read_table(folder / "nmos.dat", NMOS_COLUMNS), 0.13e-6,
                  read_table(folder / "nmos_long.dat", NMOS_LONG_COLUMNS))
     pmos = Table(read_table(folder / "pmos.dat", MIRROR_COLUMNS), bias["pmos_length"])
+    pmos_cascode = Table(read_table(folder / "pmos_cascode.dat", MIRROR_COLUMNS), bias["cascode_length"])
     sink = Table(read_table(folder / "sink.dat", MIRROR_COLUMNS), bias["sink_length"])
     matching = kit_matching()
     rppd = kit_rppd()
@@ -177,15 +179,18 @@ def size(folder):
         finger_current = copied if name == "xp_ref" else bias["pmos_finger_current"]
         fingers = fingers_for(current, finger_current)
         pmos_devices[name] = {"width": fingers * bias["pmos_finger_width"], "fingers": fingers,
+                              "length": bias["pmos_length"],
                               "current": fingers * bias["pmos_finger_current"], "point": pmos_finger}
     # the cascodes run at xloop's density, so each drain sits at ref_top's level
-    cascode_finger = pmos.point(bias["pmos_vds_typical"], bias["cascode_finger_current"])
+    cascode_finger = pmos_cascode.point(bias["pmos_vds_typical"], bias["cascode_finger_current"])
     for name, current in (("xp_cascode", diode_current), ("xp_stack_cascode", bias["iref"]), ("xloop", bias["loop_current"])):
         fingers = fingers_for(current, bias["cascode_finger_current"])
         pmos_devices[name] = {"width": fingers * bias["pmos_finger_width"], "fingers": fingers,
+                              "length": bias["cascode_length"],
                               "current": fingers * bias["cascode_finger_current"], "point": cascode_finger}
     # xp_det's cascode is half a finger wide
     pmos_devices["xp_det_cascode"] = {"width": bias["pmos_finger_width"] / 2, "fingers": 1,
+                                      "length": bias["cascode_length"],
                                       "current": 10e-6, "point": cascode_finger}
 
     # sinks, each lower device under an upper device of its size; the self-biased cascode
@@ -252,7 +257,7 @@ def expected_lines(result):
     """Device sizes that the netlist must carry, as name: (w, l, ng)."""
     lines = {}
     for name, device in result["pmos"].items():
-        lines[name] = (device["width"], bias["pmos_length"], device["fingers"])
+        lines[name] = (device["width"], device["length"], device["fingers"])
     for name, fingers in result["sinks"].items():
         sizes = (fingers * bias["sink_finger_width"], bias["sink_length"], fingers)
         lines[name] = sizes
@@ -304,7 +309,7 @@ def main(arguments):
     print(f"{'pmos':20s}{'w um':>8s}{'l um':>6s}{'ng':>5s}{'ua':>8s}{'gm/id':>7s}{'vov mv':>8s}{'vdsat mv':>9s}")
     for name, device in result["pmos"].items():
         point = device["point"]
-        print(f"{name:20s}{device['width'] * 1e6:8.1f}{bias['pmos_length'] * 1e6:6.2f}{device['fingers']:5d}"
+        print(f"{name:20s}{device['width'] * 1e6:8.1f}{device['length'] * 1e6:6.2f}{device['fingers']:5d}"
               f"{device['current'] * 1e6:8.0f}{point['gm_id']:7.1f}{point['overdrive'] * 1e3:8.0f}{point['vdss'] * 1e3:9.0f}")
     print(f"{'':20s}mirror vdsat at 1.08 V: {result['pmos_low']['vdss'] * 1e3:.0f} mV against "
           f"{bias['pmos_vds_low'] * 1e3:.0f} mV of vds")
@@ -329,7 +334,7 @@ def main(arguments):
         Path(arguments[2]).write_text(json.dumps({
             "generator": "sizing/size_bias.py", "corner": "tt",
             "reference_ma": result["reference_current"] * 1e3, "degen_length_um": result["degen_length"] * 1e6,
-            "pmos": {name: {"w_um": device["width"] * 1e6, "l_um": bias["pmos_length"] * 1e6, "ng": device["fingers"],
+            "pmos": {name: {"w_um": device["width"] * 1e6, "l_um": device["length"] * 1e6, "ng": device["fingers"],
                             "gm_id": device["point"]["gm_id"], "overdrive_v": device["point"]["overdrive"]}
                      for name, device in result["pmos"].items()},
             "sinks": result["sinks"],
