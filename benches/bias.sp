@@ -58,7 +58,7 @@ xin_copy p_in_drain p_iref p_in_mid 0 nprobe w=20u l=2u ng=5
 xn_mirror_copy p_mirror p_sink_gate p_mirror_mid 0 nprobe w=40u l=2u ng=10
 xn_loop_copy p_ref_gate p_sink_gate p_loop_mid 0 nprobe w=8u l=2u ng=2
 xp_diode_copy p_mirror_drain p_mirror p_vdd p_vdd pprobe w=100u l=1u ng=20
-xp_ref_copy p_ref_top p_mirror p_vdd p_vdd pprobe w=510u l=1u ng=102
+xp_ref_copy p_ref_top p_mirror p_vdd p_vdd pprobe w=515u l=1u ng=103
 xp_stack_copy p_stack_copy p_mirror p_vdd p_vdd pprobe w=50u l=1u ng=10
 xp_det_copy p_det_drain p_mirror p_vdd p_vdd pprobe w=5u l=1u ng=1
 xref_copy p_ref_drain p_ref_gate p_ref_source 0 nprobe w=100u l=0.13u ng=20

@@ -25,7 +25,7 @@ xn_loop loop_mid in_drain vss vss sg13_lv_nmos w=8u l=2u ng=2
 * so every copy runs at xp_ref's vds
 xp_diode mirror_drain mirror vdd vdd sg13_lv_pmos w=100u l=1u ng=20 ; 200 ua
 xp_cascode mirror_drain shift mirror vdd sg13_lv_pmos w=50u l=0.5u ng=10 ; 5 x xloop, same density
-xp_ref ref_top mirror vdd vdd sg13_lv_pmos w=510u l=1u ng=102     ; 1.03 ma, 0.99 ma to the reference and 40 ua to xloop
+xp_ref ref_top mirror vdd vdd sg13_lv_pmos w=515u l=1u ng=103     ; 1.03 ma, 0.99 ma to the reference and 40 ua to xloop
 xp_stack stack_copy mirror vdd vdd sg13_lv_pmos w=50u l=1u ng=10  ; 100 ua
 xp_stack_cascode stack_copy shift stack_sense vdd sg13_lv_pmos w=25u l=0.5u ng=5 ; same density as xloop
 xp_det det_drain mirror vdd vdd sg13_lv_pmos w=5u l=1u ng=1        ; 10 ua

@@ -623,7 +623,7 @@ def draw_bias(top, pcell, x, y):
         "loop": ("loop_mid", "ref_gate", "sink_gate"),
     }                                           # every lower gate is in_drain
     mirror_finger, mirror_length = 5.0, 1.0     # common pmos row, one drain net per column pair
-    mirror_groups = {"mirror_drain": 20, "ref_top": 102, "stack_copy": 10, "stack": 6, "det_drain": 1}
+    mirror_groups = {"mirror_drain": 20, "ref_top": 103, "stack_copy": 10, "stack": 6, "det_drain": 1}
     # single devices, bottom row nmos and top row pmos: name, w, l, ng, drain, gate, source
     switches_n = [
         ("gate_pass_n", 10.0, 0.13, 1, "ref_gate", "bias_en", "gate_switched"),

@@ -39,7 +39,9 @@ bias = {
     "degen_width": 20e-6,
     "loop_current": 40e-6,
     "mirror_gain": 2,                   # xn_mirror over xin
-    "mirror_leg": 201.5e-6,             # xn_mirror as the bias testbench reads it at tt, 0.75% over 2 x iref
+    # as the bias testbench reads them at tt on the extracted core
+    "mirror_leg": 201.15e-6,            # xn_mirror, 0.6% over 2 x iref
+    "m1_ratio": 5.041,                  # m1 over the reference, beside the drain-offset estimate below
     # ref_top and every pmos copy's drain sit one xshift_res drop below vdd
     "pmos_vds_typical": 0.34,           # at tt, 1.2 V
     "pmos_vds_low": 0.25,               # at 1.08 V
@@ -158,7 +160,7 @@ def size(folder):
     cascode_vgs = nmos.at(ref_top - design["m1_vds"], finger_current)["vgs"]
     drain_offset = cascode_vgs - m2_vgs
     ratio_error = m1_finger["gds"] / m1_finger["ids"] * drain_offset / degeneration
-    reference_current = m1_current / bias["reference_ratio"] / (1 + ratio_error)
+    reference_current = m1_current / bias["m1_ratio"]
 
     degen_total = bias["reference_ratio"] * m1_source - bias["route_resistance"]
     degen_length = rppd_length(rppd, bias["degen_width"], 2 * degen_total)
@@ -301,7 +303,8 @@ def main(arguments):
     print(f"{'reference':24s}{bias['reference_units']} x w=5u l=0.13u ng=1, "
           f"{result['reference_current'] * 1e3:.3f} mA, gm/id {finger['gm_id']:.1f} /V")
     print(f"{'degeneration':24s}1 + (gm + gmb) R = {result['degeneration']:.3f}")
-    print(f"{'drain offset':24s}{result['drain_offset'] * 1e3:.1f} mV, m1 {result['ratio_error'] * 100:+.2f}% over 1:5")
+    print(f"{'drain offset':24s}{result['drain_offset'] * 1e3:.1f} mV, m1 {result['ratio_error'] * 100:+.2f}% over 1:5 "
+          f"by estimate, {(bias['m1_ratio'] / bias['reference_ratio'] - 1) * 100:+.2f}% in the bias testbench")
     print(f"{'reference rppd':24s}{bias['reference_ratio']} x ({result['ls_loss']:.3f} + {bias['bus_resistance']:.2f}) "
           f"- {bias['route_resistance']:.2f} = {result['degen_total']:.2f} ohm, "
           f"2 x w=20u l={result['degen_length'] * 1e6:.3f}u, {result['degen_drawn']:.2f} ohm")

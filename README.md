@@ -30,11 +30,15 @@ The drawn core, lna_core, holds the input stage, the bias and the detector. It i
 
 | block | size (um) | contents |
 |---|---|---|
-| lna_stage | 216.2 x 85.2 | M1 in two rows of 50 fingers of 5 um and M2 in one row of 50, each row with a dummy at both ends; DC block and cascode-gate bypass, eight 41 um cap_cmim |
-| lna_bias | 151.8 x 109.7 | 1:10 reference of ten M1 fingers beside M1's rows and its cascode of M2's finger, long NMOS sinks and the PMOS mirror each in one interleaved row with dummies, loop and filter capacitors |
+| lna_stage | 232.9 x 85.2 | M1 in two rows of 50 fingers of 5 um and M2 in one row of 50, with the reference (twenty fingers in four groups) at both ends of M1's rows and its cascode (two groups of five) at both ends of M2's row, all inside one substrate ring, and the reference's two source rppd beside the groups; DC block and cascode-gate bypass, eight 41 um cap_cmim |
+| lna_bias | 237.7 x 112.0 | long NMOS sinks and the PMOS mirror each in one interleaved row with dummies, the stack replica between two dummies, the switches, loop and filter capacitors |
 | lna_detector | 16.8 x 51.6 | square-law device and replica as a common-centroid row with dummies, interleaved PMOS mirror, coupling, sense and bias capacitors |
 
-The core is 58,294 um2 and passes the kit's DRC decks and LVS in `signoff run signoff/lna_core.toml`. M1's source is taken from the middle of its rows on Metal2 to Metal5, and the layout script prints its estimate of the source-bus resistance from the drawn widths, 0.133 ohm, which is 0.67 mV at 5 mA. `layout/rules.py` measures two of the kit's rules again on the built GDS: the worst distance from N+ outside a well to a substrate tie is 14.51 um (at most 20 um), and every space beside a wide line meets its rule (least 0.250 um on Metal1 beside lines over 0.3 um, 0.300 um on Metal2 to Metal5). Both figures are from `make layout rules` on the commit that CI ran below.
+The core passes the kit's DRC decks and LVS in `signoff run signoff/lna_core.toml`. The reference is drawn inside M1's and M2's ring so that it shares M1's surroundings. Each group is a seven-finger row whose two outer fingers are dummies tied to their neighbouring column, so every live finger has diffusion on both sides, and the groups carry the same source stripes from Metal2 to TopMetal1 as M1's fingers. The groups are placed symmetrically about M1's centre, and the layout script prints the distance between the centroids of M1 and the reference, and of M2 and the reference cascode (0.000 um for both).
+
+The extraction holds capacitance only, so the layout script estimates the resistance of both source paths as resistor networks with every via cut, at the kit's high-end sheet and via values (`layout/network.py`). M1's source bus, from every finger to the core's src port with TopVia1 along the lower stripe and a 22.8 x 6 um port stack, is 0.358 ohm. The reference's path, from its fingers through the groups' stripes, the resistors' heads and their return to the core's vss port, is 1.146 ohm besides its two rppd. The rppd are sized so that the whole path is five times Ls's DC loss plus the bus (14.14 ohm), and the macro's netlist carries what the two paths do not share, the bus less a fifth of the reference's route (0.128 ohm as rsource_bus between src and Ls). The layout script stops with an error if the drawn rppd or rsource_bus differ from its estimate. Every path that carries more than 0.1 mA is drawn within half of the kit's DC current density rule for 11 years at 105 C (SG13G2 Process Specification, section 2.15: 2 mA per um of Metal2 to Metal5 and 0.4 mA per Via1 to Via4 cut). The bias's 1.39 mA supply feed enters the PMOS row through three columns of via arrays at 0.15 mA a cut, and the worst branch of either source path is at 0.16 of its limit.
+
+`layout/rules.py` measures two of the kit's rules again on the built GDS: the worst distance from N+ outside a well to a substrate tie is 15.95 um (at most 20 um), and every space beside a wide line meets its rule (least 0.250 um on Metal1 to Metal3 beside lines over 0.3 um, 0.300 um on Metal4 and Metal5). The figures of this section are from `make layout rules` on the commit that CI ran below.
 
 ## Results
 
