@@ -5,7 +5,7 @@ NGSPICE := SPICE_USERINIT_DIR=$(KIT_SPICE) PDK=ihp-sg13g2 ngspice -b
 CONFIG := signoff/rapello.toml
 TYPICAL_BENCHES := tran sp noise supply power detector bias startup enable loop model
 
-.PHONY: all venv sizing layout rules typical test check signoff supply-sweep records datasheet clean
+.PHONY: all venv sizing layout rules typical test check signoff supply-sweep bias-seeds records datasheet clean
 
 # a sweep whose log shows an error must not leave a table behind for the next make
 .DELETE_ON_ERROR:
@@ -66,8 +66,12 @@ records: sizing layout
 	-signoff sim signoff/records.toml transfer --corner tt --samples 0 -j 1 --out $(RECORDS)/transfer
 	-signoff sim signoff/records.toml settled --corner tt --samples 0 -j 1 --out $(RECORDS)/settled
 	-signoff sim $(CONFIG) sp --corner tt --samples 100 -j 1 --out $(RECORDS)/mismatch_sp
-	-signoff sim $(CONFIG) bias --corner tt --samples 100 -j 1 --out $(RECORDS)/mismatch_bias
+	-$(MAKE) bias-seeds
 	-signoff sim $(CONFIG) model --corner tt --samples 100 -j 4 --out $(RECORDS)/mismatch_model
+
+# the input stage current over 100 mismatch seeds at tt on the extracted core, a record of doc/records.rst
+bias-seeds: sizing layout
+	signoff sim $(CONFIG) bias --corner tt --samples 100 -j 4 --out $(RECORDS)/mismatch_bias
 
 # the datasheet's table and plots from the last make check; RUN names that run
 datasheet: $(VENV)/ready

@@ -8,7 +8,7 @@ Every figure on this page names its run. The table of rows and the plots are wri
 Design
 ------
 
-The input stage is a cascode common-source pair with inductive source degeneration: M1 (100 fingers of 5 um, l=0.13 um) with Ls of 0.59 nH in its source and Lg of 3.46 nH ahead of its gate, which together with M1's gate capacitance resonate at 3 GHz and give a real input part of about wT Ls plus the series loss of the spirals. M2 (50 fingers) is the cascode, with its gate bypassed by 13 pF. The drain carries a tank of 3 nH and a 220 fF tuning capacitor, and a 20 um cap_cmim taps it down to the 50 ohm load. The bias holds M1 at 5 mA from a 1:10 reference of ten M1 fingers, fed from the 100 uA iref pin through NMOS sinks and a PMOS mirror, with a loop that holds the reference's cascode drain where M2's drain sits. The test detector is a square-law device on the drain through a 180 fF capacitor, whose current a PMOS mirror turns into a voltage on det_out.
+The input stage is a cascode common-source pair with inductive source degeneration: M1 (100 fingers of 5 um, l=0.13 um) with Ls of 0.59 nH in its source and Lg of 3.46 nH ahead of its gate, which together with M1's gate capacitance resonate at 3 GHz and give a real input part of about wT Ls plus the series loss of the spirals. M2 (50 fingers) is the cascode, with its gate bypassed by 13 pF. The drain carries a tank of 3 nH and a 220 fF tuning capacitor, and a 20 um cap_cmim taps it down to the 50 ohm load. The bias holds M1 at 5 mA from a 1:5 reference of twenty M1 fingers, drawn in four groups at the ends of M1's rows inside its guard ring, fed from the 100 uA iref pin through NMOS sinks and a PMOS mirror, with a loop that holds the reference's cascode drain where M2's drain sits. The reference's source resistors copy five times the DC loss of Ls and the estimated resistance of M1's source bus. The test detector is a square-law device on the drain through a 180 fF capacitor, whose current a PMOS mirror turns into a voltage on det_out.
 
 Lg, Ls and the tank inductor are lumped models with a Q of 4.5 at 3 GHz, placed outside the drawn core. The core (input stage, bias and detector) is drawn and extracted; every transistor is sg13_lv, every resistor rppd and every capacitor cap_cmim.
 

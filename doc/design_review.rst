@@ -90,10 +90,10 @@ Findings R1 to R8 come from the design review of the plan, held before any circu
    * - R16
      - In the low-gain mode, a discharged 10 pF bypass switched onto cas_gate pulls it down by about 0.34 V, more than M1's Vds.
      - serious
-     - Not built yet. The low-gain mode is later work, and this row will name its mode-change testbench when the mode is drawn.
-     - not covered yet (listed in ``signoff/pending``)
+     - Not built yet. The fix comes with the low-gain mode, which is later work, and this row will name its mode-change testbench then.
+     - not covered yet
    * - R17
      - The plain form of sg13_lv_nmos that the schematic and the extraction use has no gate resistance, so the Rg of Re(Zin) is absent from every simulated figure.
      - minor
      - Not built yet. The estimate from the drawn gate contacts comes with the layout repairs, which carry it into the sizing script and the model.
-     - not covered yet (listed in ``signoff/pending``)
+     - not covered yet

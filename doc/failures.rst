@@ -110,4 +110,25 @@ The model's noise figure first read 3.17 dB at tt against 2.41 dB from ``.noise`
 Input stage current over 100 mismatch seeds
 -------------------------------------------
 
-The bias testbench over 100 fixed mismatch seeds at tt on the extracted core (``signoff sim signoff/rapello.toml bias --corner tt --samples 100``, the circuits of commit 36363a9) read the input stage current from 4.68 to 5.24 mA, mean 4.97 mA and sigma 0.097 mA (1.96%). Two seeds fall below the 4.75 mA bound, seed 91 (4.679 mA) and seed 81 (4.749 mA). The bound row runs 10 seeds, and those held (4.90 to 5.17 mA in the CI sign-off of 36363a9). A sigma of 1.96% leaves 3 sigma at 5.9%, wider than the 5% band, so the band holds for about 99% of parts, not for all. The design review's finding R12 sized the 1:10 reference from the kit's NMOS threshold mismatch alone; the spread of the l=1 um PMOS mirror and the l=2 um sinks adds to it. Not fixed in this change: the reference, its sinks and the PMOS mirror need larger area, which moves the layout of lna_bias. It stands in the pending list as m1_current_spread.
+The bias testbench over 100 fixed mismatch seeds at tt on the extracted core (``signoff sim signoff/rapello.toml bias --corner tt --samples 100``, the circuits of commit 36363a9) read the input stage current from 4.68 to 5.24 mA, mean 4.97 mA and sigma 0.097 mA (1.96%). Two seeds fell below the 4.75 mA bound, seed 91 (4.679 mA) and seed 81 (4.749 mA). The bound row runs 10 seeds, and those held. The 1:10 reference of ten single fingers had been sized from the kit's NMOS threshold mismatch alone, and the spread of the PMOS mirror and the l=2 um sinks added to it.
+
+Cause: the sizing script's own estimate from the kit's mismatch library (sizing/size_bias.py, which prints each contributor) puts 1.6% of the 2.0% on the reference's threshold and length against M1's, because a 1:10 reference has only ten instances of 0.65 um2, and the kit draws each instance's length error once.
+
+Fix: the reference is now 1:5, twenty single fingers drawn in four groups inside M1's ring, the sink mirror leg carries 200 uA, and the PMOS copies are sized from the PMOS tables. The script predicts 1.58% for the drawn core, of which 1.3% are the reference's and M1's own terms, the floor of a 1:5 reference at l=0.13 um. The runs below are ``make bias-seeds`` (the same command with ``-j 4``) on 2026-12-25, each in a run folder of its own.
+
+- Commit 5ea7706, the bus estimate of 0.358 ohm between src and Ls and xp_ref at 103 fingers of l=0.5 um: 4.741 to 5.192 mA, sigma 1.57%, seed 14 at 4.741 mA below the bound. The simulated reference lacked its own 1.15 ohm route, which the drawn rppd leaves out, so the copy ran 1.2% low.
+- Commit 6f9766f, the macro carrying the bus less a fifth of the reference's route (0.128 ohm), xp_ref at 102 fingers: 4.751 to 5.157 mA, mean 4.986 mA, sigma 1.49%, every seed inside.
+- Commit dfd3b1c, the PMOS copies back at l=1 um (next entry): 4.735 to 5.158 mA, mean 4.966 mA, sigma 1.58%, seed 6 at 4.735 mA below the bound, with the nominal 0.5% low.
+- Commit 8dc96d6, xp_ref at 103 fingers from the bias testbench's M1 to reference ratio: 4.829 to 5.210 mA, mean 5.019 mA, sigma 1.49%, every seed inside (Recorded runs, section Input stage current over 100 seeds at 1:5).
+
+A sigma of 1.5% leaves the 5% band at about 3.2 sigma, so a run of 100 seeds can still show one seed outside now and then. Each added finger renumbers the extracted devices and so draws a new set of seeds.
+
+Reference cascode on the filtered cascode gate
+----------------------------------------------
+
+With the reference cascode moved from the stack to cas_gate, M2's own gate, the turn-on peak read 10.18 mA at tt against its 5.5 mA bound (``signoff sim`` of enable at tt on the schematic, bias sizing worktree). The cascode stays off until cas_gate has risen through its 9 kohm filter, and meanwhile xloop drives the whole of xp_ref's current into ref_gate, so M1 turns on at twice its current when M2 does. With the gate back on the stack the peak reads 5.04 mA. The reference cascode keeps the stack: its groups take their gate above M2's row, clear of M2's cas_gate band below it, on a line along the top of the ring.
+
+Diode cascode out of saturation at 1.32 V
+-----------------------------------------
+
+With the PMOS copies at l=0.5 um, the supply row read 4.81% at ff_hot against its 5% bound, where l=1 um copies had read 3.20% (``signoff sim`` of bias at ff_hot, commit 6f9766f). The bias testbench's deck for ff_hot, run directly in ngspice with a print of each drain, showed xp_diode's drain 0.35 V below vdd at 1.32 V while xp_ref's sat 0.45 V below it. The diode's cascode on shift has only the mirror's Vsg less its own source voltage as drain voltage, and at l=0.5 um the mirror's Vsg is too small to leave it saturated once the common drain voltage passes about 0.33 V. The copies are back at l=1 um, with a gm/ID table of their own, and the cascodes stay at l=0.5 um. The same run reads 3.44% at ff_hot (commit dfd3b1c), and 4.48% once xp_ref has its 103rd finger (commit 8dc96d6).

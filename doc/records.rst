@@ -284,6 +284,42 @@ The detector rise over the seeds is the model's, read from each seed's detector 
 Every seed held S21 and the detector rise. The input stage current missed its band at two seeds, 91 (4.679 mA) and 81 (4.749 mA), which is in bold above and in Design failures, section Input stage current over 100 mismatch seeds; the bound row of every sign-off runs seeds 1 to 10, which hold.
 
 
+Input stage current over 100 seeds at 1:5
+-----------------------------------------
+
+``make bias-seeds`` runs the bias testbench over 100 fixed mismatch seeds at tt on the extracted core (``signoff sim signoff/rapello.toml bias --corner tt --samples 100 -j 4``). The run recorded here was made on 2026-12-25 on commit 8dc96d6, with the reference at 1:5 in four groups inside M1's ring, the rppd sized from the layout script's estimate and the macro carrying the bus less a fifth of the reference's route between src and Ls. It took about 6 minutes with four ngspice runs at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (limit)
+     - least
+     - greatest
+     - mean
+     - sigma
+   * - input stage current (4.75 to 5.25 mA)
+     - 4.829 mA (seed 48)
+     - 5.210 mA (seed 47)
+     - 5.019 mA
+     - 0.074 mA (1.48%)
+   * - M1's margin above Vdsat (at least 50 mV)
+     - 91.0 mV
+     - 123.9 mV
+     -
+     - 5.7 mV
+   * - reference cascode's margin above Vdsat (at least 50 mV)
+     - 393.3 mV
+     - 417.6 mV
+     -
+     - 5.4 mV
+   * - input stage current over the supply sweep, from 5 mA (at most 5%)
+     - 0.81%
+     - 4.94%
+     -
+     -
+
+Every seed holds the band. The sizing script's estimate of the spread is 1.58% for the drawn core. The testbench's probe devices, which copy the reference and the mirrors from their net voltages, carry mismatch draws of their own, so their currents over the seeds are not the macro's and are not recorded. The runs that came before this one, one of which had a seed below the band, are in Design failures, section Input stage current over 100 mismatch seeds.
+
 Detector settled at 500 ns
 --------------------------
 
