@@ -24,16 +24,8 @@ METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
 VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
 METAL_NAMES = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
-# via size, space and enclosure by the metal below and above, in um
-# via1 to via4 are kept 0.29 um apart, because arrays over 3 x 3 cuts need it (V1.b1 to V4.b1)
-VIA_RULES = [
-    (0.19, 0.29, 0.05, 0.05),
-    (0.19, 0.29, 0.05, 0.05),
-    (0.19, 0.29, 0.05, 0.05),
-    (0.19, 0.29, 0.05, 0.05),
-    (0.42, 0.42, 0.1, 0.42),
-    (0.9, 1.06, 0.5, 0.5),
-]
+# via size, space and enclosure by the metal below and above, in um, shared with the estimates
+VIA_RULES = network.VIA_RULES
 
 # the reference: xref1 to xref20 at 1:5 of m1, and its two degeneration rppd (w and l in um)
 REFERENCE_FINGERS = 20
@@ -46,8 +38,8 @@ REFERENCE_DEGEN = (20.0, 1.73)
 RPPD_SHEET = 260.0
 RPPD_HEAD = 35.0
 
-# sheet resistance of each metal in ohm a square, high end of the kit's extraction table
-SHEET_OHM = [0.135, 0.103, 0.103, 0.103, 0.103, 0.021, 0.015]
+# sheet resistance of each metal in ohm a square, high end of the kit's values
+SHEET_OHM = network.KIT["high"][0]
 
 
 class PcellMaker:

@@ -23,7 +23,8 @@ LINE_MA = [1.0, 2.0, 2.0, 2.0, 2.0, 15.0, 16.0]
 NARROW_MA = [0.36, 0.6, 0.6, 0.6, 0.6, 0.0, 0.0]
 CUT_MA = [0.3, 0.4, 0.4, 0.4, 0.4, 1.4, 10.0]
 
-# cut size, cut space and metal enclosure below and above, Via1 to TopVia2, as the layout script draws them
+# cut size, cut space and metal enclosure below and above, Via1 to TopVia2, as the layout script draws them;
+# Via1 to Via4 keep 0.29 um apart, because arrays over 3 x 3 cuts need it (V1.b1 to V4.b1)
 VIA_RULES = [
     (0.19, 0.29, 0.05, 0.05),
     (0.19, 0.29, 0.05, 0.05),

@@ -31,48 +31,50 @@ The drawn core, lna_core, holds the input stage, the bias and the detector. It i
 | block | size (um) | contents |
 |---|---|---|
 | lna_stage | 232.9 x 85.2 | M1 in two rows of 50 fingers of 5 um and M2 in one row of 50, with the reference (twenty fingers in four groups) at both ends of M1's rows and its cascode (two groups of five) at both ends of M2's row, all inside one substrate ring, and the reference's two source rppd beside the groups; DC block and cascode-gate bypass, eight 41 um cap_cmim |
-| lna_bias | 237.7 x 112.0 | long NMOS sinks and the PMOS mirror each in one interleaved row with dummies, the stack replica between two dummies, the switches, loop and filter capacitors |
+| lna_bias | 239.0 x 112.0 | long NMOS sinks and the PMOS mirror each in one interleaved row with dummies, the stack replica between two dummies, the switches, loop and filter capacitors |
 | lna_detector | 16.8 x 51.6 | square-law device and replica as a common-centroid row with dummies, interleaved PMOS mirror, coupling, sense and bias capacitors |
 
 The core passes the kit's DRC decks and LVS in `signoff run signoff/lna_core.toml`. The reference is drawn inside M1's and M2's ring so that it shares M1's surroundings. Each group is a seven-finger row whose two outer fingers are dummies tied to their neighbouring column, so every live finger has diffusion on both sides, and the groups carry the same source stripes from Metal2 to TopMetal1 as M1's fingers. The groups are placed symmetrically about M1's centre, and the layout script prints the distance between the centroids of M1 and the reference, and of M2 and the reference cascode (0.000 um for both).
 
-The extraction holds capacitance only, so the layout script estimates the resistance of both source paths as resistor networks with every via cut, at the kit's high-end sheet and via values (`layout/network.py`). M1's source bus, from every finger to the core's src port with TopVia1 along the lower stripe and a 22.8 x 6 um port stack, is 0.358 ohm. The reference's path, from its fingers through the groups' stripes, the resistors' heads and their return to the core's vss port, is 1.146 ohm besides its two rppd. The rppd are sized so that the whole path is five times Ls's DC loss plus the bus (14.14 ohm), and the macro's netlist carries what the two paths do not share, the bus less a fifth of the reference's route (0.128 ohm as rsource_bus between src and Ls). The layout script stops with an error if the drawn rppd or rsource_bus differ from its estimate. Every path that carries more than 0.1 mA is drawn within half of the kit's DC current density rule for 11 years at 105 C (SG13G2 Process Specification, section 2.15: 2 mA per um of Metal2 to Metal5 and 0.4 mA per Via1 to Via4 cut). The bias's 1.39 mA supply feed enters the PMOS row through three columns of via arrays at 0.15 mA a cut, and the worst branch of either source path is at 0.16 of its limit.
+The extraction holds capacitance only, so the layout script estimates the resistance of both source paths as resistor networks with every via cut, at the kit's high-end sheet and via values (`layout/network.py`). M1's source bus, from every finger to the core's src port with TopVia1 along the lower stripe and a 22.8 x 6 um port stack, is 0.358 ohm. The reference's path, from its fingers through the groups' stripes, the resistors' heads and their return to the core's vss port, is 1.146 ohm besides its two rppd. The rppd are sized so that the whole path is five times Ls's DC loss plus the bus (14.14 ohm), and the macro's netlist carries what the two paths do not share, the bus less a fifth of the reference's route (0.128 ohm as rsource_bus between src and Ls). The layout script stops with an error if the drawn rppd or rsource_bus differ from its estimate. Every path that carries more than 0.1 mA is drawn within half of the kit's DC current density rule for 11 years at 105 C (SG13G2 Process Specification, section 2.15: 2 mA per um of Metal2 to Metal5 and 0.4 mA per Via1 to Via4 cut). The bias's 1.40 mA supply feed enters the PMOS row through three columns of via arrays at 0.16 mA a cut, and the worst branch of either source path is at 0.16 of its limit.
 
 `layout/rules.py` measures two of the kit's rules again on the built GDS: the worst distance from N+ outside a well to a substrate tie is 15.95 um (at most 20 um), and every space beside a wide line meets its rule (least 0.250 um on Metal1 to Metal3 beside lines over 0.3 um, 0.300 um on Metal4 and Metal5). The figures of this section are from `make layout rules` on the commit that CI ran below.
 
 ## Results
 
-The extracted columns come from the sign-off run of `make check` in CI (named under Use), in which every row is judged with lna_core extracted (capacitance only) and the spirals, tank and decoupling bank as schematics, at the corners tt, ss_hot, ss_cold, ff_cold and ff_hot. The schematic column comes from `signoff sim signoff/rapello.toml ... --corner tt --schematic` of every testbench at tt on the commit that mended the bias, on 2026-12-24, with the first cut's Lg of 4.0 nH and 12.6 um tuning capacitor; it was not run again after the sizing for the drawn core.
+The extracted columns come from the sign-off run of `make check` in CI (named under Use), in which every row is judged with lna_core extracted (capacitance only) and the spirals, tank and decoupling bank as schematics, at the corners tt, ss_hot, ss_cold, ff_cold and ff_hot. The schematic column comes from `signoff sim signoff/rapello.toml ... --corner tt --schematic` of every testbench at tt on the commit that mended the bias, on 2026-12-24, with the first cut's Lg of 4.0 nH, 12.6 um tuning capacitor and 1:10 reference; it was not run again after the sizing for the drawn core.
 
 | figure | limit | schematic, tt, Lg 4.0 nH | extracted, tt | extracted, worst | testbench |
 |---|---|---|---|---|---|
-| S21 at 3 GHz | at least 9 dB | 11.56 dB | 10.53 dB | 10.03 dB (ff_hot) | sp |
-| gain in transient, -30 dBm tone | at least 9 dB | 11.55 dB | 10.52 dB | 10.01 dB (ff_hot) | tran |
-| noise figure at 3 GHz | at most 5 dB | 2.27 dB | 2.41 dB | 2.81 dB (ff_hot) | noise |
-| worst S11, 2.9 to 3.1 GHz | at most -8 dB | -22.9 dB | -16.4 dB | -15.8 dB (ff_cold) | sp |
-| least Rollett K, 0.1 to 12 GHz | above 1 | 2.45 | 2.04 | 1.91 (ff_cold) | sp |
-| supply to output transfer, 10 MHz to 3 GHz | at most -20 dB | -31.4 dB | -31.4 dB (at 266 MHz) | -30.4 dB (ff_cold) | supply |
-| total power, test mode off | at most 12 mW | 7.12 mW | 7.10 mW | typical only | power |
-| detector rise, -30 to -20 dBm, read at 50 ns | at least 30 mV | 256 mV | 195 mV | 128 mV (ss_hot) | detector |
+| S21 at 3 GHz | at least 9 dB | 11.56 dB | 10.49 dB | 9.99 dB (ff_hot) | sp |
+| gain in transient, -30 dBm tone | at least 9 dB | 11.55 dB | 10.48 dB | 9.97 dB (ff_hot) | tran |
+| noise figure at 3 GHz | at most 5 dB | 2.27 dB | 2.42 dB | 2.82 dB (ff_hot) | noise |
+| worst S11, 2.9 to 3.1 GHz | at most -8 dB | -22.9 dB | -16.1 dB | -15.4 dB (ff_cold) | sp |
+| least Rollett K, 0.1 to 12 GHz | above 1 | 2.45 | 2.07 | 1.91 (ff_cold) | sp |
+| supply to output transfer, 10 MHz to 3 GHz | at most -20 dB | -31.4 dB | -31.4 dB | -30.4 dB (ff_cold) | supply |
+| total power, test mode off | at most 12 mW | 7.12 mW | 7.89 mW | typical only | power |
+| detector rise, -30 to -20 dBm, read at 50 ns | at least 30 mV | 256 mV | 193 mV | 127 mV (ss_hot) | detector |
 | S21 change with test mode on | at most 0.5 dB | 0.008 dB | 0.006 dB | 0.017 dB (ff_cold) | sp |
-| S21 over 10 mismatch samples at tt | at least 9 dB | | | 10.48 dB | sp |
-| model S21 against the transistors at 3 GHz | at most 0.7 dB | | 0.17 dB | 0.20 dB (ff_cold) | model |
-| input stage current | 5 mA within 5% | 4.98 mA | 4.97 mA | 4.93 to 5.08 mA over the corners, 4.90 to 5.17 mA over 10 mismatch samples | bias |
-| input stage current over the supply sweep | at most 5% from 5 mA | 2.33% | 1.49% | 3.20% (ff_hot) | bias |
+| S21 over 10 mismatch samples at tt | at least 9 dB | | | 10.35 dB | sp |
+| model S21 against the transistors at 3 GHz | at most 0.7 dB | | 0.19 dB | 0.22 dB (ff_cold) | model |
+| input stage current | 5 mA within 5% | 4.98 mA | 5.02 mA | 4.99 to 5.13 mA over the corners, 4.85 to 5.16 mA over 10 mismatch samples | bias |
+| input stage current over the supply sweep | at most 5% from 5 mA | 2.33% | 1.18% | 4.48% (ff_hot) | bias |
 
-In the same run the detector rise read at least 190 mV over the 10 mismatch samples at tt, the input IP3 1.87 dBm at tt, and the sizing script's S21 agreed with the bench within 0.23 dB at tt. The model bench put the model's S21 within 0.13 to 0.20 dB of the transistors at the five corners, where the matched-stage shortcut of the design review's finding R5 read 0.94 to 1.07 dB below them; the datasheet sets the model's S21, S11, noise figure and detector rise beside the transistors' at every corner.
+In the same run the detector rise read at least 184.5 mV over the 10 mismatch samples at tt, the input IP3 2.02 dBm at tt from one tone pair at -30 dBm, and the sizing script's S21 agreed with the bench within 0.27 dB at tt. The model bench put the model's S21 within 0.15 to 0.22 dB of the transistors at the five corners, where the matched-stage shortcut of the design review's finding R5 read 0.95 to 1.08 dB below them; the datasheet sets the model's S21, S11, noise figure and detector rise beside the transistors' at every corner. Over 100 mismatch seeds at tt the input stage current read 4.83 to 5.21 mA (Recorded runs, section Input stage current over 100 seeds at 1:5).
+
+The 1:5 reference and its bias cost 0.8 mW against the 1:10 reference of the first drawing (7.10 mW in the CI sign-off of commit ad9701d). The supply row is closest to its bound at ff_hot, at 1.08 V and res_wcs, where the reference's rppd runs about 11% above its typical value while the spiral model's loss stays fixed, so M1's current sits 2.7% above 5 mA at 1.08 V before it rises with the supply. The extraction holds no resistance, so the source paths' resistance is the layout script's estimate (section Layout): the reference's route of 1.15 ohm is drawn into its rppd and is absent from the simulated netlist, and the macro carries the unshared remainder of M1's bus, 0.128 ohm.
 
 Extraction moved the figures mostly through the input and the cascode. The DC-block bottom plates and the gate wiring add about 140 fF to M1's gate, so Lg went from 4.0 to 3.46 nH to bring the S11 minimum back near 3 GHz, and S21 at tt fell by about 1 dB. The sizing script follows the drawn core: its wiring capacitance is the extraction's, summed by net pair, its NMOS table is one finger as the extraction writes it, and the cascode gate has its drawn bypass bank, on which the drain swing leaves about 80 mV through M2's gate-drain capacitance. The first drawing left 44 fF between M2's drain and the cascode node, which took the least Rollett K to 0.64; the redrawn cascode row has 14.8 fF and K stays above 1.9 at every corner (Design failures, section Extracted core unstable near 12 GHz).
 
 With test mode on and no tone, det_out idles at 77 mV at tt on the schematic, because the detector idles at its bias current. It reads 110 mV at -30 dBm and 366 mV at -20 dBm, 50 ns after each tone starts (the same detector run, whose output file holds det_out before the tone). A tester therefore reads the rise between the two tone levels rather than an absolute voltage. The report of every row, with the project's own rows from the design review, is `build/signoff/rapello/spec/table.md` after `make check`.
 
-Each testbench was also run once at the six crossings of the ranges on the extracted core (Recorded runs, section Crossings of the ranges), and every figure held there. The input stage current read 4.82 to 5.18 mA over the crossings and moved at most 3.68% over the supply sweep, after the iref sinks became self-biased cascodes (Design failures, section Input stage current at the slow and cold crossings).
+Each testbench was also run once at the six crossings of the ranges on the extracted core of an earlier drawing, with the 1:10 reference (Recorded runs, section Crossings of the ranges), and every figure held there. That table was not run again for the 1:5 reference.
 
 ## Model
 
 `rapello/model.py` is the macro's small-signal model written as its equations: the input impedance Zin = R_Lg + R_Ls + jw(Lg + Ls) + 1/(jw Cgs) + wT Ls with the pad, DC block and gate-node shunts folded in one node at a time, Gm from the corner's Zin and not the matched-stage shortcut, the cascode node and the drain solved together with M1's and M2's gds and the cascode-node capacitance, the tank as its two-port into 50 ohm and the mixer capacitance, the noise figure from the spirals' loss, the gate feed and M1's channel and gate noise, and the detector's transfer. Its parameters come from block simulations at the same corner, never from the transistor figures that it is compared with: the bench `model` (`rapello/model_bench.py`) runs the macro's operating point and reads the op values of every finger of M1, M2 and the detector on the extracted core, the admittance of the core's capacitors and resistors, the tank's two-port and the detector's output against drain amplitude, writes them to `model_parameters.json`, reads that file into the model, simulates the whole macro on transistors and prints `model.s21_error_db` for the row model_s21 (at most 0.7 dB at every corner), with the model's S21, S11, noise figure and detector rise, and the matched-stage shortcut's error beside its own (design review, finding R5).
 
-`make records` runs the longer records of `doc/records.rst`: compression and intercept on the schematic, the detector transfer and input stage current against input level on the extracted core, and S21, the input stage current and the model's detector rise over 100 mismatch seeds. `make datasheet RUN="commit, date"` writes the datasheet's table and plots from the files of the last `make check`.
+`make records` runs the longer records of `doc/records.rst`: compression and intercept on the schematic, the detector transfer and input stage current against input level and the detector's settled reading on the extracted core, and S21, the input stage current and the model's detector rise over 100 mismatch seeds. `make bias-seeds` runs the input stage current over 100 seeds alone, in about 6 minutes with four ngspice runs at once. `make datasheet RUN="commit, date"` writes the datasheet's table and plots from the files of the last `make check`.
 
 ## Use
 
@@ -83,7 +85,9 @@ make typical
 make check
 ```
 
-`make check` runs the tests of the Python reductions and the rule checks, `make layout rules`, then `signoff run signoff/lna_core.toml` (the drawn core alone: DRC, LVS, extraction, its S21 row and the planted layout fault) and `signoff run signoff/rapello.toml` (the macro with the core extracted). `.ci/run` installs the system packages it needs and then calls `make check`. On a fresh clone of commit ad9701d with an empty HOME, started at 20:56 on 2026-12-24 on 8 cores, `.ci/run` took 7434 s (124 minutes) and passed (exit status 0); four or more of the cores were running the recorded mismatch runs of the model bench beside it for the whole time. The tests (90 passed), the rule script and the drawn core's sign-off (SIGNOFF PASS) passed, and the macro's sign-off ended SIGNOFF PASS: its spec check met 33 of 33 items at the five corners and over the mismatch samples, model_s21 among them, and its four planted faults were caught, the tank's tuning capacitor entered as 21 um among them. The pending list still holds two of the project's own items, pmos_sizing and m1_current_spread, which are not sign-off rows. Every transient of the extracted core takes 15 to 35 minutes of one core, which sets the CI time, against the 30 minutes that the specification aims at. The extracted figures above come from that run.
+`make check` runs the tests of the Python reductions and the rule checks, `make layout rules`, then `signoff run signoff/lna_core.toml` (the drawn core alone: DRC, LVS, extraction, its S21 row and the planted layout fault) and `signoff run signoff/rapello.toml` (the macro with the core extracted). `.ci/run` installs the system packages it needs and then calls `make check`. On a fresh clone of commit cfb7af1 with an empty HOME, started at 05:25 on 2026-12-25 on 8 cores with no other simulation running, `.ci/run` took 1070 s (17.8 minutes) and passed (exit status 0). The tests (121 passed), the rule script and the drawn core's sign-off (SIGNOFF PASS) passed, and the macro's sign-off ended SIGNOFF PASS: its spec check met 33 of 33 items at the five corners and over the mismatch samples in 964 s, and its four planted faults were caught. The longest single run was the model bench at ss_cold, about 476 s, nearly all of it its detector block (469 s of one ngspice run), and the longest testbench deck was the detector testbench at ff_hot, 402 s, both read from the file times of the run folders. The pending list holds one of the project's own items, pmos_sizing, which is not a sign-off row. The extracted figures above come from that run.
+
+The transients of the extracted core are kept short (design review, finding R15): the gain transient runs 15.4 ns from the operating point and reads 20 carrier periods after 20 of settling, the detector testbench reads det_out at 50 ns in runs of 54 ns, the intercept comes from one tone pair over 50 ns, and the model's detector block runs five transients of 50.5 ns. Each short form was checked once against its long form at tt (Recorded runs, section Short testbenches against their long forms), and the detector's settled reading at 500 ns is the recorded run of finding R1 (Recorded runs, section Detector settled at 500 ns).
 
 ## Tools
 
@@ -119,10 +123,10 @@ Items that are not met or not built yet are listed in `signoff/pending`, which C
 | `circuits/` | one hand-written ngspice subcircuit for each block: lna_stage, lna_bias, lna_detector, lna_tank, lna_decap, spiral, lna_core and the macro, rapello |
 | `benches/` | the shared harness and one plain ngspice deck for each testbench; `benches/records/` holds the decks of the recorded runs |
 | `rapello/` | Python reductions of S-parameters, noise, Fourier amplitude and detector readings, and the figures that each testbench prints; the model of the macro (`model.py`), its block simulations (`blocks.py`) and command bench (`model_bench.py`), the figures of the recorded runs (`records.py`) and the datasheet's table and plots (`datasheet.py`) |
-| `sizing/` | the gm/ID sweep of sg13_lv_nmos and sg13_lv_pmos and the sizing script of the input stage and tank |
+| `sizing/` | the gm/ID sweep of sg13_lv_nmos, sg13_lv_pmos and the bias sinks, the sizing script of the input stage and tank, and the bias sizing script |
 | `signoff/` | the sign-off configurations of the macro and of the drawn core, the specification's limits, the hand-run configurations of the crossings and of the recorded runs, and the open items |
 | `tests/` | tests of the reductions and of the rule script, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `layout/` | the layout script of lna_core and the project's rule script |
+| `layout/` | the layout script of lna_core, its resistance estimates (`network.py`) and the project's rule script |
 | `doc/` | the datasheet with its generated table and plots, the design review table, the record of design failures, the recorded runs and the layout picture |
 
-`make sizing` runs the gm/ID sweep and prints the sizes of M1, M2, Lg, Ls and the tuning capacitor with the script's own estimate of S21, noise figure and input impedance at 3 GHz. The netlists are not generated; they carry those sizes as written (Lg 3.46 nH, Ls 0.59 nH, a 12.0 um tuning capacitor). The script's S21 agrees with the extracted macro within 0.23 dB at tt in the CI run named under Use, after four attempts (Design failures, section Sizing script against the extracted core).
+`make sizing` runs the gm/ID sweep and prints the sizes of M1, M2, Lg, Ls and the tuning capacitor with the script's own estimate of S21, noise figure and input impedance at 3 GHz. The netlists are not generated; they carry those sizes as written (Lg 3.46 nH, Ls 0.59 nH, a 12.0 um tuning capacitor). The script's S21 agrees with the extracted macro within 0.23 dB at tt in the CI run named under Use, after four attempts (Design failures, section Sizing script against the extracted core). It then runs `sizing/size_bias.py`, which sizes every PMOS copy and cascode of lna_bias from the PMOS tables (5 um fingers at 10 uA, l=1 um for the copies and 0.5 um for the cascodes), the sinks from the sink table, and the reference's rppd from the layout script's estimates, prints the gm/ID, overdrive and Vdsat of each and the spread of M1's current over mismatch by contributor (1.58% for the drawn core), and stops if the netlist differs from its sizes. Two of its inputs come from the bias testbench at tt, the mirror leg's current and M1's ratio to the reference, and it prints its own estimate of that ratio beside them.
