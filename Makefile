@@ -28,7 +28,7 @@ build/sizing/nmos.dat build/sizing/nmos_long.dat build/sizing/pmos.dat build/siz
 build/sizing/estimate.json: sizing/size_lna.py build/sizing/nmos.dat $(VENV)/ready
 	$(PYTHON) sizing/size_lna.py build/sizing build/sizing/estimate.json
 
-build/sizing/bias.json: sizing/size_bias.py sizing/size_lna.py circuits/lna_bias.sp build/sizing/nmos.dat $(VENV)/ready
+build/sizing/bias.json: sizing/size_bias.py sizing/size_lna.py circuits/lna_bias.sp circuits/rapello.sp build/sizing/nmos.dat build/sizing/pmos.dat build/sizing/pmos_cascode.dat build/sizing/sink.dat $(VENV)/ready
 	$(PYTHON) sizing/size_bias.py build/sizing circuits/lna_bias.sp build/sizing/bias.json
 
 sizing: build/sizing/estimate.json build/sizing/bias.json

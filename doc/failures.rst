@@ -114,7 +114,7 @@ The bias testbench over 100 fixed mismatch seeds at tt on the extracted core (``
 
 Cause: the sizing script's own estimate from the kit's mismatch library (sizing/size_bias.py, which prints each contributor) puts 1.6% of the 2.0% on the reference's threshold and length against M1's, because a 1:10 reference has only ten instances of 0.65 um2, and the kit draws each instance's length error once.
 
-Fix: the reference is now 1:5, twenty single fingers drawn in four groups inside M1's ring, the sink mirror leg carries 200 uA, and the PMOS copies are sized from the PMOS tables. The script predicts 1.58% for the drawn core, of which 1.3% are the reference's and M1's own terms, the floor of a 1:5 reference at l=0.13 um. The runs below are ``make bias-seeds`` (the same command with ``-j 4``) on 2026-12-25, each in a run folder of its own.
+Fix: the reference is now 1:5, twenty single fingers drawn in four groups inside M1's ring, the sink mirror leg carries 200 uA, and the PMOS copies are sized from the PMOS tables. The script predicts 1.60% for the drawn core, of which 1.3% are the reference's and M1's own terms, the floor of a 1:5 reference at l=0.13 um. The runs below are ``make bias-seeds`` (the same command with ``-j 4``) on 2026-12-25, each in a run folder of its own.
 
 - Commit 5ea7706, the bus estimate of 0.358 ohm between src and Ls and xp_ref at 103 fingers of l=0.5 um: 4.741 to 5.192 mA, sigma 1.57%, seed 14 at 4.741 mA below the bound. The simulated reference lacked its own 1.15 ohm route, which the drawn rppd leaves out, so the copy ran 1.2% low.
 - Commit 6f9766f, the macro carrying the bus less a fifth of the reference's route (0.128 ohm), xp_ref at 102 fingers: 4.751 to 5.157 mA, mean 4.986 mA, sigma 1.49%, every seed inside.

@@ -318,7 +318,7 @@ Input stage current over 100 seeds at 1:5
      -
      -
 
-Every seed holds the band. The sizing script's estimate of the spread is 1.58% for the drawn core. The testbench's probe devices, which copy the reference and the mirrors from their net voltages, carry mismatch draws of their own, so their currents over the seeds are not the macro's and are not recorded. The runs that came before this one, one of which had a seed below the band, are in Design failures, section Input stage current over 100 mismatch seeds.
+Every seed holds the band. The sizing script's estimate of the spread is 1.60% for the drawn core. The testbench's probe devices, which copy the reference and the mirrors from their net voltages, carry mismatch draws of their own, so their currents over the seeds are not the macro's and are not recorded. The runs that came before this one, one of which had a seed below the band, are in Design failures, section Input stage current over 100 mismatch seeds.
 
 Detector settled at 500 ns
 --------------------------

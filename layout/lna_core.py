@@ -30,7 +30,9 @@ VIA_RULES = network.VIA_RULES
 # the reference: xref1 to xref20 at 1:5 of m1, and its two degeneration rppd (w and l in um)
 REFERENCE_FINGERS = 20
 REFERENCE_RATIO = 5
-LS_LOSS_OHM = 2 * math.pi * 3e9 * 0.59e-9 / 4.5
+
+# the spiral model's series loss, set at 3 GHz from its q
+SPIRAL_Q = 4.5
 REFERENCE_CURRENT = 1e-3
 REFERENCE_DEGEN = (20.0, 1.73)
 
@@ -495,10 +497,6 @@ def draw_stage(top, pcell, x, y):
     geometry = {
         "centroid_m1_reference_um": math.dist(m1, reference),
         "centroid_m2_cascode_um": math.dist(m2, cascode),
-        "rows": (rx, rx + row_length),
-        "stripes": source_stripes,
-        "middle": middle,
-        "origin_y": y,
     }
 
     # source bus of m1 and source route of the reference, as resistor networks at the kit's
@@ -524,15 +522,19 @@ def draw_stage(top, pcell, x, y):
     return {net: (level, tuple(round(v, 3) for v in box)) for net, (level, box) in landings.items()}, geometry
 
 
-
-def macro_source_bus(path=os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits", "rapello.sp")):
-    """the value of rsource_bus in the macro's netlist"""
+def macro_netlist(path=os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits", "rapello.sp")):
+    """rsource_bus in ohm and Ls in henry, as the macro's netlist places them"""
+    found = {}
     with open(path) as netlist:
         for line in netlist:
             fields = line.split()
-            if fields and fields[0] == "rsource_bus":
-                return float(fields[3])
-    raise SystemExit(f"lna_core: no rsource_bus in {path}")
+            if fields[:1] == ["rsource_bus"]:
+                found["rsource_bus"] = float(fields[3])
+            elif fields[:1] == ["xls"]:
+                found["ls"] = float(next(f for f in fields if f.startswith("l=")).rstrip("n")[2:]) * 1e-9
+    if set(found) != {"rsource_bus", "ls"}:
+        raise SystemExit(f"lna_core: {path} must place rsource_bus and xls (l in nH)")
+    return found
 
 
 def reference_degen_ohm(width, length):
@@ -1004,9 +1006,12 @@ def draw_bias(top, pcell, x, y):
         while not free(px, bus_y["vdd"][0], rail + 0.7, 0.625):
             px += 0.05
         tap("vdd", px, rail + 0.4, count=3)
-    feed = 10e-3 * sum(mirror_groups.values())
-    print("lna_bias: supply feed %.2f mA in three columns of three cuts a row, %.2f mA a cut"
-          % (feed, feed / 9))
+    feed = 10e-6 * sum(mirror_groups.values())
+    rows = len(network.cut_centres(bus_y["vdd"][0] + 0.05, bus_y["vdd"][1] - 0.05, 0.19, 0.29))
+    column = network.route([network.Vias(2, 3), network.Strip(3, rail + 0.4 - sum(bus_y["vdd"]) / 2, 1.25),
+                            network.Vias(3, 3 * rows)], feed / 3)
+    print("lna_bias: supply feed %.2f mA in three columns, %.2f ohm a column, worst branch at %.2f of its limit (%s)"
+          % (feed * 1e3, column.ohm, column.load, column.branch))
 
     # gate feed pmos in its own well on ref_gate
     name, w, l, ng, drain, gate, source = gate_pass_p
@@ -1102,7 +1107,7 @@ def draw_bias(top, pcell, x, y):
         for net_b, xb, b0, b1, hb in verticals[i + 1:]:
             space = 0.25 if max(ha, hb) > 0.15 else 0.209
             if net_a != net_b and abs(xa - xb) < ha + hb + space and a0 < b1 + 0.21 and b0 < a1 + 0.21:
-                print(f"lna_bias: metal3 clash {net_a} at {xa:.2f} and {net_b} at {xb:.2f}")
+                sys.exit(f"lna_bias: metal3 clash {net_a} at {xa:.2f} and {net_b} at {xb:.2f}")
 
     print("lna_bias: %.1f x %.1f um" % (block_width, block_height))
     return {net: (level, (round(x + b[0], 3), round(y + b[1], 3), round(x + b[2], 3), round(y + b[3], 3)))
@@ -1376,19 +1381,21 @@ def main(gds_path, png_path):
                                                       *route["load"]))
 
     # the reference's source must copy 5 x (ls loss + bus), so the drawn resistor follows the estimate
-    target = REFERENCE_RATIO * (LS_LOSS_OHM + bus.ohm)
+    macro = macro_netlist()
+    ls_loss = 2 * math.pi * 3e9 * macro["ls"] / SPIRAL_Q
+    target = REFERENCE_RATIO * (ls_loss + bus.ohm)
     body = 2 * (target - route["route_ohm"])
     width = REFERENCE_DEGEN[0]
     length = (body - 2 * RPPD_HEAD / width) * (width + 0.006) / RPPD_SHEET
     print("reference source wanted %.3f ohm, %d x (ls loss %.3f + bus %.3f): xref_degen l = %.3f um, drawn %.3f um"
-          % (target, REFERENCE_RATIO, LS_LOSS_OHM, bus.ohm, length, REFERENCE_DEGEN[1]))
+          % (target, REFERENCE_RATIO, ls_loss, bus.ohm, length, REFERENCE_DEGEN[1]))
     if abs(length - REFERENCE_DEGEN[1]) > 0.02 * length:
         sys.exit("lna_core: xref_degen l must be %.2f um to copy the source bus" % length)
 
     # the extraction holds no resistance, so the macro's netlist carries what the two source
     # paths do not share: the bus less a fifth of the reference's route
     residual = bus.ohm - route["route_ohm"] / REFERENCE_RATIO
-    drawn = macro_source_bus()
+    drawn = macro["rsource_bus"]
     print("source bus residual %.3f ohm, bus less a fifth of the reference route; rsource_bus in the macro %.3f ohm"
           % (residual, drawn))
     if abs(residual - drawn) > 0.005:
@@ -1401,7 +1408,7 @@ def main(gds_path, png_path):
     detector = draw_detector(top, pcell, detector_x, detector_y)
 
     # stage to bias across the gap: out on the landing's level, a metal3 column, metal4 to the bias
-    for net in ("ref_top", "ref_gate", "cas_gate", "stack"):
+    for net in ("gate", "ref_top", "ref_gate", "cas_gate", "stack"):
         level, (x0, y0, x1, y1) = stage[net]
         _, (bx0, by0, bx1, by1) = bias[net]
         c0 = stage_right + columns[net]
@@ -1411,15 +1418,6 @@ def main(gds_path, png_path):
         wire(top, 3, c0, min(y0, by0), c1, max(y1, by1))
         via_stack(top, c0, by0, c1, by1, 3, 4)
         wire(top, 4, c0, by0, bx1, by1)
-    level, (x0, y0, x1, y1) = stage["gate"]
-    _, (bx0, by0, bx1, by1) = bias["gate"]
-    c0 = stage_right + columns["gate"]
-    c1 = c0 + widths["gate"]
-    wire(top, 4, x1, y0, c1, y1)
-    via_stack(top, c0, y0, c1, y1, 3, 4)
-    wire(top, 3, c0, y0, c1, by1)
-    via_stack(top, c0, by0, c1, by1, 3, 4)
-    wire(top, 4, c0, by0, bx1, by1)
 
     # drain: stage to detector, and a strap out to the left for the tank
     sx0, sy0, sx1, sy1 = stage["drain"][1]
@@ -1468,7 +1466,9 @@ def main(gds_path, png_path):
     via_stack(top, dx1 + 0.5, dy0, dx1 + 2.5, dy1, 4, 5)
     wire(top, 5, dx1 + 0.5, dy0, v1, dy1)
     wire(top, 4, dx0, dy0, dx1 + 2.5, dy1)
-    label(top, 4, trunk_x - 3.5, bottom_y + 1.5, "vss")
+    # the core's vss port sits where the reference's return meets the rest, so the layout's
+    # estimate of that return ends at the port
+    label(top, 4, (sx0 + sx1) / 2, (sy0 + sy1) / 2, "vss")
 
     # ports of the core on the blocks' own landings
     for block, nets in ((stage, ("in", "src")), (bias, ("iref", "bias_en")), (detector, ("test_en", "det_out"))):

@@ -174,6 +174,11 @@ def spiral(name):
     return instance_value(ROOT / "circuits" / "rapello.sp", f"x{name}", "l")
 
 
+def source_bus():
+    """rsource_bus, which the macro places between the core's src and Ls."""
+    return instance_value(ROOT / "circuits" / "rapello.sp", "rsource_bus", "value")
+
+
 def _head(title):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -328,7 +333,8 @@ def detector_transfer(folder, drain_v, core_vdd):
             + f".param amplitude=0\nvsupply vdd 0 {core_vdd}\n"
             + f"vdrain drain 0 dc {drain_v} sin({drain_v} {{amplitude}} {CARRIER:g} {TONE_START:g})\n"
             + f"iiref vdd iref dc 100u\nrsource in_pad 0 50\nxlg in_pad in spiral l={spiral('lg'):g}\n"
-            + f"xls src 0 spiral l={spiral('ls'):g}\nrtester det_out 0 10meg\nctester det_out 0 2p\n"
+            + f"rsource_bus src src_bus {source_bus():g}\nxls src_bus 0 spiral l={spiral('ls'):g}\n"
+            + "rtester det_out 0 10meg\nctester det_out 0 2p\n"
             + "xcore in src drain vdd 0 iref vdd vdd det_out lna_core\n"
             + ".control\n" + "\n".join(runs) + "\n.endc\n.end\n")
     path = Path(folder) / "detector.sp"

@@ -33,11 +33,15 @@ DETECTOR_LEVELS_DBM = (-40, -35, -30, -25, -20, -15)
 
 
 def spirals(folder):
-    """Lg and Ls as the macro places them, each simulated as a block: series R and L at 3 GHz."""
+    """Lg and Ls as the macro places them, each simulated as a block: series R and L at 3 GHz.
+
+    Ls is taken with rsource_bus in series, as it sits in M1's source.
+    """
     values = {name: blocks.spiral(name) for name in ("lg", "ls")}
-    lines = [blocks._head("model block: spirals")]
-    for name, inductance in values.items():
-        lines += [f"v_{name} p_{name} 0 dc 0 ac 1", f"x_{name} p_{name} 0 spiral l={inductance:g}"]
+    lines = [blocks._head("model block: spirals"),
+             "v_lg p_lg 0 dc 0 ac 1", f"x_lg p_lg 0 spiral l={values['lg']:g}",
+             "v_ls p_ls 0 dc 0 ac 1", f"r_bus p_ls m_ls {blocks.source_bus():g}",
+             f"x_ls m_ls 0 spiral l={values['ls']:g}"]
     lines += [".control", f"ac lin 1 {CARRIER:g} {CARRIER:g}",
               "print " + " ".join(f"real(i(v_{n})) imag(i(v_{n}))" for n in values), ".endc", ".end", ""]
     path = Path(folder) / "spirals.sp"

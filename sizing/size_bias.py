@@ -33,10 +33,6 @@ bias = {
     "reference_units": 20,
     "cascode_units": 2,
     "cascode_fingers": 5,
-    # both as make layout prints them, at the kit's high-end values
-    "bus_resistance": 0.358,            # m1's source bus to the src port
-    "route_resistance": 1.146,          # the reference's route, resistors' heads and return to vss
-    "degen_width": 20e-6,
     "loop_current": 40e-6,
     "mirror_gain": 2,                   # xn_mirror over xin
     # as the bias testbench reads them at tt on the extracted core
@@ -86,12 +82,6 @@ def rppd_resistance(kit, width, length):
     return kit["rsh"] * length / (width + kit["width_offset"]) + 2 * kit["rzspec"] / width
 
 
-def rppd_length(kit, width, resistance):
-    """Drawn length for this resistance, on the kit's 5 nm grid."""
-    length = (resistance - 2 * kit["rzspec"] / width) * (width + kit["width_offset"]) / kit["rsh"]
-    return round(length / 5e-9) * 5e-9
-
-
 class Table(DeviceTable):
     def __init__(self, columns, length=None, long_columns=None):
         if long_columns is not None:
@@ -133,7 +123,17 @@ def fingers_for(current, finger_current):
     return max(1, int(round(current / finger_current)))
 
 
-def size(folder):
+def netlist_parameters(path, instance):
+    """key=value parameters of one instance line, numbers in SI units"""
+    for line in Path(path).read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0] == instance:
+            return {key: float(value.rstrip("u")) * (1e-6 if value.endswith("u") else 1)
+                    for key, value in (word.split("=") for word in words if "=" in word)}, words
+    raise SystemExit(f"{path}: no {instance}")
+
+
+def size(folder, netlist):
     nmos = Table(read_table(folder / "nmos.dat", NMOS_COLUMNS), 0.13e-6,
                  read_table(folder / "nmos_long.dat", NMOS_LONG_COLUMNS))
     pmos = Table(read_table(folder / "pmos.dat", MIRROR_COLUMNS), bias["pmos_length"])
@@ -145,8 +145,13 @@ def size(folder):
     # stage and reference
     m1_current = design["drain_current"]
     m1_finger = nmos.point(design["m1_vds"], m1_current / design["m1_fingers"])
+    # m1's source and the reference's rppd as the simulated macro has them: the layout script
+    # sizes the rppd from its resistance estimates and sets rsource_bus
     ls_loss = spiral_resistance(design["ls"])
-    m1_source = ls_loss + bias["bus_resistance"]
+    _, words = netlist_parameters(Path(netlist).parent / "rapello.sp", "rsource_bus")
+    m1_source = ls_loss + float(words[3])
+    degen, _ = netlist_parameters(netlist, "xref_degen_left")
+    degen_width, degen_length = degen["w"], degen["l"]
     m1_gm = m1_finger["gm"] * design["m1_fingers"]
     m1_gmb = m1_finger["gmb"] * design["m1_fingers"]
     degeneration = 1 + (m1_gm + m1_gmb) * m1_source
@@ -162,9 +167,7 @@ def size(folder):
     ratio_error = m1_finger["gds"] / m1_finger["ids"] * drain_offset / degeneration
     reference_current = m1_current / bias["m1_ratio"]
 
-    degen_total = bias["reference_ratio"] * m1_source - bias["route_resistance"]
-    degen_length = rppd_length(rppd, bias["degen_width"], 2 * degen_total)
-    degen_drawn = rppd_resistance(rppd, bias["degen_width"], degen_length) / 2
+    degen_drawn = rppd_resistance(rppd, degen_width, degen_length) / 2
 
     # pmos row
     p_ref_current = reference_current + bias["loop_current"]
@@ -233,7 +236,7 @@ def size(folder):
 
         # the reference's rppd drop
         drop = reference_current * degen_drawn
-        resistor = rppd["mismatch_pct"] / 100 / np.sqrt(bias["degen_width"] * 1e6 * degen_length * 1e6) / np.sqrt(2)
+        resistor = rppd["mismatch_pct"] / 100 / np.sqrt(degen_width * 1e6 * degen_length * 1e6) / np.sqrt(2)
         column[("degeneration rppd", "sheet")] = m1_finger["gm_id"] * drop * resistor / degeneration
 
         for name in ("xp_diode", "xp_ref"):
@@ -249,7 +252,7 @@ def size(folder):
     return {
         "m1_finger": m1_finger, "degeneration": degeneration, "ratio_error": ratio_error,
         "drain_offset": drain_offset, "reference_current": reference_current, "p_ref_current": p_ref_current,
-        "degen_length": degen_length, "degen_drawn": degen_drawn, "degen_total": degen_total, "ls_loss": ls_loss,
+        "degen_width": degen_width, "degen_length": degen_length, "degen_drawn": degen_drawn, "m1_source": m1_source,
         "pmos": pmos_devices, "pmos_low": pmos_low, "sink_finger": sink_finger, "sinks": sink_devices,
         "spread": spread,
     }
@@ -268,7 +271,6 @@ def expected_lines(result):
         lines[f"xref{number}"] = (design["finger_width"], 0.13e-6, 1)
     for side in ("left", "right"):
         lines[f"xref_cascode_{side}"] = (bias["cascode_fingers"] * design["finger_width"], 0.13e-6, bias["cascode_fingers"])
-        lines[f"xref_degen_{side}"] = (bias["degen_width"], result["degen_length"], None)
     return lines
 
 
@@ -297,7 +299,7 @@ def check_netlist(path, lines):
 def main(arguments):
     if len(arguments) not in (2, 3):
         sys.exit(__doc__)
-    result = size(Path(arguments[0]))
+    result = size(Path(arguments[0]), arguments[1])
     finger = result["m1_finger"]
 
     print(f"{'reference':24s}{bias['reference_units']} x w=5u l=0.13u ng=1, "
@@ -305,9 +307,9 @@ def main(arguments):
     print(f"{'degeneration':24s}1 + (gm + gmb) R = {result['degeneration']:.3f}")
     print(f"{'drain offset':24s}{result['drain_offset'] * 1e3:.1f} mV, m1 {result['ratio_error'] * 100:+.2f}% over 1:5 "
           f"by estimate, {(bias['m1_ratio'] / bias['reference_ratio'] - 1) * 100:+.2f}% in the bias testbench")
-    print(f"{'reference rppd':24s}{bias['reference_ratio']} x ({result['ls_loss']:.3f} + {bias['bus_resistance']:.2f}) "
-          f"- {bias['route_resistance']:.2f} = {result['degen_total']:.2f} ohm, "
-          f"2 x w=20u l={result['degen_length'] * 1e6:.3f}u, {result['degen_drawn']:.2f} ohm")
+    print(f"{'reference rppd':24s}2 x w={result['degen_width'] * 1e6:g}u l={result['degen_length'] * 1e6:g}u, "
+          f"{result['degen_drawn']:.2f} ohm against {bias['reference_ratio']} x (ls loss + rsource_bus) = "
+          f"{bias['reference_ratio'] * result['m1_source']:.2f} ohm")
     print()
     print(f"{'pmos':20s}{'w um':>8s}{'l um':>6s}{'ng':>5s}{'ua':>8s}{'gm/id':>7s}{'vov mv':>8s}{'vdsat mv':>9s}")
     for name, device in result["pmos"].items():

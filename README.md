@@ -129,4 +129,4 @@ Items that are not met or not built yet are listed in `signoff/pending`, which C
 | `layout/` | the layout script of lna_core, its resistance estimates (`network.py`) and the project's rule script |
 | `doc/` | the datasheet with its generated table and plots, the design review table, the record of design failures, the recorded runs and the layout picture |
 
-`make sizing` runs the gm/ID sweep and prints the sizes of M1, M2, Lg, Ls and the tuning capacitor with the script's own estimate of S21, noise figure and input impedance at 3 GHz. The netlists are not generated; they carry those sizes as written (Lg 3.46 nH, Ls 0.59 nH, a 12.0 um tuning capacitor). The script's S21 agrees with the extracted macro within 0.23 dB at tt in the CI run named under Use, after four attempts (Design failures, section Sizing script against the extracted core). It then runs `sizing/size_bias.py`, which sizes every PMOS copy and cascode of lna_bias from the PMOS tables (5 um fingers at 10 uA, l=1 um for the copies and 0.5 um for the cascodes), the sinks from the sink table, and the reference's rppd from the layout script's estimates, prints the gm/ID, overdrive and Vdsat of each and the spread of M1's current over mismatch by contributor (1.58% for the drawn core), and stops if the netlist differs from its sizes. Two of its inputs come from the bias testbench at tt, the mirror leg's current and M1's ratio to the reference, and it prints its own estimate of that ratio beside them.
+`make sizing` runs the gm/ID sweep and prints the sizes of M1, M2, Lg, Ls and the tuning capacitor with the script's own estimate of S21, noise figure and input impedance at 3 GHz. The netlists are not generated; they carry those sizes as written (Lg 3.46 nH, Ls 0.59 nH, a 12.0 um tuning capacitor). The script's S21 agreed with the extracted macro within 0.27 dB at tt in the CI run of cfb7af1, after four attempts (Design failures, section Sizing script against the extracted core). It then runs `sizing/size_bias.py`, which sizes every PMOS copy and cascode of lna_bias from the PMOS tables (5 um fingers at 10 uA, l=1 um for the copies and 0.5 um for the cascodes) and the sinks from the sink table, takes the reference's rppd and rsource_bus as the layout script sets them, prints the gm/ID, overdrive and Vdsat of each and the spread of M1's current over mismatch by contributor (1.60% for the drawn core), and stops if the netlist differs from its sizes. Two of its inputs come from the bias testbench at tt, the mirror leg's current and M1's ratio to the reference, and it prints its own estimate of that ratio beside them.
