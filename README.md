@@ -85,7 +85,7 @@ make typical
 make check
 ```
 
-`make check` runs the tests of the Python reductions and the rule checks, `make layout rules`, then `signoff run signoff/lna_core.toml` (the drawn core alone: DRC, LVS, extraction, its S21 row and the planted layout fault) and `signoff run signoff/rapello.toml` (the macro with the core extracted). `.ci/run` installs the system packages it needs and then calls `make check`. On a fresh clone of commit 8cf7661 with an empty HOME, started at 05:47 on 2026-12-25 on 8 cores with no other simulation running, `.ci/run` took 890 s (14.8 minutes) and passed (exit status 0). The tests (121 passed), the rule script and the drawn core's sign-off (SIGNOFF PASS) passed, and the macro's sign-off ended SIGNOFF PASS: its spec check met 33 of 33 items at the five corners and over the mismatch samples in 804 s, and its four planted faults were caught. The longest single run was the model bench at ss_cold, about 383 s, nearly all of it its detector block (377 s of one ngspice run), and the longest testbench deck was the detector testbench at tt, mismatch sample 3, 336 s, both read from the file times of the run folders. The extracted figures above and the datasheet's table come from the CI run of commit cfb7af1 on the same circuits and layout, which took 1070 s, and the run of 8cf7661 printed every row's values again to the digit. The pending list holds two of the project's own items, pmos_sizing and bias_schematic, neither of them a sign-off row.
+`make check` runs the tests of the Python reductions and the rule checks, `make layout rules`, then `signoff run signoff/lna_core.toml` (the drawn core alone: DRC, LVS, extraction, its S21 row and the planted layout fault) and `signoff run signoff/rapello.toml` (the macro with the core extracted). `.ci/run` installs the system packages it needs and then calls `make check`. On a fresh clone of commit 8cf7661 with an empty HOME, started at 05:47 on 2026-12-25 on 8 cores with no other simulation running, `.ci/run` took 890 s (14.8 minutes) and passed (exit status 0). The tests (121 passed), the rule script and the drawn core's sign-off (SIGNOFF PASS) passed, and the macro's sign-off ended SIGNOFF PASS: its spec check met 33 of 33 items at the five corners and over the mismatch samples in 804 s, and its four planted faults were caught. The longest single run was the model bench at ss_cold, about 383 s, nearly all of it its detector block (377 s of one ngspice run), and the longest testbench deck was the detector testbench at tt, mismatch sample 3, 336 s, both read from the file times of the run folders. The extracted figures above and the datasheet's table come from the CI run of commit cfb7af1 on the same circuits and layout, which took 1070 s, and the run of 8cf7661 printed every row's values again to the digit. The pending list holds two of the project's own items, pmos_sizing and bias_schematic, and the two locked rows of the drawn tank and bank, tank_s21 and decap_supply, which are not built yet.
 
 The transients of the extracted core are kept short (design review, finding R15): the gain transient runs 15.4 ns from the operating point and reads 20 carrier periods after 20 of settling, the detector testbench reads det_out at 50 ns in runs of 54 ns, the intercept comes from one tone pair over 50 ns, and the model's detector block runs five transients of 50.5 ns. Each short form was checked once against its long form at tt (Recorded runs, section Short testbenches against their long forms), and the detector's settled reading at 500 ns is the recorded run of finding R1 (Recorded runs, section Detector settled at 500 ns).
 
