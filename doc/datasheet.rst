@@ -93,15 +93,15 @@ The table below holds every row at every corner and over its mismatch samples, f
 Enable sequences
 ----------------
 
-Turn-on. With the supply up and iref flowing, bias_en rising lets M1's gate and the cascode gate charge through their filters. The enable row (turn_on_settling) holds M1's current within 1% of its final value within 2 us of bias_en, and turn_on_peak holds its overshoot under 5.5 mA. In the CI sign-off of commit cfb7af1 the settling took at most 0.84 us (ss_cold) and the peak was at most 5.13 mA (ff_hot), at the five corners.
+Turn-on. With the supply up and iref flowing, bias_en rising lets M1's gate and the cascode gate charge through their filters. The enable row (turn_on_settling) holds M1's current within 1% of its final value within 2 us of bias_en, and turn_on_peak holds its overshoot under 5.5 mA. In the CI sign-off of commit 642f9f0 the settling took at most 0.84 us (ss_cold) and the peak was at most 5.13 mA (ff_hot), at the five corners.
 
-Power-up. With bias_en tied high, the macro starts as the supply ramps from zero: the startup row reads M1's current 3 us after the ramp: 4.99 to 5.13 mA at the five corners in the CI sign-off of commit cfb7af1. The six crossings read 4.82 to 5.18 mA with the earlier 1:10 reference (Recorded runs, section Crossings of the ranges) and were not run again.
+Power-up. With bias_en tied high, the macro starts as the supply ramps from zero: the startup row reads M1's current 3 us after the ramp: 4.99 to 5.13 mA at the five corners in the CI sign-off of commit 642f9f0. The six crossings read 4.82 to 5.18 mA with the earlier 1:10 reference (Recorded runs, section Crossings of the ranges) and were not run again.
 
-Power-down. With bias_en low, iref still flows into a long NMOS diode that is its only path, the pin stays between the rails (rows iref_off and iref_off_headroom), and M1's gate and the cascode gate are pulled low. The supply current beyond iref is the off-state current, at most 10 uA by the off_current row; the CI sign-off of commit cfb7af1 read at most 683 nA (ff_hot).
+Power-down. With bias_en low, iref still flows into a long NMOS diode that is its only path, the pin stays between the rails (rows iref_off and iref_off_headroom), and M1's gate and the cascode gate are pulled low. The supply current beyond iref is the off-state current, at most 10 uA by the off_current row; the CI sign-off of commit 642f9f0 read at most 683 nA (ff_hot).
 
 Test mode. test_en high switches the detector's current on in its drain path, so its gate bias never moves and S21 changes by under 0.02 dB (test_shift). The pin's filter has a time constant of about 7.4 ns by the design values of its rppd and the tester's 2 pF (8.2 ns at res_wcs and 85 C, a hand estimate in the detector's netlist, not a simulated figure); the detector row reads det_out 50 ns after a tone starts, and a tester reads the rise between two tone levels, -30 and -20 dBm, rather than an absolute voltage, since det_out idles near 80 mV with no tone (77 mV at tt and 79 mV at ff_cold in the model's detector block, ``signoff sim`` of model on the circuits of commit 5031575).
 
-Reference step. A 5% step in iref reaches M1's current through the reference loop and settles within 1% in at most 0.58 us (loop_settling, ss_hot, CI sign-off of commit cfb7af1).
+Reference step. A 5% step in iref reaches M1's current through the reference loop and settles within 1% in at most 0.58 us (loop_settling, ss_hot, CI sign-off of commit 642f9f0).
 
 Known limits
 ------------

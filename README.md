@@ -56,11 +56,11 @@ The extracted columns come from the sign-off run of `make check` in CI (named un
 | detector rise, -30 to -20 dBm, read at 50 ns | at least 30 mV | 256 mV | 193 mV | 127 mV (ss_hot) | detector |
 | S21 change with test mode on | at most 0.5 dB | 0.008 dB | 0.006 dB | 0.017 dB (ff_cold) | sp |
 | S21 over 10 mismatch samples at tt | at least 9 dB | | | 10.35 dB | sp |
-| model S21 against the transistors at 3 GHz | at most 0.7 dB | | 0.19 dB | 0.22 dB (ff_cold) | model |
+| model S21 against the transistors at 3 GHz | at most 0.7 dB | | 0.17 dB | 0.20 dB (ff_cold) | model |
 | input stage current | 5 mA within 5% | 4.98 mA | 5.02 mA | 4.99 to 5.13 mA over the corners, 4.85 to 5.16 mA over 10 mismatch samples | bias |
 | input stage current over the supply sweep | at most 5% from 5 mA | 2.33% | 1.18% | 4.48% (ff_hot) | bias |
 
-In the same run the detector rise read at least 184.5 mV over the 10 mismatch samples at tt, the input IP3 2.02 dBm at tt from one tone pair at -30 dBm, and the sizing script's S21 agreed with the bench within 0.27 dB at tt. The model bench put the model's S21 within 0.15 to 0.22 dB of the transistors at the five corners, where the matched-stage shortcut of the design review's finding R5 read 0.95 to 1.08 dB below them; the datasheet sets the model's S21, S11, noise figure and detector rise beside the transistors' at every corner. Over 100 mismatch seeds at tt the input stage current read 4.83 to 5.21 mA (Recorded runs, section Input stage current over 100 seeds at 1:5).
+In the same run the detector rise read at least 184.5 mV over the 10 mismatch samples at tt, the input IP3 2.02 dBm at tt from one tone pair at -30 dBm, and the sizing script's S21 agreed with the bench within 0.27 dB at tt. The model bench put the model's S21 within 0.13 to 0.20 dB of the transistors at the five corners, where the matched-stage shortcut of the design review's finding R5 read 0.97 to 1.10 dB below them; the datasheet sets the model's S21, S11, noise figure and detector rise beside the transistors' at every corner. Over 100 mismatch seeds at tt the input stage current read 4.83 to 5.21 mA (Recorded runs, section Input stage current over 100 seeds at 1:5).
 
 The 1:5 reference and its bias cost 0.8 mW against the 1:10 reference of the first drawing (7.10 mW in the CI sign-off of commit ad9701d). The supply row is closest to its bound at ff_hot, at 1.08 V and res_wcs, where the reference's rppd runs about 11% above its typical value while the spiral model's loss stays fixed, so M1's current sits 2.7% above 5 mA at 1.08 V before it rises with the supply. The extraction holds no resistance, so the source paths' resistance is the layout script's estimate (section Layout): the reference's route of 1.15 ohm is drawn into its rppd and is absent from the simulated netlist, and the macro carries the unshared remainder of M1's bus, 0.128 ohm.
 
@@ -85,7 +85,7 @@ make typical
 make check
 ```
 
-`make check` runs the tests of the Python reductions and the rule checks, `make layout rules`, then `signoff run signoff/lna_core.toml` (the drawn core alone: DRC, LVS, extraction, its S21 row and the planted layout fault) and `signoff run signoff/rapello.toml` (the macro with the core extracted). `.ci/run` installs the system packages it needs and then calls `make check`. On a fresh clone of commit 8cf7661 with an empty HOME, started at 05:47 on 2026-12-25 on 8 cores with no other simulation running, `.ci/run` took 890 s (14.8 minutes) and passed (exit status 0). The tests (121 passed), the rule script and the drawn core's sign-off (SIGNOFF PASS) passed, and the macro's sign-off ended SIGNOFF PASS: its spec check met 33 of 33 items at the five corners and over the mismatch samples in 804 s, and its four planted faults were caught. The longest single run was the model bench at ss_cold, about 383 s, nearly all of it its detector block (377 s of one ngspice run), and the longest testbench deck was the detector testbench at tt, mismatch sample 3, 336 s, both read from the file times of the run folders. The extracted figures above and the datasheet's table come from the CI run of commit cfb7af1 on the same circuits and layout, which took 1070 s, and the run of 8cf7661 printed every row's values again to the digit. The pending list holds two of the project's own items, pmos_sizing and bias_schematic, and the two locked rows of the drawn tank and bank, tank_s21 and decap_supply, which are not built yet.
+`make check` runs the tests of the Python reductions and the rule checks, `make layout rules`, then `signoff run signoff/lna_core.toml` (the drawn core alone: DRC, LVS, extraction, its S21 row and the planted layout fault) and `signoff run signoff/rapello.toml` (the macro with the core extracted). `.ci/run` installs the system packages it needs and then calls `make check`. On a fresh clone of commit 642f9f0 with an empty HOME, started at 06:15 on 2026-12-25 on 8 cores with no other simulation running, `.ci/run` took 893 s (14.9 minutes) and passed (exit status 0). The tests (121 passed), the rule script and the drawn core's sign-off (SIGNOFF PASS) passed, and the macro's sign-off ended SIGNOFF PASS: its spec check met 33 of 33 items at the five corners and over the mismatch samples in 806 s, and its four planted faults were caught. The lock check had no ../shared/lock beside that clone and so compared nothing; in a clone beside the shared folder it passes. The longest single run was the model bench at ss_cold, about 378 s, nearly all of it its detector block (373 s of one ngspice run), and the longest testbench deck was the detector testbench at tt, mismatch sample 3, 344 s, both read from the file times of the run folders. The extracted figures above and the datasheet's table come from that run. The pending list holds two of the project's own items, pmos_sizing and bias_schematic, and the two locked rows of the drawn tank and bank, tank_s21 and decap_supply, which are not built yet.
 
 The transients of the extracted core are kept short (design review, finding R15): the gain transient runs 15.4 ns from the operating point and reads 20 carrier periods after 20 of settling, the detector testbench reads det_out at 50 ns in runs of 54 ns, the intercept comes from one tone pair over 50 ns, and the model's detector block runs five transients of 50.5 ns. Each short form was checked once against its long form at tt (Recorded runs, section Short testbenches against their long forms), and the detector's settled reading at 500 ns is the recorded run of finding R1 (Recorded runs, section Detector settled at 500 ns).
 
@@ -129,4 +129,4 @@ Items that are not met or not built yet are listed in `signoff/pending`, which C
 | `layout/` | the layout script of lna_core, its resistance estimates (`network.py`) and the project's rule script |
 | `doc/` | the datasheet with its generated table and plots, the design review table, the record of design failures, the recorded runs and the layout picture |
 
-`make sizing` runs the gm/ID sweep and prints the sizes of M1, M2, Lg, Ls and the tuning capacitor with the script's own estimate of S21, noise figure and input impedance at 3 GHz. The netlists are not generated; they carry those sizes as written (Lg 3.46 nH, Ls 0.59 nH, a 12.0 um tuning capacitor). The script's S21 agreed with the extracted macro within 0.27 dB at tt in the CI run of cfb7af1, after four attempts (Design failures, section Sizing script against the extracted core). It then runs `sizing/size_bias.py`, which sizes every PMOS copy and cascode of lna_bias from the PMOS tables (5 um fingers at 10 uA, l=1 um for the copies and 0.5 um for the cascodes) and the sinks from the sink table, takes the reference's rppd and rsource_bus as the layout script sets them, prints the gm/ID, overdrive and Vdsat of each and the spread of M1's current over mismatch by contributor (1.60% for the drawn core), and stops if the netlist differs from its sizes. Two of its inputs come from the bias testbench at tt, the mirror leg's current and M1's ratio to the reference, and it prints its own estimate of that ratio beside them.
+`make sizing` runs the gm/ID sweep and prints the sizes of M1, M2, Lg, Ls and the tuning capacitor with the script's own estimate of S21, noise figure and input impedance at 3 GHz. The netlists are not generated; they carry those sizes as written (Lg 3.46 nH, Ls 0.59 nH, a 12.0 um tuning capacitor). The script's S21 agreed with the extracted macro within 0.27 dB at tt in the CI run of 642f9f0, after four attempts (Design failures, section Sizing script against the extracted core). It then runs `sizing/size_bias.py`, which sizes every PMOS copy and cascode of lna_bias from the PMOS tables (5 um fingers at 10 uA, l=1 um for the copies and 0.5 um for the cascodes) and the sinks from the sink table, takes the reference's rppd and rsource_bus as the layout script sets them, prints the gm/ID, overdrive and Vdsat of each and the spread of M1's current over mismatch by contributor (1.60% for the drawn core), and stops if the netlist differs from its sizes. Two of its inputs come from the bias testbench at tt, the mirror leg's current and M1's ratio to the reference, and it prints its own estimate of that ratio beside them.
