@@ -1,6 +1,8 @@
 * output tank, tapped to 50 ohm
 
-.subckt lna_tank drain rf_out vdd vss
+* the tank spiral lout is the macro's, between feed and drain, as lg and ls are
+
+.subckt lna_tank drain feed rf_out vdd vss
 
 * feed filter: 15 ohm and 100 pf keep the tank off the shared rail
 xfeed vdd feed vss rppd w=40u l=2u b=0
@@ -19,15 +21,10 @@ xfilter12 feed vss cap_cmim w=70u l=70u
 xfilter13 feed vss cap_cmim w=70u l=70u
 xfilter14 feed vss cap_cmim w=70u l=70u
 
-* tank inductor
-xlout feed drain spiral l=3n
-
 * tuning
 xtune drain vss cap_cmim w=12u l=12u
 
 * tap to the 50 ohm load
 xtap drain rf_out cap_cmim w=20u l=20u
-
-cwire_out rf_out vss 15f
 
 .ends lna_tank

@@ -7,6 +7,8 @@ xlg rf_in in spiral l=3.46n
 rsource_bus src src_bus 0.128
 xls src_bus vss spiral l=0.59n
 xcore in src drain vdd vss iref bias_en test_en det_out lna_core
-xtank drain rf_out vdd vss lna_tank
+* tank inductor, resonating with the drain's capacitance at 3 ghz
+xlout feed drain spiral l=3n
+xtank drain feed rf_out vdd vss lna_tank
 xdecap vdd vss lna_decap
 .ends rapello

@@ -5,27 +5,12 @@ Run with the project's venv: python layout/lna_core.py build/gds/lna_core.gds do
 import math
 import os
 import sys
-import tempfile
 
 import gdstk
 
 import network
-
-# layers (layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-NSD = (7, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-SUBSTRATE = (40, 0)
-EXTBLOCK = (111, 0)
-METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
-VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
-METAL_NAMES = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-
-# via size, space and enclosure by the metal below and above, in um, shared with the estimates
-VIA_RULES = network.VIA_RULES
+from kit import (CONT, GATPOLY, METALS, NWELL, PSD, VIA_RULES, VIAS,
+                 PcellMaker, fill_cuts, label, plot, ptap, rect, via_stack, wire)
 
 # the reference: xref1 to xref20 at 1:5 of m1, and its two degeneration rppd (w and l in um)
 REFERENCE_FINGERS = 20
@@ -40,82 +25,10 @@ REFERENCE_DEGEN = (20.0, 1.73)
 RPPD_SHEET = 260.0
 RPPD_HEAD = 35.0
 
+
+
 # sheet resistance of each metal in ohm a square, high end of the kit's values
 SHEET_OHM = network.KIT["high"][0]
-
-
-class PcellMaker:
-    """Kit PCells from KLayout's Python module, one at a time, each read back as a static gdstk cell."""
-
-    def __init__(self, library):
-        import pya
-        kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
-        sys.path += [kit + "/python", kit + "/python/pycell4klayout-api/source/python"]
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-        self.pya = pya
-        self.library = library
-        self.cache = {}
-
-    def __call__(self, name, kind, **params):
-        key = (kind, tuple(sorted(params.items())))
-        if key in self.cache:
-            return self.cache[key]
-        layout = self.pya.Layout()
-        layout.dbu = 0.001
-        variant = layout.create_cell(kind, "SG13_dev", {k: str(v) for k, v in params.items()})
-        index = layout.convert_cell_to_static(variant.cell_index())
-        layout.rename_cell(index, name)
-        layout.delete_cell(variant.cell_index())
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, name + ".gds")
-            layout.write(path)
-            cell = gdstk.read_gds(path).cells[0]
-        # the pcell's own text layers are markers, not ports
-        cell.remove(*[label for label in cell.labels])
-        self.library.add(cell)
-        self.cache[key] = cell
-        return cell
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def fill_cuts(cell, layer, x0, y0, x1, y1, size, space):
-    """An array of square cuts centred in the box."""
-    pitch = size + space
-    columns = max(1, int((x1 - x0 - size) // pitch) + 1)
-    rows = max(1, int((y1 - y0 - size) // pitch) + 1)
-    sx = x0 + (x1 - x0 - (columns - 1) * pitch - size) / 2
-    sy = y0 + (y1 - y0 - (rows - 1) * pitch - size) / 2
-    for i in range(columns):
-        for j in range(rows):
-            x = round(sx + i * pitch, 3)
-            y = round(sy + j * pitch, 3)
-            rect(cell, layer, x, y, x + size, y + size)
-
-
-def via_stack(cell, x0, y0, x1, y1, bottom, top):
-    """Metal bottom..top (1 = Metal1) over the box, with via arrays between them."""
-    for level in range(bottom, top + 1):
-        rect(cell, METALS[level - 1], x0, y0, x1, y1)
-    for level in range(bottom, top):
-        size, space, below, above = VIA_RULES[level - 1]
-        inset = max(below, above)
-        fill_cuts(cell, VIAS[level - 1], x0 + inset, y0 + inset, x1 - inset, y1 - inset, size, space)
-
-
-def label(cell, level, x, y, text):
-    """Port label on the metal's text layer, over drawn metal."""
-    cell.add(gdstk.Label(text, (x, y), layer=METALS[level - 1][0], texttype=25))
-
-
-def ptap(cell, x0, y0, x1, y1):
-    """Substrate tie: p+ active with contacts under Metal1."""
-    rect(cell, ACTIV, x0, y0, x1, y1)
-    rect(cell, PSD, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
-    rect(cell, METALS[0], x0, y0, x1, y1)
-    fill_cuts(cell, CONT, x0 + 0.07, y0 + 0.07, x1 - 0.07, y1 - 0.07, 0.16, 0.2)
 
 
 def bus_resistance(level, length, width):
@@ -124,10 +37,10 @@ def bus_resistance(level, length, width):
 
 def draw_stage(top, pcell, x, y):
     """draws the block into gdstk cell `top` with its lower-left corner at (x, y)"""
-    row_cell = pcell("stage_row", "nmos", w="250u", l="0.13u", ng="50")
-    group_cell = pcell("stage_group", "nmos", w="35u", l="0.13u", ng="7")
-    cap_cell = pcell("stage_cmim", "cmim", w="41u", l="41u")
-    degen_cell = pcell("stage_degen", "rppd", w=f"{REFERENCE_DEGEN[0]:g}u", l=f"{REFERENCE_DEGEN[1]:g}u", b="0")
+    row_cell = pcell("nmos", w="250u", l="0.13u", ng="50")
+    group_cell = pcell("nmos", w="35u", l="0.13u", ng="7")
+    cap_cell = pcell("cmim", w="41u", l="41u")
+    degen_cell = pcell("rppd", w=f"{REFERENCE_DEGEN[0]:g}u", l=f"{REFERENCE_DEGEN[1]:g}u", b="0")
     metal = [None] + METALS
     via = [None] + VIAS
 
@@ -190,7 +103,7 @@ def draw_stage(top, pcell, x, y):
     # enough to take k below 1.5, while the shorter contact row costs well under an ohm of drain
     # resistance.
     drain_contact_from = 2.9
-    cascode_cell = row_cell.copy("stage_row_cascode")
+    cascode_cell = row_cell.copy(row_cell.name + "_drain_short")
     drain_columns = [(0.07 + 0.51 * k, 0.23 + 0.51 * k) for k in range(1, 51, 2)]
 
     def on_drain_column(polygon):
@@ -745,7 +658,7 @@ def draw_bias(top, pcell, x, y):
         """one device with straps on metal2, its gate contacted below and taken out at the right"""
         pitch = l + 0.38
         finger = round(w / ng, 3)
-        cell = pcell("bias_" + name, kind, w=f"{w}u", l=f"{l}u", ng=str(ng))
+        cell = pcell(kind, w=f"{w}u", l=f"{l}u", ng=str(ng))
         place(cell, dx, dy)
         width = pitch * ng + 0.3
         columns = [dx + 0.15 + pitch * k for k in range(ng + 1)]
@@ -785,7 +698,7 @@ def draw_bias(top, pcell, x, y):
     # stack replica, a dummy on each side with gate and columns on vss
     rx, ry = 1.5, 2.0
     sx, cy = rx + 1.11, ry
-    place(pcell("bias_stack_replica", "nmos", w=f"{replica_finger:g}u", l="0.13u", ng="1"), sx, cy)
+    place(pcell("nmos", w=f"{replica_finger:g}u", l="0.13u", ng="1"), sx, cy)
     box(GATPOLY, sx + 0.255, cy + replica_finger + 0.18, sx + 0.555, cy + replica_finger + 0.62)
     box(CONT, sx + 0.325, cy + replica_finger + 0.32, sx + 0.485, cy + replica_finger + 0.48)
     box(m1, sx + 0.255, cy + replica_finger + 0.25, sx + 0.555, cy + replica_finger + 0.55)
@@ -793,7 +706,7 @@ def draw_bias(top, pcell, x, y):
     tap("stack", sx + 0.405, cy + replica_finger + 0.4)
     replica_drain = (sx + 0.15, cy + 2.0)
     pin(*replica_drain)
-    dummy_cell = pcell("bias_replica_dummy", "nmos", w=f"{replica_finger:g}u", l="0.13u", ng="1")
+    dummy_cell = pcell("nmos", w=f"{replica_finger:g}u", l="0.13u", ng="1")
     for dummy_x in (sx - 1.11, sx + 1.11):
         place(dummy_cell, dummy_x, cy)
         box(GATPOLY, dummy_x + 0.255, cy + replica_finger + 0.18, dummy_x + 0.555, cy + replica_finger + 0.62)
@@ -803,7 +716,7 @@ def draw_bias(top, pcell, x, y):
 
     # offset resistor, stack_source at its top
     ox = sx + 1.92 + 0.6
-    place(pcell("bias_stack_offset", "rppd", w=f"{stack_offset[0]:g}u", l=f"{stack_offset[1]:g}u", b="0"), ox, ry)
+    place(pcell("rppd", w=f"{stack_offset[0]:g}u", l=f"{stack_offset[1]:g}u", b="0"), ox, ry)
     box(m1, ox + 0.02, 0.5, ox + stack_offset[0] - 0.02, ry - 0.13)
     top_pad = ry + stack_offset[1] + 0.28
     pin(sx + 0.66, cy + 3.5)
@@ -836,11 +749,11 @@ def draw_bias(top, pcell, x, y):
         units.append((gate, [len(gates) + k for k, g in enumerate(places) if g]))
         gates += places
     sink_x = dx + 4.0
-    sink_cell = pcell("bias_sinks", "nmos", w=f"{sink_finger * len(gates):g}u", l=f"{sink_length:g}u",
+    sink_cell = pcell("nmos", w=f"{sink_finger * len(gates):g}u", l=f"{sink_length:g}u",
                       ng=str(len(gates)))
     place(sink_cell, sink_x, ry)
     sink_width = pitch * len(gates) + 0.3
-    sink_dummy = pcell("bias_sink_dummy", "nmos", w=f"{sink_finger:g}u", l=f"{sink_length:g}u", ng="1")
+    sink_dummy = pcell("nmos", w=f"{sink_finger:g}u", l=f"{sink_length:g}u", ng="1")
     for dummy_x in (sink_x - 0.42 - pitch - 0.3, sink_x + sink_width + 0.42):
         place(sink_dummy, dummy_x, ry)
         box(GATPOLY, dummy_x + 0.34, ry - 0.62, dummy_x + 0.34 + sink_length, ry - 0.18)
@@ -918,7 +831,7 @@ def draw_bias(top, pcell, x, y):
         rxl += 0.25
     for name, w, l, left, right in line_resistors:
         origin = rxl + l + 0.61
-        place(pcell("bias_" + name, "rppd", w=f"{w:g}u", l=f"{l:g}u", b="0"), origin, ryl, rotation=math.pi / 2)
+        place(pcell("rppd", w=f"{w:g}u", l=f"{l:g}u", b="0"), origin, ryl, rotation=math.pi / 2)
         for net, px in ((left, origin - l - 0.28), (right, origin + 0.28)):
             square(v1, px, ryl + w / 2, 0.095)
             tap(net, px, ryl + w / 2)
@@ -942,7 +855,7 @@ def draw_bias(top, pcell, x, y):
     drains = [singles[-1]] + spread + ([singles[0]] if len(singles) == 2 else [])
     n_fingers = 2 * len(drains) - len(singles)
     px0 = 3.1
-    mirror_cell = pcell("bias_mirror", "pmos", w=f"{mirror_finger * n_fingers:g}u", l=f"{mirror_length:g}u",
+    mirror_cell = pcell("pmos", w=f"{mirror_finger * n_fingers:g}u", l=f"{mirror_length:g}u",
                         ng=str(n_fingers))
     place(mirror_cell, px0, ty)
     mcols = [px0 + 0.15 + mp * k for k in range(n_fingers + 1)]
@@ -972,7 +885,7 @@ def draw_bias(top, pcell, x, y):
     gate_pin = mfingers[len(mfingers) // 2] + 0.5
     square(v1, gate_pin, ty - 0.4, 0.095)
     tap("mirror", gate_pin, ty - 0.4)
-    mdummy = pcell("bias_mirror_dummy", "pmos", w=f"{mirror_finger:g}u", l=f"{mirror_length:g}u", ng="1")
+    mdummy = pcell("pmos", w=f"{mirror_finger:g}u", l=f"{mirror_length:g}u", ng="1")
     for dummy_x in (px0 - 0.42 - mp - 0.3, row_right + 0.42):
         place(mdummy, dummy_x, ty)
         box(GATPOLY, dummy_x + 0.34, ty - 0.62, dummy_x + 0.34 + mirror_length, ty - 0.18)
@@ -993,7 +906,7 @@ def draw_bias(top, pcell, x, y):
     # well tie along the top of the row
     well_left = px0 - 0.42 - mp - 0.3 - 0.6
     tap_length = round(well_right - well_left - 0.6, 1)
-    place(pcell("bias_ntap", "ntap1", w="1u", l=f"{tap_length:g}u"), well_left + 0.3 + tap_length, rail - 0.1,
+    place(pcell("ntap1", w="1u", l=f"{tap_length:g}u"), well_left + 0.3 + tap_length, rail - 0.1,
           rotation=math.pi / 2)
     box(m1, well_left + 0.38, rail - 0.02, well_left + 0.3 + tap_length - 0.08, rail + 0.82)
     box(NWELL, well_left, ty - 0.31, well_right, rail + 1.24)
@@ -1017,7 +930,7 @@ def draw_bias(top, pcell, x, y):
     name, w, l, ng, drain, gate, source = gate_pass_p
     gx = well_right + 2.2
     mos("pmos", name, w, l, ng, drain, gate, source, gx, ty, False)
-    own_tap = pcell("bias_gate_ntap", "ntap1", w="1u", l="3u")
+    own_tap = pcell("ntap1", w="1u", l="3u")
     place(own_tap, gx + 1.7, ty + 1.0)
     box(NWELL, gx - 0.35, ty - 0.31, gx + 2.94, ty + w + 0.31)
     pin(gx + 2.2, ty + 2.5)
@@ -1037,7 +950,7 @@ def draw_bias(top, pcell, x, y):
     mos("pmos", name, w, l, ng, drain, gate, source, fx, fy, False)
     tap_y = fy + finger + 0.5
     follower_tap = round(width - 0.2, 1)
-    place(pcell("bias_follower_ntap", "ntap1", w="1u", l=f"{follower_tap:g}u"), fx + 0.1 + follower_tap, tap_y,
+    place(pcell("ntap1", w="1u", l=f"{follower_tap:g}u"), fx + 0.1 + follower_tap, tap_y,
           rotation=math.pi / 2)
     box(m1, fx + 0.18, tap_y + 0.08, fx + 0.1 + follower_tap - 0.08, tap_y + 0.92)
     for k in range(0, ng + 1, 2):
@@ -1056,7 +969,7 @@ def draw_bias(top, pcell, x, y):
     capy = rail + 1.24 + 4.0
     cap_x = 1.6
     for (name, size, net), vss_tab in zip(caps, (24.0, 20.0)):
-        place(pcell("bias_" + name, "cmim", w=f"{size:g}u", l=f"{size:g}u"), cap_x, capy)
+        place(pcell("cmim", w=f"{size:g}u", l=f"{size:g}u"), cap_x, capy)
         tab = cap_x + 6.0
         while not free(tab + 1.0, channel, capy):
             tab += 0.5
@@ -1139,17 +1052,17 @@ def draw_detector(top, pcell, x, y):
     m1, m2, m3, m4, m5, tm1 = METALS[:6]
 
     # devices
-    pair = pcell("det_pair", "nmos", w="24u", l="0.3u", ng="12")
-    dummy = pcell("det_dummy", "nmos", w="2u", l="0.3u", ng="1")
-    switch = pcell("det_switch", "nmos", w="4u", l="0.13u", ng="2")
-    mirror = pcell("det_mirror", "pmos", w="16u", l="0.5u", ng="8")
-    well_tap = pcell("det_ntap", "ntap1", w="1u", l="7.34u")
-    rbias = pcell("det_rbias", "rppd", w="0.5u", l="48u", b="0")
-    rload = pcell("det_rload", "rppd", w="1u", l="10u", b="0")
-    rpin = pcell("det_rpin", "rppd", w="1u", l="3.8u", b="0")
-    ccouple = pcell("det_ccouple", "cmim", w="12u", l="10u")
-    cbias = pcell("det_cbias", "cmim", w="10u", l="10u")
-    csense = pcell("det_csense", "cmim", w="14u", l="14u")
+    pair = pcell("nmos", w="24u", l="0.3u", ng="12")
+    dummy = pcell("nmos", w="2u", l="0.3u", ng="1")
+    switch = pcell("nmos", w="4u", l="0.13u", ng="2")
+    mirror = pcell("pmos", w="16u", l="0.5u", ng="8")
+    well_tap = pcell("ntap1", w="1u", l="7.34u")
+    rbias = pcell("rppd", w="0.5u", l="48u", b="0")
+    rload = pcell("rppd", w="1u", l="10u", b="0")
+    rpin = pcell("rppd", w="1u", l="3.8u", b="0")
+    ccouple = pcell("cmim", w="12u", l="10u")
+    cbias = pcell("cmim", w="10u", l="10u")
+    csense = pcell("cmim", w="14u", l="14u")
 
     # bias resistor along the left edge, gate end at the bottom
     place(rbias, 0.2, 1.2)
@@ -1325,42 +1238,6 @@ def draw_detector(top, pcell, x, y):
         "vdd": (4, edge(14.8, 37.6, width, 39.6)),
         "vss": (4, edge(14.8, 20.0, width, 22.0)),
     }
-
-
-def plot(top, png_path):
-    """A small picture of the drawn layers for the documents."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from matplotlib.collections import PolyCollection
-
-    colours = {NWELL: "#e0e0b0", ACTIV: "#40a040", GATPOLY: "#d04040", METALS[0]: "#4060c0",
-               METALS[1]: "#8040c0", METALS[2]: "#c040a0", METALS[3]: "#c08040",
-               METALS[4]: "#40a0a0", METALS[5]: "#d0a020"}
-    figure, axes = plt.subplots(figsize=(8, 8 * max(0.3, height_ratio(top))), dpi=100)
-    for layer, colour in colours.items():
-        shapes = [polygon.points for polygon in top.get_polygons(layer=layer[0], datatype=layer[1])]
-        if shapes:
-            axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.45))
-    (x0, y0), (x1, y1) = top.bounding_box()
-    axes.set_xlim(x0, x1)
-    axes.set_ylim(y0, y1)
-    axes.set_aspect("equal")
-    axes.set_xlabel("x (um)")
-    axes.set_ylabel("y (um)")
-    axes.set_title(top.name)
-    figure.tight_layout()
-    figure.savefig(png_path)
-    plt.close(figure)
-
-
-def height_ratio(cell):
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    return (y1 - y0) / (x1 - x0)
-
-
-def wire(top, level, x0, y0, x1, y1):
-    rect(top, METALS[level - 1], min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
 
 def main(gds_path, png_path):

@@ -170,7 +170,7 @@ def instance_value(path, instance, key):
 
 
 def spiral(name):
-    """Inductance of xlg or xls as the macro places it."""
+    """Inductance of xlg, xls or xlout as the macro places it."""
     return instance_value(ROOT / "circuits" / "rapello.sp", f"x{name}", "l")
 
 
@@ -307,10 +307,11 @@ def _two_port(folder, name, title, circuit):
 
 
 def tank(folder, vdd):
-    """Y-parameters of lna_tank, drain as port 1 and rf_out as port 2, its supply pin held."""
+    """Y-parameters of lna_tank with the macro's lout, drain as port 1 and rf_out as port 2, its supply pin held."""
     network = _two_port(folder, "tank", "model block: output tank",
                         f"vsupply vdd 0 {vdd}\nvport1 drain 0 dc {vdd} ac 1 portnum 1 z0 50\n"
-                        "vport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50\nxtank drain rf_out vdd 0 lna_tank\n")
+                        "vport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50\n"
+                        f"xlout feed drain spiral l={spiral('lout'):g}\nxtank drain feed rf_out vdd 0 lna_tank\n")
     y = network.y
     return {"y11": y[:, 0, 0], "y12": y[:, 0, 1], "y21": y[:, 1, 0], "y22": y[:, 1, 1]}
 

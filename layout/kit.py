@@ -1,0 +1,171 @@
+"""Kit helpers shared by the layout scripts of lna_core, lna_tank and lna_decap.
+
+The kit's PCells made one at a time through KLayout's Python module, rectangles, via arrays and
+stacks, substrate ties and rings, port labels and the small picture of a drawn cell.
+"""
+import os
+import sys
+import tempfile
+
+import gdstk
+
+import network
+
+
+# layers (layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NSD = (7, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+SUBSTRATE = (40, 0)
+EXTBLOCK = (111, 0)
+METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
+VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
+METAL_NAMES = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+# via size, space and enclosure by the metal below and above, in um, shared with the estimates
+VIA_RULES = network.VIA_RULES
+
+class PcellMaker:
+    """Kit PCells from KLayout's Python module, one at a time, each read back as a static gdstk cell."""
+
+    def __init__(self, library):
+        import pya
+        kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
+        sys.path += [kit + "/python", kit + "/python/pycell4klayout-api/source/python"]
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        self.pya = pya
+        self.library = library
+        self.cache = {}
+
+    def __call__(self, kind, **params):
+        params = {k: normal(v) for k, v in params.items()}
+        key = (kind, tuple(sorted(params.items())))
+        if key in self.cache:
+            return self.cache[key]
+        name = cell_name(kind, params)
+        layout = self.pya.Layout()
+        layout.dbu = 0.001
+        variant = layout.create_cell(kind, "SG13_dev", {k: str(v) for k, v in params.items()})
+        index = layout.convert_cell_to_static(variant.cell_index())
+        layout.rename_cell(index, name)
+        layout.delete_cell(variant.cell_index())
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, name + ".gds")
+            layout.write(path)
+            cell = gdstk.read_gds(path).cells[0]
+        # the pcell's own text layers are markers, not ports
+        cell.remove(*[label for label in cell.labels])
+        self.library.add(cell)
+        self.cache[key] = cell
+        return cell
+
+
+def normal(value):
+    """A PCell parameter as one spelling: '10.0u' and '10u' are the same device."""
+    text = str(value)
+    number, unit = (text[:-1], text[-1]) if text[-1:].isalpha() else (text, "")
+    try:
+        return f"{float(number):g}{unit}"
+    except ValueError:
+        return text
+
+
+def cell_name(kind, params):
+    """A PCell's cell name from its device and parameters, e.g. nmos_l0p13u_ng7_w35u."""
+    words = [kind] + [f"{k}{v}" for k, v in sorted(params.items())]
+    return "_".join(words).replace(".", "p").replace("-", "m")
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def fill_cuts(cell, layer, x0, y0, x1, y1, size, space):
+    """An array of square cuts centred in the box."""
+    pitch = size + space
+    columns = max(1, int((x1 - x0 - size) // pitch) + 1)
+    rows = max(1, int((y1 - y0 - size) // pitch) + 1)
+    sx = x0 + (x1 - x0 - (columns - 1) * pitch - size) / 2
+    sy = y0 + (y1 - y0 - (rows - 1) * pitch - size) / 2
+    for i in range(columns):
+        for j in range(rows):
+            x = round(sx + i * pitch, 3)
+            y = round(sy + j * pitch, 3)
+            rect(cell, layer, x, y, x + size, y + size)
+
+
+def via_stack(cell, x0, y0, x1, y1, bottom, top):
+    """Metal bottom..top (1 = Metal1) over the box, with via arrays between them."""
+    for level in range(bottom, top + 1):
+        rect(cell, METALS[level - 1], x0, y0, x1, y1)
+    for level in range(bottom, top):
+        size, space, below, above = VIA_RULES[level - 1]
+        inset = max(below, above)
+        fill_cuts(cell, VIAS[level - 1], x0 + inset, y0 + inset, x1 - inset, y1 - inset, size, space)
+
+
+def label(cell, level, x, y, text):
+    """Port label on the metal's text layer, over drawn metal."""
+    cell.add(gdstk.Label(text, (x, y), layer=METALS[level - 1][0], texttype=25))
+
+
+def ptap(cell, x0, y0, x1, y1):
+    """Substrate tie: p+ active with contacts under Metal1."""
+    rect(cell, ACTIV, x0, y0, x1, y1)
+    rect(cell, PSD, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
+    rect(cell, METALS[0], x0, y0, x1, y1)
+    fill_cuts(cell, CONT, x0 + 0.07, y0 + 0.07, x1 - 0.07, y1 - 0.07, 0.16, 0.2)
+
+
+def tie_ring(cell, x0, y0, x1, y1, width=1.0):
+    """A closed substrate-tie ring of the given width whose outer edge is the box."""
+    ptap(cell, x0, y0, x1, y0 + width)
+    ptap(cell, x0, y1 - width, x1, y1)
+    ptap(cell, x0, y0 + width + 0.4, x0 + width, y1 - width - 0.4)
+    ptap(cell, x1 - width, y0 + width + 0.4, x1, y1 - width - 0.4)
+    for x_left in (x0, x1 - width):
+        rect(cell, METALS[0], x_left, y0, x_left + width, y1)
+
+
+def wire(cell, level, x0, y0, x1, y1):
+    """A rectangle of metal level (1 = Metal1) between two corners given in any order."""
+    rect(cell, METALS[level - 1], min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+def plot(top, png_path):
+    """A small picture of the drawn layers for the documents."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    colours = {NWELL: "#e0e0b0", ACTIV: "#40a040", GATPOLY: "#d04040", METALS[0]: "#4060c0",
+               METALS[1]: "#8040c0", METALS[2]: "#c040a0", METALS[3]: "#c08040",
+               METALS[4]: "#40a0a0", METALS[5]: "#d0a020"}
+    figure, axes = plt.subplots(figsize=(8, 8 * max(0.3, height_ratio(top))), dpi=100)
+    for layer, colour in colours.items():
+        shapes = [polygon.points for polygon in top.get_polygons(layer=layer[0], datatype=layer[1])]
+        if shapes:
+            axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.45))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.set_title(top.name)
+    figure.tight_layout()
+    figure.savefig(png_path)
+    plt.close(figure)
+
+
+def height_ratio(cell):
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    return (y1 - y0) / (x1 - x0)
+
+
+def wire(top, level, x0, y0, x1, y1):
+    rect(top, METALS[level - 1], min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
