@@ -1,7 +1,8 @@
-"""Two of the kit's rules measured again on a built GDS, each with its worst figure.
+"""The kit's substrate-tie distance and its spacing rules beside wide metal, measured on a built GDS with the worst figure of each.
 
-python layout/rules.py GDS TOPCELL
-Exits 1 when a rule is broken, 2 when the check cannot run.
+python layout/rules.py GDS TOPCELL [--passive]
+--passive is for a block of capacitors and resistors only: it must hold no N+ outside a well, and the
+tie distance then has nothing to measure. Exits 1 when a rule is broken, 2 when the check cannot run.
 """
 import sys
 
@@ -16,9 +17,11 @@ CONT = (6, 0)
 TIE_DISTANCE_UM = 20.0
 SAMPLE_UM = 0.25
 
-# (name, layer, width above which a line is wide, parallel run, least space), in um
+# (name, layer, width above which a line is wide, parallel run above which the space holds,
+# least space), in um, as the kit's deck writes them
 WIDE_RULES = [
-    ("M1.e", (8, 0), 0.3, 0.0, 0.22),
+    ("M1.e", (8, 0), 0.3, 1.0, 0.22),
+    ("M1.f", (8, 0), 10.0, 10.0, 0.6),
     ("M2.e", (10, 0), 0.39, 1.0, 0.24),
     ("M2.f", (10, 0), 10.0, 10.0, 0.6),
     ("M3.e", (30, 0), 0.39, 1.0, 0.24),
@@ -27,7 +30,7 @@ WIDE_RULES = [
     ("M4.f", (50, 0), 10.0, 10.0, 0.6),
     ("M5.e", (67, 0), 0.39, 1.0, 0.24),
     ("M5.f", (67, 0), 10.0, 10.0, 0.6),
-    ("TM2.c", (134, 0), 5.0, 50.0, 5.0),
+    ("TM2.bR", (134, 0), 5.0, 50.0, 5.0),
 ]
 
 
@@ -52,6 +55,12 @@ def region(layout, top, layer):
     if index is None:
         return db.Region()
     return db.Region(top.begin_shapes_rec(index)).merged()
+
+
+def nplus_area(layout, top):
+    """Area of N+ outside a well, in um2."""
+    activ = region(layout, top, ACTIV)
+    return (activ - region(layout, top, PSD) - region(layout, top, NWELL)).area() * layout.dbu ** 2
 
 
 def tie_distance(layout, top):
@@ -89,45 +98,47 @@ def tie_distance(layout, top):
 
 
 def wide_spacing(layout, top, layer, width, run, limit):
-    """Least space beside lines wider than width with a parallel run over run, in um, or None."""
+    """Least space from any line to the wide part of a line, over a parallel run longer than run, in um, or None.
+
+    The wide part is what is left of the metal after it is shrunk and grown again by half the width, and
+    only it is measured, as the kit's deck does, so a narrow line that ends in a wide pad is wide along the
+    pad alone. The kit's deck runs its check shielded, and the wide part's edges lie on the metal's own, so
+    as installed here it reports none of these spaces; this check is transparent.
+    """
     metal = region(layout, top, layer)
     if metal.is_empty():
         return None
     dbu = layout.dbu
-    half = int(round(width / dbu / 2)) + 1
-    wide_parts = metal.sized(-half).sized(half) & metal
+    half = int(round(width / dbu / 2))
+    wide_parts = metal.sized(-half).sized(half)
     if wide_parts.is_empty():
         return None
-    wide = metal.interacting(wide_parts)
-    narrow = metal.not_interacting(wide_parts)
     search = int(round(2 * limit / dbu))
-    projection = int(round(run / dbu)) if run > 0 else None
-    pairs = db.EdgePairs()
-    pairs += wide.space_check(search, False, db.Metrics.Projection, None, projection, None)
-    pairs += wide.separation_check(narrow, search, False, db.Metrics.Projection, None, projection, None)
-    distances = [pair.distance() * dbu for pair in pairs.each() if touches(pair, wide_parts)]
+    projection = int(round(run / dbu)) + 1
+    pairs = metal.separation_check(wide_parts, search, False, db.Metrics.Projection, None, projection, None,
+                                   False)
+    distances = [pair.distance() * dbu for pair in pairs.each()]
     return min(distances) if distances else None
 
 
-def touches(pair, wide_parts):
-    """The pair has an edge on the wide part of a line."""
-    for edge in (pair.first, pair.second):
-        probe = db.Region(db.Box(edge.bbox()).enlarged(1, 1))
-        if not (probe & wide_parts).is_empty():
-            return True
-    return False
-
-
-def main(path, top_name):
+def main(path, top_name, passive=False):
     layout, top = load(path, top_name)
     broken = False
 
-    distance, where = tie_distance(layout, top)
-    state = "met" if distance <= TIE_DISTANCE_UM else "BROKEN"
-    broken |= distance > TIE_DISTANCE_UM
-    x, y = (value * layout.dbu for value in where)
-    print(f"LU.b substrate tie distance worst = {distance:.2f} um at ({x:.2f}, {y:.2f}) "
-          f"(at most {TIE_DISTANCE_UM:g} um) {state}")
+    if passive:
+        area = nplus_area(layout, top)
+        broken |= area > 0
+        if area > 0:
+            print(f"LU.b the passive block holds {area:.3f} um2 of N+ outside a well BROKEN")
+        else:
+            print("LU.b substrate tie distance: no N+ outside a well, as in a passive block, so nothing to measure")
+    else:
+        distance, where = tie_distance(layout, top)
+        state = "met" if distance <= TIE_DISTANCE_UM else "BROKEN"
+        broken |= distance > TIE_DISTANCE_UM
+        x, y = (value * layout.dbu for value in where)
+        print(f"LU.b substrate tie distance worst = {distance:.2f} um at ({x:.2f}, {y:.2f}) "
+              f"(at most {TIE_DISTANCE_UM:g} um) {state}")
 
     if all(layout.find_layer(*rule[1]) is None for rule in WIDE_RULES):
         raise CheckError("no metal layer in the layout")
@@ -145,11 +156,12 @@ def main(path, top_name):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    arguments = sys.argv[1:]
+    if len(arguments) not in (2, 3) or arguments[2:] not in ([], ["--passive"]):
         print(__doc__)
         sys.exit(2)
     try:
-        sys.exit(main(sys.argv[1], sys.argv[2]))
+        sys.exit(main(arguments[0], arguments[1], passive=arguments[2:] == ["--passive"]))
     except CheckError as error:
         print(f"rules: cannot check: {error}")
         sys.exit(2)

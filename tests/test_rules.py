@@ -33,8 +33,8 @@ def base():
     return [((1, 0), CASES["tie"]["nplus"])] + tie(2.0, 0.0)
 
 
-def check(path):
-    result = subprocess.run([sys.executable, str(ROOT / "layout" / "rules.py"), str(path), "top"],
+def check(path, *options):
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "rules.py"), str(path), "top", *options],
                             capture_output=True, text=True, timeout=120)
     return result.returncode, result.stdout + result.stderr
 
@@ -81,3 +81,29 @@ def test_missing_layer_fails(tmp_path):
 def test_missing_tie_fails(tmp_path):
     code, output = check(write(tmp_path, [((1, 0), [0, 0, 1, 1]), ((8, 0), [0, 0, 1, 1])]))
     assert code == 2 and "no contacted substrate tie" in output
+
+
+@pytest.mark.parametrize("shape", CASES["shape"], ids=[shape["name"] for shape in CASES["shape"]])
+def test_drawn_shape(tmp_path, shape):
+    rects = [((layer, datatype), box) for layer, datatype, *box in shape["rects"]]
+    code, output = check(write(tmp_path, base() + rects))
+    if shape["worst"] == "none":
+        assert re.search(rf"^{re.escape(shape['rule'])} .*: none within", output, re.M), output
+    else:
+        assert figure(output, shape["rule"]) == pytest.approx(shape["worst"], abs=1e-3)
+    assert code == (1 if shape["broken"] else 0), output
+
+
+def test_passive_block_without_nplus(tmp_path):
+    code, output = check(write(tmp_path, tie(2.0, 0.0) + [((10, 0), [0, 0, 5, 5])]), "--passive")
+    assert code == 0 and "LU.b substrate tie distance: no N+" in output, output
+
+
+def test_passive_block_with_nplus_fails(tmp_path):
+    code, output = check(write(tmp_path, base()), "--passive")
+    assert code == 1 and "N+ outside a well BROKEN" in output, output
+
+
+def test_unknown_option_fails(tmp_path):
+    code, output = check(write(tmp_path, base()), "--nothing")
+    assert code == 2, output
