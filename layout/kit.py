@@ -135,6 +135,29 @@ def wire(cell, level, x0, y0, x1, y1):
     rect(cell, METALS[level - 1], min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
 
+def drawn_extent(cell, polygons, references):
+    """Bounding box (x0, y0, x1, y1) of what was drawn into cell after it held that many polygons and references."""
+    boxes = [polygon.bounding_box() for polygon in cell.polygons[polygons:]]
+    boxes += [reference.bounding_box() for reference in cell.references[references:]]
+    boxes = [box for box in boxes if box is not None]
+    return (min(box[0][0] for box in boxes), min(box[0][1] for box in boxes),
+            max(box[1][0] for box in boxes), max(box[1][1] for box in boxes))
+
+
+def at_edge(cell, pins):
+    """The side of cell's bounding box that each pin's box (level, (x0, y0, x1, y1)) reaches; exits if one reaches none."""
+    (left, bottom), (right, top) = cell.bounding_box()
+    sides = {}
+    for net, (_, (x0, y0, x1, y1)) in pins.items():
+        reached = [side for side, touches in (("left", abs(x0 - left) < 1e-3), ("bottom", abs(y0 - bottom) < 1e-3),
+                                              ("right", abs(x1 - right) < 1e-3), ("top", abs(y1 - top) < 1e-3))
+                   if touches]
+        if not reached:
+            sys.exit(f"{cell.name}: port {net} does not reach the cell's edge")
+        sides[net] = "/".join(reached)
+    return sides
+
+
 def plot(top, png_path):
     """A small picture of the drawn layers for the documents."""
     import matplotlib

@@ -10,7 +10,7 @@ import gdstk
 
 import network
 from kit import (CONT, GATPOLY, METALS, NWELL, PSD, VIA_RULES, VIAS,
-                 PcellMaker, fill_cuts, label, plot, ptap, rect, via_stack, wire)
+                 PcellMaker, at_edge, drawn_extent, fill_cuts, label, plot, ptap, rect, via_stack, wire)
 
 # the reference: xref1 to xref20 at 1:5 of m1, and its two degeneration rppd (w and l in um)
 REFERENCE_FINGERS = 20
@@ -47,6 +47,7 @@ def draw_stage(top, pcell, x, y):
     # capacitors: dc block below, cascode gate bypass above
     pitch = 43.0
     cap_x = x + 6.6
+    caps_right = cap_x + 3 * pitch + 41.0
     for row in range(2):
         cap_y = y + 0.6 + pitch * row
         for column in range(4):
@@ -61,7 +62,7 @@ def draw_stage(top, pcell, x, y):
     rect(top, metal[6], x, y + 18.0, x + 8.0, y + 23.0)
 
     # device column: the reference groups sit at both ends of every row, inside one ring
-    cx = x + 178.0
+    cx = caps_right + 1.4
     rx = cx + 14.67
     row_length = 25.8
     middle = rx + row_length / 2
@@ -360,7 +361,7 @@ def draw_stage(top, pcell, x, y):
     rect(top, metal[4], middle + 1.5, gate_bands[0][0], right, gate_bands[0][1])
     for level in (4, 5):
         rect(top, metal[level], cx, gate_bands[0][1], cx + 3.0, gate_bands[1][0])
-    rect(top, metal[5], x + 176.0, gate_bands[0][0], cx + 3.0, y + 42.2)
+    rect(top, metal[5], caps_right - 0.6, gate_bands[0][0], cx + 3.0, y + 42.2)
 
     # cascode gate: metal1 band under m2 and both cascode groups, out on metal2 at both ends,
     # clear of the cascode collectors above it
@@ -369,12 +370,12 @@ def draw_stage(top, pcell, x, y):
     rect(top, metal[2], cx, low, gl - 0.5, high)
     rect(top, metal[2], 2 * middle - gl + 0.5, low, right, high)
     via_stack(top, cx, low, cx + 3.0, high, 2, 6)
-    rect(top, metal[6], x + 175.5, low, cx + 3.0, high)
+    rect(top, metal[6], caps_right - 1.1, low, cx + 3.0, high)
 
     # vss: ring to the bypass bottom plates and to the landing
     via_stack(top, cx, ring[1] - 1.4, cx + 3.0, ring[1] + 1.6, 1, 5)
     rect(top, metal[1], cx, ring[1] - 1.0, ring_left + 1.0, ring[1])
-    rect(top, metal[5], x + 176.0, ring[1] - 1.4, cx + 3.0, ring[1] + 1.6)
+    rect(top, metal[5], caps_right - 0.6, ring[1] - 1.4, cx + 3.0, ring[1] + 1.6)
 
     # reference return: the resistors' outer ends on metal2 and metal3 down to a vss bus under
     # the ring, which meets the core's vss port at the right
@@ -392,6 +393,14 @@ def draw_stage(top, pcell, x, y):
                   *VIA_RULES[level - 1][:2])
     fill_cuts(top, via[1], ring_left + 0.05, ring[0] + 0.05, right - 0.05, ring[0] + 0.95, 0.19, 0.29)
     rect(top, metal[1], ring_right - 1.0, ring[0], right, ring[0] + 1.0)
+
+    # vss pin: the bus down to the core's lower edge on metal2 to metal5, clear of the bias trunk
+    pin = (right - 14.4, y, right - 0.6, vss_bus[0])
+    for level in (2, 3, 4, 5):
+        rect(top, metal[level], *pin)
+    for level in (2, 3, 4):
+        fill_cuts(top, via[level], pin[0] + 0.05, pin[1] + 0.05, pin[2] - 0.05, pin[3] - 0.35,
+                  *VIA_RULES[level - 1][:2])
 
     # centroids of the matched fingers, each finger at its gate's middle
     def centroid(points):
@@ -418,7 +427,8 @@ def draw_stage(top, pcell, x, y):
                              topvia=topvia, topmetal=topmetal, port=port)
     route = reference_source(
         group_left=gl, group_length=group_length, stripes=source_stripes, head=head,
-        column=column, vss_bus=vss_bus, port_x=right - 1.5, middle=middle)
+        column=column, vss_bus=vss_bus, port_x=right - 1.5, middle=middle,
+        pin=(sum(vss_bus) / 2 - y, pin[2] - pin[0]))
     geometry.update(bus=bus, route=route)
 
     landings = {
@@ -428,6 +438,7 @@ def draw_stage(top, pcell, x, y):
         "src": (4, port),
         "drain": (4, (middle - 3.0, top_edge - 3.0, middle + 3.0, top_edge)),
         "vss": (4, (right - 3.0, vss_bus[0], right, vss_bus[1])),
+        "vss_pin": (4, pin),
         "ref_gate": (4, (right - 1.0, gate_line[0], right, gate_line[1])),
         "ref_top": (4, (right - 1.0, top_line[0], right, top_line[1])),
         "stack": (2, (right - 1.0, stack_line[0], right, stack_line[1])),
@@ -455,11 +466,12 @@ def reference_degen_ohm(width, length):
     return RPPD_SHEET * length / (width + 0.006) + 2 * RPPD_HEAD / width
 
 
-def reference_source(group_left, group_length, stripes, head, column, vss_bus, port_x, middle,
+def reference_source(group_left, group_length, stripes, head, column, vss_bus, port_x, middle, pin,
                      corner="high"):
     """The reference's source path as drawn: finger via1, the groups' stripes and their metal2 out to
     each resistor's inner head, the head's via1 and metal1, the resistor body in slices along the
-    head, the outer head up the metal2 and metal3 column, and the vss bus to the core's vss port.
+    head, the outer head up the metal2 and metal3 column, the vss bus, and the pin's strap (length
+    and width) down to the core's edge.
 
     Returns the mean rise of the fingers over the vss port per amp of the reference, with and
     without the two resistor bodies, and the worst branch's load.
@@ -502,7 +514,9 @@ def reference_source(group_left, group_length, stripes, head, column, vss_bus, p
     net.resistor(("left", "m2", positions[0]), ("right", "m2", positions[0]),
                  2 * (net.cut[2] + net.cut[3]) + net.sheet[3] * 2 * (middle - group_left) / 0.6)
 
-    volts = net.solve(currents, "vss")
+    net.line(2, pin[0], 4 * pin[1], "vss", "pin")
+
+    volts = net.solve(currents, "pin")
     rise = sum(amps * volts[node] for node, amps in currents.items()) / current ** 2
     return {"ohm": rise, "route_ohm": rise - body / 2, "body_ohm": body, "load": net.worst(volts)}
 
@@ -1280,9 +1294,12 @@ def main(gds_path, png_path):
     columns = {"vss": 0.5, "gate": 3.0, "ref_gate": 4.6, "ref_top": 5.7, "cas_gate": 7.3, "stack": 8.9}
     widths = {"vss": 2.0, "gate": 1.0, "ref_gate": 0.5, "ref_top": 1.0, "cas_gate": 1.0, "stack": 0.5}
     bias_x = stage_right + 10.2
-    bias = draw_bias(top, pcell, bias_x, 16.0)
+    bias_y = stage["vss"][1][1] - 4.5
+    bias = draw_bias(top, pcell, bias_x, bias_y)
     detector_x, detector_y = stage["drain"][1][0] - 6.0, stage["drain"][1][3] + 6.0
+    shapes = len(top.polygons), len(top.references)
     detector = draw_detector(top, pcell, detector_x, detector_y)
+    detector_top = drawn_extent(top, *shapes)[3]
 
     # stage to bias across the gap: out on the landing's level, a metal3 column, metal4 to the bias
     for net in ("gate", "ref_top", "ref_gate", "cas_gate", "stack"):
@@ -1296,17 +1313,17 @@ def main(gds_path, png_path):
         via_stack(top, c0, by0, c1, by1, 3, 4)
         wire(top, 4, c0, by0, bx1, by1)
 
-    # drain: stage to detector, and a strap out to the left for the tank
+    # drain: stage to detector, and a strap to the left that rises to the tank at the top edge
     sx0, sy0, sx1, sy1 = stage["drain"][1]
     dx0, dy0, dx1, dy1 = detector["drain"][1]
     via_stack(top, sx0, sy1, sx1, dy0, 4, 5)
-    via_stack(top, sx0 - 20.0, sy1 + 1.0, sx0, sy1 + 5.0, 4, 5)
-    label(top, 5, sx0 - 19.0, sy1 + 3.0, "drain")
+    drain_strap = (sx0 - 20.0, sy1 + 1.0, sx0 - 16.0, sy1 + 5.0)
+    via_stack(top, drain_strap[0], drain_strap[1], sx0, drain_strap[3], 4, 5)
 
     # det_bias over the top of the detector
     _, (bx0, by0, bx1, by1) = bias["det_bias"]
     _, (dx0, dy0, dx1, dy1) = detector["det_bias"]
-    route_y = detector_y + 54.0
+    route_y = detector_top + 2.4
     wire(top, 3, bx0, by1, bx1, route_y + 2.0)
     via_stack(top, bx0, route_y, bx1, route_y + 2.0, 3, 4)
     wire(top, 4, dx1 + 0.5, route_y, bx1, route_y + 2.0)
@@ -1330,7 +1347,7 @@ def main(gds_path, png_path):
     _, (bx0, by0, bx1, by1) = bias["vss"]
     _, (sx0, sy0, sx1, sy1) = stage["vss"]
     _, (dx0, dy0, dx1, dy1) = detector["vss"]
-    bottom_y = 10.0
+    bottom_y = bias_y - 6.0
     v0 = stage_right + columns["vss"]
     v1 = v0 + widths["vss"]
     wire(top, 4, bx0, by0, trunk_x - 2.0, by1)
@@ -1343,15 +1360,33 @@ def main(gds_path, png_path):
     via_stack(top, dx1 + 0.5, dy0, dx1 + 2.5, dy1, 4, 5)
     wire(top, 5, dx1 + 0.5, dy0, v1, dy1)
     wire(top, 4, dx0, dy0, dx1 + 2.5, dy1)
-    # the core's vss port sits where the reference's return meets the rest, so the layout's
-    # estimate of that return ends at the port
-    label(top, 4, (sx0 + sx1) / 2, (sy0 + sy1) / 2, "vss")
 
-    # ports of the core on the blocks' own landings
-    for block, nets in ((stage, ("in", "src")), (bias, ("iref", "bias_en")), (detector, ("test_en", "det_out"))):
-        for net in nets:
-            level, (x0, y0, x1, y1) = block[net]
-            label(top, level, (x0 + x1) / 2, (y0 + y1) / 2, net)
+    # ports at the core's edge, each on the side that the macro meets: in from the left, src and
+    # vss below to ls and ground, drain above to the tank, the bias pins at the right and the
+    # tester's pins above
+    top_edge, right_edge = top_y + 3.0, trunk_x + 3.0
+    x0, y0, x1, y1 = drain_strap
+    fill_cuts(top, VIAS[4], x0 + 0.42, y0 + 0.42, x1 - 0.42, y1 - 0.42, 0.42, 0.42)
+    wire(top, 6, x0, y0, x1, top_edge)
+    pins = {"drain": (6, (x0, top_edge - 2.0, x1, top_edge))}
+    for net in ("iref", "bias_en"):
+        _, (x0, y0, x1, y1) = bias[net]
+        wire(top, 4, x1, y0, right_edge, y1)
+        pins[net] = (4, (right_edge - 2.0, y0, right_edge, y1))
+    for net, column in (("det_out", 6.13), ("test_en", 9.13)):
+        _, (x0, y0, x1, y1) = detector[net]
+        c0 = x1 + column
+        wire(top, 4, x1, y0, c0 + 2.0, y1)
+        via_stack(top, c0, y0, c0 + 2.0, y1, 3, 4)
+        wire(top, 3, c0, y0, c0 + 2.0, top_edge)
+        pins[net] = (3, (c0, top_edge - 2.0, c0 + 2.0, top_edge))
+    pins["vss"] = stage["vss_pin"]
+    pins.update({net: stage[net] for net in ("in", "src")})
+    pins["vdd"] = (5, (trunk_x, top_y, trunk_x + 3.0, top_edge))
+    for net, (level, (x0, y0, x1, y1)) in pins.items():
+        label(top, level, (x0 + x1) / 2, (y0 + y1) / 2, net)
+    edges = at_edge(top, pins)
+    print("ports at the core's edge: " + ", ".join(f"{net} {side}" for net, side in edges.items()))
 
     os.makedirs(os.path.dirname(gds_path) or ".", exist_ok=True)
     library.write_gds(gds_path)
