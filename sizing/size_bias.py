@@ -37,7 +37,7 @@ bias = {
     "mirror_gain": 2,                   # xn_mirror over xin
     # as the bias testbench reads them at tt on the extracted core
     "mirror_leg": 201.15e-6,            # xn_mirror, 0.6% over 2 x iref
-    "m1_ratio": 5.041,                  # m1 over the reference, beside the drain-offset estimate below
+    "m1_ratio": 5.043,                  # m1 over the reference, beside the drain-offset estimate below
     # ref_top and every pmos copy's drain sit one xshift_res drop below vdd
     "pmos_vds_typical": 0.34,           # at tt, 1.2 V
     "pmos_vds_low": 0.25,               # at 1.08 V
