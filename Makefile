@@ -5,7 +5,7 @@ NGSPICE := SPICE_USERINIT_DIR=$(KIT_SPICE) PDK=ihp-sg13g2 ngspice -b
 CONFIG := signoff/rapello.toml
 TYPICAL_BENCHES := tran sp noise supply power detector bias startup enable loop model
 
-.PHONY: all venv sizing layout rules typical test check signoff supply-sweep bias-seeds records datasheet clean
+.PHONY: all venv sizing layout rules rules-kit typical test check signoff supply-sweep bias-seeds records crossings datasheet clean
 
 # a sweep whose log shows an error must not leave a table behind for the next make
 .DELETE_ON_ERROR:
@@ -33,14 +33,28 @@ build/sizing/bias.json: sizing/size_bias.py sizing/size_lna.py circuits/lna_bias
 
 sizing: build/sizing/estimate.json build/sizing/bias.json
 
-build/gds/lna_core.gds doc/lna_core.png &: layout/lna_core.py layout/network.py circuits/rapello.sp $(VENV)/ready
+build/gds/lna_core.gds doc/lna_core.png &: layout/lna_core.py layout/kit.py layout/network.py circuits/rapello.sp $(VENV)/ready
 	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds doc/lna_core.png
 
-layout: build/gds/lna_core.gds
+build/gds/lna_tank.gds doc/lna_tank.png &: layout/lna_tank.py layout/kit.py layout/network.py circuits/lna_tank.sp $(VENV)/ready
+	$(PYTHON) layout/lna_tank.py build/gds/lna_tank.gds doc/lna_tank.png
 
-# the substrate-tie distance and the spacing beside wide lines, measured again on the built gds
-rules: build/gds/lna_core.gds
+build/gds/lna_decap.gds doc/lna_decap.png &: layout/lna_decap.py layout/kit.py layout/network.py circuits/lna_decap.sp $(VENV)/ready
+	$(PYTHON) layout/lna_decap.py build/gds/lna_decap.gds doc/lna_decap.png
+
+layout: build/gds/lna_core.gds build/gds/lna_tank.gds build/gds/lna_decap.gds
+
+# the substrate-tie distance and the spacing beside wide metal, measured again on each built gds;
+# the tank and the bank hold no transistor, so they are checked for having no n+ instead
+rules: layout
 	$(PYTHON) layout/rules.py build/gds/lna_core.gds lna_core
+	$(PYTHON) layout/rules.py build/gds/lna_tank.gds lna_tank --passive
+	$(PYTHON) layout/rules.py build/gds/lna_decap.gds lna_decap --passive
+
+# every wide-metal case of the rule script's tests through the kit's deck as well, a record of
+# doc/records.rst; a few seconds of one core a case
+rules-kit: $(VENV)/ready
+	$(PYTHON) tests/kit_answers.py $(RECORDS)/kit_answers
 
 typical: sizing layout
 	signoff sim $(CONFIG) $(TYPICAL_BENCHES) --corner tt --samples 0
@@ -50,6 +64,8 @@ test: $(VENV)/ready
 
 signoff: sizing layout rules
 	signoff run signoff/lna_core.toml
+	signoff run signoff/lna_tank.toml
+	signoff run signoff/lna_decap.toml
 	signoff run $(CONFIG)
 
 check: test signoff
@@ -72,6 +88,23 @@ records: sizing layout
 # the input stage current over 100 mismatch seeds at tt on the extracted core, a record of doc/records.rst
 bias-seeds: sizing layout
 	signoff sim $(CONFIG) bias --corner tt --samples 100 -j 4 --out $(RECORDS)/mismatch_bias
+
+# every testbench once at the six crossings of the ranges on the drawn blocks, a record of
+# doc/records.rst: the long testbenches each in a run folder of their own, the rest together,
+# eight at a time with make -j 8; a crossing's run exits 1 where a row bound to tt prints no
+# figure, so make goes on and the table shows what each folder printed. RUN names the commit
+CROSSINGS := ss_high_cold ss_low_cold ff_low_hot ff_high_hot ff_low_cold ss_high_hot
+CROSSING_GROUPS := tran detector iip3 model others
+CROSSING_BENCHES_others := sp noise supply power bias startup enable loop
+CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(foreach group,$(CROSSING_GROUPS),$(RECORDS)/crossings/$(crossing)/$(group).log))
+
+$(RECORDS)/crossings/%.log: sizing layout
+	mkdir -p $(dir $@)
+	-signoff sim signoff/crossings.toml $(or $(CROSSING_BENCHES_$(notdir $*)),$(notdir $*)) --corner $(patsubst %/,%,$(dir $*)) --samples 0 -j 1 --out $(RECORDS)/crossings/$* > $@ 2>&1
+
+crossings: $(CROSSING_RUNS)
+	@test -n "$(RUN)" || { echo "give RUN=\"commit, date\" of the crossing runs"; exit 1; }
+	$(PYTHON) -m rapello.crossings "$(RUN)" doc/crossings_table.rst $(CROSSING_RUNS:.log=)
 
 # the datasheet's table and plots from the last make check; RUN names that run
 datasheet: $(VENV)/ready

@@ -102,8 +102,9 @@ def wide_spacing(layout, top, layer, width, run, limit):
 
     The wide part is what is left of the metal after it is shrunk and grown again by half the width, and
     only it is measured, as the kit's deck does, so a narrow line that ends in a wide pad is wide along the
-    pad alone. The kit's deck runs its check shielded, and the wide part's edges lie on the metal's own, so
-    as installed here it reports none of these spaces; this check is transparent.
+    pad alone. The kit's deck runs its check shielded, and where both lines are wide their facing edges are
+    edges of the wide part too, so as installed here it reports no space between two wide lines; this
+    check is transparent.
     """
     metal = region(layout, top, layer)
     if metal.is_empty():

@@ -62,7 +62,7 @@ def test_wide_spacing(tmp_path, rule, offset):
     x0, y0 = 10.0, 10.0
     space = round(limit + offset, 3)
     wide = [x0, y0, x0 + width + 0.1, y0 + run + 1.0]
-    neighbour = [wide[2] + space, y0, wide[2] + space + 0.5, y0 + run + 1.0]
+    neighbour = [wide[2] + space, y0, wide[2] + space + 0.3, y0 + run + 1.0]
     code, output = check(write(tmp_path, base() + [(layer, wide), (layer, neighbour)]))
     assert figure(output, rule["rule"]) == pytest.approx(space, abs=1e-3)
     assert code == (1 if offset < 0 else 0), output

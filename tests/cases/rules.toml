@@ -126,3 +126,13 @@ rule = "M2.e"
 rects = [[10, 0, 10.0, 10.0, 10.3, 15.0], [10, 0, 9.5, 15.0, 10.3, 15.8], [10, 0, 10.53, 10.0, 11.53, 15.8]]
 worst = 0.23
 broken = true
+
+# two wide lines: the rule holds, though the kit's deck as installed reports nothing here (its
+# check is shielded by the wide part's edges, which lie on both lines' own)
+[[shape]]
+name = "m2_wide_beside_wide"
+rule = "M2.e"
+rects = [[10, 0, 10.0, 10.0, 10.6, 13.0], [10, 0, 10.83, 10.0, 11.33, 13.0]]
+worst = 0.23
+broken = true
+kit = "none"
