@@ -25,6 +25,9 @@ METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
 VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
 METAL_NAMES = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
+CIRCUITS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
 # via size, space and enclosure by the metal below and above, in um, shared with the estimates
 VIA_RULES = network.VIA_RULES
 
@@ -77,6 +80,32 @@ def cell_name(kind, params):
     """A PCell's cell name from its device and parameters, e.g. nmos_l0p13u_ng7_w35u."""
     words = [kind] + [f"{k}{v}" for k, v in sorted(params.items())]
     return "_".join(words).replace(".", "p").replace("-", "m")
+
+
+def number(text):
+    """A SPICE number with its scale suffix, e.g. 0.59n or 12u."""
+    text = text.lower()
+    for suffix in ("meg", "f", "p", "n", "u", "m", "k"):
+        if text.endswith(suffix):
+            return float(text[:-len(suffix)]) * SCALE[suffix]
+    return float(text)
+
+
+def instances(block):
+    """Every instance of circuits/BLOCK.sp as {name: (nodes, {parameter: value})}, values in SI units."""
+    path = os.path.join(CIRCUITS, block + ".sp")
+    found = {}
+    with open(path) as netlist:
+        for line in netlist:
+            fields = line.split()
+            if not fields or fields[0][0] not in "xrc" or fields[0].startswith(".") or "=" in fields[0]:
+                continue
+            words = [f for f in fields[1:] if "=" not in f]
+            params = {k: number(v) for k, v in (f.split("=", 1) for f in fields[1:] if "=" in f)}
+            found[fields[0]] = (words, params)
+    if not found:
+        raise SystemExit(f"{path} holds no instance")
+    return found
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -188,7 +217,3 @@ def plot(top, png_path):
 def height_ratio(cell):
     (x0, y0), (x1, y1) = cell.bounding_box()
     return (y1 - y0) / (x1 - x0)
-
-
-def wire(top, level, x0, y0, x1, y1):
-    rect(top, METALS[level - 1], min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))

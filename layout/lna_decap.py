@@ -14,11 +14,11 @@ from network import Network, Strip, Vias, cut_centres, route
 NETLIST = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits", "lna_decap.sp")
 
 # array: the direct bank's two rows above the damped bank's four, w and l of each cap in um
-COLUMNS = 7
-DIRECT_ROWS = 2
-DAMPED_ROWS = 4
+COLUMNS = 4
+DIRECT_ROWS = 1
+DAMPED_ROWS = 2
 DIRECT_CAP = (70.0, 70.0)
-DAMPED_CAP = (70.0, 67.5)
+DAMPED_CAP = (70.0, 70.0)
 
 # the pcell's metal5 reaches 0.6 um past the mim, so the bottom plates abut at this gap
 MIM_MARGIN = 0.6
@@ -35,8 +35,8 @@ STACK = 6.0
 # the topmetal1 straps stop short of the heads, so the vdd and damped straps keep TM1.b
 STRAP_RECESS = 1.0
 
-# the damping branch as first sized, four 7.64 ohm rppd in parallel, near sqrt(1 nH / 300 pF)
-DAMPING_OHM = 1.91
+# the damping branch, near sqrt(1 nH / 88 pF)
+DAMPING_OHM = 3.4
 
 # rppd at tt: sheet in ohm a square and each head's contact in ohm um (rsh_rppd and rzspec)
 RPPD_SHEET = 260.0

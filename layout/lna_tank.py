@@ -9,7 +9,7 @@ import sys
 import gdstk
 
 import network
-from kit import METALS, VIA_RULES, PcellMaker, label, plot, rect, tie_ring, via_stack
+from kit import METALS, VIA_RULES, PcellMaker, instances, label, plot, rect, tie_ring, via_stack
 
 # array of 5 x 3 sites: the tank site in the lower left, fourteen filter capacitors in the rest
 COLUMNS, ROWS = 5, 3
@@ -22,8 +22,11 @@ WIDTH = 2 * ORIGIN + (COLUMNS - 1) * PITCH + FILTER
 HEIGHT = 2 * ORIGIN + (ROWS - 1) * PITCH + FILTER
 STRAP = 20.0
 
-TUNE, TAP = 12.0, 20.0
-FEED = ("40u", "2u")
+# the tank's sizes as its netlist gives them, so the drawn tank follows the schematic
+DEVICES = instances("lna_tank")
+TUNE, TAP = (DEVICES[name][1]["w"] * 1e6 for name in ("xtune", "xtap"))
+FEED = tuple(f"{DEVICES['xfeed'][1][key] * 1e6:g}u" for key in ("w", "l"))
+FILTERS = sorted(name for name in DEVICES if name.startswith("xfilter"))
 FEED_CURRENT = 5e-3
 RPPD_LIMIT_MA_PER_UM = 1.2
 
@@ -103,6 +106,10 @@ def main(gds_path, png_path):
     # filter capacitors on one vss sheet of metal5, out to the ring on the outer sites
     filter_cell = pcell("cmim", w=f"{FILTER:g}u", l=f"{FILTER:g}u")
     sites = [(c, r) for r in range(ROWS) for c in range(COLUMNS) if (c, r) != (0, 0)]
+    sizes = {(DEVICES[name][1]["w"] * 1e6, DEVICES[name][1]["l"] * 1e6) for name in FILTERS}
+    if len(FILTERS) != len(sites) or sizes != {(FILTER, FILTER)}:
+        sys.exit(f"lna_tank: the array holds {len(sites)} filter capacitors of {FILTER:g} um, the netlist "
+                 f"{len(FILTERS)} of {sorted(sizes)}")
     for column, row in sites:
         x, y = site(column, row)
         top.add(gdstk.Reference(filter_cell, (x, y)))

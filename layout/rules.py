@@ -125,6 +125,7 @@ def wide_spacing(layout, top, layer, width, run, limit):
 def main(path, top_name, passive=False):
     layout, top = load(path, top_name)
     broken = False
+    print(f"{top_name} in {path}")
 
     if passive:
         area = nplus_area(layout, top)
