@@ -28,6 +28,10 @@ METAL_NAMES = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "T
 CIRCUITS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
+# rppd at tt: sheet in ohm a square and each head's contact in ohm um (rsh_rppd and rzspec)
+RPPD_SHEET = 260.0
+RPPD_HEAD = 35.0
+
 # via size, space and enclosure by the metal below and above, in um, shared with the estimates
 VIA_RULES = network.VIA_RULES
 
@@ -106,6 +110,32 @@ def instances(block):
     if not found:
         raise SystemExit(f"{path} holds no instance")
     return found
+
+
+def rppd_ohm(width, length):
+    """One rppd of width and length in um at the kit's typical sheet, with its two head contacts."""
+    return RPPD_SHEET * length / (width + 0.006) + 2 * RPPD_HEAD / width
+
+
+def rppd_length(ohm, width):
+    """The length in um that gives one rppd of width um that resistance."""
+    return (ohm - 2 * RPPD_HEAD / width) * (width + 0.006) / RPPD_SHEET
+
+
+def via_cuts(level, x0, y0, x1, y1):
+    """Centres (xs, ys) of the cuts that via_stack places from metal level to level + 1 in the box."""
+    size, space, below, above = VIA_RULES[level - 1]
+    inset = max(below, above)
+    return (network.cut_centres(x0 + inset, x1 - inset, size, space),
+            network.cut_centres(y0 + inset, y1 - inset, size, space))
+
+
+def layer_extent(cell, layer, origin=(0.0, 0.0)):
+    """Bounding box of one layer of a cell, moved to origin."""
+    boxes = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
+    x, y = origin
+    return (min(box[0][0] for box in boxes) + x, min(box[0][1] for box in boxes) + y,
+            max(box[1][0] for box in boxes) + x, max(box[1][1] for box in boxes) + y)
 
 
 def rect(cell, layer, x0, y0, x1, y1):

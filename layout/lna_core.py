@@ -10,7 +10,8 @@ import gdstk
 
 import network
 from kit import (CONT, GATPOLY, METALS, NWELL, PSD, VIA_RULES, VIAS,
-                 PcellMaker, at_edge, drawn_extent, fill_cuts, label, plot, ptap, rect, via_stack, wire)
+                 PcellMaker, at_edge, drawn_extent, fill_cuts, label, plot, ptap, rect, rppd_length, rppd_ohm,
+                 via_stack, wire)
 
 # the reference: xref1 to xref20 at 1:5 of m1, and its two degeneration rppd (w and l in um)
 REFERENCE_FINGERS = 20
@@ -21,9 +22,6 @@ SPIRAL_Q = 4.5
 REFERENCE_CURRENT = 1e-3
 REFERENCE_DEGEN = (20.0, 1.73)
 
-# rppd at tt: sheet in ohm a square and each head's contact in ohm um (rsh_rppd and rzspec)
-RPPD_SHEET = 260.0
-RPPD_HEAD = 35.0
 
 
 
@@ -461,11 +459,6 @@ def macro_netlist(path=os.path.join(os.path.dirname(os.path.abspath(__file__)), 
     return found
 
 
-def reference_degen_ohm(width, length):
-    """one xref_degen at the kit's typical sheet, with its two head contacts (rppd model)"""
-    return RPPD_SHEET * length / (width + 0.006) + 2 * RPPD_HEAD / width
-
-
 def reference_source(group_left, group_length, stripes, head, column, vss_bus, port_x, middle, pin,
                      corner="high"):
     """The reference's source path as drawn: finger via1, the groups' stripes and their metal2 out to
@@ -479,7 +472,7 @@ def reference_source(group_left, group_length, stripes, head, column, vss_bus, p
     net = network.Network(corner)
     current = REFERENCE_CURRENT
     finger = current / REFERENCE_FINGERS
-    body = reference_degen_ohm(*REFERENCE_DEGEN)
+    body = rppd_ohm(*REFERENCE_DEGEN)
     positions = network.cut_centres(head[0] + 0.05, head[1] - 0.05, 0.19, 0.29)
     bus_y = sum(vss_bus) / 2
     currents = {}
@@ -1277,7 +1270,7 @@ def main(gds_path, png_path):
     target = REFERENCE_RATIO * (ls_loss + bus.ohm)
     body = 2 * (target - route["route_ohm"])
     width = REFERENCE_DEGEN[0]
-    length = (body - 2 * RPPD_HEAD / width) * (width + 0.006) / RPPD_SHEET
+    length = rppd_length(body, width)
     print("reference source wanted %.3f ohm, %d x (ls loss %.3f + bus %.3f): xref_degen l = %.3f um, drawn %.3f um"
           % (target, REFERENCE_RATIO, ls_loss, bus.ohm, length, REFERENCE_DEGEN[1]))
     if abs(length - REFERENCE_DEGEN[1]) > 0.02 * length:

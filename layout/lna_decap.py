@@ -8,10 +8,9 @@ import sys
 import gdstk
 import numpy as np
 
-from kit import METALS, VIA_RULES, VIAS, PcellMaker, fill_cuts, label, plot, rect, tie_ring, via_stack
-from network import Network, Strip, Vias, cut_centres, route
-
-NETLIST = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits", "lna_decap.sp")
+from kit import (METALS, VIA_RULES, VIAS, PcellMaker, fill_cuts, instances, label, layer_extent, plot, rect,
+                 rppd_length, rppd_ohm, tie_ring, via_cuts, via_stack)
+from network import Network, Strip, Vias, route
 
 # array: the direct bank's two rows above the damped bank's four, w and l of each cap in um
 COLUMNS = 4
@@ -38,46 +37,17 @@ STRAP_RECESS = 1.0
 # the damping branch, near sqrt(1 nH / 88 pF)
 DAMPING_OHM = 3.4
 
-# rppd at tt: sheet in ohm a square and each head's contact in ohm um (rsh_rppd and rzspec)
-RPPD_SHEET = 260.0
-RPPD_HEAD = 35.0
-
 RIPPLE = 10e-3
 MESH_STEP = 4.0
 
 
-def damping_resistors(path=NETLIST):
+def damping_resistors():
     """w and l in um and the count of the xdamp rppd in the bank's netlist"""
-    sizes = []
-    with open(path) as netlist:
-        for line in netlist:
-            fields = line.split()
-            if len(fields) > 4 and fields[0].startswith("xdamp") and fields[4] == "rppd":
-                params = dict(field.split("=") for field in fields[5:])
-                sizes.append((float(params["w"].rstrip("u")), float(params["l"].rstrip("u"))))
-    if not sizes or len(set(sizes)) != 1:
-        raise SystemExit(f"lna_decap: {path} must place xdamp rppd of one size, found {sizes}")
-    return (*sizes[0], len(sizes))
-
-
-def rppd_ohm(width, length):
-    return RPPD_SHEET * length / (width + 0.006) + 2 * RPPD_HEAD / width
-
-
-def extent(cell, layer, origin=(0.0, 0.0)):
-    """Bounding box of one layer of a cell, moved to origin."""
-    boxes = np.array([polygon.bounding_box() for polygon in cell.polygons
-                      if (polygon.layer, polygon.datatype) == layer]).reshape(-1, 4)
-    x, y = origin
-    return (boxes[:, 0].min() + x, boxes[:, 1].min() + y, boxes[:, 2].max() + x, boxes[:, 3].max() + y)
-
-
-def cuts(box, rules):
-    """Cut centres (xs, ys) that fill_cuts places in box, inset by the larger enclosure."""
-    size, space, below, above = rules
-    inset = max(below, above)
-    return (cut_centres(box[0] + inset, box[2] - inset, size, space),
-            cut_centres(box[1] + inset, box[3] - inset, size, space))
+    sizes = [(params["w"] * 1e6, params["l"] * 1e6) for name, (_, params) in instances("lna_decap").items()
+             if name.startswith("xdamp") and not name.startswith("xdamped")]
+    if not sizes or len({(round(w, 4), round(l, 4)) for w, l in sizes}) != 1:
+        raise SystemExit(f"lna_decap: circuits/lna_decap.sp must place xdamp rppd of one size, found {sizes}")
+    return (round(sizes[0][0], 4), round(sizes[0][1], 4), len(sizes))
 
 
 def shares(net, plate, boxes, current):
@@ -138,7 +108,7 @@ def main(gds_path, png_path):
         for column in range(COLUMNS):
             origin = (edge + MIM_MARGIN + column * pitch_x, base + MIM_MARGIN)
             top.add(gdstk.Reference(cell, origin))
-            (direct if is_direct else damped).append((extent(cell, topmetal1, origin), extent(cell, mim, origin)))
+            (direct if is_direct else damped).append((layer_extent(cell, topmetal1, origin), layer_extent(cell, mim, origin)))
 
     # damping resistors side by side in the band, body across it, the low head to the damped bank
     group = count * width + (count - 1) * RESISTOR_GAP
@@ -160,7 +130,7 @@ def main(gds_path, png_path):
             via_stack(top, *stack, 2, 5)
             size, space, below, above = VIA_RULES[4]
             fill_cuts(top, VIAS[4], stack[0] + above, y0 + above, stack[2] - above, y1 - above, size, space)
-            xs, ys = cuts((stack[0], y0, stack[2], y1), VIA_RULES[4])
+            xs, ys = via_cuts(5, stack[0], y0, stack[2], y1)
             landings[side] += [(cut_x, cut_y) for cut_x in xs for cut_y in ys]
 
     # top plates: each bank's plates merged into one sheet, reaching its strap in the band
@@ -202,8 +172,8 @@ def main(gds_path, png_path):
           % (block_width, block_height, len(direct), len(damped), count, width, length))
 
     # each stack as series cuts, metal2 from the head's via1 row out to the middle of its via2 array
-    via1 = cuts((head_x0, low_y0, head_x1, low_y1), VIA_RULES[0])
-    via2 = cuts((head_x0, low_y0 - STACK, head_x1, low_y1), VIA_RULES[1])
+    via1 = via_cuts(1, head_x0, low_y0, head_x1, low_y1)
+    via2 = via_cuts(2, head_x0, low_y0 - STACK, head_x1, low_y1)
     stacks = {}
     for side in ("damped", "vdd"):
         stacks[side] = route([Vias(1, len(via1[0]) * len(via1[1])), Strip(2, STACK / 2, head_x1 - head_x0)]
@@ -251,7 +221,7 @@ def main(gds_path, png_path):
 
     # the rppd make up what the wiring leaves of the designed branch
     wanted = count * (DAMPING_OHM - wiring)
-    needed = (wanted - 2 * RPPD_HEAD / width) * (width + 0.006) / RPPD_SHEET
+    needed = rppd_length(wanted, width)
     print("damping branch %.3f ohm: %d rppd of %.3f ohm in parallel and %.4f ohm of wiring, so xdamp l = %.3f um; "
           "netlist %.3f um (%.3f ohm each)"
           % (DAMPING_OHM, count, wanted, wiring, needed, length, rppd_ohm(width, length)))

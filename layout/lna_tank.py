@@ -9,7 +9,7 @@ import sys
 import gdstk
 
 import network
-from kit import METALS, VIA_RULES, PcellMaker, instances, label, plot, rect, tie_ring, via_stack
+from kit import METALS, VIA_RULES, PcellMaker, instances, label, plot, rect, tie_ring, via_cuts, via_stack
 
 # array of 5 x 3 sites: the tank site in the lower left, fourteen filter capacitors in the rest
 COLUMNS, ROWS = 5, 3
@@ -58,10 +58,8 @@ def heads_on_end(cell, x, y):
 
 
 def cut_count(level, x0, y0, x1, y1):
-    size, space, below, above = VIA_RULES[level - 1]
-    inset = max(below, above)
-    return (len(network.cut_centres(x0 + inset, x1 - inset, size, space))
-            * len(network.cut_centres(y0 + inset, y1 - inset, size, space)))
+    xs, ys = via_cuts(level, x0, y0, x1, y1)
+    return len(xs) * len(ys)
 
 
 def head_network(head, stack, joined, length, width):
