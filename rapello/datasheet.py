@@ -177,7 +177,8 @@ def plot_noise(run, run_name, out):
 
 
 def _model(run, corner):
-    return Macro(load_parameters(run / "spec" / "model" / corner / "model_parameters.json"))
+    """The model as the plots set it against the transistors: without the gate resistance they lack."""
+    return Macro(load_parameters(run / "spec" / "model" / corner / "model_parameters.json"), gate_resistance=False)
 
 
 def plot_model(run, run_name, out):

@@ -7,32 +7,42 @@ compared against. All quantities are small-signal phasors at angular
 frequency w; e is the source's open-circuit voltage, Rs its resistance.
 
 Input. The source and the 100 fF pad, the spiral Lg with its series loss
-R_Lg, the core's wiring on its in pin, the DC block and the gate node,
-which carries the gate feed, Cgb and the wiring, and the Miller share of
-Cgd, are folded one node at a time into a Thevenin source (e_k, Z_k). M1
-with its degeneration then loads it with
+R_Lg, the core's wiring on its in pin, the DC block, the gate node, which
+carries the gate feed and the wiring, and M1's gate resistance Rg with the
+inner gate behind it, which carries Cgb and the Miller share of Cgd, are
+folded one node at a time into a Thevenin source (e_k, Z_k). M1 with its
+degeneration then loads it with
 
     Z_core = 1/(jw Cgs) + Z_s (1 + gm/(jw Cgs))
            = 1/(jw Cgs) + R_Ls + jw Ls + wT Ls - j (wT/w) R_Ls   for Z_s = R_Ls + jw Ls
 
 so that at the pin side of Lg
 
-    Zin = R_Lg + jw Lg + 1/(jw C_block) + Z_core                        (shunts aside)
-        = R_Lg + R_Ls + jw (Lg + Ls) + 1/(jw Cgs) + 1/(jw C_block) + wT Ls - j (wT/w) R_Ls
+    Zin = R_Lg + jw Lg + 1/(jw C_block) + Rg + Z_core                   (shunts aside)
+        = R_Lg + R_Ls + Rg + jw (Lg + Ls) + 1/(jw Cgs) + 1/(jw C_block) + wT Ls - j (wT/w) R_Ls
 
 Z_s holds Ls, its loss, the source node's capacitance and M1's body effect.
-M1's gate resistance, about 0.2 ohm over its 100 fingers, is left out.
+Rg is the layout's estimate from the drawn gate contacts (M1_GATE_OHM). It
+is placed ahead of all of M1's gate capacitance, as the kit's model places
+its own gate resistance. With Cgd's Miller share left outside it, the S21
+that Rg costs would read about ten times too small. The simulated
+transistors use the kit's plain form, which carries none of the estimate, so
+Macro(p, gate_resistance=False) sets Rg of M1 and M2 to zero to compare with
+them. The plain form does carry the silicide-to-poly part of the gate
+resistance (0.2 ohm on M1, 0.4 ohm on M2), which the model leaves out in
+both cases.
 
-Input stage. i_g = e_4/(Z_4 + Z_core), v_gs = i_g/(jw Cgs) and
+Input stage. i_g = e_5/(Z_5 + Z_core), v_gs = i_g/(jw Cgs) and
 i_1 = gm v_gs. For the source alone this is i_1 = Gm e with
 Gm = wT/(jw (Rs + Zin)), whose magnitude is wT/(w |Rs + Zin|), not the
 matched wT/(2 w Rs).
 
 Cascode. The cascode node has G_x = gm2' + gmb2 + jw C_x, where gm2'
-carries the impedance of the cascode gate's bypass. M1's drain-source
-admittance y_ds = gds1 + jw C_ds (the wiring between its interleaved drain
-and source) is folded into its transconductance, gm' = gm/(1 + y_ds Z_x),
-and into its body term, where v_x = -J Z_x. M2's drain-source admittance
+carries the impedance of the cascode gate's bypass in series with M2's gate
+resistance (M2_GATE_OHM). M1's drain-source admittance y_ds = gds1 + jw C_ds
+(the wiring between its interleaved drain and source) is folded into its
+transconductance, gm' = gm/(1 + y_ds Z_x), and into its body term, where
+v_x = -J Z_x. M2's drain-source admittance
 y_dx = gds2 + jw C_dx carries the drain's large swing back into the
 cascode node, which the two-node solution in Macro.cascode keeps. The
 divider is D = (gm2' + gmb2 + y_dx)/(G_x + y_dx + jw Cgd), and the
@@ -49,9 +59,11 @@ simulation, drain to rf_out. With the load Y_L = 1/R_L + jw C_mixer
 Noise. Each source is carried to J, the current that the input stage pulls
 from the cascode node, by its own transfer, and the noise factor is the sum of their powers over the
 source's (at 290 K): the losses of Lg, Ls and the DC block, the gate feed,
-M1's channel noise S_id (from its op point) and its induced gate noise
-S_ig = (2/5) S_id (w Cgs/gm)^2 with correlation j c, M2's channel noise
-and the tank's loss, both divided back through the cascode divider.
+4kT Rg of M1's gate resistance ahead of the inner gate, M1's channel noise
+S_id (from its op point) and its induced gate noise
+S_ig = (2/5) S_id (w Cgs/gm)^2 with correlation j c, M2's channel noise,
+4kT Rg2 |gm2'|^2 of its gate resistance and the tank's loss, all three
+divided back through the cascode divider.
 The gate noise takes gd0 = gm, which is stated as an estimate.
 
 Detector. The detector block gives det_out against the drain amplitude;
@@ -80,6 +92,11 @@ SCALARS = (
 SPECTRA = ("frequency_hz", "y_block", "y_feed", "y_bypass", "y_detector",
            "tank_y11", "tank_y12", "tank_y21", "tank_y22")
 DETECTOR = ("drain_amplitude_v", "det_out_v")
+
+# gate resistance of m1 and m2 in ohm, the layout's estimate from the drawn gate contacts (one
+# contact a finger at one end of its poly). the layout script must stop if its figures differ.
+M1_GATE_OHM = 0.7846
+M2_GATE_OHM = 1.5692
 
 
 def dbm_to_amplitude(dbm, source_ohm=50.0):
@@ -163,10 +180,14 @@ def _thevenin(e, z, y_shunt):
 
 
 class Macro:
-    """The macro's small-signal equations at one corner."""
+    """The macro's small-signal equations at one corner.
 
-    def __init__(self, parameters):
+    With gate_resistance=False, M1 and M2 have no gate resistance, as in the simulated transistors.
+    """
+
+    def __init__(self, parameters, gate_resistance=True):
         self.p = parameters
+        self.m1_gate_ohm, self.m2_gate_ohm = (M1_GATE_OHM, M2_GATE_OHM) if gate_resistance else (0.0, 0.0)
 
     # --- elements ---------------------------------------------------------------
 
@@ -204,9 +225,9 @@ class Macro:
     # --- cascode ----------------------------------------------------------------
 
     def gm2_effective(self, w):
-        """M2's transconductance, with the bypassed cascode gate as its gate impedance."""
+        """M2's transconductance, with its gate resistance and the bypassed cascode gate as its gate impedance."""
         p = self.p
-        z_gate = 1 / _at(p, "y_bypass", w / (2 * math.pi))
+        z_gate = self.m2_gate_ohm + 1 / _at(p, "y_bypass", w / (2 * math.pi))
         return p["gm2"] / (1 + 1j * w * p["cgs2"] * z_gate)
 
     def y_dx(self, w):
@@ -245,12 +266,12 @@ class Macro:
         return (self.p["gmb1"] + self.y_ds(w)) / (1 + self.y_ds(w) * z_x)
 
     def z_core(self, w):
-        """Impedance into M1's gate: 1/(jw Cgs) + Z_s (1 + gm/(jw Cgs))."""
+        """Impedance into M1's inner gate: 1/(jw Cgs) + Z_s (1 + gm/(jw Cgs))."""
         z_cgs = 1 / (1j * w * self.p["cgs1"])
         return z_cgs + self.z_s(w) * (1 + self.gm_effective(w) * z_cgs)
 
     def pull_per_gate_volt(self, w):
-        """J/v_g: the current that M1 and Cgd pull from the cascode node, per volt on the gate.
+        """J/v_g: the current that M1 and Cgd pull from the cascode node, per volt on the inner gate.
 
         v_gs/v_g = kappa = (1/(jw Cgs))/Z_core, v_s/v_g = 1 - kappa, and the channel carries
         what the source leg takes less the gate current: i_ch = v_s/Z_leg - v_g/Z_core.
@@ -261,32 +282,40 @@ class Macro:
         return channel - 1j * w * p["cgd1"]
 
     def miller(self, w):
-        """Admittance that Cgd puts on the gate node, the cascode node swinging as v_x = -J Z_x."""
+        """Admittance that Cgd puts on the inner gate, the cascode node swinging as v_x = -J Z_x."""
         z_x = self.cascode(w)[2]
         gain_gx = -z_x * self.pull_per_gate_volt(w)
         return 1j * w * self.p["cgd1"] * (1 - gain_gx)
 
     def y_gate(self, w):
+        """The gate node's shunts ahead of Rg: the gate feed and the wiring."""
         p = self.p
-        return _at(p, "y_feed", w / (2 * math.pi)) + 1j * w * (p["cgb1"] + p["c_gate"]) + self.miller(w)
+        return _at(p, "y_feed", w / (2 * math.pi)) + 1j * w * p["c_gate"]
+
+    def y_inner_gate(self, w):
+        """M1's own shunts behind Rg: Cgb and Cgd's Miller share."""
+        return 1j * w * self.p["cgb1"] + self.miller(w)
 
     # --- input ------------------------------------------------------------------
 
     def input_sources(self, w, e=1.0):
-        """Thevenin sources seen at each step of the input: after the pad, at in, after the block, at the gate."""
+        """Thevenin sources seen at each step of the input: after the pad, at in, after the block,
+        at the gate, at the inner gate."""
         p = self.p
         f = w / (2 * math.pi)
         e1, z1 = _thevenin(e, p["source_ohm"], 1j * w * p["pad_f"])
         e2, z2 = _thevenin(e1, z1 + self.z_lg(w), 1j * w * p["c_in"])
         e3, z3 = e2, z2 + 1 / _at(p, "y_block", f)
         e4, z4 = _thevenin(e3, z3, self.y_gate(w))
-        return (e1, z1), (e2, z2), (e3, z3), (e4, z4)
+        e5, z5 = _thevenin(e4, z4 + self.m1_gate_ohm, self.y_inner_gate(w))
+        return (e1, z1), (e2, z2), (e3, z3), (e4, z4), (e5, z5)
 
     def zin(self, w):
         """Impedance into the pin, behind the pad."""
         p = self.p
         f = w / (2 * math.pi)
-        z = 1 / (self.y_gate(w) + 1 / self.z_core(w))
+        z = self.m1_gate_ohm + 1 / (self.y_inner_gate(w) + 1 / self.z_core(w))
+        z = 1 / (self.y_gate(w) + 1 / z)
         z = z + 1 / _at(p, "y_block", f)
         z = 1 / (1j * w * p["c_in"] + 1 / z)
         z = z + self.z_lg(w)
@@ -297,8 +326,8 @@ class Macro:
         return (z - self.p["source_ohm"]) / (z + self.p["source_ohm"])
 
     def gate_voltage(self, w, e=1.0):
-        _, _, _, (e4, z4) = self.input_sources(w, e)
-        return e4 * self.z_core(w) / (z4 + self.z_core(w))
+        *_, (e5, z5) = self.input_sources(w, e)
+        return e5 * self.z_core(w) / (z5 + self.z_core(w))
 
     def divider(self, w):
         return self.cascode(w)[0]
@@ -315,13 +344,14 @@ class Macro:
     # --- the matched-stage shortcut of the design review, finding R5 -------------
 
     def wt_effective(self, w):
-        """wT as the gate node sees it: w |i_1/i_node|, with Cgd's Miller share and the gate's shunts.
+        """wT as the gate node sees it: w |i_1/i_node|, with Cgd's Miller share and the gate's shunts, Rg aside.
 
         This is the wT for which wT Ls sets the real part of the match, so it is the one that the
         matched-stage formula takes.
         """
         z_cgs = 1 / (1j * w * self.p["cgs1"])
-        return w * abs(self.gm_effective(w) * z_cgs / (1 + self.z_core(w) * self.y_gate(w)))
+        shunts = self.y_gate(w) + self.y_inner_gate(w)
+        return w * abs(self.gm_effective(w) * z_cgs / (1 + self.z_core(w) * shunts))
 
     def shortcut_gain_db(self, w):
         """GT = Gm^2 Rs Rp, with the matched Gm = wT/(2 w Rs); the cascode and the detuning left out.
@@ -345,14 +375,15 @@ class Macro:
         p = self.p
         f = w / (2 * math.pi)
         kt = BOLTZMANN * (p["temperature_c"] + 273.15)
-        (e1, z1), (e2, z2), (e3, z3), (e4, z4) = self.input_sources(w)
+        (e1, z1), (e2, z2), (e3, z3), (e4, z4), (e5, z5) = self.input_sources(w)
         z_core = self.z_core(w)
         z_cgs = 1 / (1j * w * p["cgs1"])
         gm = self.gm_effective(w)
         z_s = self.z_s(w)
-        # each input source reaches the gate, and the gate voltage sets J, the current pulled from
+        # each input source reaches the inner gate, and its voltage sets J, the current pulled from
         # the cascode node; J per volt in series with the core
-        t4 = self.pull_per_gate_volt(w) * z_core / (z4 + z_core)
+        t5 = self.pull_per_gate_volt(w) * z_core / (z5 + z_core)
+        t4 = t5 * e5 / e4                           # per volt in series ahead of the inner gate, as Rg
         t3 = t4 * e4 / e3                           # per volt in series ahead of the gate node
         t1 = t3 * e3 / e1                           # per volt in series ahead of Lg, behind the pad
         t_source = t1 * e1                          # per volt of the source itself
@@ -364,13 +395,14 @@ class Macro:
             "feed": 4 * kt * _at(p, "y_feed", f).real * abs(t3 * z3) ** 2,
         }
         z_ls = p["ls_ohm"] + 1j * w * p["ls_h"]
-        contributions["ls"] = 4 * kt * p["ls_ohm"] * abs(t4 * z_s / z_ls) ** 2
+        contributions["ls"] = 4 * kt * p["ls_ohm"] * abs(t5 * z_s / z_ls) ** 2
+        contributions["m1_gate"] = 4 * kt * self.m1_gate_ohm * abs(t4) ** 2
 
         # M1: channel noise and induced gate noise, correlated
         s_id = p["sid1"]
         s_ig = 0.4 * s_id * (w * p["cgs1"] / p["gm1"]) ** 2
-        t_nd = 1 - t4 * z_s
-        t_ng = gm * z_cgs * ((1 + gm * z_s) * z_cgs / (z4 + z_core) - 1) * t4 / (gm * z_cgs / (z4 + z_core))
+        t_nd = 1 - t5 * z_s
+        t_ng = gm * z_cgs * ((1 + gm * z_s) * z_cgs / (z5 + z_core) - 1) * t5 / (gm * z_cgs / (z5 + z_core))
         correlation = 1j * p["c1"]
         contributions["m1"] = (abs(t_nd) ** 2 * s_id + abs(t_ng) ** 2 * s_ig
                                + 2 * (t_nd * np.conj(t_ng) * np.conj(correlation)).real * math.sqrt(s_id * s_ig))
@@ -379,6 +411,8 @@ class Macro:
         # reaches the drain in the share 1 - D that the cascode node does not return
         divider = self.divider(w)
         contributions["m2"] = p["sid2"] * abs((1 - divider) / divider) ** 2
+        contributions["m2_gate"] = (4 * kt * self.m2_gate_ohm * abs(self.gm2_effective(w)) ** 2
+                                    * abs((1 - divider) / divider) ** 2)
         y_in, transfer = self.tank_with_load(w)
         delivered = abs(transfer) ** 2 / p["load_ohm"]
         contributions["tank"] = 4 * kt * max(y_in.real - delivered, 0.0) / abs(divider) ** 2

@@ -9,10 +9,15 @@ their values to model_parameters.json, reads that file back into the model
 
     s21_error_db            |model S21 - transistor S21| at 3 GHz, in dB (row model_s21)
     s21_db, s11_db, nf_db   the model's figures at 3 GHz
+    s21_rg_db, nf_rg_db     the same with the gate resistance of M1 and M2 (review R17)
+    s21_rg_change_db, nf_rg_change_db  what the gate resistance moves them by
     transistor_s21_db       the whole macro's S21 at 3 GHz, from its sp run here
     shortcut_error_db       the matched-stage gain GT = Gm^2 Rs Rp less the transistors (review R5)
     rise_mv                 the model's detector rise, -30 to -20 dBm
     det_m40_mv ... det_m15_mv  the model's detector output from -40 to -15 dBm
+
+Every figure but those named rg is the model without gate resistance, as the
+transistors carry none of the estimate.
 
 Any failed simulation, unread value or file ends the run with an error.
 """
@@ -132,7 +137,9 @@ def main(arguments):
     values, stage = parameters(folder)
     path = folder / "model_parameters.json"
     save_parameters(values, path)
-    model = Macro(load_parameters(path))
+    loaded = load_parameters(path)
+    model = Macro(loaded, gate_resistance=False)
+    gated = Macro(loaded)
 
     w = 2 * math.pi * CARRIER
     network = blocks.macro(folder)
@@ -153,6 +160,13 @@ def main(arguments):
         "zin_imag_ohm": model.zin(w).imag,
         "wt_over_w": model.wt_effective(w) / w,
         "m1_current_ma": stage["m1_ids"] * 1e3,
+        "m1_gate_ohm": gated.m1_gate_ohm,
+        "m2_gate_ohm": gated.m2_gate_ohm,
+        "s21_rg_db": db(gated.s21(w)),
+        "s21_rg_change_db": db(gated.s21(w)) - model_s21,
+        "nf_rg_db": gated.nf_db(w),
+        "nf_rg_change_db": gated.nf_db(w) - model.nf_db(w),
+        "zin_real_rg_ohm": gated.zin(w).real,
     }
     for dbm in DETECTOR_LEVELS_DBM:
         figures[f"det_m{-dbm}_mv"] = model.det_out(dbm)[0] * 1e3

@@ -6,6 +6,10 @@ Usage: size_lna.py TABLE_FOLDER [ESTIMATE_JSON]
 The estimate is a nodal analysis of the small-signal network at the typical
 operating point: both devices with their gds, gmb and capacitances, the lossy
 spirals, the DC block, the pad, the tank and its tap, and the 50 ohm ports.
+A second estimate at the same sizes adds the gate resistance of M1 and M2
+that the layout estimates from the drawn gate contacts. The match is found
+without it, and the figures that are compared with the bench are those
+without it, because the simulated transistors carry none of it.
 """
 
 import json
@@ -14,6 +18,9 @@ from pathlib import Path
 
 import numpy as np
 from scipy import optimize
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+from gate import gate_resistance  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_TEMPERATURE = 290.0
@@ -38,6 +45,9 @@ design = {
     "m1_fingers": 100,
     "m2_fingers": 50,
     "finger_width": 5e-6,
+    "finger_length": 0.13e-6,
+    "gate_contacts": 1,                  # drawn gates: one contact a finger, at one end of its poly
+    "gate_ends": 1,
     "m1_vds": 0.27,                      # the cascode gate's bias leaves 0.27 V on M1 at tt
     "supply": 1.2,
     "feed_resistance": 14.75,
@@ -157,9 +167,17 @@ class Network:
         self.noise.append((a, b, density))
 
 
-def build(sizes, m1, m2, frequency):
+def gate_resistances():
+    """Gate resistance of M1 and M2 in ohm, from the drawn gate contacts."""
+    return tuple(gate_resistance(design[f"{name}_fingers"], design["finger_width"] * 1e6, design["finger_length"] * 1e6,
+                                 design["gate_contacts"], design["gate_ends"])
+                 for name in ("m1", "m2"))
+
+
+def build(sizes, m1, m2, frequency, gate_ohm=(0.0, 0.0)):
     omega = 2 * np.pi * frequency
     nodes = ["rf_in", "in", "gate", "src", "cascode", "drain", "rf_out", "feed", "cas_gate"]
+    nodes += [f"{gate}_inner" for gate, resistance in zip(("gate", "cas_gate"), gate_ohm) if resistance > 0]
     net = Network(nodes)
     hot = DEVICE_TEMPERATURE
 
@@ -177,7 +195,12 @@ def build(sizes, m1, m2, frequency):
 
     capacitor("cas_gate", "0", design["cas_bypass"])
 
-    for device, gate, source, drain in ((m1, "gate", "src", "cascode"), (m2, "cas_gate", "cascode", "drain")):
+    # the gate resistance sits between the gate's wiring and the device's own capacitances
+    for device, gate, source, drain, resistance in ((m1, "gate", "src", "cascode", gate_ohm[0]),
+                                                    (m2, "cas_gate", "cascode", "drain", gate_ohm[1])):
+        if resistance > 0:
+            net.admittance(gate, f"{gate}_inner", 1 / resistance, hot)
+            gate = f"{gate}_inner"
         net.transconductance(drain, source, gate, source, device["gm"])
         net.transconductance(drain, source, "0", source, device["gmb"])
         net.admittance(drain, source, device["gds"])
@@ -225,8 +248,8 @@ def noise_figure(net):
     return 10 * np.log10(total / from_source)
 
 
-def figures(sizes, m1, m2, frequency=FREQUENCY):
-    net = build(sizes, m1, m2, frequency)
+def figures(sizes, m1, m2, frequency=FREQUENCY, gate_ohm=(0.0, 0.0)):
+    net = build(sizes, m1, m2, frequency, gate_ohm)
     s = two_port(net)
     return {
         "s11": s[0, 0],
@@ -301,6 +324,8 @@ def main(arguments):
     m1, m2, drain = operating_points(nmos)
     sizes = match(m1, m2)
     estimate = figures(sizes, m1, m2)
+    gates = gate_resistances()
+    gated = figures(sizes, m1, m2, gate_ohm=gates)
 
     rows = [
         ("m1", f"w={design['m1_fingers'] * design['finger_width'] * 1e6:.0f}u l=0.13u ng={design['m1_fingers']}"),
@@ -308,6 +333,7 @@ def main(arguments):
         ("m1 gm, gds", f"{m1['gm'] * 1e3:.1f} mS, {m1['gds'] * 1e3:.2f} mS"),
         ("m1 cgs + cgd", f"{(m1['cgs'] + m1['cgsol']) * 1e15:.0f} + {(m1['cgd'] + m1['cgdol']) * 1e15:.0f} fF"),
         ("m1 ft", f"{m1['gm'] / (2 * np.pi * (m1['cgs'] + m1['cgsol'] + m1['cgd'] + m1['cgdol'] + m1['cgb'])) / 1e9:.1f} GHz"),
+        ("m1, m2 gate", f"{gates[0]:.3f}, {gates[1]:.3f} ohm"),
         ("m2", f"w={design['m2_fingers'] * design['finger_width'] * 1e6:.0f}u l=0.13u ng={design['m2_fingers']}"),
         ("m2 vgs, gm, gds", f"{m2['vgs']:.3f} V, {m2['gm'] * 1e3:.1f} mS, {m2['gds'] * 1e3:.2f} mS"),
         ("drain dc", f"{drain:.3f} V"),
@@ -318,6 +344,10 @@ def main(arguments):
         ("s11 at 3 GHz", f"{estimate['s11_db']:.1f} dB"),
         ("s21 at 3 GHz", f"{estimate['s21_db']:.2f} dB"),
         ("nf at 3 GHz", f"{estimate['nf_db']:.2f} dB"),
+        ("zin, with rg", f"{gated['zin'].real:.1f} {gated['zin'].imag:+.1f}j ohm"),
+        ("s11, with rg", f"{gated['s11_db']:.1f} dB"),
+        ("s21, with rg", f"{gated['s21_db']:.2f} dB ({gated['s21_db'] - estimate['s21_db']:+.3f} dB)"),
+        ("nf, with rg", f"{gated['nf_db']:.2f} dB ({gated['nf_db'] - estimate['nf_db']:+.3f} dB)"),
     ]
     for name, value in rows:
         print(f"{name:24s}{value}")
@@ -327,7 +357,10 @@ def main(arguments):
                   "lg_nh": sizes["lg"] * 1e9, "ls_nh": sizes["ls"] * 1e9, "tune_ff": sizes["tune"] * 1e15,
                   "s21_db": estimate["s21_db"], "s11_db": estimate["s11_db"], "nf_db": estimate["nf_db"],
                   "zin_real": estimate["zin"].real, "zin_imag": estimate["zin"].imag,
-                  "m1_gm": m1["gm"], "m1_gds": m1["gds"], "m2_gm": m2["gm"], "m2_gds": m2["gds"]}
+                  "m1_gm": m1["gm"], "m1_gds": m1["gds"], "m2_gm": m2["gm"], "m2_gds": m2["gds"],
+                  "m1_gate_ohm": gates[0], "m2_gate_ohm": gates[1],
+                  "s21_rg_db": gated["s21_db"], "s11_rg_db": gated["s11_db"], "nf_rg_db": gated["nf_db"],
+                  "zin_rg_real": gated["zin"].real, "zin_rg_imag": gated["zin"].imag}
         Path(arguments[1]).write_text(json.dumps(result, indent=1) + "\n")
 
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from rapello import blocks
-from rapello.model import Macro, dbm_to_amplitude, load_parameters, save_parameters
+from rapello.model import M1_GATE_OHM, M2_GATE_OHM, Macro, dbm_to_amplitude, load_parameters, save_parameters
 
 FREQUENCIES = np.linspace(1e9, 5e9, 5)
 SERIES_OHM = 10.0       # the known network's output: 10 ohm in series to the 50 ohm load
@@ -51,7 +51,7 @@ def resonance(parameters):
 
 def test_known_network_zin_and_s21():
     parameters = known_network()
-    model = Macro(parameters)
+    model = Macro(parameters, gate_resistance=False)
     for w in (resonance(parameters), 2 * math.pi * 2.5e9, 2 * math.pi * 3.5e9):
         zin, s21 = expected(parameters, w)
         assert model.zin(w) == pytest.approx(zin, rel=1e-4)
@@ -61,7 +61,7 @@ def test_known_network_zin_and_s21():
 def test_known_network_match_is_wt_ls():
     # at resonance the real part is wT Ls = 50 ohm, positive, and S11 vanishes
     parameters = known_network()
-    model = Macro(parameters)
+    model = Macro(parameters, gate_resistance=False)
     w0 = resonance(parameters)
     assert model.zin(w0).real == pytest.approx(50.0, rel=1e-4)
     assert abs(model.zin(w0).imag) < 1e-3
@@ -72,16 +72,16 @@ def test_known_network_gain_catches_factor_of_two():
     # S21 at resonance: 2 * 50 ohm * gm/(w0 Cgs) / 100 ohm; twice gm is 6 dB more, not equal
     parameters = known_network()
     w0 = resonance(parameters)
-    reference = abs(Macro(parameters).s21(w0))
+    reference = abs(Macro(parameters, gate_resistance=False).s21(w0))
     assert reference == pytest.approx(100 * (parameters["gm1"] / parameters["cgs1"] / w0) / 100, rel=1e-4)
     doubled = dict(parameters, gm1=2 * parameters["gm1"])
-    assert abs(Macro(doubled).s21(w0)) != pytest.approx(reference, rel=0.05)
+    assert abs(Macro(doubled, gate_resistance=False).s21(w0)) != pytest.approx(reference, rel=0.05)
 
 
 def test_review_r5_real_part_of_60_ohm_reads_0_8_db_below_matched():
     # wT Ls = 60 ohm: Gm = wT/(w0 |Rs + Zin|) is 100/110 of the matched wT/(2 w0 Rs)
     parameters = known_network(gm=0.12)
-    model = Macro(parameters)
+    model = Macro(parameters, gate_resistance=False)
     w0 = resonance(parameters)
     assert model.zin(w0).real == pytest.approx(60.0, rel=1e-4)
     model_db = 20 * math.log10(abs(model.s21(w0)))
@@ -92,11 +92,37 @@ def test_review_r5_real_part_of_60_ohm_reads_0_8_db_below_matched():
 def test_noise_of_a_lossless_input_is_the_channel_alone():
     # no loss anywhere: the noise factor is 1 plus M1's channel share, positive and finite
     parameters = known_network()
-    model = Macro(parameters)
+    model = Macro(parameters, gate_resistance=False)
     factor, shares = model.noise_factor(resonance(parameters))
     assert factor > 1
     assert shares["lg"] == 0 and shares["ls"] == 0 and shares["feed"] == 0
     assert factor == pytest.approx(1 + sum(shares.values()), rel=1e-9)
+
+
+def test_gate_resistance_adds_to_the_real_part_of_the_match():
+    # Re(Zin) = Rg + wT Ls at resonance, with Rl zero, and Gm falls as 1/|Rs + Zin|
+    parameters = known_network()
+    w0 = resonance(parameters)
+    model, bare = Macro(parameters), Macro(parameters, gate_resistance=False)
+    assert model.zin(w0).real == pytest.approx(50.0 + M1_GATE_OHM, abs=1e-5)
+    assert abs(model.s21(w0) / bare.s21(w0)) == pytest.approx(100 / (100 + M1_GATE_OHM), rel=1e-6)
+
+
+def test_gate_resistance_noise_is_rg_over_rs():
+    # in series with the 290 K source and nothing between them, Rg adds exactly Rg/Rs
+    parameters = known_network()
+    _, shares = Macro(parameters).noise_factor(resonance(parameters))
+    assert shares["m1_gate"] == pytest.approx(M1_GATE_OHM / parameters["source_ohm"], rel=1e-9)
+    _, bare = Macro(parameters, gate_resistance=False).noise_factor(resonance(parameters))
+    assert bare["m1_gate"] == 0 and bare["m2_gate"] == 0
+
+
+def test_cascode_gate_resistance_is_in_series_with_the_bypass():
+    parameters = dict(known_network(), gm2=0.05, cgs2=0.2e-12)
+    w = 2 * math.pi * 3e9
+    bypass = 1 / parameters["y_bypass"][0]
+    expected_gm2 = parameters["gm2"] / (1 + 1j * w * parameters["cgs2"] * (M2_GATE_OHM + bypass))
+    assert Macro(parameters).gm2_effective(w) == pytest.approx(expected_gm2, rel=1e-12)
 
 
 def test_detector_reads_its_transfer_at_the_drain_amplitude():
