@@ -33,7 +33,7 @@ build/sizing/bias.json: sizing/size_bias.py sizing/size_lna.py circuits/lna_bias
 
 sizing: build/sizing/estimate.json build/sizing/bias.json
 
-build/gds/lna_core.gds doc/lna_core.png &: layout/lna_core.py layout/kit.py layout/network.py circuits/rapello.sp $(VENV)/ready
+build/gds/lna_core.gds doc/lna_core.png &: layout/lna_core.py layout/kit.py layout/network.py layout/gate.py rapello/model.py circuits/rapello.sp $(VENV)/ready
 	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds doc/lna_core.png
 
 build/gds/lna_tank.gds doc/lna_tank.png &: layout/lna_tank.py layout/kit.py layout/network.py circuits/lna_tank.sp $(VENV)/ready

@@ -8,7 +8,11 @@ import sys
 
 import gdstk
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from rapello import model  # noqa: E402
+
 import network
+from gate import gate_resistance
 from kit import (CONT, GATPOLY, METALS, NWELL, PSD, VIA_RULES, VIAS,
                  PcellMaker, at_edge, drawn_extent, fill_cuts, label, plot, ptap, rect, rppd_length, rppd_ohm,
                  via_stack, wire)
@@ -121,6 +125,7 @@ def draw_stage(top, pcell, x, y):
     stripe_width = 2.5
     source_stripes = [(m1_bottom, m1_bottom + stripe_width), (m1_top + 5.0 - stripe_width, m1_top + 5.0)]
     bands = []
+    gate_contacts = {}
     for bottom, side, even_net, odd_net in rows:
         top.add(gdstk.Reference(cascode_cell if bottom == m2_bottom else row_cell, (rx, bottom)))
 
@@ -135,6 +140,7 @@ def draw_stage(top, pcell, x, y):
         for k in range(50):
             centre = rx + 0.405 + 0.51 * k
             rect(top, CONT, centre - 0.08, bar[0] + 0.14, centre + 0.08, bar[0] + 0.3)
+            gate_contacts[bottom] = gate_contacts.get(bottom, 0) + 1
         if bottom == m2_bottom:
             rect(top, metal[1], gl - 1.2, band[0], 2 * middle - gl + 1.2, band[1])
         else:
@@ -418,6 +424,13 @@ def draw_stage(top, pcell, x, y):
         "centroid_m1_reference_um": math.dist(m1, reference),
         "centroid_m2_cascode_um": math.dist(m2, cascode),
     }
+
+    # gate resistance from the drawn contacts: 5 um fingers of 0.13 um, each poly contacted at the
+    # bar along one end of its row
+    contacts = {"m1": gate_contacts[m1_bottom] + gate_contacts[m1_top], "m2": gate_contacts[m2_bottom]}
+    fingers = {"m1": 2 * len(row_fingers), "m2": len(row_fingers)}
+    geometry["gate_ohm"] = {name: gate_resistance(fingers[name], 5.0, 0.13, contacts[name] // fingers[name], 1)
+                            for name in fingers}
 
     # source bus of m1 and source route of the reference, as resistor networks at the kit's
     # high-end sheet and via values
@@ -1257,6 +1270,12 @@ def main(gds_path, png_path):
     stage_right = max(box[2] for _, box in stage.values())
     print("centroid distance: m1 to reference %.3f um, m2 to reference cascode %.3f um" % (
         geometry["centroid_m1_reference_um"], geometry["centroid_m2_cascode_um"]))
+    gate_ohm = geometry["gate_ohm"]
+    print("gate resistance from the drawn contacts with the kit's rf-form rshg and rgo: m1 %.4f ohm, m2 %.4f ohm; "
+          "the model carries %.4f and %.4f" % (gate_ohm["m1"], gate_ohm["m2"], model.M1_GATE_OHM, model.M2_GATE_OHM))
+    if abs(gate_ohm["m1"] - model.M1_GATE_OHM) > 1e-3 or abs(gate_ohm["m2"] - model.M2_GATE_OHM) > 1e-3:
+        sys.exit("lna_core: M1_GATE_OHM and M2_GATE_OHM in rapello/model.py must be the drawn gates' %.4f and %.4f ohm"
+                 % (gate_ohm["m1"], gate_ohm["m2"]))
     bus, route = geometry["bus"], geometry["route"]
     print("m1 source bus %.3f ohm to the src port, high-end values, worst branch at %.2f of its limit (%s)"
           % (bus.ohm, bus.load, bus.branch))
