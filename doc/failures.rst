@@ -132,3 +132,22 @@ Diode cascode out of saturation at 1.32 V
 -----------------------------------------
 
 With the PMOS copies at l=0.5 um, the supply row read 4.81% at ff_hot against its 5% bound, where l=1 um copies had read 3.20% (``signoff sim`` of bias at ff_hot, commit 6f9766f). The bias testbench's deck for ff_hot, run directly in ngspice with a print of each drain, showed xp_diode's drain 0.35 V below vdd at 1.32 V while xp_ref's sat 0.45 V below it. The diode's cascode on shift has only the mirror's Vsg less its own source voltage as drain voltage, and at l=0.5 um the mirror's Vsg is too small to leave it saturated once the common drain voltage passes about 0.33 V. The copies are back at l=1 um, with a gm/ID table of their own, and the cascodes stay at l=0.5 um. The same run reads 3.44% at ff_hot (commit dfd3b1c), and 4.48% once xp_ref has its 103rd finger (commit 8dc96d6).
+
+Decoupling bank over the kit's recommended MIM area
+---------------------------------------------------
+
+The first drawing of lna_decap, as planned with 14 direct and 27 damped 70 um cap_cmim (301 pF) behind four rppd of 1.04 um, passed LVS and met the supply row (-31.17 dB at tt with the bank extracted), but the kit's DRC deck flagged MIM.gR, the recommended total MIM area of a chip, 174,800 um2, against 200,900 um2 in the bank alone (``signoff run signoff/lna_decap.toml`` on commit b7a27cc). With the tank's 100 pF feed filter and the core's capacitors the macro would have held about 289,000 um2. The plan had sized the bank for the bond wire's resonance and did not weigh the per-chip figure.
+
+The supply row hardly depends on the bank, because the tank's own feed filter carries most of the rejection. With the bank scaled on the schematic (``signoff sim`` of supply with ``--schematic``, the bank's netlist replaced in a scratch copy, on 2026-12-25), the worst transfer at ff_cold read -30.62 dB for 14 direct and 27 damped capacitors at 1.91 ohm, -30.10 dB for 7 and 14 at 2.7 ohm, -29.88 dB for 4 and 8 at 3.4 ohm and -30.10 dB for 3 and 6 at 4.2 ohm, and a direct bank of 10 alone read -25.41 dB.
+
+Fix: the bank is now 4 direct and 8 damped 70 um cap_cmim (88 pF, 58,800 um2), with its damping branch at 3.4 ohm, near sqrt(1 nH / 88 pF). The layout script estimates 0.226 ohm of drawn wiring in that branch and sizes the four rppd to 2.17 um for the rest. The bank then passes DRC and LVS and its own configuration ends SIGNOFF PASS, and the macro holds 147,197 um2 of MIM in all (the three GDS of commit 7fda31e). With the core, the tank and the bank extracted, the supply row reads -30.40 dB at tt (``signoff sim`` of supply at tt on the circuits of commit 7fda31e), against -31.4 dB with the planned bank as a schematic in the CI sign-off of commit 642f9f0.
+
+Planted tank fault after the tank was drawn
+-------------------------------------------
+
+The circuit fault that entered the tuning capacitor as 21 um instead of 12 um patched the tank's netlist, which no longer reaches the simulation once the tank is drawn. The layout script now takes the tank's sizes from that netlist, but its tank site has room for the 12 um capacitor only: with the slip applied in a copy, the drawn 21 um capacitor ran into the feed resistor's wiring and LVS found drain shorted to vdd and vss, and a slip to 1.2 um left the tap strap open and S21 at -63 dB (``signoff run signoff/lna_tank.toml --only drc,lvs`` and ``signoff sim`` of sp at tt and ff_hot on the patched copies). Neither would test a row. The circuit fault moved to the macro's netlist, which is still simulated: Lout entered as 0.3 nH reads -14.8 dB of S21 at ff_hot on a patched copy and moves the model's S21 with it, since the model's tank block takes Lout from that netlist. The tank's layout script has a planted fault of its own, its sizes read in swapped order, which fails LVS in the tank's configuration (``signoff run signoff/lna_tank.toml``, faults passed).
+
+Model bench without the spiral
+------------------------------
+
+Once Lout left the tank's netlist for the macro's, the model bench stopped in ngspice with an unknown subcircuit spiral in its stage block, because the bench listed lna_core, lna_tank and lna_decap as its blocks and the spiral's netlist had come in only with the tank's (``signoff sim`` of model at tt, gate resistance worktree). The spiral is now listed among the bench's blocks.
