@@ -106,6 +106,10 @@ COMPARISON = (
     ("S11, transistors (dB)", "model", "transistor_s11_db"),
     ("NF, model (dB)", "model", "nf_db"),
     ("NF, .noise (dB)", "noise", "nf_db"),
+    ("S21, model with the gate resistance (dB)", "model", "s21_rg_db"),
+    ("S21 moved by the gate resistance (dB)", "model", "s21_rg_change_db"),
+    ("NF, model with the gate resistance (dB)", "model", "nf_rg_db"),
+    ("NF moved by the gate resistance (dB)", "model", "nf_rg_change_db"),
     ("detector rise, model (mV)", "model", "rise_mv"),
     ("detector rise, detector bench (mV)", "detector", "rise_mv"),
 )
