@@ -404,3 +404,15 @@ The agreement asked of each short form is 0.05 dB for the transient gain, 2% for
 The three-level intercept run printed the estimate of its -35 dBm pair. Its -30 and -25 dBm pairs read 1.98 and 2.19 dBm, so the one-level figure sits 0.12 dB above the long run's pair at the same level. Moving the start of the short run's window from 2 to 11 ns after the tones start changes its figure by less than 0.02 dB, so that difference is not the settling. The wider tone spacing, which puts the products at 2.94 and 3.06 GHz, and the longer run's later window were not told apart.
 
 The detector block's seven levels first went to six transients and an operating point, whose det_out equals the 0 V transient's to ten digits. That run left every model figure within 0.01 mV and took 347 s, because each transient on the extracted core costs about a minute of one core. Dropping the 0.06 V level then brought the bench to 285 s. The model reads -30 dBm between 0.03 and 0.12 V, so its detector output at -30 dBm rose from 103.02 to 103.69 mV and at -25 dBm fell from 155.93 to 154.98 mV. The other model figures, S21, S11, the noise figure and the input stage current, did not move.
+
+Rule script against the kit's deck
+----------------------------------
+
+``make rules-kit`` (``tests/kit_answers.py``) writes every wide-metal case of the rule script's tests as a GDS of its own, runs the kit's KLayout deck on it (``ihp-sg13g2.drc``, flat, one thread) and the rule script, and prints both answers beside the rule's. The run recorded here was made on 2026-12-25 on the cases of commit e266bda and exited 0. It ran 28 cases.
+
+Every case gave the kit deck's answer, the inside and outside cases of each rule from M1.e to TM2.bR, and Metal1 beside a 0.5 um line over runs of 0.9, 1.0 and 1.1 um (met, met, broken), and a narrow line with a flush pad beside a narrow and a wide line (met, broken). In one case the deck and the rule disagree: two wide Metal2 lines of 0.6 and 0.5 um, 0.23 um apart over 3 um, break M2.e, which the rule script reports and the deck as installed does not. The deck's check is shielded, and where both lines are wide their facing edges are edges of the wide part as well. That miss stands in the pending list with a reason that starts with tool.
+
+Damping branch with the drawn wiring
+------------------------------------
+
+The capacitance-only extraction does not hold the 0.226 ohm of wiring that the bank's layout script estimates in the damping branch (vdd port to the rppd 0.070 ohm, rppd to the damped capacitors 0.068 ohm, the damped bottom plates back to the vss port 0.088 ohm). The bank's schematic was run once with that resistance in series with the rppd, in a scratch copy of commit 8a66188, against the schematic as drawn, with ``signoff sim signoff/rapello.toml supply --schematic --samples 0 -j 1`` on 2026-12-25. The supply transfer read -30.62 dB against -30.45 dB at tt and -29.67 dB against -29.49 dB at ff_cold, so the wiring's share of the damping helps by about 0.2 dB and the supply row holds with it. With the bank extracted the same row reads -30.40 dB at tt.
