@@ -11,132 +11,11 @@ Input stage current over supply
 Crossings of the ranges
 -----------------------
 
-Every testbench was run once at each of the six crossings on the extracted core, on 2026-12-24, on commit ef5baf8 (the self-biased iref sinks, with Lg at 3.50 nH and the 12.1 um tuning capacitor), with ``signoff sim signoff/crossings.toml BENCHES --corner CROSSING --samples 0 -j 1``: iip3, tran and detector each in a run folder of its own for each crossing, and the other testbenches together in one more folder for each crossing, eight at a time on the machine's eight cores. The configuration adds the crossings as corners to the sign-off configuration and is never run by ``make check``. The figures below were copied from the runs' printed lines. Misses would be in bold; there are none. The rows bound at tt alone are not part of the table, since the sizing script estimates tt only and the match is centred at tt and moves with process by design. With the crossings given as corners they were still judged, so each run of the other testbenches ended with exit status 1: the sizing and input impedance agreement printed no figure away from tt, and the S11 minimum sat at 2.93 to 2.94 GHz at the three ff crossings and 2.98 to 2.99 GHz at the three ss crossings.
+``make -j 8 crossings RUN="commit, date"`` runs every testbench once at each of the six crossings of the ranges, with the core, the tank and the bank all extracted, through ``signoff sim signoff/crossings.toml BENCHES --corner CROSSING --samples 0 -j 1``: tran, detector, iip3 and model each in a run folder of its own for each crossing, and the other testbenches together in one more, eight runs at a time. The configuration adds the crossings as corners to the sign-off configuration and is never run by ``make check``. ``python3 -m rapello.crossings`` then writes the table below from the run folders' rows and printed lines, with a miss in bold, and exits 1 on a miss or a row without a figure. The run recorded here was made on 2026-12-25 on commit 8a66188 and took about 12 minutes on the machine's 8 cores. Every row held at every crossing. The rows bound at tt alone are not part of the table, since the sizing script estimates tt only and the match is centred at tt and moves with process by design; with the crossings given as corners they were still judged, so each run of the other testbenches ended with exit status 1 where the sizing and input impedance agreement printed no figure. The input stage current at the crossings is the bias testbench's nominal run, since its row is judged over mismatch samples in the sign-off.
 
-The first run of this table, on commit 571b03a, before the sizing and sink changes, missed the input stage current at ss, -40 C, bcs (4.73 mA at 1.08 V, 5.40% over the supply sweep); its cause and fix are in Design failures, section Input stage current at the slow and cold crossings.
+.. include:: crossings_table.rst
 
-.. list-table::
-   :header-rows: 1
-
-   * - figure (limit)
-     - ss 1.32 V -40 C bcs
-     - ss 1.08 V -40 C bcs
-     - ff 1.08 V 85 C wcs
-     - ff 1.32 V 85 C wcs
-     - ff 1.08 V -40 C wcs
-     - ss 1.32 V 85 C bcs
-   * - S21 at 3 GHz (at least 9 dB)
-     - 11.04
-     - 10.94
-     - 10.01
-     - 10.17
-     - 10.87
-     - 10.08
-   * - worst S11, 2.9 to 3.1 GHz (at most -8 dB)
-     - -16.9
-     - -16.8
-     - -15.9
-     - -15.9
-     - -16.4
-     - -16.2
-   * - least Rollett K (above 1)
-     - 1.91
-     - 1.96
-     - 2.14
-     - 2.11
-     - 2.00
-     - 2.12
-   * - noise figure (at most 5 dB)
-     - 1.92
-     - 1.90
-     - 2.82
-     - 2.83
-     - 1.92
-     - 2.85
-   * - supply transfer (at most -20 dB)
-     - -30.4
-     - -30.4
-     - -32.4
-     - -32.4
-     - -32.4
-     - -30.4
-   * - transient gain (at least 9 dB)
-     - 11.03
-     - 10.94
-     - 9.99
-     - 10.15
-     - 10.85
-     - 10.08
-   * - input IP3 (dBm)
-     - 1.09
-     - 0.50
-     - 2.69
-     - 4.17
-     - 2.06
-     - 1.92
-   * - input stage current (4.75 to 5.25 mA)
-     - 4.89
-     - 4.82
-     - 5.08
-     - 5.18
-     - 5.00
-     - 4.95
-   * - current over the supply sweep (at most 5%)
-     - 3.63
-     - 3.64
-     - 3.20
-     - 3.55
-     - 1.00
-     - 3.68
-   * - start-up current (4.75 to 5.25 mA)
-     - 4.89
-     - 4.82
-     - 5.08
-     - 5.18
-     - 5.00
-     - 4.95
-   * - reference cascode above Vdsat (at least 50 mV)
-     - 526
-     - 442
-     - 281
-     - 364
-     - 331
-     - 480
-   * - off-state current beyond iref (at most 10 uA), nA
-     - 4.0
-     - 3.9
-     - 472.1
-     - 505.1
-     - 8.9
-     - 39.7
-   * - iref below the supply when on (at least 0.05 V)
-     - 0.61
-     - 0.37
-     - 0.41
-     - 0.65
-     - 0.42
-     - 0.59
-   * - loop settling after an iref step (at most 2 us)
-     - 0.36
-     - 0.39
-     - 0.56
-     - 0.55
-     - 0.52
-     - 0.39
-   * - detector rise, -30 to -20 dBm, at 50 ns (at least 30 mV)
-     - 292.7
-     - 247.4
-     - 136.7
-     - 158.6
-     - 267.1
-     - 145.2
-   * - detector gate ratio (at least 0.8)
-     - 0.845
-     - 0.844
-     - 0.871
-     - 0.871
-     - 0.866
-     - 0.851
+The table of commit ef5baf8, on the earlier drawing with the 1:10 reference and the tank and bank as schematics, held every row too. Its first run, on commit 571b03a, missed the input stage current at ss, -40 C, bcs (4.73 mA at 1.08 V, 5.40% over the supply sweep); its cause and fix are in Design failures, section Input stage current at the slow and cold crossings.
 
 Input compression and intercept at tt
 -------------------------------------

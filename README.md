@@ -13,7 +13,7 @@ The macro has no clocked logic. bias_en and test_en are static pins decoded by a
 ```
  harness                                   |  rapello
  vdd_ext --[1 nH, 0.5 ohm]-----------------+-- vdd --+-- lna_decap
-                                           |         +-- lna_tank: rppd, cap_cmim feed -- Lout -- drain
+                                           |         +-- lna_tank: rppd, cap_cmim -- feed -- Lout -- drain
                                            |         +-- lna_core (bias, detector)
  50 ohm --+-- pad 100 fF ------------------ rf_in -- Lg -- in -- DC block -- gate -- M1 -- M2 -- drain
                                            |                                  |       |
@@ -24,21 +24,28 @@ The macro has no clocked logic. bias_en and test_en are static pins decoded by a
 
 ## Layout
 
-The drawn core, lna_core, holds the input stage, the bias and the detector. It is drawn by `layout/lna_core.py`, which places the kit's PCells (made one at a time by KLayout's Python module) and wires them with hand-placed rectangles and via stacks. `make layout` writes `build/gds/lna_core.gds` and the picture below.
+Three blocks are drawn: the core, lna_core, with the input stage, the bias and the detector; the tank, lna_tank, with its feed filter, tuning and tap capacitors and feed resistor; and the decoupling bank, lna_decap. The spirals Lg, Ls and Lout stay models in the macro's netlist. Each block has a layout script of its own (`layout/lna_core.py`, `layout/lna_tank.py`, `layout/lna_decap.py`) that places the kit's PCells, made one at a time by KLayout's Python module, and wires them with rectangles and via stacks, using the helpers of `layout/kit.py`. `make layout` writes the three GDS under `build/gds` and their pictures in `doc/`.
 
 ![lna_core](doc/lna_core.png)
 
 | block | size (um) | contents |
 |---|---|---|
+| lna_core | 489.2 x 154.2 | lna_stage, lna_bias and lna_detector below |
 | lna_stage | 232.9 x 85.2 | M1 in two rows of 50 fingers of 5 um and M2 in one row of 50, with the reference (twenty fingers in four groups) at both ends of M1's rows and its cascode (two groups of five) at both ends of M2's row, all inside one substrate ring, and the reference's two source rppd beside the groups; DC block and cascode-gate bypass, eight 41 um cap_cmim |
 | lna_bias | 239.0 x 112.0 | long NMOS sinks and the PMOS mirror each in one interleaved row with dummies, the stack replica between two dummies, the switches, loop and filter capacitors |
 | lna_detector | 16.8 x 51.6 | square-law device and replica as a common-centroid row with dummies, interleaved PMOS mirror, coupling, sense and bias capacitors |
+| lna_tank | 374.0 x 226.0 | fourteen 70 um filter cap_cmim on one Metal5 vss sheet, with the tuning and tap capacitors and the feed rppd in the fifteenth site, in a substrate-tie ring |
+| lna_decap | 292.8 x 240.6 | four direct and eight damped 70 um cap_cmim with the four damping rppd in a band between them, in a substrate-tie ring |
 
-The core passes the kit's DRC decks and LVS in `signoff run signoff/lna_core.toml`. The reference is drawn inside M1's and M2's ring so that it shares M1's surroundings. Each group is a seven-finger row whose two outer fingers are dummies tied to their neighbouring column, so every live finger has diffusion on both sides, and the groups carry the same source stripes from Metal2 to TopMetal1 as M1's fingers. The groups are placed symmetrically about M1's centre, and the layout script prints the distance between the centroids of M1 and the reference, and of M2 and the reference cascode (0.000 um for both).
+Every port of each block reaches its edge, on the side that the macro meets it. The core takes in at the left, gives src and vss at the bottom to Ls and ground, drain at the top (on TopMetal1) to the tank and Lout, iref and bias_en at the right, and test_en and det_out at the top; vdd is at its upper right corner. The core's layout script places its blocks from their drawn extents and stops if a port misses the edge. The tank's drain and feed are on its lower edge, and the bank's vdd and vss along its upper edge. Each block passes the kit's DRC decks and LVS in its own configuration (`signoff/lna_core.toml`, `signoff/lna_tank.toml`, `signoff/lna_decap.toml`).
 
-The extraction holds capacitance only, so the layout script estimates the resistance of both source paths as resistor networks with every via cut, at the kit's high-end sheet and via values (`layout/network.py`). M1's source bus, from every finger to the core's src port with TopVia1 along the lower stripe and a 22.8 x 6 um port stack, is 0.358 ohm. The reference's path, from its fingers through the groups' stripes, the resistors' heads and their return to the core's vss port, is 1.146 ohm besides its two rppd. The rppd are sized so that the whole path is five times Ls's DC loss plus the bus (14.14 ohm), and the macro's netlist carries what the two paths do not share, the bus less a fifth of the reference's route (0.128 ohm as rsource_bus between src and Ls). The layout script stops with an error if the drawn rppd or rsource_bus differ from its estimate. Every path that carries more than 0.1 mA is drawn within half of the kit's DC current density rule for 11 years at 105 C (SG13G2 Process Specification, section 2.15: 2 mA per um of Metal2 to Metal5 and 0.4 mA per Via1 to Via4 cut). The bias's 1.40 mA supply feed enters the PMOS row through three columns of via arrays at 0.16 mA a cut, and the worst branch of either source path is at 0.16 of its limit.
+The reference is drawn inside M1's and M2's ring so that it shares M1's surroundings. Each group is a seven-finger row whose two outer fingers are dummies tied to their neighbouring column, so every live finger has diffusion on both sides, and the groups carry the same source stripes from Metal2 to TopMetal1 as M1's fingers. The groups are placed symmetrically about M1's centre, and the layout script prints the distance between the centroids of M1 and the reference, and of M2 and the reference cascode (0.000 um for both).
 
-`layout/rules.py` measures two of the kit's rules again on the built GDS: the worst distance from N+ outside a well to a substrate tie is 15.95 um (at most 20 um), and every space beside a wide line meets its rule (least 0.250 um on Metal1 to Metal3 beside lines over 0.3 um, 0.300 um on Metal4 and Metal5). The figures of this section are from `make layout rules` on the commit that CI ran below.
+The extraction holds capacitance only, so the layout scripts estimate the resistance on current paths as resistor networks with every via cut, at the kit's high-end sheet and via values (`layout/network.py`). M1's source bus, from every finger to the core's src port with TopVia1 along the lower stripe and a 22.8 x 6 um port stack, is 0.358 ohm. The reference's path, from its fingers through the groups' stripes, the resistors' heads, their return and the vss pin's strap to the core's lower edge, is 1.189 ohm besides its two rppd. The rppd are sized so that the whole path is five times Ls's DC loss plus the bus (14.14 ohm), and the macro's netlist carries what the two paths do not share, the bus less a fifth of the reference's route (0.120 ohm as rsource_bus between src and Ls). The tank's script estimates 0.387 ohm of wiring from vdd to feed besides its feed rppd, and the bank's script 0.226 ohm in the damping branch, which it takes off the rppd so that the branch stays at its 3.4 ohm (Recorded runs, section Damping branch with the drawn wiring). Each script stops with an error if its netlist differs from its estimate. Every path that carries more than 0.1 mA is drawn within half of the kit's DC current density rule for 11 years at 105 C (SG13G2 Process Specification, section 2.15: 2 mA per um of Metal2 to Metal5 and 0.4 mA per Via1 to Via4 cut). The bias's 1.40 mA supply feed enters the PMOS row through three columns of via arrays at 0.16 mA a cut, the worst branch of either source path is at 0.16 of its limit, and the tank's 5 mA feed path at 0.056.
+
+The core's layout script also prints the gate resistance of M1 and M2 from the drawn gate contacts with the rshg and rgo of the kit's RF form (`layout/gate.py`): 0.785 ohm and 1.569 ohm. The simulated transistors are the kit's plain form, which leaves it out, so the model and the sizing script carry it and the model bench prints S21 and the noise figure with and without it (design review, finding R17).
+
+`layout/rules.py` measures two groups of the kit's rules again on each built GDS and prints the worst figure of each rule for each block. On the core the worst distance from N+ outside a well to a substrate tie is 15.95 um (at most 20 um); the tank and the bank hold no transistor, so they are checked for having no N+ instead. Every space beside a wide line meets its rule (M1.e, M1.f, M2.e to M5.f and TM2.bR, each from the wide part of a line over a parallel run longer than the rule's, as the kit's deck writes them): on the core the least is 0.250 um on Metal2 and Metal3 beside lines over 0.39 um, and no wide line of the tank or the bank has a neighbour within twice its rule. The kit's deck as installed does not report the space between two wide lines, so the rule script stands in for it there (an open item of the tool in the pending list, and Recorded runs, section Rule script against the kit's deck). The figures of this section are from `make layout rules` on the commit that CI ran below.
 
 ## Results
 
@@ -124,9 +131,9 @@ Items that are not met or not built yet are listed in `signoff/pending`, which C
 | `benches/` | the shared harness and one plain ngspice deck for each testbench; `benches/records/` holds the decks of the recorded runs |
 | `rapello/` | Python reductions of S-parameters, noise, Fourier amplitude and detector readings, and the figures that each testbench prints; the model of the macro (`model.py`), its block simulations (`blocks.py`) and command bench (`model_bench.py`), the figures of the recorded runs (`records.py`) and the datasheet's table and plots (`datasheet.py`) |
 | `sizing/` | the gm/ID sweep of sg13_lv_nmos, sg13_lv_pmos and the bias sinks, the sizing script of the input stage and tank, and the bias sizing script |
-| `signoff/` | the sign-off configurations of the macro and of the drawn core, the specification's limits, the hand-run configurations of the crossings and of the recorded runs, and the open items |
-| `tests/` | tests of the reductions and of the rule script, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `layout/` | the layout script of lna_core, its resistance estimates (`network.py`) and the project's rule script |
-| `doc/` | the datasheet with its generated table and plots, the design review table, the record of design failures, the recorded runs and the layout picture |
+| `signoff/` | the sign-off configurations of the macro and of the three drawn blocks, the specification's limits, the configurations of the crossings and of the recorded runs, and the open items |
+| `tests/` | tests of the reductions, the gate resistance estimate and the rule script, their inputs in `tests/cases/`, the planted faults in `tests/faults/`, and `kit_answers.py`, the recorded run of the rule cases through the kit's deck |
+| `layout/` | the layout scripts of lna_core, lna_tank and lna_decap, their shared kit helpers (`kit.py`), the resistance estimates (`network.py`), the gate resistance estimate (`gate.py`) and the project's rule script |
+| `doc/` | the datasheet with its generated table and plots, the design review table, the record of design failures, the recorded runs with the generated table of the crossings, and the layout pictures |
 
 `make sizing` runs the gm/ID sweep and prints the sizes of M1, M2, Lg, Ls and the tuning capacitor with the script's own estimate of S21, noise figure and input impedance at 3 GHz. The netlists are not generated; they carry those sizes as written (Lg 3.46 nH, Ls 0.59 nH, a 12.0 um tuning capacitor). The script's S21 agreed with the extracted macro within 0.27 dB at tt in the CI run of 642f9f0, after four attempts (Design failures, section Sizing script against the extracted core). It then runs `sizing/size_bias.py`, which sizes every PMOS copy and cascode of lna_bias from the PMOS tables (5 um fingers at 10 uA, l=1 um for the copies and 0.5 um for the cascodes) and the sinks from the sink table, takes the reference's rppd and rsource_bus as the layout script sets them, prints the gm/ID, overdrive and Vdsat of each and the spread of M1's current over mismatch by contributor (1.60% for the drawn core), and stops if the netlist differs from its sizes. Two of its inputs come from the bias testbench at tt, the mirror leg's current and M1's ratio to the reference, and it prints its own estimate of that ratio beside them.
