@@ -13,10 +13,9 @@ there, never as met.
 import csv
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from .datasheet import _bound, limits
 
 CROSSINGS = [
     ("ss_high_cold", "ss 1.32 V -40 C bcs"),
@@ -29,10 +28,8 @@ CROSSINGS = [
 
 
 def rows():
-    """Every row of the macro's configuration, in its order, with its limits."""
-    found = []
-    for name in ("rapello.limits.toml", "rapello.toml"):
-        found += tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
+    """Every row of the macro's configuration, in its order, but those bound to tt alone."""
+    found = limits()
     # a mismatch row whose figure another row judges at nominal adds nothing here
     plain = {row["figure"] for row in found if not row.get("samples")}
     return [row for row in found if row.get("corners") != ["tt"]
@@ -40,13 +37,7 @@ def rows():
 
 
 def limit_text(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}{unit}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}{unit}")
-    return ", ".join(parts)
+    return f"{_bound(row)} {row['unit']}" if row.get("unit") else _bound(row)
 
 
 def met(row, value):
