@@ -106,12 +106,12 @@ Operating conditions
    * - carrier
      - 2.9 to 3.1 GHz; the rows are read at 3 GHz
 
-The five corners of the sign-off are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, worst passives), ss_cold (1.08 V, -40 C, worst passives), ff_cold (1.32 V, -40 C, best passives) and ff_hot (1.08 V, 85 C, worst passives). The six other crossings of the ranges were run once by hand (Recorded runs, section Crossings of the ranges).
+The five corners of the sign-off are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, worst passives), ss_cold (1.08 V, -40 C, worst passives), ff_cold (1.32 V, -40 C, best passives) and ff_hot (1.08 V, 85 C, worst passives). The six other crossings of the ranges are a recorded run of ``make crossings``, in which every row held (Recorded runs, section Crossings of the ranges).
 
 Figures
 -------
 
-The table below holds every row at every corner and over its mismatch samples, from the sign-off run that it names. The core is extracted (capacitance only) and the tank, spirals and decoupling are schematics in every figure but model_s21, which compares the model with that same netlist. The comparison under it sets the model's S21, S11, noise figure and detector rise beside the transistors' at 3 GHz at each corner.
+The table below holds every row at every corner and over its mismatch samples, from the sign-off run that it names. The core, the tank and the decoupling bank are extracted (capacitance only) and the spirals are models in every figure but model_s21, which compares the model with that same netlist. The comparison under it sets the model's S21, S11, noise figure and detector rise beside the transistors' at 3 GHz at each corner, with the share of the gate resistance that the transistors leave out.
 
 .. include:: datasheet_table.rst
 
@@ -123,18 +123,25 @@ The table below holds every row at every corner and over its mismatch samples, f
 
 .. image:: plots/detector.png
 
+What the simulated figures leave out
+------------------------------------
+
+The kit's transistors are simulated in their plain form, which carries no gate resistance beyond its silicide-to-poly term (0.2 ohm on M1). The drawn gates add 0.785 ohm on M1 and 1.569 ohm on M2, estimated from the gate contacts with the kit's RF-form sheet and contact values (design review, finding R17). In the model of the same sign-off run they take 0.045 to 0.047 dB off S21 and add 0.043 to 0.057 dB to the noise figure at the five corners (the last four rows of the comparison above), so S21 at tt is 10.62 dB with them against 10.67 dB without.
+
+The extraction holds capacitance only. The resistance of the source paths is the layout script's estimate, which the reference's rppd and the macro's rsource_bus (0.120 ohm) carry. The tank's 0.387 ohm of feed wiring, 1.9 mV at 5 mA, is in no figure, and the bank's 0.226 ohm of damping wiring is taken off its rppd, so its simulated branch is 0.23 ohm short of the 3.4 ohm it has drawn, which moves the supply row by about 0.2 dB (Recorded runs, section Damping branch with the drawn wiring). The spirals are lumped models with a Q of 4.5 and no coupling to the substrate or to each other. The kit's models have no stress or well-proximity terms, so the match of the reference to M1 rests on the drawing (0.000 um between their centroids, inside one ring).
+
 Enable sequences
 ----------------
 
-Turn-on. With the supply up and iref flowing, bias_en rising lets M1's gate and the cascode gate charge through their filters. The enable row (turn_on_settling) holds M1's current within 1% of its final value within 2 us of bias_en, and turn_on_peak holds its overshoot under 5.5 mA. In the CI sign-off of commit 642f9f0 the settling took at most 0.84 us (ss_cold) and the peak was at most 5.13 mA (ff_hot), at the five corners.
+Turn-on. With the supply up and iref flowing, bias_en rising lets M1's gate and the cascode gate charge through their filters. The enable row (turn_on_settling) holds M1's current within 1% of its final value within 2 us of bias_en, and turn_on_peak holds its overshoot under 5.5 mA. In the CI sign-off of commit 66088f1 the settling took at most 0.84 us (ss_cold) and the peak was at most 5.14 mA (ff_hot), at the five corners.
 
-Power-up. With bias_en tied high, the macro starts as the supply ramps from zero: the startup row reads M1's current 3 us after the ramp: 4.99 to 5.13 mA at the five corners in the CI sign-off of commit 642f9f0. The six crossings read 4.82 to 5.18 mA with the earlier 1:10 reference (Recorded runs, section Crossings of the ranges) and were not run again.
+Power-up. With bias_en tied high, the macro starts as the supply ramps from zero: the startup row reads M1's current 3 us after the ramp: 4.99 to 5.14 mA at the five corners in the CI sign-off of commit 66088f1, and 4.87 to 5.24 mA at the six crossings (Recorded runs, section Crossings of the ranges).
 
-Power-down. With bias_en low, iref still flows into a long NMOS diode that is its only path, the pin stays between the rails (rows iref_off and iref_off_headroom), and M1's gate and the cascode gate are pulled low. The supply current beyond iref is the off-state current, at most 10 uA by the off_current row; the CI sign-off of commit 642f9f0 read at most 683 nA (ff_hot).
+Power-down. With bias_en low, iref still flows into a long NMOS diode that is its only path, the pin stays between the rails (rows iref_off and iref_off_headroom), and M1's gate and the cascode gate are pulled low. The supply current beyond iref is the off-state current, at most 10 uA by the off_current row; the CI sign-off of commit 66088f1 read at most 683 nA (ff_hot), and the crossings at most 734 nA (ff, 1.32 V, 85 C).
 
 Test mode. test_en high switches the detector's current on in its drain path, so its gate bias never moves and S21 changes by under 0.02 dB (test_shift). The pin's filter has a time constant of about 7.4 ns by the design values of its rppd and the tester's 2 pF (8.2 ns at res_wcs and 85 C, a hand estimate in the detector's netlist, not a simulated figure); the detector row reads det_out 50 ns after a tone starts, and a tester reads the rise between two tone levels, -30 and -20 dBm, rather than an absolute voltage, since det_out idles near 80 mV with no tone (77 mV at tt and 79 mV at ff_cold in the model's detector block, ``signoff sim`` of model on the circuits of commit 5031575).
 
-Reference step. A 5% step in iref reaches M1's current through the reference loop and settles within 1% in at most 0.58 us (loop_settling, ss_hot, CI sign-off of commit 642f9f0).
+Reference step. A 5% step in iref reaches M1's current through the reference loop and settles within 1% in at most 0.58 us (loop_settling, ss_hot, CI sign-off of commit 66088f1).
 
 Known limits
 ------------

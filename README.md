@@ -49,50 +49,50 @@ The core's layout script also prints the gate resistance of M1 and M2 from the d
 
 ## Results
 
-The extracted columns come from the sign-off run of `make check` in CI (named under Use), in which every row is judged with lna_core extracted (capacitance only) and the spirals, tank and decoupling bank as schematics, at the corners tt, ss_hot, ss_cold, ff_cold and ff_hot. The schematic column comes from `signoff sim signoff/rapello.toml ... --corner tt --schematic` of every testbench at tt on the commit that mended the bias, on 2026-12-24, with the first cut's Lg of 4.0 nH, 12.6 um tuning capacitor and 1:10 reference; it was not run again after the sizing for the drawn core.
+The extracted columns come from the sign-off run of `make check` in CI (named under Use), in which every row is judged with lna_core, lna_tank and lna_decap all extracted from their layouts (capacitance only) and the spirals as models, at the corners tt, ss_hot, ss_cold, ff_cold and ff_hot. The schematic column comes from `signoff sim signoff/rapello.toml ... --corner tt --schematic` of every testbench at tt on the commit that mended the bias, on 2026-12-24, with the first cut's Lg of 4.0 nH, 12.6 um tuning capacitor, 1:10 reference and 300 pF bank; it was not run again after the sizing for the drawn blocks.
 
 | figure | limit | schematic, tt, Lg 4.0 nH | extracted, tt | extracted, worst | testbench |
 |---|---|---|---|---|---|
-| S21 at 3 GHz | at least 9 dB | 11.56 dB | 10.49 dB | 9.99 dB (ff_hot) | sp |
-| gain in transient, -30 dBm tone | at least 9 dB | 11.55 dB | 10.48 dB | 9.97 dB (ff_hot) | tran |
+| S21 at 3 GHz | at least 9 dB | 11.56 dB | 10.49 dB | 9.97 dB (ff_hot) | sp |
+| gain in transient, -30 dBm tone | at least 9 dB | 11.55 dB | 10.48 dB | 9.96 dB (ff_hot) | tran |
 | noise figure at 3 GHz | at most 5 dB | 2.27 dB | 2.42 dB | 2.82 dB (ff_hot) | noise |
-| worst S11, 2.9 to 3.1 GHz | at most -8 dB | -22.9 dB | -16.1 dB | -15.4 dB (ff_cold) | sp |
-| least Rollett K, 0.1 to 12 GHz | above 1 | 2.45 | 2.07 | 1.91 (ff_cold) | sp |
-| supply to output transfer, 10 MHz to 3 GHz | at most -20 dB | -31.4 dB | -31.4 dB | -30.4 dB (ff_cold) | supply |
+| worst S11, 2.9 to 3.1 GHz | at most -8 dB | -22.9 dB | -16.2 dB | -15.5 dB (ff_cold) | sp |
+| least Rollett K, 0.1 to 12 GHz | above 1 | 2.45 | 2.07 | 1.92 (ff_cold) | sp |
+| supply to output transfer, 10 MHz to 3 GHz | at most -20 dB | -31.4 dB | -30.4 dB | -29.4 dB (ff_cold) | supply |
 | total power, test mode off | at most 12 mW | 7.12 mW | 7.89 mW | typical only | power |
-| detector rise, -30 to -20 dBm, read at 50 ns | at least 30 mV | 256 mV | 193 mV | 127 mV (ss_hot) | detector |
-| S21 change with test mode on | at most 0.5 dB | 0.008 dB | 0.006 dB | 0.017 dB (ff_cold) | sp |
-| S21 over 10 mismatch samples at tt | at least 9 dB | | | 10.35 dB | sp |
+| detector rise, -30 to -20 dBm, read at 50 ns | at least 30 mV | 256 mV | 191 mV | 125 mV (ss_hot) | detector |
+| S21 change with test mode on | at most 0.5 dB | 0.008 dB | 0.005 dB | 0.015 dB (ff_cold) | sp |
+| S21 over 10 mismatch samples at tt | at least 9 dB | | | 10.36 dB | sp |
 | model S21 against the transistors at 3 GHz | at most 0.7 dB | | 0.17 dB | 0.20 dB (ff_cold) | model |
-| input stage current | 5 mA within 5% | 4.98 mA | 5.02 mA | 4.99 to 5.13 mA over the corners, 4.85 to 5.16 mA over 10 mismatch samples | bias |
-| input stage current over the supply sweep | at most 5% from 5 mA | 2.33% | 1.18% | 4.48% (ff_hot) | bias |
+| input stage current | 5 mA within 5% | 4.98 mA | 5.03 mA | 4.99 to 5.14 mA over the corners, 4.85 to 5.17 mA over 10 mismatch samples | bias |
+| input stage current over the supply sweep | at most 5% from 5 mA | 2.33% | 1.23% | 4.53% (ff_hot) | bias |
 
-In the same run the detector rise read at least 184.5 mV over the 10 mismatch samples at tt, the input IP3 2.02 dBm at tt from one tone pair at -30 dBm, and the sizing script's S21 agreed with the bench within 0.27 dB at tt. The model bench put the model's S21 within 0.13 to 0.20 dB of the transistors at the five corners, where the matched-stage shortcut of the design review's finding R5 read 0.97 to 1.10 dB below them; the datasheet sets the model's S21, S11, noise figure and detector rise beside the transistors' at every corner. Over 100 mismatch seeds at tt the input stage current read 4.83 to 5.21 mA (Recorded runs, section Input stage current over 100 seeds at 1:5).
+In the same run the detector rise read at least 182.5 mV over the 10 mismatch samples at tt, the input IP3 2.03 dBm at tt from one tone pair at -30 dBm, and the sizing script's S21 agreed with the bench within 0.27 dB at tt. The model bench put the model's S21 within 0.13 to 0.20 dB of the transistors at the five corners, where the matched-stage shortcut of the design review's finding R5 read about 1 dB below them, and the drawn gate resistance, which the simulated transistors leave out, takes 0.045 to 0.047 dB off the model's S21 and adds 0.043 to 0.057 dB to its noise figure; the datasheet sets the model's figures beside the transistors' at every corner. At the six crossings of the ranges every row held, with the least S21 9.97 dB (ff, 1.08 V, 85 C), and the input stage current up to 5.24 mA and 4.72% over the supply sweep at ff, 1.32 V, 85 C (Recorded runs, section Crossings of the ranges). Over 100 mismatch seeds at tt the input stage current read 4.83 to 5.21 mA on commit 8dc96d6 (Recorded runs, section Input stage current over 100 seeds at 1:5).
 
-The 1:5 reference and its bias cost 0.8 mW against the 1:10 reference of the first drawing (7.10 mW in the CI sign-off of commit ad9701d). The supply row is closest to its bound at ff_hot, at 1.08 V and res_wcs, where the reference's rppd runs about 11% above its typical value while the spiral model's loss stays fixed, so M1's current sits 2.7% above 5 mA at 1.08 V before it rises with the supply. The extraction holds no resistance, so the source paths' resistance is the layout script's estimate (section Layout): the reference's route of 1.15 ohm is drawn into its rppd and is absent from the simulated netlist, and the macro carries the unshared remainder of M1's bus, 0.128 ohm.
+Drawing the tank and the bank moved little. With the core as a schematic, the drawn tank read 11.678 dB of S21 at tt against 11.669 dB as a schematic, because its drain node gains only about 7 fF (most of it the capacitors' own plates) on the 0.9 pF that resonates with Lout, and the 276 fF of its feed node sits on the 100 pF filter (`signoff sim signoff/lna_tank.toml sp` with and without `--schematic`, tank worktree). The drawn bank read -30.40 dB of supply transfer at tt against -30.45 dB as a schematic. The estimated 15 fF wire load at rf_out went with the drawn tank. The supply row did move, by about 1 dB to -30.4 dB at tt, but through the bank's redesign: the planned 300 pF bank broke the kit's recommended MIM area per chip, and the 88 pF bank keeps the row 9 dB inside its bound because the tank's own feed filter carries most of the rejection (Design failures, section Decoupling bank over the kit's recommended MIM area). The core's vss pin now reaches its lower edge, which adds 0.043 ohm to the reference's return and takes rsource_bus from 0.128 to 0.120 ohm; M1's current at tt moved from 5.02 to 5.03 mA.
 
-Extraction moved the figures mostly through the input and the cascode. The DC-block bottom plates and the gate wiring add about 140 fF to M1's gate, so Lg went from 4.0 to 3.46 nH to bring the S11 minimum back near 3 GHz, and S21 at tt fell by about 1 dB. The sizing script follows the drawn core: its wiring capacitance is the extraction's, summed by net pair, its NMOS table is one finger as the extraction writes it, and the cascode gate has its drawn bypass bank, on which the drain swing leaves about 80 mV through M2's gate-drain capacitance. The first drawing left 44 fF between M2's drain and the cascode node, which took the least Rollett K to 0.64; the redrawn cascode row has 14.8 fF and K stays above 1.9 at every corner (Design failures, section Extracted core unstable near 12 GHz).
+The 1:5 reference and its bias cost 0.8 mW against the 1:10 reference of the first drawing (7.10 mW in the CI sign-off of commit ad9701d). The supply row is closest to its bound at ff_hot, at 1.08 V and res_wcs, where the reference's rppd runs about 11% above its typical value while the spiral model's loss stays fixed, so M1's current sits 2.7% above 5 mA at 1.08 V before it rises with the supply. The extraction holds no resistance, so the source paths' resistance is the layout script's estimate (section Layout): the reference's route of 1.19 ohm is drawn into its rppd and is absent from the simulated netlist, and the macro carries the unshared remainder of M1's bus, 0.120 ohm.
+
+Extraction of the core moved the figures mostly through the input and the cascode. The DC-block bottom plates and the gate wiring add about 140 fF to M1's gate, so Lg went from 4.0 to 3.46 nH to bring the S11 minimum back near 3 GHz, and S21 at tt fell by about 1 dB. The sizing script follows the drawn core: its wiring capacitance is the extraction's, summed by net pair, its NMOS table is one finger as the extraction writes it, and the cascode gate has its drawn bypass bank, on which the drain swing leaves about 80 mV through M2's gate-drain capacitance. The first drawing left 44 fF between M2's drain and the cascode node, which took the least Rollett K to 0.64; the redrawn cascode row has 14.8 fF and K stays above 1.9 at every corner (Design failures, section Extracted core unstable near 12 GHz).
 
 With test mode on and no tone, det_out idles at 77 mV at tt on the schematic, because the detector idles at its bias current. It reads 110 mV at -30 dBm and 366 mV at -20 dBm, 50 ns after each tone starts (the same detector run, whose output file holds det_out before the tone). A tester therefore reads the rise between the two tone levels rather than an absolute voltage. The report of every row, with the project's own rows from the design review, is `build/signoff/rapello/spec/table.md` after `make check`.
-
-Each testbench was also run once at the six crossings of the ranges on the extracted core of an earlier drawing, with the 1:10 reference (Recorded runs, section Crossings of the ranges), and every figure held there. That table was not run again for the 1:5 reference.
 
 ## Model
 
 `rapello/model.py` is the macro's small-signal model written as its equations: the input impedance Zin = R_Lg + R_Ls + jw(Lg + Ls) + 1/(jw Cgs) + wT Ls with the pad, DC block and gate-node shunts folded in one node at a time, Gm from the corner's Zin and not the matched-stage shortcut, the cascode node and the drain solved together with M1's and M2's gds and the cascode-node capacitance, the tank as its two-port into 50 ohm and the mixer capacitance, the noise figure from the spirals' loss, the gate feed and M1's channel and gate noise, and the detector's transfer. Its parameters come from block simulations at the same corner, never from the transistor figures that it is compared with: the bench `model` (`rapello/model_bench.py`) runs the macro's operating point and reads the op values of every finger of M1, M2 and the detector on the extracted core, the admittance of the core's capacitors and resistors, the tank's two-port and the detector's output against drain amplitude, writes them to `model_parameters.json`, reads that file into the model, simulates the whole macro on transistors and prints `model.s21_error_db` for the row model_s21 (at most 0.7 dB at every corner), with the model's S21, S11, noise figure and detector rise, and the matched-stage shortcut's error beside its own (design review, finding R5).
 
-`make records` runs the longer records of `doc/records.rst`: compression and intercept on the schematic, the detector transfer and input stage current against input level and the detector's settled reading on the extracted core, and S21, the input stage current and the model's detector rise over 100 mismatch seeds. `make bias-seeds` runs the input stage current over 100 seeds alone, in about 6 minutes with four ngspice runs at once. `make datasheet RUN="commit, date"` writes the datasheet's table and plots from the files of the last `make check`.
+`make -j 8 crossings RUN="commit, date"` runs every testbench at the six crossings of the ranges and writes their table in `doc/crossings_table.rst`, and `make rules-kit` runs the rule script's cases through the kit's deck. `make records` runs the longer records of `doc/records.rst`: compression and intercept on the schematic, the detector transfer and input stage current against input level and the detector's settled reading on the extracted core, and S21, the input stage current and the model's detector rise over 100 mismatch seeds. `make bias-seeds` runs the input stage current over 100 seeds alone, in about 6 minutes with four ngspice runs at once. `make datasheet RUN="commit, date"` writes the datasheet's table and plots from the files of the last `make check`.
 
 ## Use
 
-Two commands do all the work from a clone. The first builds the Python environment under `build/venv` from `requirements.txt`, draws the core and simulates the macro at the typical corner with the core extracted, and prints the table of figures. The second runs the tests, the project's rule script and both sign-off configurations.
+Two commands do all the work from a clone. The first builds the Python environment under `build/venv` from `requirements.txt`, draws the three blocks and simulates the macro at the typical corner with them extracted, and prints the table of figures. The second runs the tests, the project's rule script and the four sign-off configurations.
 
 ```
 make typical
 make check
 ```
 
-`make check` runs the tests of the Python reductions and the rule checks, `make layout rules`, then `signoff run signoff/lna_core.toml` (the drawn core alone: DRC, LVS, extraction, its S21 row and the planted layout fault) and `signoff run signoff/rapello.toml` (the macro with the core extracted). `.ci/run` installs the system packages it needs and then calls `make check`. On a fresh clone of commit 642f9f0 with an empty HOME, started at 06:15 on 2026-12-25 on 8 cores with no other simulation running, `.ci/run` took 893 s (14.9 minutes) and passed (exit status 0). The tests (121 passed), the rule script and the drawn core's sign-off (SIGNOFF PASS) passed, and the macro's sign-off ended SIGNOFF PASS: its spec check met 33 of 33 items at the five corners and over the mismatch samples in 806 s, and its four planted faults were caught. The lock check had no ../shared/lock beside that clone and so compared nothing; in a clone beside the shared folder it passes. The longest single run was the model bench at ss_cold, about 378 s, nearly all of it its detector block (373 s of one ngspice run), and the longest testbench deck was the detector testbench at tt, mismatch sample 3, 344 s, both read from the file times of the run folders. The extracted figures above and the datasheet's table come from that run. The pending list holds two of the project's own items, pmos_sizing and bias_schematic, and the two locked rows of the drawn tank and bank, tank_s21 and decap_supply, which are not built yet.
+`make check` runs the tests of the Python reductions, the gate resistance estimate and the rule checks, `make layout rules` on all three blocks, then `signoff run` of `signoff/lna_core.toml`, `signoff/lna_tank.toml` and `signoff/lna_decap.toml` (each drawn block alone: DRC, LVS, extraction, its one row, and the planted layout faults of the core and the tank) and `signoff run signoff/rapello.toml` (the macro with the three blocks extracted). `.ci/run` installs the system packages it needs and then calls `make check`. On a fresh clone of commit 66088f1 with an empty HOME, started at 07:44 on 2026-12-25 on 8 cores with no other simulation running, `.ci/run` took 890 s (14.8 minutes) and passed (exit status 0). The tests (156 passed), the rule script on the three blocks and the three blocks' sign-offs (each SIGNOFF PASS) passed, and the macro's sign-off ended SIGNOFF PASS: its spec check met 33 of 33 items at the five corners and over the mismatch samples in 756 s, and its four planted faults were caught. The lock check had no ../shared/lock beside that clone and so compared nothing; in a clone beside the shared folder it passes. The longest single run was the detector testbench at tt, 344 s, and the model bench took 296 to 329 s at each corner, nearly all of it its detector block, both read from the file times of the run folders. The extracted figures above and the datasheet's table come from that run. The pending list holds two of the project's own items, pmos_sizing and bias_schematic, one item of the tool, drc_wide_pairs, and what was found in the shared documents, which the project does not edit.
 
 The transients of the extracted core are kept short (design review, finding R15): the gain transient runs 15.4 ns from the operating point and reads 20 carrier periods after 20 of settling, the detector testbench reads det_out at 50 ns in runs of 54 ns, the intercept comes from one tone pair over 50 ns, and the model's detector block runs five transients of 50.5 ns. Each short form was checked once against its long form at tt (Recorded runs, section Short testbenches against their long forms), and the detector's settled reading at 500 ns is the recorded run of finding R1 (Recorded runs, section Detector settled at 500 ns).
 
@@ -136,4 +136,4 @@ Items that are not met or not built yet are listed in `signoff/pending`, which C
 | `layout/` | the layout scripts of lna_core, lna_tank and lna_decap, their shared kit helpers (`kit.py`), the resistance estimates (`network.py`), the gate resistance estimate (`gate.py`) and the project's rule script |
 | `doc/` | the datasheet with its generated table and plots, the design review table, the record of design failures, the recorded runs with the generated table of the crossings, and the layout pictures |
 
-`make sizing` runs the gm/ID sweep and prints the sizes of M1, M2, Lg, Ls and the tuning capacitor with the script's own estimate of S21, noise figure and input impedance at 3 GHz. The netlists are not generated; they carry those sizes as written (Lg 3.46 nH, Ls 0.59 nH, a 12.0 um tuning capacitor). The script's S21 agreed with the extracted macro within 0.27 dB at tt in the CI run of 642f9f0, after four attempts (Design failures, section Sizing script against the extracted core). It then runs `sizing/size_bias.py`, which sizes every PMOS copy and cascode of lna_bias from the PMOS tables (5 um fingers at 10 uA, l=1 um for the copies and 0.5 um for the cascodes) and the sinks from the sink table, takes the reference's rppd and rsource_bus as the layout script sets them, prints the gm/ID, overdrive and Vdsat of each and the spread of M1's current over mismatch by contributor (1.60% for the drawn core), and stops if the netlist differs from its sizes. Two of its inputs come from the bias testbench at tt, the mirror leg's current and M1's ratio to the reference, and it prints its own estimate of that ratio beside them.
+`make sizing` runs the gm/ID sweep and prints the sizes of M1, M2, Lg, Ls and the tuning capacitor with the script's own estimate of S21, noise figure and input impedance at 3 GHz. The netlists are not generated; they carry those sizes as written (Lg 3.46 nH, Ls 0.59 nH, a 12.0 um tuning capacitor). The script's S21 agreed with the extracted macro within 0.27 dB at tt in the CI run of 66088f1, after four attempts (Design failures, section Sizing script against the extracted core). It prints a second estimate with the drawn gate resistance of M1 and M2 (0.785 and 1.569 ohm), 0.035 dB lower in S21 and 0.058 dB higher in noise figure at tt, while the agreement rows compare the estimate without it, as the transistors are simulated. It then runs `sizing/size_bias.py`, which sizes every PMOS copy and cascode of lna_bias from the PMOS tables (5 um fingers at 10 uA, l=1 um for the copies and 0.5 um for the cascodes) and the sinks from the sink table, takes the reference's rppd and rsource_bus as the layout script sets them, prints the gm/ID, overdrive and Vdsat of each and the spread of M1's current over mismatch by contributor (1.60% for the drawn core), and stops if the netlist differs from its sizes. Two of its inputs come from the bias testbench at tt, the mirror leg's current and M1's ratio to the reference, and it prints its own estimate of that ratio beside them.
