@@ -79,7 +79,7 @@ With test mode on and no tone, det_out idles at 77 mV at tt on the schematic, be
 
 ## Model
 
-`rapello/model.py` is the macro's small-signal model written as its equations: the input impedance Zin = R_Lg + R_Ls + jw(Lg + Ls) + 1/(jw Cgs) + wT Ls with the pad, DC block and gate-node shunts folded in one node at a time, Gm from the corner's Zin and not the matched-stage shortcut, the cascode node and the drain solved together with M1's and M2's gds and the cascode-node capacitance, the tank as its two-port into 50 ohm and the mixer capacitance, the noise figure from the spirals' loss, the gate feed and M1's channel and gate noise, and the detector's transfer. Its parameters come from block simulations at the same corner, never from the transistor figures that it is compared with: the bench `model` (`rapello/model_bench.py`) runs the macro's operating point and reads the op values of every finger of M1, M2 and the detector on the extracted core, the admittance of the core's capacitors and resistors, the tank's two-port and the detector's output against drain amplitude, writes them to `model_parameters.json`, reads that file into the model, simulates the whole macro on transistors and prints `model.s21_error_db` for the row model_s21 (at most 0.7 dB at every corner), with the model's S21, S11, noise figure and detector rise, and the matched-stage shortcut's error beside its own (design review, finding R5).
+`rapello/model.py` is the macro's small-signal model written as its equations: the input impedance Zin = R_Lg + R_Ls + Rg + jw(Lg + Ls) + 1/(jw Cgs) + wT Ls with the pad, DC block and gate-node shunts folded in one node at a time, Gm from the corner's Zin and not the matched-stage shortcut, the cascode node and the drain solved together with M1's and M2's gds and the cascode-node capacitance, the tank with the macro's Lout as its two-port into 50 ohm and the mixer capacitance, the noise figure from the spirals' loss, the gate feed, the gate resistance and M1's channel and gate noise, and the detector's transfer. Its parameters come from block simulations at the same corner, never from the transistor figures that it is compared with: the bench `model` (`rapello/model_bench.py`) runs the macro's operating point and reads the op values of every finger of M1, M2 and the detector on the extracted core, the admittance of the core's capacitors and resistors, the tank's two-port and the detector's output against drain amplitude, writes them to `model_parameters.json`, reads that file into the model, simulates the whole macro on transistors and prints `model.s21_error_db` for the row model_s21 (at most 0.7 dB at every corner), with the model's S21, S11, noise figure and detector rise, the matched-stage shortcut's error beside its own (design review, finding R5), and S21 and the noise figure with the drawn gate resistance of M1 and M2, which the row leaves out because the simulated transistors do (finding R17).
 
 `make -j 8 crossings RUN="commit, date"` runs every testbench at the six crossings of the ranges and writes their table in `doc/crossings_table.rst`, and `make rules-kit` runs the rule script's cases through the kit's deck. `make records` runs the longer records of `doc/records.rst`: compression and intercept on the schematic, the detector transfer and input stage current against input level and the detector's settled reading on the extracted core, and S21, the input stage current and the model's detector rise over 100 mismatch seeds. `make bias-seeds` runs the input stage current over 100 seeds alone, in about 6 minutes with four ngspice runs at once. `make datasheet RUN="commit, date"` writes the datasheet's table and plots from the files of the last `make check`.
 
