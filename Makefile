@@ -28,18 +28,18 @@ build/sizing/nmos.dat build/sizing/nmos_long.dat build/sizing/pmos.dat build/siz
 build/sizing/estimate.json: sizing/size_lna.py layout/gate.py build/sizing/nmos.dat $(VENV)/ready
 	$(PYTHON) sizing/size_lna.py build/sizing build/sizing/estimate.json
 
-build/sizing/bias.json: sizing/size_bias.py sizing/size_lna.py circuits/lna_bias.sp circuits/rapello.sp build/sizing/nmos.dat build/sizing/pmos.dat build/sizing/pmos_cascode.dat build/sizing/sink.dat $(VENV)/ready
+build/sizing/bias.json: sizing/size_bias.py sizing/size_lna.py rapello/blocks.py circuits/lna_bias.sp circuits/rapello.sp build/sizing/nmos.dat build/sizing/pmos.dat build/sizing/pmos_cascode.dat build/sizing/sink.dat $(VENV)/ready
 	$(PYTHON) sizing/size_bias.py build/sizing circuits/lna_bias.sp build/sizing/bias.json
 
 sizing: build/sizing/estimate.json build/sizing/bias.json
 
-build/gds/lna_core.gds doc/lna_core.png &: layout/lna_core.py layout/kit.py layout/network.py layout/gate.py rapello/model.py circuits/rapello.sp $(VENV)/ready
+build/gds/lna_core.gds doc/lna_core.png &: layout/lna_core.py layout/kit.py layout/network.py layout/gate.py rapello/model.py rapello/blocks.py circuits/rapello.sp $(VENV)/ready
 	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds doc/lna_core.png
 
-build/gds/lna_tank.gds doc/lna_tank.png &: layout/lna_tank.py layout/kit.py layout/network.py circuits/lna_tank.sp $(VENV)/ready
+build/gds/lna_tank.gds doc/lna_tank.png &: layout/lna_tank.py layout/kit.py rapello/blocks.py layout/network.py circuits/lna_tank.sp $(VENV)/ready
 	$(PYTHON) layout/lna_tank.py build/gds/lna_tank.gds doc/lna_tank.png
 
-build/gds/lna_decap.gds doc/lna_decap.png &: layout/lna_decap.py layout/kit.py layout/network.py circuits/lna_decap.sp $(VENV)/ready
+build/gds/lna_decap.gds doc/lna_decap.png &: layout/lna_decap.py layout/kit.py rapello/blocks.py layout/network.py circuits/lna_decap.sp $(VENV)/ready
 	$(PYTHON) layout/lna_decap.py build/gds/lna_decap.gds doc/lna_decap.png
 
 layout: build/gds/lna_core.gds build/gds/lna_tank.gds build/gds/lna_decap.gds

@@ -1,8 +1,4 @@
-"""Kit helpers shared by the layout scripts of lna_core, lna_tank and lna_decap.
-
-The kit's PCells made one at a time through KLayout's Python module, rectangles, via arrays and
-stacks, substrate ties and rings, port labels and the small picture of a drawn cell.
-"""
+"""Kit helpers shared by the layout scripts of lna_core, lna_tank and lna_decap."""
 import os
 import sys
 import tempfile
@@ -11,22 +7,20 @@ import gdstk
 
 import network
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from rapello.blocks import spice_number  # noqa: E402
+
 
 # layers (layer, datatype)
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
-NSD = (7, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
-SUBSTRATE = (40, 0)
-EXTBLOCK = (111, 0)
 METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
 VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
-METAL_NAMES = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
 CIRCUITS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 # rppd at tt: sheet in ohm a square and each head's contact in ohm um (rsh_rppd and rzspec)
 RPPD_SHEET = 260.0
@@ -86,15 +80,6 @@ def cell_name(kind, params):
     return "_".join(words).replace(".", "p").replace("-", "m")
 
 
-def number(text):
-    """A SPICE number with its scale suffix, e.g. 0.59n or 12u."""
-    text = text.lower()
-    for suffix in ("meg", "f", "p", "n", "u", "m", "k"):
-        if text.endswith(suffix):
-            return float(text[:-len(suffix)]) * SCALE[suffix]
-    return float(text)
-
-
 def instances(block):
     """Every instance of circuits/BLOCK.sp as {name: (nodes, {parameter: value})}, values in SI units."""
     path = os.path.join(CIRCUITS, block + ".sp")
@@ -102,10 +87,10 @@ def instances(block):
     with open(path) as netlist:
         for line in netlist:
             fields = line.split()
-            if not fields or fields[0][0] not in "xrc" or fields[0].startswith(".") or "=" in fields[0]:
+            if not fields or fields[0][0].lower() not in "xrc":
                 continue
             words = [f for f in fields[1:] if "=" not in f]
-            params = {k: number(v) for k, v in (f.split("=", 1) for f in fields[1:] if "=" in f)}
+            params = {k: spice_number(v) for k, v in (f.split("=", 1) for f in fields[1:] if "=" in f)}
             found[fields[0]] = (words, params)
     if not found:
         raise SystemExit(f"{path} holds no instance")
@@ -143,17 +128,11 @@ def rect(cell, layer, x0, y0, x1, y1):
 
 
 def fill_cuts(cell, layer, x0, y0, x1, y1, size, space):
-    """An array of square cuts centred in the box."""
-    pitch = size + space
-    columns = max(1, int((x1 - x0 - size) // pitch) + 1)
-    rows = max(1, int((y1 - y0 - size) // pitch) + 1)
-    sx = x0 + (x1 - x0 - (columns - 1) * pitch - size) / 2
-    sy = y0 + (y1 - y0 - (rows - 1) * pitch - size) / 2
-    for i in range(columns):
-        for j in range(rows):
-            x = round(sx + i * pitch, 3)
-            y = round(sy + j * pitch, 3)
-            rect(cell, layer, x, y, x + size, y + size)
+    """An array of square cuts centred in the box, where the estimates of network.py count them."""
+    for x in network.cut_centres(x0, x1, size, space):
+        for y in network.cut_centres(y0, y1, size, space):
+            left, bottom = round(x - size / 2, 3), round(y - size / 2, 3)
+            rect(cell, layer, left, bottom, left + size, bottom + size)
 
 
 def via_stack(cell, x0, y0, x1, y1, bottom, top):

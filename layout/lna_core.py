@@ -8,14 +8,12 @@ import sys
 
 import gdstk
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from rapello import model  # noqa: E402
-
 import network
 from gate import gate_resistance
 from kit import (CONT, GATPOLY, METALS, NWELL, PSD, VIA_RULES, VIAS,
                  PcellMaker, at_edge, drawn_extent, fill_cuts, label, plot, ptap, rect, rppd_length, rppd_ohm,
                  via_stack, wire)
+from rapello import blocks, model
 
 # the reference: xref1 to xref20 at 1:5 of m1, and its two degeneration rppd (w and l in um)
 REFERENCE_FINGERS = 20
@@ -455,21 +453,6 @@ def draw_stage(top, pcell, x, y):
         "stack": (2, (right - 1.0, stack_line[0], right, stack_line[1])),
     }
     return {net: (level, tuple(round(v, 3) for v in box)) for net, (level, box) in landings.items()}, geometry
-
-
-def macro_netlist(path=os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits", "rapello.sp")):
-    """rsource_bus in ohm and Ls in henry, as the macro's netlist places them"""
-    found = {}
-    with open(path) as netlist:
-        for line in netlist:
-            fields = line.split()
-            if fields[:1] == ["rsource_bus"]:
-                found["rsource_bus"] = float(fields[3])
-            elif fields[:1] == ["xls"]:
-                found["ls"] = float(next(f for f in fields if f.startswith("l=")).rstrip("n")[2:]) * 1e-9
-    if set(found) != {"rsource_bus", "ls"}:
-        raise SystemExit(f"lna_core: {path} must place rsource_bus and xls (l in nH)")
-    return found
 
 
 def reference_source(group_left, group_length, stripes, head, column, vss_bus, port_x, middle, pin,
@@ -1284,8 +1267,7 @@ def main(gds_path, png_path):
                                                       *route["load"]))
 
     # the reference's source must copy 5 x (ls loss + bus), so the drawn resistor follows the estimate
-    macro = macro_netlist()
-    ls_loss = 2 * math.pi * 3e9 * macro["ls"] / SPIRAL_Q
+    ls_loss = 2 * math.pi * 3e9 * blocks.spiral("ls") / SPIRAL_Q
     target = REFERENCE_RATIO * (ls_loss + bus.ohm)
     body = 2 * (target - route["route_ohm"])
     width = REFERENCE_DEGEN[0]
@@ -1298,7 +1280,7 @@ def main(gds_path, png_path):
     # the extraction holds no resistance, so the macro's netlist carries what the two source
     # paths do not share: the bus less a fifth of the reference's route
     residual = bus.ohm - route["route_ohm"] / REFERENCE_RATIO
-    drawn = macro["rsource_bus"]
+    drawn = blocks.source_bus()
     print("source bus residual %.3f ohm, bus less a fifth of the reference route; rsource_bus in the macro %.3f ohm"
           % (residual, drawn))
     if abs(residual - drawn) > 0.005:

@@ -42,9 +42,9 @@ MESH_STEP = 4.0
 
 
 def damping_resistors():
-    """w and l in um and the count of the xdamp rppd in the bank's netlist"""
-    sizes = [(params["w"] * 1e6, params["l"] * 1e6) for name, (_, params) in instances("lna_decap").items()
-             if name.startswith("xdamp") and not name.startswith("xdamped")]
+    """w and l in um and the count of the damping rppd in the bank's netlist"""
+    sizes = [(params["w"] * 1e6, params["l"] * 1e6) for nodes, params in instances("lna_decap").values()
+             if nodes[-1] == "rppd"]
     if not sizes or len({(round(w, 4), round(l, 4)) for w, l in sizes}) != 1:
         raise SystemExit(f"lna_decap: circuits/lna_decap.sp must place xdamp rppd of one size, found {sizes}")
     return (round(sizes[0][0], 4), round(sizes[0][1], 4), len(sizes))

@@ -57,10 +57,9 @@ def region(layout, top, layer):
     return db.Region(top.begin_shapes_rec(index)).merged()
 
 
-def nplus_area(layout, top):
-    """Area of N+ outside a well, in um2."""
-    activ = region(layout, top, ACTIV)
-    return (activ - region(layout, top, PSD) - region(layout, top, NWELL)).area() * layout.dbu ** 2
+def nplus(layout, top):
+    """N+ outside a well: active without p+ implant and outside every n-well."""
+    return (region(layout, top, ACTIV) - region(layout, top, PSD) - region(layout, top, NWELL)).merged()
 
 
 def tie_distance(layout, top):
@@ -71,9 +70,9 @@ def tie_distance(layout, top):
     cont = region(layout, top, CONT)
     if activ.is_empty():
         raise CheckError("no Activ in the layout")
-    nplus = (activ - psd - nwell).merged()
+    diffusion = nplus(layout, top)
     ties = (activ & psd - nwell).merged().interacting(cont)
-    if nplus.is_empty():
+    if diffusion.is_empty():
         raise CheckError("no N+ outside a well, so the tie rule has nothing to measure")
     if ties.is_empty():
         raise CheckError("no contacted substrate tie in the layout")
@@ -83,7 +82,7 @@ def tie_distance(layout, top):
                       for box in (polygon.bbox() for polygon in ties.decompose_trapezoids_to_region().each())])
     step = int(round(SAMPLE_UM / dbu))
     worst, where = -1.0, None
-    for polygon in nplus.decompose_trapezoids_to_region().each():
+    for polygon in diffusion.decompose_trapezoids_to_region().each():
         box = polygon.bbox()
         xs = np.append(np.arange(box.left, box.right, step), box.right)
         ys = np.append(np.arange(box.bottom, box.top, step), box.top)
@@ -128,7 +127,7 @@ def main(path, top_name, passive=False):
     print(f"{top_name} in {path}")
 
     if passive:
-        area = nplus_area(layout, top)
+        area = nplus(layout, top).area() * layout.dbu ** 2
         broken |= area > 0
         if area > 0:
             print(f"LU.b the passive block holds {area:.3f} um2 of N+ outside a well BROKEN")

@@ -98,7 +98,7 @@ class CoreNetlist:
                 a, b = (self._signal(net) for net in fields[1:3])
                 if a != b:
                     key = tuple(sorted((a, b)))
-                    self.wiring[key] = self.wiring.get(key, 0.0) + _number(fields[3])
+                    self.wiring[key] = self.wiring.get(key, 0.0) + spice_number(fields[3])
         if not self.devices:
             raise ValueError(f"the netlist has no devices in {cell}")
 
@@ -145,9 +145,12 @@ class CoreNetlist:
         return self.wiring.get(tuple(sorted((a, b))), 0.0)
 
 
-def _number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+def spice_number(text):
+    """A SPICE number with its scale suffix, e.g. 0.59n or 12u, in SI units."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
     text = text.lower()
+    if text.endswith("meg"):
+        return float(text[:-3]) * 1e6
     if text[-1] in scale:
         return float(text[:-1]) * scale[text[-1]]
     return float(text)
@@ -163,9 +166,9 @@ def instance_value(path, instance, key):
         if fields and fields[0].lower() == instance:
             for field in fields[1:]:
                 if field.lower().startswith(key + "="):
-                    return _number(field.split("=", 1)[1])
+                    return spice_number(field.split("=", 1)[1])
             if key == "value" and len(fields) >= 4:
-                return _number(fields[3])
+                return spice_number(fields[3])
     raise ValueError(f"{path}: no {key} on {instance}")
 
 

@@ -21,6 +21,9 @@ import numpy as np
 
 from size_lna import NMOS_COLUMNS, DeviceTable, design, read_table, spiral_resistance
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from rapello.blocks import instance_value  # noqa: E402
+
 KIT_MODELS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/models"
 LENGTH_STEP = 2e-9          # the long copies of sizing/gmid.sp
 
@@ -123,16 +126,6 @@ def fingers_for(current, finger_current):
     return max(1, int(round(current / finger_current)))
 
 
-def netlist_parameters(path, instance):
-    """key=value parameters of one instance line, numbers in SI units"""
-    for line in Path(path).read_text().splitlines():
-        words = line.split(";")[0].split()
-        if words and words[0] == instance:
-            return {key: float(value.rstrip("u")) * (1e-6 if value.endswith("u") else 1)
-                    for key, value in (word.split("=") for word in words if "=" in word)}, words
-    raise SystemExit(f"{path}: no {instance}")
-
-
 def size(folder, netlist):
     nmos = Table(read_table(folder / "nmos.dat", NMOS_COLUMNS), 0.13e-6,
                  read_table(folder / "nmos_long.dat", NMOS_LONG_COLUMNS))
@@ -148,10 +141,8 @@ def size(folder, netlist):
     # m1's source and the reference's rppd as the simulated macro has them: the layout script
     # sizes the rppd from its resistance estimates and sets rsource_bus
     ls_loss = spiral_resistance(design["ls"])
-    _, words = netlist_parameters(Path(netlist).parent / "rapello.sp", "rsource_bus")
-    m1_source = ls_loss + float(words[3])
-    degen, _ = netlist_parameters(netlist, "xref_degen_left")
-    degen_width, degen_length = degen["w"], degen["l"]
+    m1_source = ls_loss + instance_value(Path(netlist).parent / "rapello.sp", "rsource_bus", "value")
+    degen_width, degen_length = (instance_value(netlist, "xref_degen_left", key) for key in ("w", "l"))
     m1_gm = m1_finger["gm"] * design["m1_fingers"]
     m1_gmb = m1_finger["gmb"] * design["m1_fingers"]
     degeneration = 1 + (m1_gm + m1_gmb) * m1_source

@@ -7,17 +7,15 @@ The kit's deck takes a few seconds a case, so this is a recorded run (make rules
 A case's kit key, where it has one, is the deck's answer as installed when it differs from the rule.
 Exits 1 when an answer differs from the case's, 2 when a run fails.
 """
+import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
-import os
 
-import gdstk
+from rule_cases import CASES, base, shape, wide, write
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = tomllib.loads((ROOT / "tests" / "cases" / "rules.toml").read_text())
 DECK = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc"
 
 
@@ -25,26 +23,13 @@ def cases():
     """(name, rule, rectangles, broken by the rule, the deck's answer as installed)."""
     found = []
     for rule in CASES["wide"]:
-        layer = tuple(rule["layer"])
         for offset, state in ((-0.01, True), (0.0, False)):
-            space = round(rule["limit"] + offset, 3)
-            wide = [10.0, 10.0, 10.0 + rule["width"] + 0.1, 10.0 + rule["run"] + 1.0]
-            neighbour = [wide[2] + space, 10.0, wide[2] + space + 0.3, wide[3]]
-            found.append((f"{rule['rule']}_{'inside' if state else 'outside'}", rule["rule"],
-                          [(layer, wide), (layer, neighbour)], state, state))
-    for shape in CASES["shape"]:
-        rects = [((layer, datatype), box) for layer, datatype, *box in shape["rects"]]
-        kit = shape["broken"] if "kit" not in shape else shape["kit"] != "none"
-        found.append((shape["name"], shape["rule"], rects, shape["broken"], kit))
+            rects, _ = wide(rule, offset)
+            found.append((f"{rule['rule']}_{'inside' if state else 'outside'}", rule["rule"], rects, state, state))
+    for case in CASES["shape"]:
+        kit = case["broken"] if "kit" not in case else case["kit"] != "none"
+        found.append((case["name"], case["rule"], shape(case), case["broken"], kit))
     return found
-
-
-def write(path, rects):
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = library.new_cell("top")
-    for (layer, datatype), box in rects:
-        cell.add(gdstk.rectangle(box[:2], box[2:], layer=layer, datatype=datatype))
-    library.write_gds(path)
 
 
 def kit_flags(folder, name, rule):
@@ -71,13 +56,11 @@ def script_flags(folder, name, rule):
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    tie = [((1, 0), [0.0, 0.0, 1.0, 1.0]), ((1, 0), [2.0, 0.0, 3.0, 1.0]), ((14, 0), [2.0, 0.0, 3.0, 1.0]),
-           ((8, 0), [2.0, 0.0, 3.0, 1.0]), ((6, 0), [2.42, 0.42, 2.58, 0.58])]
     differ = 0
     print(f"{'case':36} {'rule':7} {'rule text':10} {'kit deck':10} {'script':10}")
     for name, rule, rects, broken, kit in cases():
         write(folder / f"{name}.gds", rects)
-        write(folder / f"{name}_tied.gds", rects + tie)
+        write(folder / f"{name}_tied.gds", base() + rects)
         deck, script = kit_flags(folder, name, rule), script_flags(folder, name, rule)
         differ += (deck != kit) + (script != broken)
         words = {True: "broken", False: "met"}

@@ -132,7 +132,7 @@ Items that are not met or not built yet, and where a tool cannot serve the desig
 | `rapello/` | Python reductions of S-parameters, noise, Fourier amplitude and detector readings, and the figures that each testbench prints; the model of the macro (`model.py`), its block simulations (`blocks.py`) and command bench (`model_bench.py`), the figures of the recorded runs (`records.py`) and the datasheet's table and plots (`datasheet.py`) |
 | `sizing/` | the gm/ID sweep of sg13_lv_nmos, sg13_lv_pmos and the bias sinks, the sizing script of the input stage and tank, and the bias sizing script |
 | `signoff/` | the sign-off configurations of the macro and of the three drawn blocks, the specification's limits, the configurations of the crossings and of the recorded runs, and the open items |
-| `tests/` | tests of the reductions, the gate resistance estimate and the rule script, their inputs in `tests/cases/`, the planted faults in `tests/faults/`, and `kit_answers.py`, the recorded run of the rule cases through the kit's deck |
+| `tests/` | tests of the reductions, the gate resistance estimate and the rule script, their inputs in `tests/cases/` (the rule cases drawn by `rule_cases.py`), the planted faults in `tests/faults/`, and `kit_answers.py`, the recorded run of the rule cases through the kit's deck |
 | `layout/` | the layout scripts of lna_core, lna_tank and lna_decap, their shared kit helpers (`kit.py`), the resistance estimates (`network.py`), the gate resistance estimate (`gate.py`) and the project's rule script |
 | `doc/` | the datasheet with its generated table and plots, the design review table, the record of design failures, the recorded runs with the generated table of the crossings, and the layout pictures |
 
