@@ -287,7 +287,7 @@ The detector block's seven levels first went to six transients and an operating 
 Rule script against the kit's deck
 ----------------------------------
 
-``make rules-kit`` (``tests/kit_answers.py``) writes every wide-metal case of the rule script's tests as a GDS of its own, runs the kit's KLayout deck on it (``ihp-sg13g2.drc``, flat, one thread) and the rule script, and prints both answers beside the rule's. The run recorded here was made on 2026-12-25 on the cases of commit e266bda and exited 0. It ran 28 cases.
+``make rules-kit`` (``tests/kit_answers.py``) writes every wide-metal case of the rule script's tests as a GDS of its own, runs the kit's KLayout deck on it (``ihp-sg13g2.drc``, flat, one thread) and the rule script, and prints both answers beside the rule's. The run recorded here was made on 2026-12-25 on the cases of commit e266bda and exited 0. It ran 28 cases. It was run again on commit 54e6f65, where the tests and this run draw their cases from one module, and printed the same answers.
 
 Every case gave the kit deck's answer, the inside and outside cases of each rule from M1.e to TM2.bR, and Metal1 beside a 0.5 um line over runs of 0.9, 1.0 and 1.1 um (met, met, broken), and a narrow line with a flush pad beside a narrow and a wide line (met, broken). In one case the deck and the rule disagree: two wide Metal2 lines of 0.6 and 0.5 um, 0.23 um apart over 3 um, break M2.e, which the rule script reports and the deck as installed does not. The deck's check is shielded, and where both lines are wide their facing edges are edges of the wide part as well. That miss stands in the pending list with a reason that starts with tool.
 

@@ -92,7 +92,7 @@ make typical
 make check
 ```
 
-`make check` runs the tests of the Python reductions, the gate resistance estimate and the rule checks, `make layout rules` on all three blocks, then `signoff run` of `signoff/lna_core.toml`, `signoff/lna_tank.toml` and `signoff/lna_decap.toml` (each drawn block alone: DRC, LVS, extraction, its one row, and the planted layout faults of the core and the tank) and `signoff run signoff/rapello.toml` (the macro with the three blocks extracted). `.ci/run` installs the system packages it needs and then calls `make check`. On a fresh clone of commit 66088f1 with an empty HOME, started at 07:44 on 2026-12-25 on 8 cores with no other simulation running, `.ci/run` took 890 s (14.8 minutes) and passed (exit status 0). The tests (156 passed), the rule script on the three blocks and the three blocks' sign-offs (each SIGNOFF PASS) passed, and the macro's sign-off ended SIGNOFF PASS: its spec check met 33 of 33 items at the five corners and over the mismatch samples in 756 s, and its four planted faults were caught. The lock check had no ../shared/lock beside that clone and so compared nothing; in a clone beside the shared folder it passes. The longest single run was the detector testbench at tt, 344 s, and the model bench took 296 to 329 s at each corner, nearly all of it its detector block, both read from the file times of the run folders. The extracted figures above and the datasheet's table come from that run. A second `.ci/run` the same way on commit 3e513b8, whose changes since 66088f1 were documents and the table writers of the datasheet and the crossings, which CI does not run, took 907 s, passed, and gave every row the value of the first. The pending list holds two of the project's own items, pmos_sizing and bias_schematic, one item of the tool, drc_wide_pairs, and what was found in the shared documents, which the project does not edit.
+`make check` runs the tests of the Python reductions, the gate resistance estimate and the rule checks, `make layout rules` on all three blocks, then `signoff run` of `signoff/lna_core.toml`, `signoff/lna_tank.toml` and `signoff/lna_decap.toml` (each drawn block alone: DRC, LVS, extraction, its one row, and the planted layout faults of the core and the tank) and `signoff run signoff/rapello.toml` (the macro with the three blocks extracted). `.ci/run` installs the system packages it needs and then calls `make check`. On a fresh clone of commit 66088f1 with an empty HOME, started at 07:44 on 2026-12-25 on 8 cores with no other simulation running, `.ci/run` took 890 s (14.8 minutes) and passed (exit status 0). The tests (156 passed), the rule script on the three blocks and the three blocks' sign-offs (each SIGNOFF PASS) passed, and the macro's sign-off ended SIGNOFF PASS: its spec check met 33 of 33 items at the five corners and over the mismatch samples in 756 s, and its four planted faults were caught. The lock check had no ../shared/lock beside that clone and so compared nothing; in a clone beside the shared folder it passes. The longest single run was the detector testbench at tt, 344 s, and the model bench took 296 to 329 s at each corner, nearly all of it its detector block, both read from the file times of the run folders. The extracted figures above and the datasheet's table come from that run. A second `.ci/run` the same way on commit 3e513b8, whose changes since 66088f1 were documents and the table writers of the datasheet and the crossings, which CI does not run, took 907 s, passed, and gave every row the value of the first. A third on commit 54e6f65, after a clean-up of the netlist readers, the via cut placement and the rule cases that left every GDS the same (XOR of every layer empty), passed with every row at the same value again; it took 1315 s (21.9 minutes), with every run about 40% slower than in the first, the longest single run the detector testbench at tt, mismatch sample 10, 486 s, on a machine with no other job of this project running. The pending list holds two of the project's own items, pmos_sizing and bias_schematic, one item of the tool, drc_wide_pairs, and what was found in the shared documents, which the project does not edit.
 
 The transients of the extracted core are kept short (design review, finding R15): the gain transient runs 15.4 ns from the operating point and reads 20 carrier periods after 20 of settling, the detector testbench reads det_out at 50 ns in runs of 54 ns, the intercept comes from one tone pair over 50 ns, and the model's detector block runs five transients of 50.5 ns. Each short form was checked once against its long form at tt (Recorded runs, section Short testbenches against their long forms), and the detector's settled reading at 500 ns is the recorded run of finding R1 (Recorded runs, section Detector settled at 500 ns).
 
