@@ -79,7 +79,7 @@ The macro is three drawn blocks and three spiral models. Every port of each bloc
 
 .. image:: lna_decap.png
 
-The pictures are written by the layout scripts (``make layout``) with the GDS they draw.
+The pictures are written by the layout scripts (``make layout``) with the GDS they draw. The sizes are the layout scripts' printed figures and the MIM areas the merged MIM layer of each GDS, both of commit 66088f1.
 
 Operating conditions
 --------------------
