@@ -1,4 +1,4 @@
-rapello s-parameters, test mode off and on
+rapello s-parameters: test mode off and on, then low gain
 
 .include harness.sp
 .include ../circuits/rapello.sp
@@ -20,5 +20,12 @@ alterparam harness test_to=1
 reset
 sp lin 239 0.1g 12g
 wrs2p sp_on.s2p
+alterparam harness test_from=0
+alterparam harness test_to=0
+alterparam harness gain_from=1
+alterparam harness gain_to=1
+reset
+sp lin 239 0.1g 12g
+wrs2p sp_low.s2p
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt lna_bias iref bias_en gate cas_gate det_bias vdd vss
+.subckt lna_bias iref bias_en gain_low gate cas_gate cas_gain cas_dump det_bias vdd vss
 
 * iref input, on in both states
 * every sink is a stacked pair of l=2u devices, a self-biased cascode: the upper devices' gates
@@ -107,5 +107,39 @@ xcas_pass_p stack enable_b cas_switched vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xcas_filter cas_switched cas_gate vss rppd w=0.5u l=17u b=0           ; 9 kohm
 xcas_cap cas_gate vss cap_cmim w=45u l=45u                            ; 3 pf, 1.4 mhz with the stage bypass
 xcas_pull cas_gate enable_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* switched cascode gates, m2b's in the normal mode and m2c's in low gain
+* they take their charge from a follower of their own, a copy of xstack_follower on the same
+* replica drain with its own feed, so cas_gate and the stack see no step when gain_low toggles:
+* a discharged 7.5 pf bypass switched onto cas_gate would pull it down by more than m1's vds
+xmode_feed mode_stack mirror vdd vdd sg13_lv_pmos w=30u l=1u ng=6          ; copy of xstack_feed
+xmode_follower vss stack_sense mode_stack mode_stack sg13_lv_pmos w=100u l=0.13u ng=20 ; copy of xstack_follower
+
+* decode: gain_on with bias_en high and gain_low low, dump_on with both high
+xlow_inv_p low_b gain_low vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlow_inv_n low_b gain_low vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xgain_nand_pa gain_on_b bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xgain_nand_pb gain_on_b low_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xgain_nand_na gain_on_b bias_en gain_nand_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
+xgain_nand_nb gain_nand_mid low_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xgain_inv_p gain_on gain_on_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xgain_inv_n gain_on gain_on_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xdump_nand_pa dump_on_b bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xdump_nand_pb dump_on_b gain_low vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xdump_nand_na dump_on_b bias_en dump_nand_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
+xdump_nand_nb dump_nand_mid gain_low vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xdump_inv_p dump_on dump_on_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xdump_inv_n dump_on dump_on_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* each gate's switch is a pass gate and a pull-down ahead of its filter, so the gate moves with
+* the filter's time constant both ways and m2b and m2c hand over together
+xgain_pass_n mode_stack gain_on gain_switched vss sg13_lv_nmos w=2u l=0.13u ng=1
+xgain_pass_p mode_stack gain_on_b gain_switched vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xgain_pull gain_switched gain_on_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xgain_filter gain_switched cas_gain vss rppd w=0.5u l=17u b=0          ; 9 kohm, 70 ns with the 7.5 pf bypass
+xdump_pass_n mode_stack dump_on dump_switched vss sg13_lv_nmos w=2u l=0.13u ng=1
+xdump_pass_p mode_stack dump_on_b dump_switched vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xdump_pull dump_switched dump_on_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xdump_filter dump_switched cas_dump vss rppd w=0.5u l=17u b=0          ; 9 kohm
 
 .ends lna_bias

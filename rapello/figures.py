@@ -27,6 +27,8 @@ GATE_WINDOW = 20e-9
 IIP3_TONES = (2.98e9, 3.02e9)
 IIP3_SETTLE = 10e-9
 IIP3_WINDOW = 50e-9
+MODE_FINAL_WINDOW = 100e-9
+MODE_STATE_MIN = 1.5e-6
 
 
 def s_parameters(folder, corner=None, estimate_path=ESTIMATE):
@@ -43,6 +45,17 @@ def s_parameters(folder, corner=None, estimate_path=ESTIMATE):
         "test_shift_db": abs(sparams.s21_db(on, CARRIER) - s21_off),
     }
 
+    # low gain: the step against the normal mode with test mode off, the match and the stability
+    low = sparams.read(folder / "sp_low.s2p")
+    low_stability = sparams.k_min(low, *STABILITY_BAND)
+    result.update({
+        "low_s21_db": sparams.s21_db(low, CARRIER),
+        "gain_step_db": s21_off - sparams.s21_db(low, CARRIER),
+        "low_s11_db": sparams.worst_s11_db(low, *BAND),
+        "low_k_min": low_stability.k,
+        "low_delta_max": low_stability.delta,
+    })
+
     # the sizing estimate exists for the typical corner only
     if corner == "tt":
         estimate = json.loads(Path(estimate_path).read_text())
@@ -54,7 +67,8 @@ def s_parameters(folder, corner=None, estimate_path=ESTIMATE):
 
 
 def noise_figure(folder):
-    return {"nf_db": noise.noise_figure_at(folder / "noise.dat", CARRIER)}
+    return {"nf_db": noise.noise_figure_at(folder / "noise.dat", CARRIER),
+            "low_nf_db": noise.noise_figure_at(folder / "noise_low.dat", CARRIER)}
 
 
 def tone_start(time, source):
@@ -138,6 +152,71 @@ def intercept(folder, tones=IIP3_TONES, settle=IIP3_SETTLE, window_length=IIP3_W
             "tone_dbm": input_dbm}
 
 
+def toggles(time, control):
+    """Times at which a logic control crosses half its swing, with the level it goes to (True for high)."""
+    middle = (control.min() + control.max()) / 2
+    if control.max() - control.min() < 0.5:
+        raise ValueError("the control never switches")
+    high = control > middle
+    edges = np.flatnonzero(high[1:] != high[:-1])
+    return [(float(time[k + 1]), bool(high[k + 1])) for k in edges]
+
+
+def settling(time, wave, start, end, tolerance, final_window=MODE_FINAL_WINDOW):
+    """Time from start until wave stays within tolerance of its final value, the mean of the last
+    final_window before end; a wave still outside at the final window's start reads end - start."""
+    final_at = (time >= end - final_window) & (time <= end)
+    if not final_at.any():
+        raise ValueError("no samples in the final window")
+    final = float(wave[final_at].mean())
+    inside = (time >= start) & (time <= end)
+    outside = np.flatnonzero(inside & (np.abs(wave - final) > tolerance(final)))
+    return final, (float(time[outside[-1]]) - start if len(outside) else 0.0)
+
+
+def mode_change(folder, final_window=MODE_FINAL_WINDOW):
+    """Settling after each gain_low toggle: M1's current and cas_gate within 1% of their final values,
+    and the switched cascode gates within 1% of their on-level, with cas_gate's largest excursion.
+
+    mode_change.dat holds M1's current, cas_gate, cas_gain, cas_dump and gain_low; each state is read
+    from its toggle to the next one, or to the end of the run.
+    """
+    time, (m1, cas_gate, gain_gate, dump_gate, control) = read_wrdata(folder / "mode_change.dat")
+    edges = toggles(time, control)
+    if [low for _, low in edges] != [True, False]:
+        raise ValueError("the run must hold one rise of gain_low and one fall")
+    bounds = [t for t, _ in edges] + [float(time[-1])]
+    if min(b - a for a, b in zip(bounds, bounds[1:])) < MODE_STATE_MIN:
+        raise ValueError("a state is shorter than the settling it must show")
+    before_first = time < bounds[0]
+    normal = {"m1": float(m1[before_first][-1]), "cas_gate": float(cas_gate[before_first][-1])}
+
+    # each switched gate's on-level: its larger final value of the two states
+    def final(wave, end):
+        return float(wave[(time >= end - final_window) & (time <= end)].mean())
+
+    on_level = {name: max(final(wave, bounds[1]), final(wave, bounds[2]))
+                for name, wave in (("cas_gain", gain_gate), ("cas_dump", dump_gate))}
+    result = {}
+    for (start, low), end in zip(edges, bounds[1:]):
+        mode = "low" if low else "normal"
+        waves = {"m1": (m1, lambda f: 0.01 * abs(f)), "cas_gate": (cas_gate, lambda f: 0.01 * abs(f)),
+                 "cas_gain": (gain_gate, lambda f: 0.01 * on_level["cas_gain"]),
+                 "cas_dump": (dump_gate, lambda f: 0.01 * on_level["cas_dump"])}
+        times = {}
+        for name, (wave, tolerance) in waves.items():
+            level, times[name] = settling(time, wave, start, end, tolerance, final_window)
+            if name == "m1" and low:
+                result["m1_shift_pct"] = (level / normal["m1"] - 1) * 100
+        window = (time >= start) & (time <= end)
+        result[f"to_{mode}_settle_us"] = max(times.values()) * 1e6
+        result[f"to_{mode}_m1_settle_us"] = times["m1"] * 1e6
+        result[f"to_{mode}_cas_gate_mv"] = float(np.abs(cas_gate[window] - normal["cas_gate"]).max()) * 1e3
+    result["settle_us"] = max(result["to_low_settle_us"], result["to_normal_settle_us"])
+    result["cas_gate_excursion_mv"] = max(result["to_low_cas_gate_mv"], result["to_normal_cas_gate_mv"])
+    return result
+
+
 def report(bench, values):
     """Print each figure as "name = value" for sign-off; a figure that is not finite ends the run."""
     for name, value in values.items():
@@ -162,6 +241,8 @@ def main(arguments):
         values = detector_rise(folder)
     elif bench == "iip3":
         values = intercept(folder)
+    elif bench == "mode":
+        values = mode_change(folder)
     else:
         sys.exit(f"no figures for bench {bench}")
     report(bench, values)
