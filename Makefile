@@ -25,7 +25,7 @@ build/sizing/nmos.dat build/sizing/nmos_long.dat build/sizing/pmos.dat build/siz
 	cd build/sizing && $(NGSPICE) ../../sizing/gmid.sp > gmid.log 2>&1
 	@! grep -i "error" build/sizing/gmid.log
 
-build/sizing/estimate.json: sizing/size_lna.py layout/gate.py build/sizing/nmos.dat $(VENV)/ready
+build/sizing/estimate.json: sizing/size_lna.py layout/gate.py rapello/blocks.py circuits/lna_stage.sp build/sizing/nmos.dat $(VENV)/ready
 	$(PYTHON) sizing/size_lna.py build/sizing build/sizing/estimate.json
 
 build/sizing/bias.json: sizing/size_bias.py sizing/size_lna.py rapello/blocks.py circuits/lna_bias.sp circuits/rapello.sp build/sizing/nmos.dat build/sizing/pmos.dat build/sizing/pmos_cascode.dat build/sizing/sink.dat $(VENV)/ready

@@ -171,7 +171,8 @@ def size(folder, netlist):
     # xp_ref counts its fingers at the finger current that the diode leg really carries
     copied = bias["mirror_leg"] / fingers_for(diode_current, bias["pmos_finger_current"])
     for name, current in (("xp_diode", diode_current), ("xp_ref", p_ref_current),
-                          ("xp_stack", bias["iref"]), ("xp_det", 10e-6), ("xstack_feed", 60e-6)):
+                          ("xp_stack", bias["iref"]), ("xp_det", 10e-6), ("xstack_feed", 60e-6),
+                          ("xmode_feed", 60e-6)):
         finger_current = copied if name == "xp_ref" else bias["pmos_finger_current"]
         fingers = fingers_for(current, finger_current)
         pmos_devices[name] = {"width": fingers * bias["pmos_finger_width"], "fingers": fingers,

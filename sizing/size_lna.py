@@ -4,8 +4,12 @@
 Usage: size_lna.py TABLE_FOLDER [ESTIMATE_JSON]
 
 The estimate is a nodal analysis of the small-signal network at the typical
-operating point: both devices with their gds, gmb and capacitances, the lossy
+operating point: the devices with their gds, gmb and capacitances, the lossy
 spirals, the DC block, the pad, the tank and its tap, and the 50 ohm ports.
+The cascode is split into M2a and M2b to the drain and M2c to vdd, each on a
+gate of its own; the script picks M2a's share of the 50 fingers for a gain
+step nearest the middle of its 10 to 14 dB row, and carries the off device's
+junction and overlap capacitances in each mode.
 A second estimate at the same sizes adds the gate resistance of M1 and M2
 that the layout estimates from the drawn gate contacts. The match is found
 without it, and the figures that are compared with the bench are those
@@ -43,7 +47,8 @@ def mim(width, length):
 design = {
     "drain_current": 5e-3,
     "m1_fingers": 100,
-    "m2_fingers": 50,
+    "m2_fingers": 50,                    # on in each mode: m2a and m2b, or m2a and m2c
+    "gain_step": 12.0,
     "finger_width": 5e-6,
     "finger_length": 0.13e-6,
     "gate_contacts": 1,                  # drawn gates: one contact a finger, at one end of its poly
@@ -53,7 +58,8 @@ design = {
     "feed_resistance": 14.75,
     "gate_feed_resistance": 7.5e3,
     "dc_block": 4 * mim(41e-6, 41e-6),
-    "cas_bypass": 4 * mim(41e-6, 41e-6) + mim(45e-6, 45e-6),   # stage bypass and the bias's filter cap
+    "cas_bypass": 2 * mim(41e-6, 41e-6) + mim(45e-6, 45e-6),   # stage bypass and the bias's filter cap
+    "switched_bypass": 3 * mim(41e-6, 41e-6),                   # cas_gain and cas_dump each
     "pad": 100e-15,
     "mixer": 150e-15,
     "lout": 3.0e-9,
@@ -167,17 +173,36 @@ class Network:
         self.noise.append((a, b, density))
 
 
-def gate_resistances():
-    """Gate resistance of M1 and M2 in ohm, from the drawn gate contacts."""
-    return tuple(gate_resistance(design[f"{name}_fingers"], design["finger_width"] * 1e6, design["finger_length"] * 1e6,
-                                 design["gate_contacts"], design["gate_ends"])
-                 for name in ("m1", "m2"))
+def gate_resistances(split):
+    """Gate resistance of M1, M2a, M2b and M2c in ohm, from the drawn gate contacts."""
+    fingers = {"m1": design["m1_fingers"], "m2a": split, "m2b": design["m2_fingers"] - split,
+               "m2c": design["m2_fingers"] - split}
+    return {name: gate_resistance(count, design["finger_width"] * 1e6, design["finger_length"] * 1e6,
+                                  design["gate_contacts"], design["gate_ends"])
+            for name, count in fingers.items()}
 
 
-def build(sizes, m1, m2, frequency, gate_ohm=(0.0, 0.0)):
+def off(device):
+    """An off device: its junctions and overlaps only."""
+    return {name: (device[name] if name in ("cjs", "cjd", "cgsol", "cgdol") else 0.0) for name in device}
+
+
+def cascodes(m2, split, mode):
+    """(name, device, gate net, drain net) of M2a, M2b and M2c in this mode, m2 being one finger."""
+    rest = design["m2_fingers"] - split
+    gain, dump = (scaled(m2, rest), off(scaled(m2, rest))) if mode == "normal" else (off(scaled(m2, rest)), scaled(m2, rest))
+    return [("m2a", scaled(m2, split), "cas_gate", "drain"), ("m2b", gain, "cas_gain", "drain"),
+            ("m2c", dump, "cas_dump", "0")]
+
+
+def build(sizes, m1, m2, frequency, gate_ohm=None, mode="normal", split=None):
     omega = 2 * np.pi * frequency
-    nodes = ["rf_in", "in", "gate", "src", "cascode", "drain", "rf_out", "feed", "cas_gate"]
-    nodes += [f"{gate}_inner" for gate, resistance in zip(("gate", "cas_gate"), gate_ohm) if resistance > 0]
+    split = design["m2a_fingers"] if split is None else split
+    gate_ohm = gate_ohm or {}
+    devices = [("m1", m1, "gate", "src", "cascode")]
+    devices += [(name, device, gate, "cascode", drain) for name, device, gate, drain in cascodes(m2, split, mode)]
+    nodes = ["rf_in", "in", "gate", "src", "cascode", "drain", "rf_out", "feed", "cas_gate", "cas_gain", "cas_dump"]
+    nodes += [f"{name}_inner" for name, *_ in devices if gate_ohm.get(name, 0) > 0]
     net = Network(nodes)
     hot = DEVICE_TEMPERATURE
 
@@ -194,13 +219,15 @@ def build(sizes, m1, m2, frequency, gate_ohm=(0.0, 0.0)):
     spiral("src", "0", sizes["ls"])
 
     capacitor("cas_gate", "0", design["cas_bypass"])
+    capacitor("cas_gain", "0", design["switched_bypass"])
+    capacitor("cas_dump", "0", design["switched_bypass"])
 
     # the gate resistance sits between the gate's wiring and the device's own capacitances
-    for device, gate, source, drain, resistance in ((m1, "gate", "src", "cascode", gate_ohm[0]),
-                                                    (m2, "cas_gate", "cascode", "drain", gate_ohm[1])):
+    for name, device, gate, source, drain in devices:
+        resistance = gate_ohm.get(name, 0)
         if resistance > 0:
-            net.admittance(gate, f"{gate}_inner", 1 / resistance, hot)
-            gate = f"{gate}_inner"
+            net.admittance(gate, f"{name}_inner", 1 / resistance, hot)
+            gate = f"{name}_inner"
         net.transconductance(drain, source, gate, source, device["gm"])
         net.transconductance(drain, source, "0", source, device["gmb"])
         net.admittance(drain, source, device["gds"])
@@ -248,8 +275,8 @@ def noise_figure(net):
     return 10 * np.log10(total / from_source)
 
 
-def figures(sizes, m1, m2, frequency=FREQUENCY, gate_ohm=(0.0, 0.0)):
-    net = build(sizes, m1, m2, frequency, gate_ohm)
+def figures(sizes, m1, m2, frequency=FREQUENCY, gate_ohm=None, mode="normal", split=None):
+    net = build(sizes, m1, m2, frequency, gate_ohm, mode, split)
     s = two_port(net)
     return {
         "s11": s[0, 0],
@@ -267,8 +294,16 @@ def operating_points(nmos):
     drain = design["supply"] - design["drain_current"] * (design["feed_resistance"] + spiral_resistance(design["lout"]))
     m2_vds = drain - design["m1_vds"]
     unit_current = design["drain_current"] / (design["m2_fingers"] / TABLE_FINGERS)
-    m2 = scaled(nmos.at(m2_vds, unit_current), design["m2_fingers"] / TABLE_FINGERS)
+    m2 = scaled(nmos.at(m2_vds, unit_current), 1 / TABLE_FINGERS)
     return m1, m2, drain
+
+
+def choose_split(sizes, m1, m2):
+    """M2a's fingers for the gain step nearest design["gain_step"], with each step estimated."""
+    steps = {split: figures(sizes, m1, m2, split=split)["s21_db"] - figures(sizes, m1, m2, mode="low", split=split)["s21_db"]
+             for split in range(6, 25)}
+    best = min(steps, key=lambda split: abs(steps[split] - design["gain_step"]))
+    return best, steps[best]
 
 
 def frequency_of_least(value, points=101):
@@ -322,10 +357,20 @@ def main(arguments):
     folder = Path(arguments[0])
     nmos = DeviceTable(read_table(folder / "nmos.dat", NMOS_COLUMNS))
     m1, m2, drain = operating_points(nmos)
+
+    # the split is chosen at the match and the match redone with it, so both follow each other
+    design["m2a_fingers"] = 12
+    for _ in range(2):
+        sizes = match(m1, m2)
+        design["m2a_fingers"], step = choose_split(sizes, m1, m2)
     sizes = match(m1, m2)
     estimate = figures(sizes, m1, m2)
-    gates = gate_resistances()
+    low = figures(sizes, m1, m2, mode="low")
+    gates = gate_resistances(design["m2a_fingers"])
     gated = figures(sizes, m1, m2, gate_ohm=gates)
+    netlist_problems = check_stage(design["m2a_fingers"])
+    split = design["m2a_fingers"]
+    rest = design["m2_fingers"] - split
 
     rows = [
         ("m1", f"w={design['m1_fingers'] * design['finger_width'] * 1e6:.0f}u l=0.13u ng={design['m1_fingers']}"),
@@ -333,9 +378,11 @@ def main(arguments):
         ("m1 gm, gds", f"{m1['gm'] * 1e3:.1f} mS, {m1['gds'] * 1e3:.2f} mS"),
         ("m1 cgs + cgd", f"{(m1['cgs'] + m1['cgsol']) * 1e15:.0f} + {(m1['cgd'] + m1['cgdol']) * 1e15:.0f} fF"),
         ("m1 ft", f"{m1['gm'] / (2 * np.pi * (m1['cgs'] + m1['cgsol'] + m1['cgd'] + m1['cgdol'] + m1['cgb'])) / 1e9:.1f} GHz"),
-        ("m1, m2 gate", f"{gates[0]:.3f}, {gates[1]:.3f} ohm"),
-        ("m2", f"w={design['m2_fingers'] * design['finger_width'] * 1e6:.0f}u l=0.13u ng={design['m2_fingers']}"),
-        ("m2 vgs, gm, gds", f"{m2['vgs']:.3f} V, {m2['gm'] * 1e3:.1f} mS, {m2['gds'] * 1e3:.2f} mS"),
+        ("m1, m2a, m2b, m2c gate", ", ".join(f"{gates[name]:.3f}" for name in ("m1", "m2a", "m2b", "m2c")) + " ohm"),
+        ("m2a", f"w={split * design['finger_width'] * 1e6:.0f}u l=0.13u ng={split}"),
+        ("m2b, m2c", f"w={rest * design['finger_width'] * 1e6:.0f}u l=0.13u ng={rest} each"),
+        ("m2 vgs, gm, gds", f"{m2['vgs']:.3f} V, {m2['gm'] * design['m2_fingers'] * 1e3:.1f} mS, "
+                            f"{m2['gds'] * design['m2_fingers'] * 1e3:.2f} mS on 50 fingers"),
         ("drain dc", f"{drain:.3f} V"),
         ("lg", f"{sizes['lg'] * 1e9:.3f} nH, {spiral_resistance(sizes['lg']):.2f} ohm"),
         ("ls", f"{sizes['ls'] * 1e9:.3f} nH, {spiral_resistance(sizes['ls']):.2f} ohm"),
@@ -344,6 +391,9 @@ def main(arguments):
         ("s11 at 3 GHz", f"{estimate['s11_db']:.1f} dB"),
         ("s21 at 3 GHz", f"{estimate['s21_db']:.2f} dB"),
         ("nf at 3 GHz", f"{estimate['nf_db']:.2f} dB"),
+        ("low gain s21, s11", f"{low['s21_db']:.2f} dB, {low['s11_db']:.1f} dB"),
+        ("gain step", f"{estimate['s21_db'] - low['s21_db']:.2f} dB, {20 * np.log10(design['m2_fingers'] / split):.2f} dB "
+                      "by finger ratio"),
         ("zin, with rg", f"{gated['zin'].real:.1f} {gated['zin'].imag:+.1f}j ohm"),
         ("s11, with rg", f"{gated['s11_db']:.1f} dB"),
         ("s21, with rg", f"{gated['s21_db']:.2f} dB ({gated['s21_db'] - estimate['s21_db']:+.3f} dB)"),
@@ -357,11 +407,31 @@ def main(arguments):
                   "lg_nh": sizes["lg"] * 1e9, "ls_nh": sizes["ls"] * 1e9, "tune_ff": sizes["tune"] * 1e15,
                   "s21_db": estimate["s21_db"], "s11_db": estimate["s11_db"], "nf_db": estimate["nf_db"],
                   "zin_real": estimate["zin"].real, "zin_imag": estimate["zin"].imag,
-                  "m1_gm": m1["gm"], "m1_gds": m1["gds"], "m2_gm": m2["gm"], "m2_gds": m2["gds"],
-                  "m1_gate_ohm": gates[0], "m2_gate_ohm": gates[1],
+                  "m1_gm": m1["gm"], "m1_gds": m1["gds"],
+                  "m2_gm": m2["gm"] * design["m2_fingers"], "m2_gds": m2["gds"] * design["m2_fingers"],
+                  "m2a_fingers": split, "low_s21_db": low["s21_db"], "low_s11_db": low["s11_db"],
+                  "gain_step_db": estimate["s21_db"] - low["s21_db"],
+                  "gate_ohm": gates,
                   "s21_rg_db": gated["s21_db"], "s11_rg_db": gated["s11_db"], "nf_rg_db": gated["nf_db"],
                   "zin_rg_real": gated["zin"].real, "zin_rg_imag": gated["zin"].imag}
         Path(arguments[1]).write_text(json.dumps(result, indent=1) + "\n")
+    if netlist_problems:
+        sys.exit("size_lna.py: circuits/lna_stage.sp differs from the sizing: " + "; ".join(netlist_problems))
+
+
+def check_stage(split):
+    """The cascode devices of circuits/lna_stage.sp against the split."""
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+    from rapello.blocks import instance_value
+    path = Path(__file__).resolve().parent.parent / "circuits" / "lna_stage.sp"
+    rest = design["m2_fingers"] - split
+    problems = []
+    for name, fingers in (("xm2a", split), ("xm2b", rest), ("xm2c", rest)):
+        width = instance_value(path, name, "w")
+        count = instance_value(path, name, "ng")
+        if abs(width - fingers * design["finger_width"]) > 1e-9 or count != fingers:
+            problems.append(f"{name} w={width * 1e6:g}u ng={count:g}, sized ng={fingers}")
+    return problems
 
 
 if __name__ == "__main__":
