@@ -165,11 +165,11 @@ def toggles(time, control):
 def settling(time, wave, start, end, tolerance, final_window=MODE_FINAL_WINDOW):
     """Time from start until wave stays within tolerance of its final value, the mean of the last
     final_window before end; a wave still outside at the final window's start reads end - start."""
-    final_at = (time >= end - final_window) & (time <= end)
+    final_at = (time >= end - final_window) & (time < end)
     if not final_at.any():
         raise ValueError("no samples in the final window")
     final = float(wave[final_at].mean())
-    inside = (time >= start) & (time <= end)
+    inside = (time >= start) & (time < end)
     outside = np.flatnonzero(inside & (np.abs(wave - final) > tolerance(final)))
     return final, (float(time[outside[-1]]) - start if len(outside) else 0.0)
 
@@ -193,7 +193,7 @@ def mode_change(folder, final_window=MODE_FINAL_WINDOW):
 
     # each switched gate's on-level: its larger final value of the two states
     def final(wave, end):
-        return float(wave[(time >= end - final_window) & (time <= end)].mean())
+        return float(wave[(time >= end - final_window) & (time < end)].mean())
 
     on_level = {name: max(final(wave, bounds[1]), final(wave, bounds[2]))
                 for name, wave in (("cas_gain", gain_gate), ("cas_dump", dump_gate))}
@@ -208,7 +208,7 @@ def mode_change(folder, final_window=MODE_FINAL_WINDOW):
             level, times[name] = settling(time, wave, start, end, tolerance, final_window)
             if name == "m1" and low:
                 result["m1_shift_pct"] = (level / normal["m1"] - 1) * 100
-        window = (time >= start) & (time <= end)
+        window = (time >= start) & (time < end)
         result[f"to_{mode}_settle_us"] = max(times.values()) * 1e6
         result[f"to_{mode}_m1_settle_us"] = times["m1"] * 1e6
         result[f"to_{mode}_cas_gate_mv"] = float(np.abs(cas_gate[window] - normal["cas_gate"]).max()) * 1e3

@@ -20,6 +20,7 @@ def two_port(touchstone, name, s21_db, s11=0.1, s12=0.001):
 
 
 def test_s_parameters_take_the_worse_test_state(touchstone, tmp_path):
+    two_port(touchstone, "sp_low", -1.0)
     two_port(touchstone, "sp_off", 11.0, s11=0.1)
     two_port(touchstone, "sp_on", 10.7, s11=0.2)
     values = figures.s_parameters(tmp_path)
@@ -29,6 +30,7 @@ def test_s_parameters_take_the_worse_test_state(touchstone, tmp_path):
 
 
 def test_s_parameters_in_the_other_order(touchstone, tmp_path):
+    two_port(touchstone, "sp_low", -1.0)
     two_port(touchstone, "sp_off", 10.7, s11=0.2, s12=0.01)
     two_port(touchstone, "sp_on", 11.0, s11=0.1)
     values = figures.s_parameters(tmp_path)
@@ -39,6 +41,7 @@ def test_s_parameters_in_the_other_order(touchstone, tmp_path):
 
 
 def test_sizing_comparison_needs_its_estimate(touchstone, tmp_path):
+    two_port(touchstone, "sp_low", -1.0)
     two_port(touchstone, "sp_off", 11.0)
     two_port(touchstone, "sp_on", 11.0)
     with pytest.raises(FileNotFoundError):
@@ -50,6 +53,80 @@ def test_sizing_comparison_needs_its_estimate(touchstone, tmp_path):
     assert values["sizing_error_db"] == pytest.approx(0.4, abs=1e-6)
     zin = 50 * (1 + 0.1) / (1 - 0.1)
     assert values["zin_error_ohm"] == pytest.approx(zin - 50, abs=1e-6)
+
+
+def test_low_gain_step_match_and_stability(touchstone, tmp_path):
+    two_port(touchstone, "sp_off", 11.0, s11=0.1)
+    two_port(touchstone, "sp_on", 11.0, s11=0.1)
+    two_port(touchstone, "sp_low", -1.5, s11=0.3, s12=0.01)
+    values = figures.s_parameters(tmp_path)
+    assert values["gain_step_db"] == pytest.approx(12.5, abs=1e-6)
+    assert values["low_s21_db"] == pytest.approx(-1.5, abs=1e-6)
+    assert values["low_s11_db"] == pytest.approx(20 * math.log10(0.3), abs=1e-6)
+    s21 = 10 ** (-1.5 / 20)
+    delta = abs(0.3 * 0.2 - 0.01 * s21)
+    assert values["low_delta_max"] == pytest.approx(delta, rel=1e-6)
+    assert values["low_k_min"] == pytest.approx((1 - 0.3 ** 2 - 0.2 ** 2 + delta ** 2) / (2 * 0.01 * s21), rel=1e-6)
+
+
+def test_s_parameters_need_the_low_gain_run(touchstone, tmp_path):
+    two_port(touchstone, "sp_off", 11.0)
+    two_port(touchstone, "sp_on", 11.0)
+    with pytest.raises(FileNotFoundError):
+        figures.s_parameters(tmp_path)
+
+
+def mode_run(wrdata, tmp_path, m1_tail=0.0, gate_tau=70e-9, stop=4.5e-6, fall=2.5e-6):
+    """gain_low up at 0.5 us and down at fall; M1 steps 1% in low gain and recovers with a 100 ns tail of
+    m1_tail, cas_gate bumps by 2 mV, and the switched gates move with gate_tau to and from 0.88 V."""
+    time = np.arange(0.0, stop + 0.5e-9, 1e-9)
+    rise = 0.5e-6
+    low = (time >= rise) & (time < fall)
+    control = np.where(low, 1.2, 0.0)
+    since = np.where(time >= fall, time - fall, np.where(time >= rise, time - rise, 0.0))
+    m1 = np.where(low, 5.05e-3, 5.0e-3) + m1_tail * np.exp(-since / 100e-9) * (time >= rise)
+    cas_gate = 0.88 - 2e-3 * np.exp(-since / 50e-9) * (time >= rise)
+    rising = 0.88 * (1 - np.exp(-since / gate_tau))
+    falling = 0.88 * np.exp(-since / gate_tau)
+    gain_gate = np.where(time < rise, 0.88, np.where(low, falling, rising))
+    dump_gate = np.where(time < rise, 0.0, np.where(low, rising, falling))
+    columns = []
+    for wave in (m1, cas_gate, gain_gate, dump_gate, control):
+        columns += [time, wave]
+    wrdata("mode_change.dat", *columns)
+
+
+def test_mode_change_settling(wrdata, tmp_path):
+    mode_run(wrdata, tmp_path)
+    values = figures.mode_change(tmp_path)
+    # the gates reach 1% of 0.88 V after ln(100) time constants
+    assert values["to_low_settle_us"] == pytest.approx(math.log(100) * 0.07, abs=0.002)
+    assert values["to_normal_settle_us"] == pytest.approx(math.log(100) * 0.07, abs=0.002)
+    assert values["cas_gate_excursion_mv"] == pytest.approx(2.0, abs=0.01)
+    assert values["m1_shift_pct"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_mode_change_m1_tail(wrdata, tmp_path):
+    # a 0.5 mA tail on 5 mA is inside 1% after 100 ns ln(10)
+    mode_run(wrdata, tmp_path, m1_tail=0.5e-3)
+    values = figures.mode_change(tmp_path)
+    assert values["to_normal_m1_settle_us"] == pytest.approx(0.1 * math.log(10), abs=0.002)
+
+
+def test_mode_change_unsettled_state_reads_its_length(wrdata, tmp_path):
+    mode_run(wrdata, tmp_path, gate_tau=600e-9)
+    values = figures.mode_change(tmp_path)
+    assert values["to_low_settle_us"] > 1.0
+    assert values["settle_us"] > 1.0
+
+
+def test_mode_change_needs_both_toggles_and_long_states(wrdata, tmp_path):
+    mode_run(wrdata, tmp_path, stop=2.4e-6)
+    with pytest.raises(ValueError):
+        figures.mode_change(tmp_path)
+    mode_run(wrdata, tmp_path, fall=1.5e-6)
+    with pytest.raises(ValueError):
+        figures.mode_change(tmp_path)
 
 
 def tone(time, amplitude, start, phase=0.0, frequency=CARRIER):
