@@ -78,7 +78,7 @@ supply-sweep: sizing layout
 # so make goes on past it (the leading -)
 RECORDS := build/records
 records: sizing layout
-	-signoff sim signoff/records.toml compression iip3 --schematic --corner tt --samples 0 -j 1 --out $(RECORDS)/schematic
+	-signoff sim signoff/records.toml compression iip3 compression_low iip3_low --schematic --corner tt --samples 0 -j 1 --out $(RECORDS)/schematic
 	-signoff sim signoff/records.toml transfer --corner tt --samples 0 -j 1 --out $(RECORDS)/transfer
 	-signoff sim signoff/records.toml settled --corner tt --samples 0 -j 1 --out $(RECORDS)/settled
 	-signoff sim $(CONFIG) sp --corner tt --samples 100 -j 1 --out $(RECORDS)/mismatch_sp
@@ -95,7 +95,7 @@ bias-seeds: sizing layout
 # figure, so make goes on and the table shows what each folder printed. RUN names the commit
 CROSSINGS := ss_high_cold ss_low_cold ff_low_hot ff_high_hot ff_low_cold ss_high_hot
 CROSSING_GROUPS := tran detector iip3 model others
-CROSSING_BENCHES_others := sp noise supply power bias startup enable loop
+CROSSING_BENCHES_others := sp noise supply power bias startup enable loop mode
 CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(foreach group,$(CROSSING_GROUPS),$(RECORDS)/crossings/$(crossing)/$(group).log))
 
 $(RECORDS)/crossings/%.log: sizing layout

@@ -12,6 +12,7 @@ is written into every output. DOC_FOLDER defaults to doc. Writes:
     plots/model.png       the model's S21 and S11 against frequency, with the transistors'
     plots/detector.png    the model's detector output against input level, with
                           the detector bench's two readings at each corner
+    plots/modes.png       S21 and S11 against frequency in both gain modes at the five corners
 
 A missing file, corner or figure ends the run with an error; nothing is left
 half written.
@@ -146,6 +147,63 @@ def comparison(run):
     return "\n".join(lines) + "\n"
 
 
+MODES = (
+    ("S21, normal mode (dB)", "sp", "post.log", "s21_db"),
+    ("S21, low gain (dB)", "sp", "post.log", "low_s21_db"),
+    ("gain step (dB)", "sp", "post.log", "gain_step_db"),
+    ("S11 worst 2.9 to 3.1 GHz, low gain (dB)", "sp", "post.log", "low_s11_db"),
+    ("K least 0.1 to 12 GHz, low gain", "sp", "post.log", "low_k_min"),
+    ("NF, normal mode (dB)", "noise", "post.log", "nf_db"),
+    ("NF, low gain (dB)", "noise", "post.log", "low_nf_db"),
+    ("M1 current moved by low gain (%)", "mode", "post.log", "m1_shift_pct"),
+    ("settling after gain_low rises (us)", "mode", "post.log", "to_low_settle_us"),
+    ("settling after gain_low falls (us)", "mode", "post.log", "to_normal_settle_us"),
+    ("cas_gate excursion (mV)", "mode", "post.log", "cas_gate_excursion_mv"),
+    ("off-state current, gain_low high (nA)", "mode", "run.log", "low_off_current_na"),
+    ("turn-on peak of M1, low gain (mA)", "mode", "run.log", "low_m1_peak_ma"),
+    ("turn-on settling, low gain (us)", "mode", "run.log", "low_settle_us"),
+    ("S21, model, low gain (dB)", "model", "command.log", "low_s21_db"),
+    ("model less transistors, low gain S21 (dB)", "model", "command.log", "low_s21_error_db"),
+    ("detector rise, model, low gain (mV)", "model", "command.log", "low_rise_mv"),
+)
+
+
+def modes(run):
+    """The two gain modes at each corner, from the sp, noise, mode and model benches' printed figures."""
+    lines = [
+        "",
+        "The two gain modes at 3 GHz, from the same run.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - figure",
+    ] + [f"     - {corner}" for corner in CORNERS]
+    for label, bench, log, name in MODES:
+        lines.append(f"   * - {label}")
+        for corner in CORNERS:
+            lines.append(f"     - {_printed(run / 'spec' / bench / corner / log, name):.4g}")
+    return "\n".join(lines) + "\n"
+
+
+def plot_modes(run, run_name, out):
+    figure, axis = _figure("S21 and S11 in the normal mode (solid) and low gain (dotted), five corners",
+                           run_name, "dB")
+    for corner in CORNERS:
+        color = None
+        for name, style in (("sp_off", "-"), ("sp_low", ":")):
+            network = sparams.read(run / "spec" / "sp" / corner / f"{name}.s2p")
+            keep = (network.f >= PLOT_SPAN[0]) & (network.f <= PLOT_SPAN[1])
+            f = network.f[keep] / 1e9
+            line, = axis.plot(f, 20 * np.log10(np.abs(network.s[keep, 1, 0])), style, color=color,
+                              label=f"S21 {corner}" if color is None else None)
+            color = line.get_color()
+            axis.plot(f, 20 * np.log10(np.abs(network.s[keep, 0, 0])), style, color=color, alpha=0.4)
+    axis.set_xlabel("frequency (GHz); pale: S11")
+    axis.legend(fontsize=7, ncol=2)
+    _save(figure, out / "modes.png")
+
+
 def _figure(title, run_name, ylabel):
     figure, axis = plt.subplots(figsize=(6.4, 3.8), dpi=DPI)
     axis.set_title(title, fontsize=10)
@@ -247,8 +305,8 @@ def main(arguments):
     doc = Path(arguments[2]) if len(arguments) == 3 else ROOT / "doc"
     plots = doc / "plots"
     plots.mkdir(parents=True, exist_ok=True)
-    text = table(run, run_name) + comparison(run)
-    for plot in (plot_sparameters, plot_noise, plot_model, plot_detector):
+    text = table(run, run_name) + comparison(run) + modes(run)
+    for plot in (plot_sparameters, plot_noise, plot_model, plot_detector, plot_modes):
         plot(run, run_name, plots)
     (doc / "datasheet_table.rst").write_text(text)
 
