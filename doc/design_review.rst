@@ -90,8 +90,8 @@ Findings R1 to R8 come from the design review of the plan, held before any circu
    * - R16
      - In the low-gain mode, a discharged 10 pF bypass switched onto cas_gate pulls it down by about 0.34 V, more than M1's Vds.
      - serious
-     - Not built yet. The fix comes with the low-gain mode, which is later work, and this row will name its mode-change testbench then.
-     - not covered yet
+     - M2b's and M2c's gates take their charge from a follower of their own (xmode_follower, a copy of the stack follower on the same replica drain, with its own feed), each through its own switch and 9 kohm filter into its own 7.5 pF bypass, so cas_gate and the stack carry none of it. Each switch is a pass gate and a pull-down ahead of the filter, so the two gates hand over with the same time constant in both directions, and bias_en low pulls all three cascode gates low.
+     - mode-change testbench (``benches/mode.sp``): cas_gate's largest excursion (row mode_cas_gate), the settling of the switched gates, cas_gate and M1's current after each toggle (row mode_settling) and the off-state current with gain_low high (row low_gain_off_current) at every corner; turn_on_settling and turn_on_peak with the new bypasses in the enable testbench
    * - R17
      - The plain form of sg13_lv_nmos that the schematic and the extraction use sets rshg and rgo to zero, so the poly and contact part of the Rg of Re(Zin) is absent from every simulated figure. The plain form keeps only the kit's silicide-to-poly term, 20 ohm a 5 um finger or 0.2 ohm over M1's 100 fingers.
      - minor

@@ -151,3 +151,8 @@ Model bench without the spiral
 ------------------------------
 
 Once Lout left the tank's netlist for the macro's, the model bench stopped in ngspice with an unknown subcircuit spiral in its stage block, because the bench listed lna_core, lna_tank and lna_decap as its blocks and the spiral's netlist had come in only with the tank's (``signoff sim`` of model at tt, gate resistance worktree). The spiral is now listed among the bench's blocks.
+
+Compression record read the current across the source bus
+---------------------------------------------------------
+
+The compression deck read M1's current as the voltage at src over the series loss of Ls. Once rsource_bus (0.120 ohm) sat between src and Ls, that voltage also held the bus's drop, so the reading came out 4.9% high: 5.28 mA at -30 dBm on the schematic at tt, where the mode-change testbench reads 5.03 mA from the operating point (records of both gain modes, 2026-12-25, on the circuits of commit 2674fd4). The record of 2026-12-24 predates rsource_bus and is not affected. The compression and transfer decks now read v(src_bus), below the bus.

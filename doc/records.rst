@@ -57,6 +57,75 @@ Each tone level is one transient of 60 ns, the tone starting at 20 ns, and the g
 
 The input 1 dB compression point is -9.6 dBm, on a straight line in dB between -10 and -7 dBm. The intercept bench read an input IP3 of 1.07 dBm at tt on the schematic (the spread of its three tone pairs is 0.37 dB), against the stretch row's -10 dBm; the CI sign-off of commit 36363a9 read 1.87 dBm on the extracted core. The intercept bench then drove three tone pairs 20 MHz apart at -35, -30 and -25 dBm. It now drives one pair (section Short testbenches against their long forms), so a later ``make records`` reads one level. M1 rectifies large tones, and its mean current rises by 19% at -10 dBm and by 73% at +2 dBm.
 
+Compression and intercept in both gain modes
+--------------------------------------------
+
+``make records`` also runs the compression deck and the intercept bench with gain_low high (``benches/records/compression_low.sp`` and ``benches/records/iip3_low.sp``, benches compression_low and iip3_low of ``signoff/records.toml``). The four runs recorded here were ``signoff sim signoff/records.toml BENCH --schematic --corner tt --samples 0 -j 1``, each in a run folder of its own, four at once, on 2026-12-25, on the circuits of commit 2674fd4, which split the cascode into M2a, M2b and M2c. Every block was a schematic, including the tank and the bank, whose sizes are set for the extracted core, so the normal mode's gain is about 1.1 dB above the extracted macro's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - available input (dBm)
+     - -30
+     - -20
+     - -15
+     - -10
+     - -7
+     - -4
+     - -1
+     - +2
+   * - gain, normal mode (dB)
+     - 11.56
+     - 11.51
+     - 11.38
+     - 10.77
+     - 9.42
+     - 7.28
+     - 4.82
+     - 2.25
+   * - input stage current, normal mode (mA)
+     - 5.04
+     - 5.14
+     - 5.38
+     - 6.00
+     - 6.59
+     - 7.29
+     - 7.99
+     - 8.74
+   * - gain, low gain (dB)
+     - -0.63
+     - -0.67
+     - -0.77
+     - -1.14
+     - -1.79
+     - -2.93
+     - -4.44
+     - -6.20
+   * - input stage current, low gain (mA)
+     - 5.06
+     - 5.19
+     - 5.49
+     - 6.34
+     - 7.42
+     - 8.95
+     - 10.70
+     - 12.60
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt, schematic
+     - normal mode
+     - low gain
+   * - input 1 dB compression point (dBm)
+     - -9.54
+     - -7.73
+   * - input IP3, one tone pair at -30 dBm a tone (dBm)
+     - 1.31
+     - 2.98
+
+The low-gain mode moves the input compression point up by only 1.8 dB, so the input stage limits the compression in both modes, and the mode gives the mixer 12 dB less drive at the same input. M1 rectifies large tones more in low gain (12.6 mA against 8.7 mA at +2 dBm). The input stage current was first read here across the source bus as well as Ls, 4.9% high; the table holds the second pair of compression runs, with the decks reading below the bus (Design failures, section Compression record read the current across the source bus). The intercept runs are the first pair.
+
 Detector transfer and input stage current against input level
 -------------------------------------------------------------
 

@@ -10,9 +10,10 @@ settled      the detector testbench's two runs carried on to 504 ns on the extra
              core: det_out at -30 and -20 dBm read 500 ns after the tones start, their
              rise, and the gate ratio over the 20 ns before that reading (finding R1)
 
-M1's current is the mean voltage across Ls's series loss over the last 10 ns,
-over that loss, 2 pi 3 GHz 0.59 nH / 4.5 as the spiral model sets it. Any
-missing or unreadable file ends the run with an error.
+M1's current is the mean voltage across Ls's series loss over the last 10 ns
+(v(src_bus), below rsource_bus), over that loss, 2 pi 3 GHz 0.59 nH / 4.5 as
+the spiral model sets it. Any missing or unreadable file ends the run with an
+error.
 """
 
 import math

@@ -15,43 +15,43 @@ vsupply vdd_ext 0 {vdd}
 xbench rf_in rf_out vdd_ext det_out harness gain_from=1 gain_to=1
 
 .control
-save rf_out emf xbench.xdut.src
+save rf_out emf xbench.xdut.src_bus
 tran 2p 60n 0 4p
-wrdata compression_0.dat v(rf_out) v(emf) v(xbench.xdut.src)
+wrdata compression_0.dat v(rf_out) v(emf) v(xbench.xdut.src_bus)
 alterparam level=0.063246
 reset
-save rf_out emf xbench.xdut.src
+save rf_out emf xbench.xdut.src_bus
 tran 2p 60n 0 4p
-wrdata compression_1.dat v(rf_out) v(emf) v(xbench.xdut.src)
+wrdata compression_1.dat v(rf_out) v(emf) v(xbench.xdut.src_bus)
 alterparam level=0.11247
 reset
-save rf_out emf xbench.xdut.src
+save rf_out emf xbench.xdut.src_bus
 tran 2p 60n 0 4p
-wrdata compression_2.dat v(rf_out) v(emf) v(xbench.xdut.src)
+wrdata compression_2.dat v(rf_out) v(emf) v(xbench.xdut.src_bus)
 alterparam level=0.2
 reset
-save rf_out emf xbench.xdut.src
+save rf_out emf xbench.xdut.src_bus
 tran 2p 60n 0 4p
-wrdata compression_3.dat v(rf_out) v(emf) v(xbench.xdut.src)
+wrdata compression_3.dat v(rf_out) v(emf) v(xbench.xdut.src_bus)
 alterparam level=0.28251
 reset
-save rf_out emf xbench.xdut.src
+save rf_out emf xbench.xdut.src_bus
 tran 2p 60n 0 4p
-wrdata compression_4.dat v(rf_out) v(emf) v(xbench.xdut.src)
+wrdata compression_4.dat v(rf_out) v(emf) v(xbench.xdut.src_bus)
 alterparam level=0.39905
 reset
-save rf_out emf xbench.xdut.src
+save rf_out emf xbench.xdut.src_bus
 tran 2p 60n 0 4p
-wrdata compression_5.dat v(rf_out) v(emf) v(xbench.xdut.src)
+wrdata compression_5.dat v(rf_out) v(emf) v(xbench.xdut.src_bus)
 alterparam level=0.56368
 reset
-save rf_out emf xbench.xdut.src
+save rf_out emf xbench.xdut.src_bus
 tran 2p 60n 0 4p
-wrdata compression_6.dat v(rf_out) v(emf) v(xbench.xdut.src)
+wrdata compression_6.dat v(rf_out) v(emf) v(xbench.xdut.src_bus)
 alterparam level=0.79621
 reset
-save rf_out emf xbench.xdut.src
+save rf_out emf xbench.xdut.src_bus
 tran 2p 60n 0 4p
-wrdata compression_7.dat v(rf_out) v(emf) v(xbench.xdut.src)
+wrdata compression_7.dat v(rf_out) v(emf) v(xbench.xdut.src_bus)
 .endc
 .end
