@@ -3,18 +3,21 @@
 Each block is simulated on its own deck, which includes the corner's header
 and the netlist of the cells that sign-off hands over ($SIGNOFF_HEADER and
 $SIGNOFF_NETLIST): the extracted core where it is drawn, the tank and the
-spirals as schematics. Every run must end cleanly and leave every value that
-its parser looks for; anything else raises, so the bench exits non-zero.
+spirals as schematics. A core given as its schematic is flattened with the
+extraction's net names (xstage_cascode for the net cascode of xstage). Every
+run must end cleanly and leave every value that its parser looks for;
+anything else raises, so the bench exits non-zero.
 
-    stage     operating point of the whole macro at this corner; the op
-              values of every finger of M1, M2 and the detector device, summed
+    stage     operating point of the whole macro at this corner, in the normal
+              mode or in low gain; the op values of every finger of M1, M2a,
+              M2b, M2c and the detector device, summed
     parts     admittance of each MIM capacitor and rppd size that the core
               uses, over the model's frequencies
     tank      two-port admittance of lna_tank from drain to rf_out
     detector  det_out of the core, test mode on, with its drain pin driven by
               a 3 GHz tone of a few amplitudes, read 50 ns after the tone starts;
               the quiescent point from the operating point
-    macro     transistor S-parameters of the whole macro, for the comparison
+    macro     transistor S-parameters of the whole macro in either mode, for the comparison
 """
 
 import os
@@ -34,7 +37,9 @@ FREQUENCIES = np.linspace(1e9, 5e9, 201)
 CARRIER = 3e9
 
 # drain amplitudes of the detector block, volts; 0 is the quiescent reading
-DRAIN_LEVELS = (0.0, 0.03, 0.12, 0.24, 0.42, 0.6)
+# 0.015 and 0.06 V hold the low-gain swing at -30 and -20 dBm, which would otherwise fall on the
+# interpolation's two widest steps of its square-law part
+DRAIN_LEVELS = (0.0, 0.015, 0.03, 0.06, 0.12, 0.24, 0.42, 0.6)
 TONE_START = 0.0
 DETECTOR_READ = 50e-9
 DETECTOR_WINDOW = 2e-9
@@ -81,42 +86,65 @@ def printed_values(text, names):
 
 
 class CoreNetlist:
-    """The drawn core as sign-off extracted it: devices, parts and wiring capacitance."""
+    """The core as sign-off hands it over, extracted or as its schematic: devices, parts and wiring capacitance.
+
+    A device inside a subcircuit of the netlist is named by its path (xstage.xm1), as ngspice
+    names it under the core, and a net inside it by the path and the net (xstage_cascode), as
+    the extraction names it.
+    """
 
     def __init__(self, text, cell="lna_core"):
-        body = self._body(text, cell)
+        cells = self._cells(text)
+        if cell not in cells:
+            raise ValueError(f"no subcircuit {cell} in the netlist")
         self.devices = []     # (name, model, nets, parameters)
         self.wiring = {}      # (net, net) sorted -> farads, AC grounds merged to "ground"
-        for line in body:
-            fields = line.split()
-            name = fields[0].lower()
-            if name.startswith("x"):
-                positional = [field for field in fields[1:] if "=" not in field]
-                parameters = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
-                self.devices.append((name, positional[-1].lower(), [n.lower() for n in positional[:-1]], parameters))
-            elif name.startswith("c"):
-                a, b = (self._signal(net) for net in fields[1:3])
-                if a != b:
-                    key = tuple(sorted((a, b)))
-                    self.wiring[key] = self.wiring.get(key, 0.0) + spice_number(fields[3])
+        self._expand(cells, cell, "", {})
         if not self.devices:
             raise ValueError(f"the netlist has no devices in {cell}")
 
     @staticmethod
-    def _body(text, cell):
-        lines, inside = [], False
-        joined = re.sub(r"\n\+", " ", text)
-        for line in joined.splitlines():
-            fields = line.split()
+    def _cells(text):
+        """Ports and element lines of every subcircuit in the netlist."""
+        cells, current = {}, None
+        for line in re.sub(r"\n\+", " ", text).splitlines():
+            fields = line.split(";")[0].split()
             if not fields or fields[0].startswith("*"):
                 continue
-            if fields[0].lower() == ".subckt" and fields[1].lower() == cell:
-                inside = True
-            elif fields[0].lower() == ".ends" and inside:
-                return lines
-            elif inside:
-                lines.append(line)
-        raise ValueError(f"no subcircuit {cell} in the netlist")
+            keyword = fields[0].lower()
+            if keyword == ".subckt":
+                current = fields[1].lower()
+                cells[current] = ([field.lower() for field in fields[2:] if "=" not in field], [])
+            elif keyword == ".ends":
+                current = None
+            elif current:
+                cells[current][1].append(fields)
+        return cells
+
+    def _expand(self, cells, cell, path, ports):
+        _, body = cells[cell]
+
+        def net(name):
+            name = name.lower()
+            return ports.get(name, f"{path.replace('.', '_')}_{name}" if path else name)
+
+        for fields in body:
+            name = fields[0].lower()
+            if name.startswith("x"):
+                positional = [field for field in fields[1:] if "=" not in field]
+                model = positional[-1].lower()
+                nets = [net(n) for n in positional[:-1]]
+                if model in cells:
+                    self._expand(cells, model, f"{path}.{name}" if path else name,
+                                 dict(zip(cells[model][0], nets)))
+                    continue
+                parameters = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+                self.devices.append((f"{path}.{name}" if path else name, model, nets, parameters))
+            elif name.startswith("c"):
+                a, b = (self._signal(net(n)) for n in fields[1:3])
+                if a != b:
+                    key = tuple(sorted((a, b)))
+                    self.wiring[key] = self.wiring.get(key, 0.0) + spice_number(fields[3])
 
     @staticmethod
     def _signal(net):
@@ -197,14 +225,17 @@ def _ac_sweep():
 
 STAGE_DEVICES = {
     "m1": ("gate", ("src", "xstage_cascode")),
-    "m2": ("cas_gate", ("xstage_cascode", "drain")),
+    "m2a": ("cas_gate", ("xstage_cascode", "drain")),
+    "m2b": ("cas_gain", ("xstage_cascode", "drain")),
+    "m2c": ("cas_dump", ("xstage_cascode", "vdd")),
     "detector": ("xdetector_gate", ("xdetector_sense", "vss")),
 }
 CORE = "xbench.xdut.xcore"
 
 
-def stage(folder, core):
-    """Summed op values of M1, M2 and the detector device, and the macro's node voltages."""
+def stage(folder, core, gain_low=False):
+    """Summed op values of M1, M2a, M2b, M2c and the detector device, and the macro's node voltages,
+    in the normal mode or with gain_low high."""
     fingers = {role: core.mos(gate, channel) for role, (gate, channel) in STAGE_DEVICES.items()}
     names = []
     lines = []
@@ -215,12 +246,13 @@ def stage(folder, core):
             lines.append("print " + " ".join(vectors))
     nodes = ["v(xbench.xdut.drain)", "v(xbench.vdd)", "v(xbench.xdut.src)"]
     names += nodes
-    deck = (_head("model block: operating point of the macro")
+    mode, name = (" gain_from=1 gain_to=1", "stage_low") if gain_low else ("", "stage")
+    deck = (_head("model block: operating point of the macro" + (" in low gain" if gain_low else ""))
             + f".include {ROOT}/benches/harness.sp\n"
             + "vsupply vdd_ext 0 {vdd}\nrsource rf_in 0 50\nrload rf_out 0 50\n"
-            + "xbench rf_in rf_out vdd_ext det_out harness\n"
+            + f"xbench rf_in rf_out vdd_ext det_out harness{mode}\n"
             + ".control\nop\n" + "\n".join(lines) + "\nprint " + " ".join(nodes) + "\n.endc\n.end\n")
-    path = Path(folder) / "stage.sp"
+    path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
     values = printed_values(ngspice(path, folder), names)
 
@@ -245,6 +277,8 @@ def _model(core, finger):
 PART_NETS = {
     "block": ("cap_cmim", ("in", "gate")),
     "bypass": ("cap_cmim", ("cas_gate", "vss")),
+    "bypass_gain": ("cap_cmim", ("cas_gain", "vss")),
+    "bypass_dump": ("cap_cmim", ("cas_dump", "vss")),
     "couple": ("cap_cmim", ("xdetector_gate", "drain")),
     "feed": ("rppd", ("xbias_gate_switched", "gate")),
     "detector_bias": ("rppd", ("det_bias", "xdetector_gate")),
@@ -339,7 +373,7 @@ def detector_transfer(folder, drain_v, core_vdd):
             + f"iiref vdd iref dc 100u\nrsource in_pad 0 50\nxlg in_pad in spiral l={spiral('lg'):g}\n"
             + f"rsource_bus src src_bus {source_bus():g}\nxls src_bus 0 spiral l={spiral('ls'):g}\n"
             + "rtester det_out 0 10meg\nctester det_out 0 2p\n"
-            + "xcore in src drain vdd 0 iref vdd vdd det_out lna_core\n"
+            + "xcore in src drain vdd 0 iref vdd 0 vdd det_out lna_core\n"
             + ".control\n" + "\n".join(runs) + "\n.endc\n.end\n")
     path = Path(folder) / "detector.sp"
     path.write_text(deck)
@@ -356,9 +390,10 @@ def detector_transfer(folder, drain_v, core_vdd):
 
 # --- macro: transistor S-parameters -------------------------------------------------
 
-def macro(folder):
+def macro(folder, gain_low=False):
     """S-parameters of the whole macro in its harness, test mode off, over the model's frequencies."""
-    return _two_port(folder, "macro", "model comparison: the macro on transistors",
+    mode, name = (" gain_from=1 gain_to=1", "macro_low") if gain_low else ("", "macro")
+    return _two_port(folder, name, "model comparison: the macro on transistors" + (" in low gain" if gain_low else ""),
                      f".include {ROOT}/benches/harness.sp\n"
                      "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50\nvport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50\n"
-                     "vsupply vdd_ext 0 {vdd}\nxbench rf_in rf_out vdd_ext det_out harness\n")
+                     f"vsupply vdd_ext 0 {{vdd}}\nxbench rf_in rf_out vdd_ext det_out harness{mode}\n")

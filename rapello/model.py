@@ -27,26 +27,43 @@ is placed ahead of all of M1's gate capacitance, as the kit's model places
 its own gate resistance. With Cgd's Miller share left outside it, the S21
 that Rg costs would read about ten times too small. The simulated
 transistors use the kit's plain form, which carries none of the estimate, so
-Macro(p, gate_resistance=False) sets Rg of M1 and M2 to zero to compare with
-them. The plain form does carry the silicide-to-poly part of the gate
-resistance (0.2 ohm on M1, 0.4 ohm on M2), which the model leaves out in
-both cases.
+Macro(p, gate_resistance=False) sets the gate resistance of M1 and of each
+cascode device to zero to compare with them. The plain form does carry the
+silicide-to-poly part of the gate resistance (0.2 ohm on M1, 20 ohm a finger
+on the cascode), which the model leaves out in both cases.
 
 Input stage. i_g = e_5/(Z_5 + Z_core), v_gs = i_g/(jw Cgs) and
 i_1 = gm v_gs. For the source alone this is i_1 = Gm e with
 Gm = wT/(jw (Rs + Zin)), whose magnitude is wT/(w |Rs + Zin|), not the
 matched wT/(2 w Rs).
 
-Cascode. The cascode node has G_x = gm2' + gmb2 + jw C_x, where gm2'
-carries the impedance of the cascode gate's bypass in series with M2's gate
-resistance (M2_GATE_OHM). M1's drain-source admittance y_ds = gds1 + jw C_ds
-(the wiring between its interleaved drain and source) is folded into its
-transconductance, gm' = gm/(1 + y_ds Z_x), and into its body term, where
-v_x = -J Z_x. M2's drain-source admittance
-y_dx = gds2 + jw C_dx carries the drain's large swing back into the
-cascode node, which the two-node solution in Macro.cascode keeps. The
-divider is D = (gm2' + gmb2 + y_dx)/(G_x + y_dx + jw Cgd), and the
-cascode's output conductance is g_out = y_dx (1 - D).
+Cascode. M2 is three devices on the cascode node: M2a (12 fingers, gate
+cas_gate) and M2b (38, gate cas_gain) with their drains on the tank, and M2c
+(38, gate cas_dump) with its drain on vdd. The normal mode (Macro(p,
+mode="normal")) turns on M2a and M2b, low gain (mode="low") M2a and M2c, and
+each mode has its own operating point, with the low-gain values under keys
+that begin with low_. Each on device k has
+
+    gm_k' = gm_k/(1 + jw Cgs_k (Rg_k + Z_bypass,k))
+
+with its own gate resistance (M2A_GATE_OHM, M2B_GATE_OHM, M2C_GATE_OHM) in
+series with the bypass of its own gate. The off device adds only its
+capacitances, its source junction and gate overlap to C_x and, for M2b in
+low gain, its drain junction and overlap to C_d. With T the sum of
+gm' + gmb over the on devices and T_d its share whose drains are on the
+tank, the cascode node has
+
+    G = T + g_dump + y_dx + jw (C_x + Cgd),   D = (T_d + y_dx)/G
+
+where y_dx = gds + jw C_dx of the on devices on the tank side and the
+wiring carries the drain's large swing back into the cascode node, and
+g_dump is the gds of M2c in low gain, whose drain is an AC ground. The
+cascode's output conductance is g_out = y_dx (1 - D). D is close to 1 in
+the normal mode and close to 12/50 in low gain, because the 38 fingers of
+M2c take their share of M1's current to vdd. M1's drain-source admittance
+y_ds = gds1 + jw C_ds (the wiring between its interleaved drain and source)
+is folded into its transconductance, gm' = gm/(1 + y_ds Z_x), and into its
+body term, where v_x = -J Z_x.
 
 Output. The tank is the two-port (y11, y12, y21, y22) of its block
 simulation, drain to rf_out. With the load Y_L = 1/R_L + jw C_mixer
@@ -61,9 +78,10 @@ from the cascode node, by its own transfer, and the noise factor is the sum of t
 source's (at 290 K): the losses of Lg, Ls and the DC block, the gate feed,
 4kT Rg of M1's gate resistance ahead of the inner gate, M1's channel noise
 S_id (from its op point) and its induced gate noise
-S_ig = (2/5) S_id (w Cgs/gm)^2 with correlation j c, M2's channel noise,
-4kT Rg2 |gm2'|^2 of its gate resistance and the tank's loss, all three
-divided back through the cascode divider.
+S_ig = (2/5) S_id (w Cgs/gm)^2 with correlation j c, the channel noise of
+each on cascode device and 4kT Rg |gm'|^2 of its gate resistance, and the
+tank's loss divided back through the cascode divider. A device on the tank
+side reaches J as (1 - D)/D of its noise, M2c in full.
 The gate noise takes gd0 = gm, which is stated as an estimate.
 
 Detector. The detector block gives det_out against the drain amplitude;
@@ -83,20 +101,34 @@ from .noise import REFERENCE_TEMPERATURE
 
 
 # keys that a parameter file must hold, each a number or a list of numbers
+CASCODE = ("2a", "2b", "2c")
+OPERATING = (
+    "gm1", "gmb1", "gds1", "cgs1", "cgd1", "cgb1", "sid1", "c1",
+    *(f"{value}{device}" for device in CASCODE for value in ("gm", "gmb", "gds", "cgs", "sid")),
+    "c_src", "c_x", "c_drain",
+)
 SCALARS = (
     "source_ohm", "load_ohm", "pad_f", "mixer_f", "lg_h", "lg_ohm", "ls_h", "ls_ohm", "temperature_c",
-    "gm1", "gmb1", "gds1", "c_ds1", "cgs1", "cgd1", "cgb1", "sid1", "c1",
-    "gm2", "gmb2", "gds2", "cgs2", "sid2",
-    "c_in", "c_gate", "c_src", "c_x", "c_drain", "c_drain_x",
+    "c_ds1", "c_in", "c_gate", "c_drain_x",
+    *OPERATING, *(f"low_{key}" for key in OPERATING),
 )
-SPECTRA = ("frequency_hz", "y_block", "y_feed", "y_bypass", "y_detector",
+SPECTRA = ("frequency_hz", "y_block", "y_feed", "y_bypass", "y_bypass_gain", "y_bypass_dump", "y_detector",
            "tank_y11", "tank_y12", "tank_y21", "tank_y22")
 DETECTOR = ("drain_amplitude_v", "det_out_v")
 
-# gate resistance of m1 and m2 in ohm, the layout's estimate from the drawn gate contacts (one
-# contact a finger at one end of its poly). the layout script must stop if its figures differ.
+# cascode devices on in each mode, those whose drain is the tank's, and each one's gate bypass
+MODES = {"normal": ("2a", "2b"), "low": ("2a", "2c")}
+TANK_SIDE = ("2a", "2b")
+BYPASS = {"2a": "y_bypass", "2b": "y_bypass_gain", "2c": "y_bypass_dump"}
+
+# gate resistance of m1 and of each cascode device in ohm, the layout's estimate from the drawn gate
+# contacts (one contact a finger at one end of its poly). the layout script must stop if its figures differ.
+# the three cascode values are today's 1.5692 ohm for 50 fingers scaled to 12 and 38 fingers, until
+# the redrawn core gives its own.
 M1_GATE_OHM = 0.7846
-M2_GATE_OHM = 1.5692
+M2A_GATE_OHM = 6.5385
+M2B_GATE_OHM = 2.0647
+M2C_GATE_OHM = 2.0647
 
 
 def dbm_to_amplitude(dbm, source_ohm=50.0):
@@ -147,7 +179,8 @@ def load_parameters(path):
     for key, array in parameters.items():
         if isinstance(array, np.ndarray) and not np.all(np.isfinite(array)):
             raise ValueError(f"{path}: {key} holds nan or inf")
-    for key in ("source_ohm", "load_ohm", "cgs1", "gm1", "gm2", "lg_h", "ls_h"):
+    on = [f"gm{device}" for device in MODES["normal"]] + [f"low_gm{device}" for device in MODES["low"]]
+    for key in ("source_ohm", "load_ohm", "cgs1", "low_cgs1", "gm1", "low_gm1", *on, "lg_h", "ls_h"):
         if parameters[key] <= 0:
             raise ValueError(f"{path}: {key} must be positive")
     return parameters
@@ -180,14 +213,22 @@ def _thevenin(e, z, y_shunt):
 
 
 class Macro:
-    """The macro's small-signal equations at one corner.
+    """The macro's small-signal equations at one corner, in the normal mode or in low gain.
 
-    With gate_resistance=False, M1 and M2 have no gate resistance, as in the simulated transistors.
+    With gate_resistance=False, M1 and the cascode have no gate resistance, as in the simulated transistors.
     """
 
-    def __init__(self, parameters, gate_resistance=True):
-        self.p = parameters
-        self.m1_gate_ohm, self.m2_gate_ohm = (M1_GATE_OHM, M2_GATE_OHM) if gate_resistance else (0.0, 0.0)
+    def __init__(self, parameters, gate_resistance=True, mode="normal"):
+        if mode not in MODES:
+            raise ValueError(f"no mode {mode!r}; the macro has {', '.join(MODES)}")
+        self.mode = mode
+        self.on = MODES[mode]
+        self.p = dict(parameters)
+        if mode == "low":
+            self.p.update({key: parameters[f"low_{key}"] for key in OPERATING})
+        self.m1_gate_ohm = M1_GATE_OHM if gate_resistance else 0.0
+        drawn = {"2a": M2A_GATE_OHM, "2b": M2B_GATE_OHM, "2c": M2C_GATE_OHM}
+        self.cascode_gate_ohm = {device: drawn[device] if gate_resistance else 0.0 for device in CASCODE}
 
     # --- elements ---------------------------------------------------------------
 
@@ -217,36 +258,45 @@ class Macro:
         return y11 - y12 * y21 / (y22 + self.load(w)), -y21 / (y22 + self.load(w))
 
     def drain_admittance(self, w):
-        """Y_d: the loaded tank, M2's drain capacitance and wiring, and the detector."""
+        """Y_d: the loaded tank, the cascode's drain capacitance and wiring, and the detector."""
         p = self.p
         return (self.tank_with_load(w)[0] + 1j * w * p["c_drain"]
                 + _at(p, "y_detector", w / (2 * math.pi)))
 
     # --- cascode ----------------------------------------------------------------
 
-    def gm2_effective(self, w):
-        """M2's transconductance, with its gate resistance and the bypassed cascode gate as its gate impedance."""
+    def gm2_effective(self, w, device):
+        """A cascode device's transconductance, its gate resistance and its gate's bypass as its gate impedance."""
         p = self.p
-        z_gate = self.m2_gate_ohm + 1 / _at(p, "y_bypass", w / (2 * math.pi))
-        return p["gm2"] / (1 + 1j * w * p["cgs2"] * z_gate)
+        z_gate = self.cascode_gate_ohm[device] + 1 / _at(p, BYPASS[device], w / (2 * math.pi))
+        return p[f"gm{device}"] / (1 + 1j * w * p[f"cgs{device}"] * z_gate)
+
+    def transconductance(self, w, devices):
+        """gm' + gmb summed over those of devices that are on."""
+        return sum(self.gm2_effective(w, device) + self.p[f"gmb{device}"] for device in devices if device in self.on)
 
     def y_dx(self, w):
-        """M2's drain-source admittance: gds2 and the wiring from the drain to the cascode node."""
-        return self.p["gds2"] + 1j * w * self.p["c_drain_x"]
+        """Drain to cascode node: gds of the on devices on the tank side and the wiring."""
+        p = self.p
+        return sum(p[f"gds{device}"] for device in TANK_SIDE if device in self.on) + 1j * w * p["c_drain_x"]
+
+    def g_dump(self):
+        """gds of the on devices whose drains are AC grounds."""
+        return sum(self.p[f"gds{device}"] for device in self.on if device not in TANK_SIDE)
 
     def cascode(self, w):
         """Divider D, output conductance g_out and the cascode node's impedance Z_x.
 
-        With G = gm2' + gmb2 + y_dx + jw (C_x + Cgd) at the cascode node and J the current
-        that M1 pulls from it:
+        With G = T + g_dump + y_dx + jw (C_x + Cgd) at the cascode node, T_d the tank side's
+        share of T and J the current that M1 pulls from the node:
             v_x = (y_dx v_d - J)/G,   v_d = -D J/(Y_d + g_out)
-            D = (gm2' + gmb2 + y_dx)/G,   g_out = y_dx (1 - D)
+            D = (T_d + y_dx)/G,   g_out = y_dx (1 - D)
             v_x = -J Z_x,   Z_x = (1 + y_dx D/(Y_d + g_out))/G
         """
         p = self.p
-        transconductance = self.gm2_effective(w) + p["gmb2"]
-        node = transconductance + self.y_dx(w) + 1j * w * (p["c_x"] + p["cgd1"])
-        divider = (transconductance + self.y_dx(w)) / node
+        node = (self.transconductance(w, CASCODE) + self.g_dump() + self.y_dx(w)
+                + 1j * w * (p["c_x"] + p["cgd1"]))
+        divider = (self.transconductance(w, TANK_SIDE) + self.y_dx(w)) / node
         g_out = self.y_dx(w) * (1 - divider)
         z_x = (1 + self.y_dx(w) * divider / (self.drain_admittance(w) + g_out)) / node
         return divider, g_out, z_x
@@ -407,12 +457,16 @@ class Macro:
         contributions["m1"] = (abs(t_nd) ** 2 * s_id + abs(t_ng) ** 2 * s_ig
                                + 2 * (t_nd * np.conj(t_ng) * np.conj(correlation)).real * math.sqrt(s_id * s_ig))
 
-        # M2 and the tank's loss, carried back through the cascode divider; M2's noise
-        # reaches the drain in the share 1 - D that the cascode node does not return
+        # cascode and the tank's loss, carried back through the cascode divider
+        # a device on the tank side reaches the drain in the share 1 - D that the cascode node does
+        # not return; m2c's noise only enters the node, so it reaches J in full
         divider = self.divider(w)
-        contributions["m2"] = p["sid2"] * abs((1 - divider) / divider) ** 2
-        contributions["m2_gate"] = (4 * kt * self.m2_gate_ohm * abs(self.gm2_effective(w)) ** 2
-                                    * abs((1 - divider) / divider) ** 2)
+        contributions["m2"] = contributions["m2_gate"] = 0.0
+        for device in self.on:
+            transfer = abs((1 - divider) / divider) ** 2 if device in TANK_SIDE else 1.0
+            contributions["m2"] += p[f"sid{device}"] * transfer
+            contributions["m2_gate"] += (4 * kt * self.cascode_gate_ohm[device]
+                                         * abs(self.gm2_effective(w, device)) ** 2 * transfer)
         y_in, transfer = self.tank_with_load(w)
         delivered = abs(transfer) ** 2 / p["load_ohm"]
         contributions["tank"] = 4 * kt * max(y_in.real - delivered, 0.0) / abs(divider) ** 2

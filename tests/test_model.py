@@ -5,33 +5,41 @@ import numpy as np
 import pytest
 
 from rapello import blocks
-from rapello.model import M1_GATE_OHM, M2_GATE_OHM, Macro, dbm_to_amplitude, load_parameters, save_parameters
+from rapello.model import (M1_GATE_OHM, M2A_GATE_OHM, M2C_GATE_OHM, OPERATING, Macro, dbm_to_amplitude,
+                           load_parameters, save_parameters)
 
 FREQUENCIES = np.linspace(1e9, 5e9, 5)
 SERIES_OHM = 10.0       # the known network's output: 10 ohm in series to the 50 ohm load
+FINGERS = {"2a": 12, "2b": 38, "2c": 38}
 
 
 def known_network(gm=0.1, cgs=1e-12, lg=4.5e-9, ls=0.5e-9):
     """An ideal series RLC input (Lg, Cgs, wT Ls) and a resistive load, every parasitic zero.
 
-    The cascode is ideal (gm2 far above everything at its node) and the tank is 10 ohm in
-    series from the drain to the 50 ohm load, so the drain sees 60 ohm.
+    The cascode is ideal (gm of 1e6 S over its 50 fingers, far above everything at its node)
+    and the tank is 10 ohm in series from the drain to the 50 ohm load, so the drain sees 60 ohm.
+    Both modes have the same operating point.
     """
     flat = lambda value: np.full(len(FREQUENCIES), value, dtype=complex)
-    return {
+    parameters = {
         "source_ohm": 50.0, "load_ohm": 50.0, "pad_f": 0.0, "mixer_f": 0.0,
         "lg_h": lg, "lg_ohm": 0.0, "ls_h": ls, "ls_ohm": 0.0, "temperature_c": 16.85,
         "gm1": gm, "gmb1": 0.0, "gds1": 0.0, "c_ds1": 0.0, "cgs1": cgs, "cgd1": 0.0, "cgb1": 0.0,
         "sid1": 4 * 1.380649e-23 * 290 * gm, "c1": 0.0,
-        "gm2": 1e6, "gmb2": 0.0, "gds2": 0.0, "cgs2": 0.0, "sid2": 0.0,
         "c_in": 0.0, "c_gate": 0.0, "c_src": 0.0, "c_x": 0.0, "c_drain": 0.0, "c_drain_x": 0.0,
         "frequency_hz": FREQUENCIES,
-        "y_block": flat(1e6), "y_feed": flat(0), "y_bypass": flat(1e6), "y_detector": flat(0),
+        "y_block": flat(1e6), "y_feed": flat(0), "y_bypass": flat(1e6), "y_bypass_gain": flat(1e6),
+        "y_bypass_dump": flat(1e6), "y_detector": flat(0),
         "tank_y11": flat(1 / SERIES_OHM), "tank_y12": flat(-1 / SERIES_OHM),
         "tank_y21": flat(-1 / SERIES_OHM), "tank_y22": flat(1 / SERIES_OHM),
         "drain_amplitude_v": np.array([0.0, 0.1, 0.2, 0.4]),
         "det_out_v": np.array([0.1, 0.11, 0.14, 0.26]),
     }
+    for device, fingers in FINGERS.items():
+        parameters.update({f"gm{device}": 1e6 * fingers / 50, f"gmb{device}": 0.0, f"gds{device}": 0.0,
+                           f"cgs{device}": 0.0, f"sid{device}": 0.0})
+    parameters.update({f"low_{key}": parameters[key] for key in OPERATING})
+    return parameters
 
 
 def expected(parameters, w):
@@ -118,11 +126,74 @@ def test_gate_resistance_noise_is_rg_over_rs():
 
 
 def test_cascode_gate_resistance_is_in_series_with_the_bypass():
-    parameters = dict(known_network(), gm2=0.05, cgs2=0.2e-12)
+    # each device's own gate resistance and its own gate's bypass
+    flat = lambda value: np.full(len(FREQUENCIES), value, dtype=complex)
+    parameters = dict(known_network(), gm2a=0.012, cgs2a=0.05e-12, gm2c=0.038, cgs2c=0.15e-12,
+                      y_bypass=flat(0.2j), y_bypass_dump=flat(0.3j))
     w = 2 * math.pi * 3e9
-    bypass = 1 / parameters["y_bypass"][0]
-    expected_gm2 = parameters["gm2"] / (1 + 1j * w * parameters["cgs2"] * (M2_GATE_OHM + bypass))
-    assert Macro(parameters).gm2_effective(w) == pytest.approx(expected_gm2, rel=1e-12)
+    model = Macro(parameters)
+    expected_m2a = 0.012 / (1 + 1j * w * 0.05e-12 * (M2A_GATE_OHM + 1 / 0.2j))
+    expected_m2c = 0.038 / (1 + 1j * w * 0.15e-12 * (M2C_GATE_OHM + 1 / 0.3j))
+    assert model.gm2_effective(w, "2a") == pytest.approx(expected_m2a, rel=1e-12)
+    assert model.gm2_effective(w, "2c") == pytest.approx(expected_m2c, rel=1e-12)
+
+
+def test_low_gain_steps_s21_by_the_finger_ratio():
+    # equal fingers on an ideal cascode node: only m2a's 12 of the 50 on fingers reach the tank,
+    # with the input unchanged, so S21 falls by exactly 50/12 and keeps its sign
+    parameters = known_network()
+    normal, low = Macro(parameters, gate_resistance=False), Macro(parameters, gate_resistance=False, mode="low")
+    for w in (resonance(parameters), 2 * math.pi * 3e9):
+        assert normal.divider(w) == pytest.approx(1.0, rel=1e-9)
+        assert low.divider(w) == pytest.approx(12 / 50, rel=1e-9)
+        assert low.s21(w) / normal.s21(w) == pytest.approx(12 / 50, rel=1e-6)
+        assert low.zin(w) == pytest.approx(normal.zin(w), rel=1e-9)
+    step = 20 * math.log10(abs(normal.s21(2 * math.pi * 3e9) / low.s21(2 * math.pi * 3e9)))
+    assert step == pytest.approx(12.396, abs=1e-3)
+
+
+def test_low_gain_share_with_the_dump_device_carrying_only_its_body_term():
+    # gm of m2c zero: the node holds gm2a + gmb2a + gmb2c, of which m2a's part reaches the tank
+    parameters = dict(known_network(), low_gm2a=0.1, low_gmb2a=0.02, low_gm2c=0.0, low_gmb2c=0.03)
+    w = 2 * math.pi * 3e9
+    low = Macro(parameters, gate_resistance=False, mode="low")
+    assert low.divider(w) == pytest.approx(0.12 / 0.15, rel=1e-9)
+
+    # m2b carries the normal mode's operating point only: its low-gain gm is off, whatever its value
+    assert Macro(dict(parameters, low_gm2b=5.0), gate_resistance=False, mode="low").divider(w) == pytest.approx(
+        0.12 / 0.15, rel=1e-9)
+
+
+def test_low_gain_dump_device_gds_loads_the_cascode_node():
+    # m2c's gds goes to an AC ground: D = gm2a/(gm2a + gm2c + gds2c)
+    parameters = dict(known_network(), low_gm2a=0.1, low_gm2c=0.3, low_gds2c=0.1)
+    low = Macro(parameters, gate_resistance=False, mode="low")
+    assert low.divider(2 * math.pi * 3e9) == pytest.approx(0.1 / 0.5, rel=1e-9)
+
+
+def test_low_gain_reads_its_own_operating_point():
+    # a low-gain M1 of twice the gm changes the low mode only
+    parameters = dict(known_network(), low_gm1=0.2)
+    w = resonance(parameters)
+    assert Macro(parameters, mode="low").zin(w).real == pytest.approx(100.0 + M1_GATE_OHM, abs=1e-5)
+    assert Macro(parameters).zin(w).real == pytest.approx(50.0 + M1_GATE_OHM, abs=1e-5)
+
+
+def test_low_gain_dump_noise_reaches_the_input_current_in_full():
+    # m2c's channel noise enters the cascode node only; m2a's returns through the node as (1 - D)/D
+    sid = 1e-22
+    parameters = dict(known_network(), low_sid2a=sid, low_sid2c=sid, low_gm2a=0.1, low_gm2c=0.3)
+    w = resonance(parameters)
+    _, low = Macro(parameters, gate_resistance=False, mode="low").noise_factor(w)
+    _, dump = Macro(dict(parameters, low_sid2a=0.0), gate_resistance=False, mode="low").noise_factor(w)
+    _, tank_side = Macro(dict(parameters, low_sid2c=0.0), gate_resistance=False, mode="low").noise_factor(w)
+    assert tank_side["m2"] / dump["m2"] == pytest.approx(((1 - 0.25) / 0.25) ** 2, rel=1e-9)
+    assert low["m2"] == pytest.approx(dump["m2"] + tank_side["m2"], rel=1e-12)
+
+
+def test_unknown_mode_fails():
+    with pytest.raises(ValueError, match="mode"):
+        Macro(known_network(), mode="high")
 
 
 def test_detector_reads_its_transfer_at_the_drain_amplitude():
@@ -198,6 +269,29 @@ def test_core_netlist_finds_fingers_parts_and_wiring(cases):
     # wiring to any net that carries no signal is merged into ground
     assert core.capacitance("gate") == pytest.approx(3e-15)
     assert core.capacitance("src", "xstage_cascode") == pytest.approx(2e-15)
+
+
+def test_core_netlist_flattens_a_schematic_with_the_extraction_names():
+    text = """* a small hierarchical core
+.subckt stage in gate cas_gate cas_dump drain vdd vss
+xm1 cascode gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+xm2a drain cas_gate cascode vss sg13_lv_nmos w=5u l=0.13u ng=1
+xm2c vdd cas_dump cascode vss sg13_lv_nmos w=5u l=0.13u ng=1 ; on in low gain
+xbypass cas_dump vss cap_cmim w=41u l=41u
+.ends stage
+.subckt bias cas_gate vss
+xfilter switched cas_gate vss rppd w=0.5u l=17u b=0
+.ends bias
+.subckt core in drain vdd vss
+xstage in gate cas_gate cas_dump drain vdd vss stage
+xbias cas_gate vss bias
+.ends core
+"""
+    core = blocks.CoreNetlist(text, cell="core")
+    assert core.mos("cas_gate", ("xstage_cascode", "drain")) == ["xstage.xm2a"]
+    assert core.mos("cas_dump", ("xstage_cascode", "vdd")) == ["xstage.xm2c"]
+    assert core.parts("cap_cmim", ("cas_dump", "vss")) == [("41u", "41u")]
+    assert core.parts("rppd", ("xbias_switched", "cas_gate")) == [("0.5u", "17u")]
 
 
 def test_core_netlist_without_the_cell_fails(cases):
