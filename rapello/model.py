@@ -29,8 +29,9 @@ that Rg costs would read about ten times too small. The simulated
 transistors use the kit's plain form, which carries none of the estimate, so
 Macro(p, gate_resistance=False) sets the gate resistance of M1 and of each
 cascode device to zero to compare with them. The plain form does carry the
-silicide-to-poly part of the gate resistance (0.2 ohm on M1, 20 ohm a finger
-on the cascode), which the model leaves out in both cases.
+silicide-to-poly part of the gate resistance, 20 ohm a finger (0.2 ohm on M1,
+1.7 ohm on M2a, 0.5 ohm on M2b and on M2c), which the model leaves out in
+both cases.
 
 Input stage. i_g = e_5/(Z_5 + Z_core), v_gs = i_g/(jw Cgs) and
 i_1 = gm v_gs. For the source alone this is i_1 = Gm e with
@@ -55,10 +56,11 @@ tank, the cascode node has
 
     G = T + g_dump + y_dx + jw (C_x + Cgd),   D = (T_d + y_dx)/G
 
-where y_dx = gds + jw C_dx of the on devices on the tank side and the
-wiring carries the drain's large swing back into the cascode node, and
-g_dump is the gds of M2c in low gain, whose drain is an AC ground. The
-cascode's output conductance is g_out = y_dx (1 - D). D is close to 1 in
+Here y_dx = gds + jw C_dx, the gds of the on devices on the tank side and
+the wiring from the drain, carries the drain's large swing back into the
+cascode node, which the two-node solution in Macro.cascode keeps. g_dump is
+the gds of M2c in low gain, whose drain is an AC ground. The cascode's
+output conductance is g_out = y_dx (1 - D). D is close to 1 in
 the normal mode and close to 12/50 in low gain, because the 38 fingers of
 M2c take their share of M1's current to vdd. M1's drain-source admittance
 y_ds = gds1 + jw C_ds (the wiring between its interleaved drain and source)
@@ -100,8 +102,14 @@ from scipy.interpolate import PchipInterpolator
 from .noise import REFERENCE_TEMPERATURE
 
 
-# keys that a parameter file must hold, each a number or a list of numbers
+# cascode devices, those on in each mode, those whose drain is the tank's, and each one's gate bypass
 CASCODE = ("2a", "2b", "2c")
+MODES = {"normal": ("2a", "2b"), "low": ("2a", "2c")}
+TANK_SIDE = ("2a", "2b")
+BYPASS = {"2a": "y_bypass", "2b": "y_bypass_gain", "2c": "y_bypass_dump"}
+
+# keys that a parameter file must hold, each a number or a list of numbers
+# the values of the operating point are held twice, for the normal mode and, prefixed low_, for low gain
 OPERATING = (
     "gm1", "gmb1", "gds1", "cgs1", "cgd1", "cgb1", "sid1", "c1",
     *(f"{value}{device}" for device in CASCODE for value in ("gm", "gmb", "gds", "cgs", "sid")),
@@ -115,11 +123,6 @@ SCALARS = (
 SPECTRA = ("frequency_hz", "y_block", "y_feed", "y_bypass", "y_bypass_gain", "y_bypass_dump", "y_detector",
            "tank_y11", "tank_y12", "tank_y21", "tank_y22")
 DETECTOR = ("drain_amplitude_v", "det_out_v")
-
-# cascode devices on in each mode, those whose drain is the tank's, and each one's gate bypass
-MODES = {"normal": ("2a", "2b"), "low": ("2a", "2c")}
-TANK_SIDE = ("2a", "2b")
-BYPASS = {"2a": "y_bypass", "2b": "y_bypass_gain", "2c": "y_bypass_dump"}
 
 # gate resistance of m1 and of each cascode device in ohm, the layout's estimate from the drawn gate
 # contacts (one contact a finger at one end of its poly). the layout script must stop if its figures differ.
@@ -221,7 +224,6 @@ class Macro:
     def __init__(self, parameters, gate_resistance=True, mode="normal"):
         if mode not in MODES:
             raise ValueError(f"no mode {mode!r}; the macro has {', '.join(MODES)}")
-        self.mode = mode
         self.on = MODES[mode]
         self.p = dict(parameters)
         if mode == "low":
@@ -463,10 +465,10 @@ class Macro:
         divider = self.divider(w)
         contributions["m2"] = contributions["m2_gate"] = 0.0
         for device in self.on:
-            transfer = abs((1 - divider) / divider) ** 2 if device in TANK_SIDE else 1.0
-            contributions["m2"] += p[f"sid{device}"] * transfer
+            share = abs((1 - divider) / divider) ** 2 if device in TANK_SIDE else 1.0
+            contributions["m2"] += p[f"sid{device}"] * share
             contributions["m2_gate"] += (4 * kt * self.cascode_gate_ohm[device]
-                                         * abs(self.gm2_effective(w, device)) ** 2 * transfer)
+                                         * abs(self.gm2_effective(w, device)) ** 2 * share)
         y_in, transfer = self.tank_with_load(w)
         delivered = abs(transfer) ** 2 / p["load_ohm"]
         contributions["tank"] = 4 * kt * max(y_in.real - delivered, 0.0) / abs(divider) ** 2
