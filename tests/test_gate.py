@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from layout.gate import GATE_OFFSET_OHM, GATE_SHEET_OHM, gate_resistance
-from rapello.model import M1_GATE_OHM, M2_GATE_OHM
+from rapello.model import M1_GATE_OHM, M2A_GATE_OHM, M2B_GATE_OHM, M2C_GATE_OHM
 
 FINGER = (5.0, 0.13)
 
@@ -66,6 +66,8 @@ def test_values_are_the_kits_rf_form():
 
 
 def test_model_holds_the_drawn_gates():
-    # m1: two rows of 50 fingers, m2: one row of 50, one contact a finger at one end
+    # m1: two rows of 50 fingers, m2a 12 fingers, m2b and m2c 38 each, one contact a finger at one end
     assert M1_GATE_OHM == pytest.approx(gate_resistance(100, *FINGER, 1, 1), abs=1e-4)
-    assert M2_GATE_OHM == pytest.approx(gate_resistance(50, *FINGER, 1, 1), abs=1e-4)
+    assert M2A_GATE_OHM == pytest.approx(gate_resistance(12, *FINGER, 1, 1), abs=1e-4)
+    assert M2B_GATE_OHM == pytest.approx(gate_resistance(38, *FINGER, 1, 1), abs=1e-4)
+    assert M2C_GATE_OHM == pytest.approx(gate_resistance(38, *FINGER, 1, 1), abs=1e-4)
