@@ -12,7 +12,7 @@ import network
 from gate import gate_resistance
 from kit import (CONT, GATPOLY, METALS, NWELL, PSD, VIA_RULES, VIAS,
                  PcellMaker, at_edge, drawn_extent, fill_cuts, label, plot, ptap, rect, rppd_length, rppd_ohm,
-                 via_stack, wire)
+                 via_cuts, via_stack, wire)
 from rapello import blocks, model
 
 # the reference: xref1 to xref20 at 1:5 of m1, and its two degeneration rppd (w and l in um)
@@ -23,6 +23,15 @@ REFERENCE_RATIO = 5
 SPIRAL_Q = 4.5
 REFERENCE_CURRENT = 1e-3
 REFERENCE_DEGEN = (20.0, 1.73)
+
+# m2a, m2b and m2c: two rows of 44 fingers, 4 um apart, in units of two fingers; the lower row
+# left to right, the upper row is its image
+CASCODE_FINGERS = 44
+CASCODE_GAP = 4.0
+CASCODE_UNITS = "bcbcabcbcbacbcbcbacbcb"
+
+# m2c's current into vdd in low gain, at the fast corner
+DUMP_CURRENT = 4e-3
 
 
 
@@ -38,24 +47,43 @@ def bus_resistance(level, length, width):
 def draw_stage(top, pcell, x, y):
     """draws the block into gdstk cell `top` with its lower-left corner at (x, y)"""
     row_cell = pcell("nmos", w="250u", l="0.13u", ng="50")
+    cascode_row_cell = pcell("nmos", w=f"{5 * CASCODE_FINGERS:g}u", l="0.13u", ng=str(CASCODE_FINGERS))
     group_cell = pcell("nmos", w="35u", l="0.13u", ng="7")
     cap_cell = pcell("cmim", w="41u", l="41u")
     degen_cell = pcell("rppd", w=f"{REFERENCE_DEGEN[0]:g}u", l=f"{REFERENCE_DEGEN[1]:g}u", b="0")
     metal = [None] + METALS
     via = [None] + VIAS
 
-    # capacitors: dc block below, cascode gate bypass above
+    # capacitors: dc block below, then the cascode gate bypasses in two rows, cas_gain's and
+    # cas_dump's three at the left of their rows and cas_gate's two one above the other at the
+    # right. cas_gain leaves in a lane below its row and cas_dump in one above its row, so
+    # neither crosses cas_gate on topmetal1
     pitch = 43.0
     cap_x = x + 6.6
     caps_right = cap_x + 3 * pitch + 41.0
-    for row in range(2):
-        cap_y = y + 0.6 + pitch * row
+    cap_rows = [y + 0.6, y + 47.6, y + 90.6]
+    cap_nets = [["gate"] * 4, ["cas_gain"] * 3 + ["cas_gate"], ["cas_dump"] * 3 + ["cas_gate"]]
+    for cap_y, nets in zip(cap_rows, cap_nets):
         for column in range(4):
             top.add(gdstk.Reference(cap_cell, (cap_x + pitch * column, cap_y)))
         for column in range(3):
             left = cap_x + pitch * column
             rect(top, metal[5], left + 41.0, cap_y - 0.6, left + 43.0, cap_y + 41.6)
-            rect(top, metal[6], left + 40.0, cap_y + 15.0, left + 44.0, cap_y + 26.0)
+            if nets[column] == nets[column + 1]:
+                rect(top, metal[6], left + 40.0, cap_y + 15.0, left + 44.0, cap_y + 26.0)
+
+    # bypass bottom plates on vss across the gap of their rows, cas_gate's plates joined across it
+    for column in range(4):
+        left = cap_x + pitch * column
+        rect(top, metal[5], left + 8.0, cap_rows[1] + 41.0, left + 33.0, cap_rows[2])
+    rect(top, metal[6], cap_x + 3 * pitch + 8.0, cap_rows[1] + 40.0, cap_x + 3 * pitch + 33.0, cap_rows[2] + 1.0)
+
+    # bypass lanes: cas_gain below its row, cas_dump above its row
+    gain_lane = (cap_rows[1] - 4.6, cap_rows[1] - 2.6)
+    dump_lane = (cap_rows[2] + 42.4, cap_rows[2] + 44.4)
+    lane_x = cap_x + 2 * pitch + 18.0
+    rect(top, metal[6], lane_x, gain_lane[0], lane_x + 4.0, cap_rows[1] + 1.0)
+    rect(top, metal[6], lane_x, cap_rows[2] + 40.0, lane_x + 4.0, dump_lane[1])
 
     # in landing, tied to the dc block top plates
     via_stack(top, x, y + 18.0, x + 5.0, y + 23.0, 3, 6)
@@ -70,7 +98,8 @@ def draw_stage(top, pcell, x, y):
     m1_bottom, m1_top, m2_bottom = y + 33.0, y + 39.2, y + 50.1
     group_length = 3.87
     gl = rx - 0.3 - group_length
-    ring = (y + 25.0, y + 59.0)
+    m2_upper = m2_bottom + 5.0 + CASCODE_GAP
+    ring = (y + 25.0, m2_upper + 8.6)
 
     def mirrored(x0, x1):
         return 2 * middle - x1, 2 * middle - x0
@@ -90,22 +119,22 @@ def draw_stage(top, pcell, x, y):
 
     # each node leaves its fingers on its own side of the row, so no stripe of one node lies
     # beside or over metal of the other. the m1 rows meet the cascode node in the gap between
-    # them, and m2 takes the cascode node below and the drain above.
+    # them. m2's two rows take the cascode node on their outer sides and drain and vdd in the
+    # gap between them.
     # each row: (active bottom, gate band below or above, net of even columns, net of odd columns)
     rows = [
         (m1_bottom, -1, "src", "cascode"),
         (m1_top, 1, "src", "cascode"),
-        (m2_bottom, -1, "cascode", "drain"),
     ]
     columns = [rx + 0.15 + 0.51 * k for k in range(51)]
 
-    # m2's drain columns keep metal1 and contacts on their upper 2.1 um only. a full column
-    # beside each cascode column gave 26 fF of drain to cascode coupling within the device,
+    # m2's drain columns keep metal1 and contacts on their 2.1 um next to the gap only. a full
+    # column beside each cascode column gave 26 fF of drain to cascode coupling within the device,
     # enough to take k below 1.5, while the shorter contact row costs well under an ohm of drain
     # resistance.
     drain_contact_from = 2.9
-    cascode_cell = row_cell.copy(row_cell.name + "_drain_short")
-    drain_columns = [(0.07 + 0.51 * k, 0.23 + 0.51 * k) for k in range(1, 51, 2)]
+    cascode_cell = cascode_row_cell.copy(cascode_row_cell.name + "_drain_short")
+    drain_columns = [(0.07 + 0.51 * k, 0.23 + 0.51 * k) for k in range(1, CASCODE_FINGERS + 1, 2)]
 
     def on_drain_column(polygon):
         (left, _), (right_edge, _) = polygon.bounding_box()
@@ -125,7 +154,7 @@ def draw_stage(top, pcell, x, y):
     bands = []
     gate_contacts = {}
     for bottom, side, even_net, odd_net in rows:
-        top.add(gdstk.Reference(cascode_cell if bottom == m2_bottom else row_cell, (rx, bottom)))
+        top.add(gdstk.Reference(row_cell, (rx, bottom)))
 
         # gate bar, its metal1 band, and the upper levels kept 1.1 um off the source stripe
         if side < 0:
@@ -139,22 +168,21 @@ def draw_stage(top, pcell, x, y):
             centre = rx + 0.405 + 0.51 * k
             rect(top, CONT, centre - 0.08, bar[0] + 0.14, centre + 0.08, bar[0] + 0.3)
             gate_contacts[bottom] = gate_contacts.get(bottom, 0) + 1
-        if bottom == m2_bottom:
-            rect(top, metal[1], gl - 1.2, band[0], 2 * middle - gl + 1.2, band[1])
-        else:
-            rect(top, metal[1], rx + 0.2, band[0], rx + 25.6, band[1])
-            fill_cuts(top, via[1], rx + 0.25, upper[0] + 0.05, rx + 25.55, upper[1] - 0.05, 0.19, 0.29)
-            fill_cuts(top, via[2], rx + 0.25, upper[0] + 0.05, rx + 25.55, upper[1] - 0.05, 0.19, 0.29)
+        rect(top, metal[1], rx + 0.2, band[0], rx + 25.6, band[1])
+        fill_cuts(top, via[1], rx + 0.25, upper[0] + 0.05, rx + 25.55, upper[1] - 0.05, 0.19, 0.29)
+        fill_cuts(top, via[2], rx + 0.25, upper[0] + 0.05, rx + 25.55, upper[1] - 0.05, 0.19, 0.29)
         bands.append((band, upper))
 
-        # reference groups: seven fingers, the outer two dummies, live gates on m1's side; the
-        # cascode groups take stack above the row, clear of m2's cas_gate band below it
+    # reference groups: seven fingers, the outer two dummies, live gates on m1's side; the
+    # cascode groups beside m2's lower row take stack above the row, clear of m2's gate lines below it
+    for bottom in (m1_bottom, m1_top, m2_bottom):
         for group_x in (gl, 2 * middle - gl - group_length):
             top.add(gdstk.Reference(group_cell, (group_x, bottom)))
         if bottom == m2_bottom:
             bar = (bottom + 5.18, bottom + 5.62)
             contacted, band_x = range(2, 5), (gl + 1.275, gl + 2.595)
         else:
+            bar = (bottom - 0.62, bottom - 0.18) if bottom == m1_bottom else (bottom + 5.18, bottom + 5.62)
             contacted, band_x = range(1, 6), (gl + 0.765, gl + 3.105)
         twin(GATPOLY, gl + 0.765, bar[0], gl + 3.105, bar[1])
         for k in contacted:
@@ -193,19 +221,101 @@ def draw_stage(top, pcell, x, y):
         twin(metal[1], centre - 0.105, plate[0] + 0.305, centre + 0.105, plate[1] - 0.305)
         twin_cuts(via[1], centre - 0.095, plate[0] + 0.355, centre + 0.095, plate[1] - 0.355)
 
-    # cascode fingers of m2 and sources of the reference cascode: one via1 at the foot
-    for centre in columns[0::2]:
-        rect(top, metal[1], centre - 0.105, m2_bottom, centre + 0.105, m2_bottom + 0.3)
-        fill_cuts(top, via[1], centre - 0.095, m2_bottom + 0.05, centre + 0.095, m2_bottom + 0.24, 0.19, 0.29)
+    # sources of the reference cascode: one via1 at the foot
     for centre in group_columns[1:6:2]:
         twin(metal[1], centre - 0.105, m2_bottom, centre + 0.105, m2_bottom + 0.3)
         twin_cuts(via[1], centre - 0.095, m2_bottom + 0.05, centre + 0.095, m2_bottom + 0.24)
 
-    # drain fingers of m2: one via1 each just above the active; the reference cascode's drains
-    # meet a strip over the upper half of their row, below its gate band
-    for centre in columns[1::2]:
-        rect(top, metal[1], centre - 0.105, m2_bottom + 4.9, centre + 0.105, m2_bottom + 5.45)
-        fill_cuts(top, via[1], centre - 0.095, m2_bottom + 5.2, centre + 0.095, m2_bottom + 5.39, 0.19, 0.29)
+    # m2a, m2b and m2c in units of two fingers around one drain column, on two rows that are each
+    # other's image through the middle of the pair with m2b and m2c exchanged
+    row2_length = 0.51 * CASCODE_FINGERS + 0.3
+    rx2 = middle - row2_length / 2
+    lower_units = CASCODE_UNITS
+    upper_units = "".join({"a": "a", "b": "c", "c": "b"}[unit] for unit in reversed(lower_units))
+    # each m2 row: (units, active bottom, gate edge, outward sign, drain edge, its outward sign)
+    m2_rows = [
+        (lower_units, m2_bottom, m2_bottom, -1, m2_bottom + 5.0, 1),
+        (upper_units, m2_upper, m2_upper + 5.0, 1, m2_upper, -1),
+    ]
+    top.add(gdstk.Reference(cascode_cell, (rx2, m2_bottom)))
+    top.add(gdstk.Reference(cascode_cell, (rx2, m2_upper + 5.0), x_reflection=True))
+
+    def span(edge, sign, near, far):
+        return min(edge + sign * near, edge + sign * far), max(edge + sign * near, edge + sign * far)
+
+    # gate lines outside each row, nearest first, as offsets from the gate edge
+    gate_nets = {"a": "cas_gate", "b": "cas_gain", "c": "cas_dump"}
+    gate_lines = {"cas_gate": (0.3, 0.8), "cas_gain": (1.05, 1.55), "cas_dump": (1.8, 2.3)}
+    collector_span = (-0.32, 1.6)
+    vdd_span, drain_span = (0.25, 1.05), (1.35, CASCODE_GAP - 1.35)
+    row2_fingers = {"a": [], "b": [], "c": []}
+    m2_contacts = {"a": 0, "b": 0, "c": 0}
+    drain_units = {"drain": [], "vdd": []}
+    for row, (units, bottom, edge, sign, drain_edge, drain_sign) in enumerate(m2_rows):
+        for index, unit in enumerate(units):
+            x0 = rx2 + 1.02 * index
+            first, second, drain_x = x0 + 0.405, x0 + 0.915, x0 + 0.66
+            row2_fingers[unit] += [(first, bottom + 2.5), (second, bottom + 2.5)]
+
+            # gate: a bar over both fingers, down a metal1 stem to the unit's own line
+            low, high = span(edge, sign, 0.18, 0.62)
+            rect(top, GATPOLY, x0 + 0.255, low, x0 + 1.065, high)
+            for centre in (first, second):
+                low, high = span(edge, sign, 0.32, 0.48)
+                rect(top, CONT, centre - 0.08, low, centre + 0.08, high)
+                m2_contacts[unit] += 1
+            low, high = span(edge, sign, 0.25, 0.55)
+            rect(top, metal[1], x0 + 0.275, low, x0 + 1.045, high)
+            line = gate_lines[gate_nets[unit]]
+            centre = (line[0] + line[1]) / 2
+            low, high = span(edge, sign, 0.25, centre + 0.145)
+            rect(top, metal[1], drain_x - 0.15, low, drain_x + 0.15, high)
+            low, high = span(edge, sign, centre - 0.095, centre + 0.095)
+            rect(top, via[1], drain_x - 0.095, low, drain_x + 0.095, high)
+
+            # drain column out into the gap, to the vdd stripe or on to the drain stripe
+            net = "vdd" if unit == "c" else "drain"
+            drain_units[net].append((drain_x, row))
+            stripe = vdd_span if net == "vdd" else drain_span
+            centre = (stripe[0] + stripe[1]) / 2 if net == "vdd" else CASCODE_GAP / 2
+            low, high = span(drain_edge, drain_sign, 0.0, centre + 0.145)
+            rect(top, metal[1], drain_x - 0.105, low, drain_x + 0.105, high)
+            low, high = span(drain_edge, drain_sign, centre - 0.095, centre + 0.095)
+            rect(top, via[1], drain_x - 0.095, low, drain_x + 0.095, high)
+
+        # sources: one via1 at the foot onto a metal2 strip, the collector above it on metal3 and metal4
+        for index in range(len(units) + 1):
+            centre = rx2 + 0.15 + 1.02 * index
+            low, high = span(edge, sign, -0.3, 0.0)
+            rect(top, metal[1], centre - 0.105, low, centre + 0.105, high)
+            low, high = span(edge, sign, -0.24, -0.05)
+            rect(top, via[1], centre - 0.095, low, centre + 0.095, high)
+        low, high = span(edge, sign, -0.32, 0.05)
+        rect(top, metal[2], rx2 + 0.045, low, rx2 + row2_length - 0.045, high)
+        fill_cuts(top, via[2], rx2 + 0.1, low + 0.05, rx2 + row2_length - 0.1, high - 0.05, 0.19, 0.29)
+        low, high = span(edge, sign, *collector_span)
+        for level in (3, 4):
+            rect(top, metal[level], rx2 + 0.045, low, rx2 + row2_length - 0.045, high)
+        fill_cuts(top, via[3], rx2 + 0.1, low + 0.05, rx2 + row2_length - 0.1, high - 0.05, 0.19, 0.29)
+
+    # drain stripe in the middle of the gap on metal2 to metal4, vdd stripes beside both rows on
+    # metal2 to metal5, joined by a post past the right end of the rows
+    t1 = m2_bottom + 5.0
+    drain_stripe = (t1 + drain_span[0], t1 + drain_span[1])
+    vdd_stripes = [(t1 + vdd_span[0], t1 + vdd_span[1]), (m2_upper - vdd_span[1], m2_upper - vdd_span[0])]
+    post = (rx2 + row2_length + 0.3, rx2 + row2_length + 1.6)
+    for level in (2, 3, 4):
+        rect(top, metal[level], rx2 + 0.3, drain_stripe[0], rx2 + row2_length - 0.45, drain_stripe[1])
+    for level in (2, 3):
+        fill_cuts(top, via[level], rx2 + 0.35, drain_stripe[0] + 0.05, rx2 + row2_length - 0.5,
+                  drain_stripe[1] - 0.05, 0.19, 0.29)
+    for low, high in vdd_stripes:
+        for level in (2, 3, 4, 5):
+            rect(top, metal[level], rx2 + 0.3, low, post[1], high)
+        for level in (2, 3, 4):
+            fill_cuts(top, via[level], rx2 + 0.35, low + 0.05, post[0] - 0.05, high - 0.05, 0.19, 0.29)
+    via_stack(top, post[0], vdd_stripes[0][0], post[1], vdd_stripes[1][1], 2, 5)
+
     cascode_drain = (m2_bottom + 2.3, m2_bottom + 4.5)
     for centre in group_columns[2:7:2]:
         twin(metal[1], centre - 0.105, cascode_drain[0], centre + 0.105, cascode_drain[1])
@@ -278,10 +388,11 @@ def draw_stage(top, pcell, x, y):
     for level in (2, 3, 4):
         twin_cuts(via[level], gl + 0.1, plate[0] + 0.05, gl + group_length - 0.1, plate[1] - 0.05,
                   *VIA_RULES[level - 1][:2])
+    # the cascode groups' sources leave on a metal2 strip at the foot, so m2's gate lines pass under
     collector = (m2_bottom - 2.2, m2_bottom + 0.3)
-    twin(metal[2], gl + 0.05, collector[0], gl + group_length - 0.05, collector[1])
+    twin(metal[2], gl + 0.05, m2_bottom - 0.05, gl + group_length - 0.05, collector[1])
     twin(metal[3], gl - 0.95, collector[0], gl + group_length - 0.05, collector[1])
-    twin_cuts(via[2], gl + 0.1, collector[0] + 0.05, gl + group_length - 0.1, collector[1] - 0.05)
+    twin_cuts(via[2], gl + 0.1, m2_bottom, gl + group_length - 0.1, collector[1] - 0.05)
     drain_joint = (y + 26.6, y + 27.0)
     twin(metal[3], gl - 0.95, drain_joint[0], gl - 0.45, collector[1])
     twin_cuts(via[2], gl - 0.9, drain_joint[0] + 0.05, gl - 0.5, drain_joint[1] - 0.05)
@@ -305,18 +416,22 @@ def draw_stage(top, pcell, x, y):
     # reference cascode drains: collector above the row, down a metal3 strap to a line below the rows
     top_line = (y + 27.4, y + 29.0)
     top_strap = (gl - 2.8, gl - 2.0)
-    drain = (m2_bottom + 5.15, m2_bottom + 7.45)
     twin(metal[2], top_strap[0], cascode_drain[0], gl + group_length, cascode_drain[1])
     twin_cuts(via[2], top_strap[0] + 0.05, cascode_drain[0] + 0.05, top_strap[1] - 0.05, cascode_drain[1] - 0.05)
     twin(metal[3], top_strap[0], top_line[0], top_strap[1], cascode_drain[1])
     twin_cuts(via[2], top_strap[0] + 0.05, top_line[0] + 0.05, top_strap[1] - 0.05, top_line[1] - 0.05)
     rect(top, metal[2], top_strap[0], top_line[0], 2 * middle - top_strap[0], top_line[1])
 
-    # reference cascode gates: up from their bands over the ring to a stack line along the top
+    # reference cascode gates: up from their bands on metal3, over m2's upper gate lines and
+    # the ring, to a stack line along the top
     stack_line = (ring[1] + 0.5, ring[1] + 1.0)
     band = (m2_bottom + 5.25, m2_bottom + 5.55)
     twin_cuts(via[1], gl + 1.79, band[0] + 0.055, gl + 2.08, band[1] - 0.055)
-    twin(metal[2], gl + 1.6, band[0] - 0.05, gl + 2.3, stack_line[1])
+    twin_cuts(via[2], gl + 1.79, band[0] + 0.055, gl + 2.08, band[1] - 0.055)
+    twin(metal[2], gl + 1.6, band[0] - 0.05, gl + 2.3, band[1] + 0.05)
+    twin(metal[3], gl + 1.6, band[0] - 0.05, gl + 2.3, stack_line[1])
+    twin_cuts(via[2], gl + 1.79, stack_line[0] + 0.05, gl + 2.08, stack_line[1] - 0.05)
+    twin(metal[2], gl + 1.6, stack_line[0], gl + 2.3, stack_line[1])
     rect(top, metal[2], gl + 1.6, stack_line[0], right, stack_line[1])
 
     # both lines leave on metal4 from the right-hand straps, over the resistor and the ring
@@ -325,32 +440,24 @@ def draw_stage(top, pcell, x, y):
         fill_cuts(top, via[3], strap[0] + 0.05, low + 0.05, strap[1] - 0.05, high - 0.05, 0.19, 0.29)
         rect(top, metal[4], strap[0], low, right, high)
 
-    # cascode node: plate in the gap of the m1 rows, collector under m2, joined on topmetal1
+    # cascode node: plate in the gap of the m1 rows, a collector outside each m2 row, joined on topmetal1
     for level in (2, 3, 4, 5):
         rect(top, metal[level], rx + 0.05, plate[0], rx + row_length - 0.05, plate[1])
     for level in (2, 3, 4):
         fill_cuts(top, via[level], rx + 0.1, plate[0] + 0.05, rx + row_length - 0.1, plate[1] - 0.05,
                   *VIA_RULES[level - 1][:2])
-    for level in (2, 3, 4):
-        rect(top, metal[level], rx + 0.05, collector[0], rx + row_length - 0.05, collector[1])
-    for level in (2, 3):
-        fill_cuts(top, via[level], rx + 0.1, collector[0] + 0.05, rx + row_length - 0.1, collector[1] - 0.05,
-                  *VIA_RULES[level - 1][:2])
+    collectors = [span(edge, sign, *collector_span) for _, _, edge, sign, _, _ in m2_rows]
     for offset in (-8.0, 8.0):
         strap = (middle + offset - 1.5, middle + offset + 1.5)
         fill_cuts(top, via[5], strap[0] + 0.42, plate[0] + 0.1, strap[1] - 0.42, plate[1] - 0.1, 0.42, 0.42)
-        via_stack(top, strap[0], collector[0], strap[1], collector[1], 4, 6)
-        rect(top, metal[6], strap[0], plate[0] - 0.5, strap[1], collector[1])
+        for low, high in collectors:
+            via_stack(top, strap[0], low, strap[1], high, 4, 6)
+        rect(top, metal[6], strap[0], plate[0] - 0.5, strap[1], collectors[1][1])
 
-    # drain: collector above m2 and its exit to the top edge
-    for level in (2, 3, 4, 5):
-        rect(top, metal[level], rx, drain[0], rx + row_length, drain[1])
-    for level in (2, 3, 4):
-        fill_cuts(top, via[level], rx + 0.05, drain[0] + 0.05, rx + row_length - 0.05, drain[1] - 0.05,
-                  *VIA_RULES[level - 1][:2])
-    via_stack(top, middle - 3.0, drain[1] + 0.3, middle + 3.0, top_edge, 4, 5)
-    rect(top, metal[4], middle - 3.0, drain[1], middle + 3.0, drain[1] + 0.3)
-    rect(top, metal[5], middle - 3.0, drain[1], middle + 3.0, drain[1] + 0.3)
+    # drain: up from the drain stripe on topmetal1 between the cascode straps to the top edge
+    via_stack(top, middle - 3.0, drain_stripe[0], middle + 3.0, drain_stripe[1], 4, 6)
+    rect(top, metal[6], middle - 3.0, drain_stripe[0], middle + 3.0, top_edge)
+    via_stack(top, middle - 3.0, top_edge - 3.0, middle + 3.0, top_edge, 4, 6)
 
     # gate: fed from the dc block at the middle, spread on metal2 and metal3 along the rows,
     # out to the bias on the lower band's metal4
@@ -365,19 +472,52 @@ def draw_stage(top, pcell, x, y):
         rect(top, metal[level], cx, gate_bands[0][1], cx + 3.0, gate_bands[1][0])
     rect(top, metal[5], caps_right - 0.6, gate_bands[0][0], cx + 3.0, y + 42.2)
 
-    # cascode gate: metal1 band under m2 and both cascode groups, out on metal2 at both ends,
-    # clear of the cascode collectors above it
-    low, high = bands[2][0]
-    twin_cuts(via[1], gl - 1.15, low + 0.05, gl - 0.55, high - 0.05)
-    rect(top, metal[2], cx, low, gl - 0.5, high)
-    rect(top, metal[2], 2 * middle - gl + 0.5, low, right, high)
-    via_stack(top, cx, low, cx + 3.0, high, 2, 6)
-    rect(top, metal[6], caps_right - 1.1, low, cx + 3.0, high)
+    # cascode gates: each net's lines of both rows joined by a metal3 riser left of the rows, the
+    # lower row's lines out to the bias at the right
+    risers = {"cas_gate": (gl - 5.6, gl - 5.0), "cas_gain": (gl - 4.7, gl - 4.1), "cas_dump": (gl - 3.8, gl - 3.2)}
+    lines = {}
+    for net, offsets in gate_lines.items():
+        lines[net] = [span(edge, sign, *offsets) for _, _, edge, sign, _, _ in m2_rows]
+        left = risers[net][0]
+        (low, high), (upper_low, upper_high) = lines[net]
+        rect(top, metal[2], left, low, right, high)
+        rect(top, metal[2], left, upper_low, rx2 + row2_length - 0.045, upper_high)
+        for line_low, line_high in lines[net]:
+            fill_cuts(top, via[2], left + 0.05, line_low + 0.05, risers[net][1] - 0.05, line_high - 0.05, 0.19, 0.29)
+    riser_tops = {"cas_gate": lines["cas_gate"][1][1], "cas_gain": lines["cas_gain"][1][1],
+                  "cas_dump": ring[1] + 4.6}
+    for net, (left, right_edge) in risers.items():
+        rect(top, metal[3], left, lines[net][0][0], right_edge, riser_tops[net])
 
-    # vss: ring to the bypass bottom plates and to the landing
+    # to the bypasses: cas_gate straight onto its lower capacitor, cas_gain down to its lane
+    # below the bypass rows, cas_dump up the side of the capacitors to its lane above them
+    gate_tap = (y + 52.0, y + 55.5)
+    via_stack(top, cx, gate_tap[0], cx + 3.0, gate_tap[1], 3, 6)
+    rect(top, metal[3], cx + 3.0, gate_tap[0], risers["cas_gate"][1], gate_tap[1])
+    rect(top, metal[6], caps_right - 1.1, gate_tap[0], cx + 3.0, gate_tap[1])
+    gain_tap = (lines["cas_gain"][0][0] + 0.05, lines["cas_gain"][0][0] + 1.05)
+    via_stack(top, cx + 1.0, gain_tap[1] - 2.0, cx + 3.0, gain_tap[1], 4, 6)
+    rect(top, metal[4], cx + 1.0, gain_tap[0], risers["cas_gain"][1], gain_tap[1])
+    fill_cuts(top, via[3], risers["cas_gain"][0] + 0.05, gain_tap[0] + 0.05, risers["cas_gain"][1] - 0.05,
+              gain_tap[1] - 0.05, 0.19, 0.29)
+    rect(top, metal[6], lane_x, gain_lane[0], cx + 3.0, gain_lane[1])
+    rect(top, metal[6], cx + 1.0, gain_lane[0], cx + 3.0, gain_tap[1])
+    dump_tap = (ring[1] + 2.6, ring[1] + 4.6)
+    via_stack(top, cx, dump_tap[0], cx + 2.0, dump_tap[1], 3, 6)
+    rect(top, metal[3], cx + 2.0, dump_tap[0], risers["cas_dump"][1], dump_tap[1])
+    rect(top, metal[6], cx, dump_tap[0], cx + 2.0, dump_lane[1])
+    rect(top, metal[6], lane_x, dump_lane[0], cx + 2.0, dump_lane[1])
+
+    # vss: ring to the bypass bottom plates
     via_stack(top, cx, ring[1] - 1.4, cx + 3.0, ring[1] + 1.6, 1, 5)
     rect(top, metal[1], cx, ring[1] - 1.0, ring_left + 1.0, ring[1])
     rect(top, metal[5], caps_right - 0.6, ring[1] - 1.4, cx + 3.0, ring[1] + 1.6)
+
+    # vdd: m2c's drains from the post out to the right edge on metal4 and metal5, up to topmetal1 there
+    vdd_exit = (vdd_stripes[0][0], vdd_stripes[1][1])
+    for level in (4, 5):
+        rect(top, metal[level], post[0], vdd_exit[0], right, vdd_exit[1])
+    via_stack(top, right - 3.0, vdd_exit[0], right, vdd_exit[1], 4, 6)
 
     # reference return: the resistors' outer ends on metal2 and metal3 down to a vss bus under
     # the ring, which meets the core's vss port at the right
@@ -416,17 +556,22 @@ def draw_stage(top, pcell, x, y):
     group_fingers += [2 * middle - fx for fx in group_fingers]
     m1 = centroid(fingers(row_fingers, m1_bottom) + fingers(row_fingers, m1_top))
     reference = centroid(fingers(group_fingers, m1_bottom) + fingers(group_fingers, m1_top))
-    m2 = centroid(fingers(row_fingers, m2_bottom))
+    m2 = centroid(row2_fingers["a"] + row2_fingers["b"])
     cascode = centroid(fingers(group_fingers, m2_bottom))
+    split = {"m2" + unit: centroid(points) for unit, points in row2_fingers.items()}
     geometry = {
         "centroid_m1_reference_um": math.dist(m1, reference),
         "centroid_m2_cascode_um": math.dist(m2, cascode),
+        "centroid_m2": split,
+        "centroid_m2_spread_um": max(math.dist(a, b) for a in split.values() for b in split.values()),
     }
 
     # gate resistance from the drawn contacts: 5 um fingers of 0.13 um, each poly contacted at the
-    # bar along one end of its row
-    contacts = {"m1": gate_contacts[m1_bottom] + gate_contacts[m1_top], "m2": gate_contacts[m2_bottom]}
-    fingers = {"m1": 2 * len(row_fingers), "m2": len(row_fingers)}
+    # bar along one end of its row, m2's at its unit's bar
+    contacts = {"m1": gate_contacts[m1_bottom] + gate_contacts[m1_top]}
+    fingers = {"m1": 2 * len(row_fingers)}
+    for unit, points in row2_fingers.items():
+        contacts["m2" + unit], fingers["m2" + unit] = m2_contacts[unit], len(points)
     geometry["gate_ohm"] = {name: gate_resistance(fingers[name], 5.0, 0.13, contacts[name] // fingers[name], 1)
                             for name in fingers}
 
@@ -439,11 +584,14 @@ def draw_stage(top, pcell, x, y):
         column=column, vss_bus=vss_bus, port_x=right - 1.5, middle=middle,
         pin=(sum(vss_bus) / 2 - y, pin[2] - pin[0]))
     geometry.update(bus=bus, route=route)
+    geometry["dump"] = {"columns": drain_units["vdd"], "stripes": vdd_stripes, "first": rx2 + 0.3,
+                        "post": post, "exit": vdd_exit, "right": right}
 
     landings = {
         "in": (4, (x, y + 18.0, x + 5.0, y + 23.0)),
         "gate": (4, (right - 3.0, gate_bands[0][0], right, gate_bands[0][1])),
-        "cas_gate": (2, (right - 3.0, low, right, high)),
+        **{net: (2, (right - 3.0, lines[net][0][0], right, lines[net][0][1])) for net in gate_lines},
+        "vdd": (6, (right - 3.0, vdd_exit[0], right, vdd_exit[1])),
         "src": (4, port),
         "drain": (4, (middle - 3.0, top_edge - 3.0, middle + 3.0, top_edge)),
         "vss": (4, (right - 3.0, vss_bus[0], right, vss_bus[1])),
@@ -510,6 +658,64 @@ def reference_source(group_left, group_length, stripes, head, column, vss_bus, p
     return {"ohm": rise, "route_ohm": rise - body / 2, "body_ohm": body, "load": net.worst(volts)}
 
 
+def dump_path(drawn, trunk_x, width, top_y, corner="high"):
+    """M2c's drain path as drawn: each drain column's via1 onto the vdd stripe of its row, the stripes
+    on metal2 to metal5 to the post, the exit on metal4 and metal5 to the stage's edge, topmetal1 to
+    the trunk and up it, and the pin's topvia1 array into the port.
+
+    Returns the mean rise of the drain columns over the port per amp, with every column carrying an
+    equal share of DUMP_CURRENT, and the worst branch's load against its dc limit.
+    """
+    net = network.Network(corner)
+    columns, stripes, post, (exit_low, exit_high), right = (
+        drawn[key] for key in ("columns", "stripes", "post", "exit", "right"))
+    share = DUMP_CURRENT / len(columns)
+    post_x = (post[0] + post[1]) / 2
+    middles = [(low + high) / 2 for low, high in stripes]
+
+    # every cut of the post's via4 and of the right end's via4 and topvia1 at its own place
+    arrays = [(4, via_cuts(4, post[0], exit_low, post[1], exit_high)),
+              (4, via_cuts(4, right - 3.0, exit_low, right, exit_high)),
+              (5, via_cuts(5, right - 3.0, exit_low, right, exit_high))]
+    xs = [post_x] + [x for _, (cut_xs, _) in arrays for x in cut_xs]
+    ys = middles + [y for _, (_, cut_ys) in arrays for y in cut_ys]
+    for level in (4, 5):
+        net.plate(level, ("exit", level), [(post[0], exit_low, right, exit_high)], xs, ys)
+    currents = {}
+    for row, (low, high) in enumerate(stripes):
+        cuts = network.cut_centres(drawn["first"] + 0.05, post[0] - 0.05, *VIA_RULES[1][:2])
+        rows = len(network.cut_centres(low + 0.05, high - 0.05, *VIA_RULES[1][:2]))
+        own = [x for x, column_row in columns if column_row == row]
+        positions = sorted(set(cuts + own + [post_x]))
+        for level in (2, 3, 4, 5):
+            net.strip(level, high - low, [(row, level, p) for p in positions], positions)
+        for p in cuts:
+            for level in (2, 3, 4):
+                net.vias(level, (row, level, p), (row, level + 1, p), rows)
+        for x in own:
+            net.vias(1, ("column", row, x), (row, 2, x))
+            currents[("column", row, x)] = share
+        for level in (2, 3):
+            xs, ys = via_cuts(level, post[0], low, post[1], high)
+            net.vias(level, (row, level, post_x), (row, level + 1, post_x), len(xs) * len(ys))
+        for level in (4, 5):
+            net.resistor((row, level, post_x), net.at(("exit", level), post_x, middles[row]), 1e-6)
+
+    for level, (cut_xs, cut_ys) in arrays:
+        for x in cut_xs:
+            for y in cut_ys:
+                upper = net.at(("exit", 5), x, y) if level == 4 else "across"
+                net.vias(level, net.at(("exit", level), x, y), upper)
+    net.line(6, trunk_x + 1.5 - (right - 1.5), width, "across", "trunk")
+    net.line(6, top_y + 1.5 - (exit_low + width / 2), 3.0, "trunk", "pin")
+    xs, ys = via_cuts(5, trunk_x, top_y, trunk_x + 3.0, top_y + 3.0)
+    net.vias(5, "pin", "port", len(xs) * len(ys))
+
+    volts = net.solve(currents, "port")
+    rise = sum(amps * volts[node] for node, amps in currents.items()) / DUMP_CURRENT ** 2
+    return network.Bus(rise, *net.worst(volts))
+
+
 def draw_bias(top, pcell, x, y):
     """draws lna_bias into gdstk cell `top` with its lower-left corner at (x, y)"""
 
@@ -522,6 +728,8 @@ def draw_bias(top, pcell, x, y):
         ("shift_bottom", 1.0, 17.2, "shift", "shift_bottom"),
         ("gate_feed", 1.0, 28.6, "gate_switched", "gate"),
         ("cas_filter", 0.5, 17.0, "cas_switched", "cas_gate"),
+        ("gain_filter", 0.5, 17.0, "gain_switched", "cas_gain"),
+        ("dump_filter", 0.5, 17.0, "dump_switched", "cas_dump"),
     ]
     sink_finger, sink_length = 4.0, 2.0         # every l=2u sink, ng fingers of 4 um
     # sink row, left to right: (group, unit) with unit "left", "full" or "right"
@@ -533,7 +741,8 @@ def draw_bias(top, pcell, x, y):
         "loop": ("loop_mid", "ref_gate", "sink_gate"),
     }                                           # every lower gate is in_drain
     mirror_finger, mirror_length = 5.0, 1.0     # common pmos row, one drain net per column pair
-    mirror_groups = {"mirror_drain": 20, "ref_top": 103, "stack_copy": 10, "stack": 6, "det_drain": 1}
+    mirror_groups = {"mirror_drain": 20, "ref_top": 103, "stack_copy": 10, "stack": 6, "mode_stack": 6,
+                     "det_drain": 1}
     # single devices, bottom row nmos and top row pmos: name, w, l, ng, drain, gate, source
     switches_n = [
         ("gate_pass_n", 10.0, 0.13, 1, "ref_gate", "bias_en", "gate_switched"),
@@ -547,6 +756,17 @@ def draw_bias(top, pcell, x, y):
         ("cas_pass_n", 2.0, 0.13, 1, "stack", "bias_en", "cas_switched"),
         ("cas_pull", 2.0, 0.13, 1, "cas_gate", "enable_b", "vss"),
         ("shift_switch", 2.0, 0.13, 1, "shift_bottom", "bias_en", "vss"),
+        ("low_inv_n", 0.5, 0.13, 1, "low_b", "gain_low", "vss"),
+        ("gain_nand_na", 1.0, 0.13, 1, "gain_on_b", "bias_en", "gain_nand_mid"),
+        ("gain_nand_nb", 1.0, 0.13, 1, "gain_nand_mid", "low_b", "vss"),
+        ("gain_inv_n", 0.5, 0.13, 1, "gain_on", "gain_on_b", "vss"),
+        ("dump_nand_na", 1.0, 0.13, 1, "dump_on_b", "bias_en", "dump_nand_mid"),
+        ("dump_nand_nb", 1.0, 0.13, 1, "dump_nand_mid", "gain_low", "vss"),
+        ("dump_inv_n", 0.5, 0.13, 1, "dump_on", "dump_on_b", "vss"),
+        ("gain_pass_n", 2.0, 0.13, 1, "mode_stack", "gain_on", "gain_switched"),
+        ("gain_pull", 2.0, 0.13, 1, "gain_switched", "gain_on_b", "vss"),
+        ("dump_pass_n", 2.0, 0.13, 1, "mode_stack", "dump_on", "dump_switched"),
+        ("dump_pull", 2.0, 0.13, 1, "dump_switched", "dump_on_b", "vss"),
     ]
     switches_p = [
         ("p_cascode", 50.0, 0.5, 10, "mirror_drain", "shift", "mirror"),
@@ -558,19 +778,34 @@ def draw_bias(top, pcell, x, y):
         ("sink_pass_p", 4.0, 0.13, 1, "iref", "enable_b", "sink_gate"),
         ("inv_p", 1.0, 0.13, 1, "enable_b", "bias_en", "vdd"),
         ("cas_pass_p", 4.0, 0.13, 1, "stack", "enable_b", "cas_switched"),
+        ("low_inv_p", 1.0, 0.13, 1, "low_b", "gain_low", "vdd"),
+        ("gain_nand_pa", 1.0, 0.13, 1, "gain_on_b", "bias_en", "vdd"),
+        ("gain_nand_pb", 1.0, 0.13, 1, "gain_on_b", "low_b", "vdd"),
+        ("gain_inv_p", 1.0, 0.13, 1, "gain_on", "gain_on_b", "vdd"),
+        ("dump_nand_pa", 1.0, 0.13, 1, "dump_on_b", "bias_en", "vdd"),
+        ("dump_nand_pb", 1.0, 0.13, 1, "dump_on_b", "gain_low", "vdd"),
+        ("dump_inv_p", 1.0, 0.13, 1, "dump_on", "dump_on_b", "vdd"),
+        ("gain_pass_p", 4.0, 0.13, 1, "mode_stack", "gain_on_b", "gain_switched"),
+        ("dump_pass_p", 4.0, 0.13, 1, "mode_stack", "dump_on_b", "dump_switched"),
     ]
     gate_pass_p = ("gate_pass_p", 20.0, 0.13, 1, "ref_gate", "enable_b", "gate_switched")
-    follower = ("stack_follower", 100.0, 0.13, 20, "vss", "stack_sense", "stack")
+    followers = [("stack_follower", 100.0, 0.13, 20, "vss", "stack_sense", "stack"),
+                 ("mode_follower", 100.0, 0.13, 20, "vss", "stack_sense", "mode_stack")]
     caps = [("loop_cap", 58.0, "ref_gate"), ("cas_cap", 45.0, "cas_gate")]
 
     # channel buses, bottom to top, with their widths
     buses = [("vss", 2.0), ("sink_gate", 0.3), ("iref", 2.0), ("enable_b", 0.3), ("ref_gate", 0.3),
              ("stack", 0.3), ("gate", 2.0), ("gate_switched", 0.3), ("cas_switched", 0.3),
-             ("cas_gate", 2.0), ("shift_top", 0.3), ("shift", 0.3), ("bias_en", 2.0), ("mirror", 0.8),
+             ("cas_gate", 2.0), ("shift_top", 0.3), ("shift", 0.3),
+             ("cas_gain", 1.0), ("cas_dump", 1.0), ("gain_switched", 0.3), ("dump_switched", 0.3),
+             ("mode_stack", 0.3), ("gain_on", 0.3), ("dump_on", 0.3), ("gain_on_b", 0.3), ("dump_on_b", 0.3),
+             ("gain_nand_mid", 0.3), ("dump_nand_mid", 0.3), ("low_b", 0.3), ("gain_low", 2.0),
+             ("bias_en", 2.0), ("mirror", 0.8),
              ("mirror_drain", 0.8), ("ref_top", 1.6), ("det_drain", 0.3), ("vdd", 2.0),
              ("stack_copy", 0.3), ("stack_sense", 0.3), ("shift_bottom", 0.3), ("in_drain", 0.3)]
     landing_side = {"gate": "left", "cas_gate": "left", "ref_gate": "left", "ref_top": "left", "stack": "left",
-                    "iref": "right", "bias_en": "right",
+                    "cas_gain": "left", "cas_dump": "left",
+                    "iref": "right", "bias_en": "right", "gain_low": "right",
                     "vss": "right", "vdd": "right"}
 
     m1, m2, m3, m4, m5, tm1 = METALS[:6]
@@ -870,7 +1105,8 @@ def draw_bias(top, pcell, x, y):
     for cx in mcols[1::2]:
         box(m1, cx - 0.08, ty + mirror_finger, cx + 0.08, rail + 0.2)
     # xp_ref's 1 mA gathers on a wider lane
-    mlanes = {"det_drain": 0.3, "mirror_drain": 0.3, "stack_copy": 0.85, "stack": 1.4, "ref_top": 2.3}
+    mlanes = {"det_drain": 0.3, "mirror_drain": 0.3, "stack_copy": 0.85, "stack": 1.4, "mode_stack": 1.95,
+              "ref_top": 2.85}
     for net, lane in mlanes.items():
         own = [c for c, n in zip(mcols[0::2], drains) if n == net]
         for cx in own:
@@ -940,26 +1176,27 @@ def draw_bias(top, pcell, x, y):
     tap("ref_gate", gx + 2.2, ty + 2.5)
     block_width = gx + 4.0
 
-    # stack follower right of the caps, above the row, in its own well on stack
-    name, w, l, ng, drain, gate, source = follower
-    finger = w / ng
-    width = 0.51 * ng + 0.3
-    fy = rail + 1.24 + 1.9 + 0.31
+    # both followers right of the caps, above the row, each in its own well on its source
     fx = 1.6 + sum(size + 2.2 for _, size, _ in caps) + 1.0
     ex = escapes[0][0]
-    while not (all(free(px, channel, fy + 1.0) for px in (fx + 0.15, fx + 0.66, fx + width + 0.45))
-               and (fx + width + 1.0 < ex - 0.6 or fx > ex + 0.6)):
-        fx += 0.25
-    mos("pmos", name, w, l, ng, drain, gate, source, fx, fy, False)
-    tap_y = fy + finger + 0.5
-    follower_tap = round(width - 0.2, 1)
-    place(pcell("ntap1", w="1u", l=f"{follower_tap:g}u"), fx + 0.1 + follower_tap, tap_y,
-          rotation=math.pi / 2)
-    box(m1, fx + 0.18, tap_y + 0.08, fx + 0.1 + follower_tap - 0.08, tap_y + 0.92)
-    for k in range(0, ng + 1, 2):
-        cx = fx + 0.15 + 0.51 * k
-        box(m1, cx - 0.08, fy + finger, cx + 0.08, tap_y + 0.3)
-    box(NWELL, fx - 0.4, fy - 0.31, fx + width + 0.4, tap_y + 1.31)
+    for name, w, l, ng, drain, gate, source in followers:
+        finger = w / ng
+        width = 0.51 * ng + 0.3
+        fy = rail + 1.24 + 1.9 + 0.31
+        while not (all(free(px, channel, fy + 1.0) for px in (fx + 0.15, fx + 0.66, fx + width + 0.45))
+                   and (fx + width + 1.0 < ex - 0.6 or fx > ex + 0.6)):
+            fx += 0.25
+        mos("pmos", name, w, l, ng, drain, gate, source, fx, fy, False)
+        tap_y = fy + finger + 0.5
+        follower_tap = round(width - 0.2, 1)
+        place(pcell("ntap1", w="1u", l=f"{follower_tap:g}u"), fx + 0.1 + follower_tap, tap_y,
+              rotation=math.pi / 2)
+        box(m1, fx + 0.18, tap_y + 0.08, fx + 0.1 + follower_tap - 0.08, tap_y + 0.92)
+        for k in range(0, ng + 1, 2):
+            cx = fx + 0.15 + 0.51 * k
+            box(m1, cx - 0.08, fy + finger, cx + 0.08, tap_y + 0.3)
+        box(NWELL, fx - 0.4, fy - 0.31, fx + width + 0.4, tap_y + 1.31)
+        fx += width + 3.0
 
     # replica drain out to the right, clear of the row's verticals
     px, py = replica_drain
@@ -1251,14 +1488,21 @@ def main(gds_path, png_path):
     # blocks: the bias to the right of m1 and m2, the detector above the drain
     stage, geometry = draw_stage(top, pcell, 0.0, 0.0)
     stage_right = max(box[2] for _, box in stage.values())
-    print("centroid distance: m1 to reference %.3f um, m2 to reference cascode %.3f um" % (
+    print("centroid distance: m1 to reference %.3f um, m2a and m2b to reference cascode %.3f um" % (
         geometry["centroid_m1_reference_um"], geometry["centroid_m2_cascode_um"]))
+    print("centroids: " + ", ".join("%s (%.3f, %.3f) um" % (name, *point) for name, point in
+                                    geometry["centroid_m2"].items())
+          + "; largest distance between them %.3f um" % geometry["centroid_m2_spread_um"])
     gate_ohm = geometry["gate_ohm"]
-    print("gate resistance from the drawn contacts with the kit's rf-form rshg and rgo: m1 %.4f ohm, m2 %.4f ohm; "
-          "the model carries %.4f and %.4f" % (gate_ohm["m1"], gate_ohm["m2"], model.M1_GATE_OHM, model.M2_GATE_OHM))
-    if abs(gate_ohm["m1"] - model.M1_GATE_OHM) > 1e-3 or abs(gate_ohm["m2"] - model.M2_GATE_OHM) > 1e-3:
-        sys.exit("lna_core: M1_GATE_OHM and M2_GATE_OHM in rapello/model.py must be the drawn gates' %.4f and %.4f ohm"
-                 % (gate_ohm["m1"], gate_ohm["m2"]))
+    carried = {"m1": model.M1_GATE_OHM, "m2a": model.M2A_GATE_OHM, "m2b": model.M2B_GATE_OHM,
+               "m2c": model.M2C_GATE_OHM}
+    print("gate resistance from the drawn contacts with the kit's rf-form rshg and rgo: "
+          + ", ".join("%s %.4f ohm" % (name, gate_ohm[name]) for name in carried)
+          + "; the model carries " + ", ".join("%.4f" % carried[name] for name in carried))
+    wrong = [name for name in carried if abs(gate_ohm[name] - carried[name]) > 1e-3]
+    if wrong:
+        sys.exit("lna_core: the gate resistance in rapello/model.py must be the drawn gates' "
+                 + ", ".join("%s %.4f ohm" % (name, gate_ohm[name]) for name in wrong))
     bus, route = geometry["bus"], geometry["route"]
     print("m1 source bus %.3f ohm to the src port, high-end values, worst branch at %.2f of its limit (%s)"
           % (bus.ohm, bus.load, bus.branch))
@@ -1285,9 +1529,11 @@ def main(gds_path, png_path):
           % (residual, drawn))
     if abs(residual - drawn) > 0.005:
         sys.exit("lna_core: rsource_bus in circuits/rapello.sp must be %.3f ohm" % residual)
-    columns = {"vss": 0.5, "gate": 3.0, "ref_gate": 4.6, "ref_top": 5.7, "cas_gate": 7.3, "stack": 8.9}
-    widths = {"vss": 2.0, "gate": 1.0, "ref_gate": 0.5, "ref_top": 1.0, "cas_gate": 1.0, "stack": 0.5}
-    bias_x = stage_right + 10.2
+    columns = {"vss": 0.5, "gate": 3.0, "ref_gate": 4.6, "ref_top": 5.7, "cas_gate": 7.3, "stack": 8.9,
+               "cas_gain": 10.0, "cas_dump": 11.6}
+    widths = {"vss": 2.0, "gate": 1.0, "ref_gate": 0.5, "ref_top": 1.0, "cas_gate": 1.0, "stack": 0.5,
+              "cas_gain": 1.0, "cas_dump": 1.0}
+    bias_x = stage_right + 13.8
     bias_y = stage["vss"][1][1] - 4.5
     bias = draw_bias(top, pcell, bias_x, bias_y)
     detector_x, detector_y = stage["drain"][1][0] - 6.0, stage["drain"][1][3] + 6.0
@@ -1296,7 +1542,7 @@ def main(gds_path, png_path):
     detector_top = drawn_extent(top, *shapes)[3]
 
     # stage to bias across the gap: out on the landing's level, a metal3 column, metal4 to the bias
-    for net in ("gate", "ref_top", "ref_gate", "cas_gate", "stack"):
+    for net in ("gate", "ref_top", "ref_gate", "cas_gate", "stack", "cas_gain", "cas_dump"):
         level, (x0, y0, x1, y1) = stage[net]
         _, (bx0, by0, bx1, by1) = bias[net]
         c0 = stage_right + columns[net]
@@ -1311,7 +1557,7 @@ def main(gds_path, png_path):
     sx0, sy0, sx1, sy1 = stage["drain"][1]
     dx0, dy0, dx1, dy1 = detector["drain"][1]
     via_stack(top, sx0, sy1, sx1, dy0, 4, 5)
-    drain_strap = (sx0 - 20.0, sy1 + 1.0, sx0 - 16.0, sy1 + 5.0)
+    drain_strap = (sx0 - 14.0, sy1 + 1.0, sx0 - 10.0, sy1 + 5.0)
     via_stack(top, drain_strap[0], drain_strap[1], sx0, drain_strap[3], 4, 5)
 
     # det_bias over the top of the detector
@@ -1336,6 +1582,18 @@ def main(gds_path, png_path):
     via_stack(top, dx1 + 3.5, dy0, dx1 + 5.5, dy1, 4, 5)
     wire(top, 4, dx0, dy0, dx1 + 5.5, dy1)
     label(top, 5, trunk_x + 1.5, top_y + 1.5, "vdd")
+
+    # m2c's drains to the vdd port on topmetal1 of their own, across the bias and up the trunk
+    _, (vx0, vy0, vx1, vy1) = stage["vdd"]
+    vdd_width = 6.0
+    wire(top, 6, vx0, vy0, trunk_x + 3.0, vy0 + vdd_width)
+    wire(top, 6, trunk_x, vy0, trunk_x + 3.0, top_y + 3.0)
+    fill_cuts(top, VIAS[4], trunk_x + 0.42, top_y + 0.42, trunk_x + 2.58, top_y + 2.58, 0.42, 0.42)
+    dump = dump_path(geometry["dump"], trunk_x, vdd_width, top_y)
+    print("m2c drain to the vdd port at %.0f mA: %.3f ohm, high-end values, worst branch at %.2f of its limit (%s)"
+          % (DUMP_CURRENT * 1e3, dump.ohm, dump.load, dump.branch))
+    if dump.load >= 1:
+        sys.exit("lna_core: m2c's path to vdd carries more than the kit's dc limit")
 
     # vss: stage, bias and detector on one trunk below the bias and up the gap
     _, (bx0, by0, bx1, by1) = bias["vss"]
@@ -1363,7 +1621,7 @@ def main(gds_path, png_path):
     fill_cuts(top, VIAS[4], x0 + 0.42, y0 + 0.42, x1 - 0.42, y1 - 0.42, 0.42, 0.42)
     wire(top, 6, x0, y0, x1, top_edge)
     pins = {"drain": (6, (x0, top_edge - 2.0, x1, top_edge))}
-    for net in ("iref", "bias_en"):
+    for net in ("iref", "bias_en", "gain_low"):
         _, (x0, y0, x1, y1) = bias[net]
         wire(top, 4, x1, y0, right_edge, y1)
         pins[net] = (4, (right_edge - 2.0, y0, right_edge, y1))

@@ -96,7 +96,9 @@ DETECTOR = ("drain_amplitude_v", "det_out_v")
 # gate resistance of m1 and m2 in ohm, the layout's estimate from the drawn gate contacts (one
 # contact a finger at one end of its poly). the layout script must stop if its figures differ.
 M1_GATE_OHM = 0.7846
-M2_GATE_OHM = 1.5692
+M2A_GATE_OHM = 6.5385
+M2B_GATE_OHM = 2.0648
+M2C_GATE_OHM = 2.0648
 
 
 def dbm_to_amplitude(dbm, source_ohm=50.0):
