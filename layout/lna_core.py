@@ -54,10 +54,9 @@ def draw_stage(top, pcell, x, y):
     metal = [None] + METALS
     via = [None] + VIAS
 
-    # capacitors: dc block below, then the cascode gate bypasses in two rows, cas_gain's and
-    # cas_dump's three at the left of their rows and cas_gate's two one above the other at the
-    # right. cas_gain leaves in a lane below its row and cas_dump in one above its row, so
-    # neither crosses cas_gate on topmetal1
+    # capacitors: dc block below, bypasses in two rows above it. cas_gate's two sit at the right
+    # of both rows, and cas_gain and cas_dump leave in lanes below and above the rows, so that
+    # no topmetal1 of theirs crosses cas_gate's
     pitch = 43.0
     cap_x = x + 6.6
     caps_right = cap_x + 3 * pitch + 41.0
@@ -228,8 +227,8 @@ def draw_stage(top, pcell, x, y):
 
     # m2a, m2b and m2c in units of two fingers around one drain column, on two rows that are each
     # other's image through the middle of the pair with m2b and m2c exchanged
-    row2_length = 0.51 * CASCODE_FINGERS + 0.3
-    rx2 = middle - row2_length / 2
+    m2_length = 0.51 * CASCODE_FINGERS + 0.3
+    rx2 = middle - m2_length / 2
     lower_units = CASCODE_UNITS
     upper_units = "".join({"a": "a", "b": "c", "c": "b"}[unit] for unit in reversed(lower_units))
     # each m2 row: (units, active bottom, gate edge, outward sign, drain edge, its outward sign)
@@ -248,14 +247,14 @@ def draw_stage(top, pcell, x, y):
     gate_lines = {"cas_gate": (0.3, 0.8), "cas_gain": (1.05, 1.55), "cas_dump": (1.8, 2.3)}
     collector_span = (-0.32, 1.6)
     vdd_span, drain_span = (0.25, 1.05), (1.35, CASCODE_GAP - 1.35)
-    row2_fingers = {"a": [], "b": [], "c": []}
+    m2_fingers = {"a": [], "b": [], "c": []}
     m2_contacts = {"a": 0, "b": 0, "c": 0}
-    drain_units = {"drain": [], "vdd": []}
+    dump_columns = []
     for row, (units, bottom, edge, sign, drain_edge, drain_sign) in enumerate(m2_rows):
         for index, unit in enumerate(units):
             x0 = rx2 + 1.02 * index
             first, second, drain_x = x0 + 0.405, x0 + 0.915, x0 + 0.66
-            row2_fingers[unit] += [(first, bottom + 2.5), (second, bottom + 2.5)]
+            m2_fingers[unit] += [(first, bottom + 2.5), (second, bottom + 2.5)]
 
             # gate: a bar over both fingers, down a metal1 stem to the unit's own line
             low, high = span(edge, sign, 0.18, 0.62)
@@ -274,10 +273,9 @@ def draw_stage(top, pcell, x, y):
             rect(top, via[1], drain_x - 0.095, low, drain_x + 0.095, high)
 
             # drain column out into the gap, to the vdd stripe or on to the drain stripe
-            net = "vdd" if unit == "c" else "drain"
-            drain_units[net].append((drain_x, row))
-            stripe = vdd_span if net == "vdd" else drain_span
-            centre = (stripe[0] + stripe[1]) / 2 if net == "vdd" else CASCODE_GAP / 2
+            if unit == "c":
+                dump_columns.append((drain_x, row))
+            centre = (vdd_span[0] + vdd_span[1]) / 2 if unit == "c" else CASCODE_GAP / 2
             low, high = span(drain_edge, drain_sign, 0.0, centre + 0.145)
             rect(top, metal[1], drain_x - 0.105, low, drain_x + 0.105, high)
             low, high = span(drain_edge, drain_sign, centre - 0.095, centre + 0.095)
@@ -291,23 +289,23 @@ def draw_stage(top, pcell, x, y):
             low, high = span(edge, sign, -0.24, -0.05)
             rect(top, via[1], centre - 0.095, low, centre + 0.095, high)
         low, high = span(edge, sign, -0.32, 0.05)
-        rect(top, metal[2], rx2 + 0.045, low, rx2 + row2_length - 0.045, high)
-        fill_cuts(top, via[2], rx2 + 0.1, low + 0.05, rx2 + row2_length - 0.1, high - 0.05, 0.19, 0.29)
+        rect(top, metal[2], rx2 + 0.045, low, rx2 + m2_length - 0.045, high)
+        fill_cuts(top, via[2], rx2 + 0.1, low + 0.05, rx2 + m2_length - 0.1, high - 0.05, 0.19, 0.29)
         low, high = span(edge, sign, *collector_span)
         for level in (3, 4):
-            rect(top, metal[level], rx2 + 0.045, low, rx2 + row2_length - 0.045, high)
-        fill_cuts(top, via[3], rx2 + 0.1, low + 0.05, rx2 + row2_length - 0.1, high - 0.05, 0.19, 0.29)
+            rect(top, metal[level], rx2 + 0.045, low, rx2 + m2_length - 0.045, high)
+        fill_cuts(top, via[3], rx2 + 0.1, low + 0.05, rx2 + m2_length - 0.1, high - 0.05, 0.19, 0.29)
 
     # drain stripe in the middle of the gap on metal2 to metal4, vdd stripes beside both rows on
     # metal2 to metal5, joined by a post past the right end of the rows
     t1 = m2_bottom + 5.0
     drain_stripe = (t1 + drain_span[0], t1 + drain_span[1])
     vdd_stripes = [(t1 + vdd_span[0], t1 + vdd_span[1]), (m2_upper - vdd_span[1], m2_upper - vdd_span[0])]
-    post = (rx2 + row2_length + 0.3, rx2 + row2_length + 1.6)
+    post = (rx2 + m2_length + 0.3, rx2 + m2_length + 1.6)
     for level in (2, 3, 4):
-        rect(top, metal[level], rx2 + 0.3, drain_stripe[0], rx2 + row2_length - 0.45, drain_stripe[1])
+        rect(top, metal[level], rx2 + 0.3, drain_stripe[0], rx2 + m2_length - 0.45, drain_stripe[1])
     for level in (2, 3):
-        fill_cuts(top, via[level], rx2 + 0.35, drain_stripe[0] + 0.05, rx2 + row2_length - 0.5,
+        fill_cuts(top, via[level], rx2 + 0.35, drain_stripe[0] + 0.05, rx2 + m2_length - 0.5,
                   drain_stripe[1] - 0.05, 0.19, 0.29)
     for low, high in vdd_stripes:
         for level in (2, 3, 4, 5):
@@ -481,7 +479,7 @@ def draw_stage(top, pcell, x, y):
         left = risers[net][0]
         (low, high), (upper_low, upper_high) = lines[net]
         rect(top, metal[2], left, low, right, high)
-        rect(top, metal[2], left, upper_low, rx2 + row2_length - 0.045, upper_high)
+        rect(top, metal[2], left, upper_low, rx2 + m2_length - 0.045, upper_high)
         for line_low, line_high in lines[net]:
             fill_cuts(top, via[2], left + 0.05, line_low + 0.05, risers[net][1] - 0.05, line_high - 0.05, 0.19, 0.29)
     riser_tops = {"cas_gate": lines["cas_gate"][1][1], "cas_gain": lines["cas_gain"][1][1],
@@ -556,9 +554,9 @@ def draw_stage(top, pcell, x, y):
     group_fingers += [2 * middle - fx for fx in group_fingers]
     m1 = centroid(fingers(row_fingers, m1_bottom) + fingers(row_fingers, m1_top))
     reference = centroid(fingers(group_fingers, m1_bottom) + fingers(group_fingers, m1_top))
-    m2 = centroid(row2_fingers["a"] + row2_fingers["b"])
+    m2 = centroid(m2_fingers["a"] + m2_fingers["b"])
     cascode = centroid(fingers(group_fingers, m2_bottom))
-    split = {"m2" + unit: centroid(points) for unit, points in row2_fingers.items()}
+    split = {"m2" + unit: centroid(points) for unit, points in m2_fingers.items()}
     geometry = {
         "centroid_m1_reference_um": math.dist(m1, reference),
         "centroid_m2_cascode_um": math.dist(m2, cascode),
@@ -570,7 +568,7 @@ def draw_stage(top, pcell, x, y):
     # bar along one end of its row, m2's at its unit's bar
     contacts = {"m1": gate_contacts[m1_bottom] + gate_contacts[m1_top]}
     fingers = {"m1": 2 * len(row_fingers)}
-    for unit, points in row2_fingers.items():
+    for unit, points in m2_fingers.items():
         contacts["m2" + unit], fingers["m2" + unit] = m2_contacts[unit], len(points)
     geometry["gate_ohm"] = {name: gate_resistance(fingers[name], 5.0, 0.13, contacts[name] // fingers[name], 1)
                             for name in fingers}
@@ -584,7 +582,7 @@ def draw_stage(top, pcell, x, y):
         column=column, vss_bus=vss_bus, port_x=right - 1.5, middle=middle,
         pin=(sum(vss_bus) / 2 - y, pin[2] - pin[0]))
     geometry.update(bus=bus, route=route)
-    geometry["dump"] = {"columns": drain_units["vdd"], "stripes": vdd_stripes, "first": rx2 + 0.3,
+    geometry["dump"] = {"columns": dump_columns, "stripes": vdd_stripes, "first": rx2 + 0.3,
                         "post": post, "exit": vdd_exit, "right": right}
 
     landings = {
