@@ -24,10 +24,10 @@ SPIRAL_Q = 4.5
 REFERENCE_CURRENT = 1e-3
 REFERENCE_DEGEN = (20.0, 1.73)
 
-# m2a, m2b and m2c: two rows of 44 fingers, 4 um apart, in units of two fingers; the lower row
-# left to right, the upper row is its image
+# m2a, m2b and m2c (a, b, c) in units of two fingers on two rows of 44 fingers, 5.6 um apart: the
+# lower row's units from the left, the upper row its image with b and c exchanged
 CASCODE_FINGERS = 44
-CASCODE_GAP = 4.0
+CASCODE_GAP = 5.6
 CASCODE_UNITS = "bcbcabcbcbacbcbcbacbcb"
 
 # m2c's current into vdd in low gain, at the fast corner
@@ -246,7 +246,7 @@ def draw_stage(top, pcell, x, y):
     gate_nets = {"a": "cas_gate", "b": "cas_gain", "c": "cas_dump"}
     gate_lines = {"cas_gate": (0.3, 0.8), "cas_gain": (1.05, 1.55), "cas_dump": (1.8, 2.3)}
     collector_span = (-0.32, 1.6)
-    vdd_span, drain_span = (0.25, 1.05), (1.35, CASCODE_GAP - 1.35)
+    vdd_span, drain_span = (0.25, 1.25), (CASCODE_GAP / 2 - 0.65, CASCODE_GAP / 2 + 0.65)
     m2_fingers = {"a": [], "b": [], "c": []}
     m2_contacts = {"a": 0, "b": 0, "c": 0}
     dump_columns = []
@@ -272,14 +272,26 @@ def draw_stage(top, pcell, x, y):
             low, high = span(edge, sign, centre - 0.095, centre + 0.095)
             rect(top, via[1], drain_x - 0.095, low, drain_x + 0.095, high)
 
-            # drain column out into the gap, to the vdd stripe or on to the drain stripe
+            # drain column out into the gap: up to the vdd stripe on metal4 in two cuts a level,
+            # or under it to the drain stripe on metal2
             if unit == "c":
                 dump_columns.append((drain_x, row))
-            centre = (vdd_span[0] + vdd_span[1]) / 2 if unit == "c" else CASCODE_GAP / 2
-            low, high = span(drain_edge, drain_sign, 0.0, centre + 0.145)
-            rect(top, metal[1], drain_x - 0.105, low, drain_x + 0.105, high)
-            low, high = span(drain_edge, drain_sign, centre - 0.095, centre + 0.095)
-            rect(top, via[1], drain_x - 0.095, low, drain_x + 0.095, high)
+                centre = (vdd_span[0] + vdd_span[1]) / 2
+                low, high = span(drain_edge, drain_sign, 0.0, centre + 0.385)
+                rect(top, metal[1], drain_x - 0.105, low, drain_x + 0.105, high)
+                low, high = span(drain_edge, drain_sign, centre - 0.385, centre + 0.385)
+                for level in (2, 3):
+                    rect(top, metal[level], drain_x - 0.145, low, drain_x + 0.145, high)
+                for level in (1, 2, 3):
+                    for offset in (-0.24, 0.24):
+                        low, high = span(drain_edge, drain_sign, centre + offset - 0.095, centre + offset + 0.095)
+                        rect(top, via[level], drain_x - 0.095, low, drain_x + 0.095, high)
+            else:
+                centre = CASCODE_GAP / 2
+                low, high = span(drain_edge, drain_sign, 0.0, centre + 0.145)
+                rect(top, metal[1], drain_x - 0.105, low, drain_x + 0.105, high)
+                low, high = span(drain_edge, drain_sign, centre - 0.095, centre + 0.095)
+                rect(top, via[1], drain_x - 0.095, low, drain_x + 0.095, high)
 
         # sources: one via1 at the foot onto a metal2 strip, the collector above it on metal3 and metal4
         for index in range(len(units) + 1):
@@ -296,23 +308,22 @@ def draw_stage(top, pcell, x, y):
             rect(top, metal[level], rx2 + 0.045, low, rx2 + m2_length - 0.045, high)
         fill_cuts(top, via[3], rx2 + 0.1, low + 0.05, rx2 + m2_length - 0.1, high - 0.05, 0.19, 0.29)
 
-    # drain stripe in the middle of the gap on metal2 to metal4, vdd stripes beside both rows on
-    # metal2 to metal5, joined by a post past the right end of the rows
+    # drain stripe in the middle of the gap on metal2 and metal3, vdd stripes beside both rows on
+    # metal4 and metal5, joined by a post past the right end of the rows; no level holds both
+    # nets side by side, which had put 27 fF between drain and vdd
     t1 = m2_bottom + 5.0
     drain_stripe = (t1 + drain_span[0], t1 + drain_span[1])
     vdd_stripes = [(t1 + vdd_span[0], t1 + vdd_span[1]), (m2_upper - vdd_span[1], m2_upper - vdd_span[0])]
     post = (rx2 + m2_length + 0.3, rx2 + m2_length + 1.6)
-    for level in (2, 3, 4):
-        rect(top, metal[level], rx2 + 0.3, drain_stripe[0], rx2 + m2_length - 0.45, drain_stripe[1])
     for level in (2, 3):
-        fill_cuts(top, via[level], rx2 + 0.35, drain_stripe[0] + 0.05, rx2 + m2_length - 0.5,
-                  drain_stripe[1] - 0.05, 0.19, 0.29)
+        rect(top, metal[level], rx2 + 0.3, drain_stripe[0], rx2 + m2_length - 0.45, drain_stripe[1])
+    fill_cuts(top, via[2], rx2 + 0.35, drain_stripe[0] + 0.05, rx2 + m2_length - 0.5,
+              drain_stripe[1] - 0.05, 0.19, 0.29)
     for low, high in vdd_stripes:
-        for level in (2, 3, 4, 5):
+        for level in (4, 5):
             rect(top, metal[level], rx2 + 0.3, low, post[1], high)
-        for level in (2, 3, 4):
-            fill_cuts(top, via[level], rx2 + 0.35, low + 0.05, post[0] - 0.05, high - 0.05, 0.19, 0.29)
-    via_stack(top, post[0], vdd_stripes[0][0], post[1], vdd_stripes[1][1], 2, 5)
+        fill_cuts(top, via[4], rx2 + 0.35, low + 0.05, post[0] - 0.05, high - 0.05, 0.19, 0.29)
+    via_stack(top, post[0], vdd_stripes[0][0], post[1], vdd_stripes[1][1], 4, 5)
 
     cascode_drain = (m2_bottom + 2.3, m2_bottom + 4.5)
     for centre in group_columns[2:7:2]:
@@ -453,7 +464,7 @@ def draw_stage(top, pcell, x, y):
         rect(top, metal[6], strap[0], plate[0] - 0.5, strap[1], collectors[1][1])
 
     # drain: up from the drain stripe on topmetal1 between the cascode straps to the top edge
-    via_stack(top, middle - 3.0, drain_stripe[0], middle + 3.0, drain_stripe[1], 4, 6)
+    via_stack(top, middle - 3.0, drain_stripe[0], middle + 3.0, drain_stripe[1], 3, 6)
     rect(top, metal[6], middle - 3.0, drain_stripe[0], middle + 3.0, top_edge)
     via_stack(top, middle - 3.0, top_edge - 3.0, middle + 3.0, top_edge, 4, 6)
 
@@ -657,8 +668,8 @@ def reference_source(group_left, group_length, stripes, head, column, vss_bus, p
 
 
 def dump_path(drawn, trunk_x, width, top_y, corner="high"):
-    """M2c's drain path as drawn: each drain column's via1 onto the vdd stripe of its row, the stripes
-    on metal2 to metal5 to the post, the exit on metal4 and metal5 to the stage's edge, topmetal1 to
+    """M2c's drain path as drawn: each drain column's via1 to via3 onto the vdd stripe of its row, the
+    stripes on metal4 and metal5 to the post, the exit on metal4 and metal5 to the stage's edge, topmetal1 to
     the trunk and up it, and the pin's topvia1 array into the port.
 
     Returns the mean rise of the drain columns over the port per amp, with every column carrying an
@@ -685,17 +696,16 @@ def dump_path(drawn, trunk_x, width, top_y, corner="high"):
         rows = len(network.cut_centres(low + 0.05, high - 0.05, *VIA_RULES[1][:2]))
         own = [x for x, column_row in columns if column_row == row]
         positions = sorted(set(cuts + own + [post_x]))
-        for level in (2, 3, 4, 5):
+        for level in (4, 5):
             net.strip(level, high - low, [(row, level, p) for p in positions], positions)
         for p in cuts:
-            for level in (2, 3, 4):
-                net.vias(level, (row, level, p), (row, level + 1, p), rows)
+            net.vias(4, (row, 4, p), (row, 5, p), rows)
         for x in own:
-            net.vias(1, ("column", row, x), (row, 2, x))
+            for level in (1, 2, 3):
+                below = ("column", row, x) if level == 1 else ("column", row, x, level)
+                above = (row, 4, x) if level == 3 else ("column", row, x, level + 1)
+                net.vias(level, below, above, 2)
             currents[("column", row, x)] = share
-        for level in (2, 3):
-            xs, ys = via_cuts(level, post[0], low, post[1], high)
-            net.vias(level, (row, level, post_x), (row, level + 1, post_x), len(xs) * len(ys))
         for level in (4, 5):
             net.resistor((row, level, post_x), net.at(("exit", level), post_x, middles[row]), 1e-6)
 
