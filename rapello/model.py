@@ -125,13 +125,11 @@ SPECTRA = ("frequency_hz", "y_block", "y_feed", "y_bypass", "y_bypass_gain", "y_
 DETECTOR = ("drain_amplitude_v", "det_out_v")
 
 # gate resistance of m1 and of each cascode device in ohm, the layout's estimate from the drawn gate
-# contacts (one contact a finger at one end of its poly). the layout script must stop if its figures differ.
-# the three cascode values are today's 1.5692 ohm for 50 fingers scaled to 12 and 38 fingers, until
-# the redrawn core gives its own.
+# contacts (one contact a finger at one end of its poly). the layout script stops if its figures differ.
 M1_GATE_OHM = 0.7846
 M2A_GATE_OHM = 6.5385
-M2B_GATE_OHM = 2.0647
-M2C_GATE_OHM = 2.0647
+M2B_GATE_OHM = 2.0648
+M2C_GATE_OHM = 2.0648
 
 
 def dbm_to_amplitude(dbm, source_ohm=50.0):
