@@ -22,7 +22,7 @@ xfilter13 feed vss cap_cmim w=70u l=70u
 xfilter14 feed vss cap_cmim w=70u l=70u
 
 * tuning
-xtune drain vss cap_cmim w=12u l=12u
+xtune drain vss cap_cmim w=11.7u l=11.7u
 
 * tap to the 50 ohm load
 xtap drain rf_out cap_cmim w=20u l=20u
