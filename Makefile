@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 NGSPICE := SPICE_USERINIT_DIR=$(KIT_SPICE) PDK=ihp-sg13g2 ngspice -b
 CONFIG := signoff/rapello.toml
-TYPICAL_BENCHES := tran sp noise supply power detector bias startup enable loop model
+TYPICAL_BENCHES := tran sp noise supply power detector bias startup enable loop mode model
 
 .PHONY: all venv sizing layout rules rules-kit typical test check signoff supply-sweep bias-seeds records crossings datasheet clean
 
