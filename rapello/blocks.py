@@ -37,9 +37,7 @@ FREQUENCIES = np.linspace(1e9, 5e9, 201)
 CARRIER = 3e9
 
 # drain amplitudes of the detector block, volts; 0 is the quiescent reading
-# 0.015 and 0.06 V hold the low-gain swing at -30 and -20 dBm, which would otherwise fall on the
-# interpolation's two widest steps of its square-law part
-DRAIN_LEVELS = (0.0, 0.015, 0.03, 0.06, 0.12, 0.24, 0.42, 0.6)
+DRAIN_LEVELS = (0.0, 0.03, 0.12, 0.24, 0.42, 0.6)
 TONE_START = 0.0
 DETECTOR_READ = 50e-9
 DETECTOR_WINDOW = 2e-9

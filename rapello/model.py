@@ -88,7 +88,9 @@ The gate noise takes gd0 = gm, which is stated as an estimate.
 
 Detector. The detector block gives det_out against the drain amplitude;
 the model reads it at the drain amplitude that its gain gives at each input
-level, by monotone interpolation.
+level, by monotone interpolation in the square of the amplitude, on which the
+square-law part is a straight line, so the low gain's small swings need no
+levels of their own.
 """
 
 import json
@@ -486,7 +488,8 @@ class Macro:
         if amplitude > levels[-1]:
             raise ValueError(f"{dbm} dBm gives {amplitude:.3f} V on the drain, beyond the detector block's "
                              f"{levels[-1]:.3f} V")
-        return float(PchipInterpolator(levels, p["det_out_v"])(amplitude)), amplitude
+        squares = np.square(levels)
+        return float(PchipInterpolator(squares, p["det_out_v"])(amplitude ** 2)), amplitude
 
     def rise_mv(self, low_dbm=-30, high_dbm=-20):
         return (self.det_out(high_dbm)[0] - self.det_out(low_dbm)[0]) * 1e3

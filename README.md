@@ -1,12 +1,12 @@
 # Rapello
 
-Rapello is a 3 GHz low-noise amplifier hard macro for the receive path of a radio SoC on IHP SG13G2. It gives at least 9 dB of gain with a matched 50 ohm input from 1.08 to 1.32 V and -40 to 85 C, on a supply that it shares with digital logic through a bond wire. A test mode lets a production tester check the gain with a CW source and a DC voltmeter.
+Rapello is a 3 GHz low-noise amplifier hard macro for the receive path of a radio SoC on IHP SG13G2. It gives at least 9 dB of gain with a matched 50 ohm input from 1.08 to 1.32 V and -40 to 85 C, on a supply that it shares with digital logic through a bond wire. A test mode lets a production tester check the gain with a CW source and a DC voltmeter, and a low-gain mode steps the gain down by about 12 dB with the input still matched, so that a strong signal does not overdrive the mixer.
 
 The input stage is a cascode common-source pair with inductive source degeneration, which gives a simultaneous noise and power match. At resonance the real part of the input impedance is Rl + Rg + wT Ls, where Rl is the series loss of Lg and Ls (Size-Efficient 3 GHz CMOS LNA, section II.2). Lg, Ls and the tank inductor are lumped models with a Q of 4.5 at 3 GHz. Every transistor is sg13_lv, every resistor rppd and every capacitor cap_cmim.
 
 The [datasheet](doc/datasheet.rst) is the reference manual: the design and its use, pins, operating conditions, every row at every corner from the last sign-off run, the enable sequences and the known limits, with plots of S21, S11, noise figure and the detector against their sweeps.
 
-The macro has no clocked logic. bias_en and test_en are static pins decoded by a few transistors in lna_bias and lna_detector, so no logic bench, OpenROAD flow or logic fault applies: there is no logic for them to act on.
+The macro has no clocked logic. bias_en, gain_low and test_en are static pins decoded by a few transistors in lna_bias and lna_detector, so no logic bench, OpenROAD flow or logic fault applies: there is no logic for them to act on.
 
 ## Block diagram
 
@@ -14,12 +14,12 @@ The macro has no clocked logic. bias_en and test_en are static pins decoded by a
  harness                                   |  rapello
  vdd_ext --[1 nH, 0.5 ohm]-----------------+-- vdd --+-- lna_decap
                                            |         +-- lna_tank: rppd, cap_cmim -- feed -- Lout -- drain
-                                           |         +-- lna_core (bias, detector)
- 50 ohm --+-- pad 100 fF ------------------ rf_in -- Lg -- in -- DC block -- gate -- M1 -- M2 -- drain
-                                           |                                  |       |
-                                           |                   src -- Ls -- vss     cas_gate
+                                           |         +-- lna_core (bias, detector), M2c's drain
+ 50 ohm --+-- pad 100 fF ------------------ rf_in -- Lg -- in -- DC block -- gate -- M1 -- M2a, M2b -- drain
+                                           |                                  |       +-- M2c -- vdd
+                                           |                   src -- Ls -- vss     cas_gate, cas_gain, cas_dump
  50 ohm || 150 fF ------------------------ rf_out -- C1 -- drain
- iref 100 uA, bias_en, test_en, det_out (10 Mohm || 2 pF) -- lna_core
+ iref 100 uA, bias_en, gain_low, test_en, det_out (10 Mohm || 2 pF) -- lna_core
 ```
 
 ## Layout
@@ -120,6 +120,7 @@ Items that are not met or not built yet, and where a tool cannot serve the desig
 | vss | ground | die ground |
 | iref | in | 100 uA reference current, sunk in every state |
 | bias_en | in | CMOS level, high turns the amplifier on |
+| gain_low | in | CMOS level, high steps the gain down by about 12 dB with the input matched; low for the normal mode |
 | test_en | in | CMOS level, high turns the detector on (needs bias_en) |
 | det_out | out | detector DC voltage, rises with RF amplitude |
 
