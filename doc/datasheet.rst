@@ -1,18 +1,18 @@
 Rapello datasheet
 =================
 
-Rapello is a 3 GHz low-noise amplifier hard macro on IHP SG13G2 for the receive path of a radio SoC. It gives at least 9 dB of gain with a matched 50 ohm input from 1.08 to 1.32 V and -40 to 85 C, on a supply shared with digital logic through a bond wire, and has a test mode whose output a production tester reads with a DC voltmeter.
+Rapello is a 3 GHz low-noise amplifier hard macro on IHP SG13G2 for the receive path of a radio SoC. It gives at least 9 dB of gain with a matched 50 ohm input from 1.08 to 1.32 V and -40 to 85 C, on a supply shared with digital logic through a bond wire, and has a test mode whose output a production tester reads with a DC voltmeter and a low-gain mode that steps S21 down by about 12 dB with the input still matched.
 
 Every figure on this page names its run. The table of rows and the plots are written by ``python -m rapello.datasheet`` (``make datasheet``) from the files of one sign-off run, named in the table; the recorded runs are in Recorded runs.
 
 Design
 ------
 
-The input stage is a cascode common-source pair with inductive source degeneration: M1 (100 fingers of 5 um, l=0.13 um) with Ls of 0.59 nH in its source and Lg of 3.46 nH ahead of its gate, which together with M1's gate capacitance resonate at 3 GHz and give a real input part of about wT Ls plus the series loss of the spirals. M2 (50 fingers) is the cascode, with its gate bypassed by 13 pF. The drain carries a tank of 3 nH and a 220 fF tuning capacitor, and a 20 um cap_cmim taps it down to the 50 ohm load. The bias holds M1 at 5 mA from a 1:5 reference of twenty M1 fingers, drawn in four groups at the ends of M1's rows inside its guard ring, fed from the 100 uA iref pin through NMOS sinks and a PMOS mirror, with a loop that holds the reference's cascode drain where M2's drain sits. The reference's source resistors copy five times the DC loss of Ls and the estimated resistance of M1's source bus. The test detector is a square-law device on the drain through a 180 fF capacitor, whose current a PMOS mirror turns into a voltage on det_out. The tank draws its current from vdd through a 15 ohm rppd and a 100 pF cap_cmim filter, and a bank of 29 pF direct and 59 pF behind 3.4 ohm of rppd and wiring holds the local rail against the bond wire.
+The input stage is a cascode common-source pair with inductive source degeneration: M1 (100 fingers of 5 um, l=0.13 um) with Ls of 0.59 nH in its source and Lg of 3.46 nH ahead of its gate, which together with M1's gate capacitance resonate at 3 GHz and give a real input part of about wT Ls plus the series loss of the spirals. The cascode is 50 fingers on in each mode, split into M2a (12 fingers) and M2b (38) with their drains on the tank and M2c (38) with its drain on vdd, each on a gate of its own with its own bypass. The drain carries a tank of 3 nH and a 206 fF tuning capacitor (11.7 um square), and a 20 um cap_cmim taps it down to the 50 ohm load. The bias holds M1 at 5 mA from a 1:5 reference of twenty M1 fingers, drawn in four groups at the ends of M1's rows inside its guard ring, fed from the 100 uA iref pin through NMOS sinks and a PMOS mirror, with a loop that holds the reference's cascode drain where M2's drain sits. The reference's source resistors copy five times the DC loss of Ls and the estimated resistance of M1's source bus. The test detector is a square-law device on the drain through a 180 fF capacitor, whose current a PMOS mirror turns into a voltage on det_out. The tank draws its current from vdd through a 15 ohm rppd and a 100 pF cap_cmim filter, and a bank of 29 pF direct and 59 pF behind 3.4 ohm of rppd and wiring holds the local rail against the bond wire.
 
 Lg, Ls and the tank inductor Lout are lumped models with a Q of 4.5 at 3 GHz, placed in the macro's netlist outside the drawn blocks. The core (input stage, bias and detector), the tank's capacitors and feed resistor, and the decoupling bank are drawn and extracted; every transistor is sg13_lv, every resistor rppd and every capacitor cap_cmim.
 
-Logic. The macro has no clocked logic. bias_en and test_en are static pins, decoded by a few transistors (an inverter, transmission switches and pull-downs in lna_bias, and one series switch in lna_detector), so there is no logic bench, no OpenROAD flow and no logic fault: none of them has a circuit to act on.
+Logic. The macro has no clocked logic. bias_en, gain_low and test_en are static pins, decoded by a few transistors (inverters, two NAND gates, transmission switches and pull-downs in lna_bias, and one series switch in lna_detector), so there is no logic bench, no OpenROAD flow and no logic fault: none of them has a circuit to act on.
 
 Pins
 ----
@@ -41,6 +41,9 @@ Pins
    * - bias_en
      - in
      - CMOS level; high turns the amplifier on
+   * - gain_low
+     - in
+     - CMOS level; high steps S21 down by about 12 dB with the input matched, low for the normal mode
    * - test_en
      - in
      - CMOS level; high turns the detector on (with bias_en high)
@@ -51,7 +54,7 @@ Pins
 Layout
 ------
 
-The macro is three drawn blocks and three spiral models. Every port of each block reaches its edge, on the side that the macro meets it: the core takes in from the left, gives src and vss at the bottom to Ls and ground, drain at the top to the tank and Lout, iref and bias_en at the right and test_en and det_out at the top. The tank's drain and feed ports are on its lower edge, for Lout between them.
+The macro is three drawn blocks and three spiral models. Every port of each block reaches its edge, on the side that the macro meets it: the core takes in from the left, gives src and vss at the bottom to Ls and ground, drain at the top to the tank and Lout, iref, bias_en and gain_low at the right and test_en and det_out at the top. The tank's drain and feed ports are on its lower edge, for Lout between them.
 
 .. list-table::
    :header-rows: 1
@@ -61,13 +64,13 @@ The macro is three drawn blocks and three spiral models. Every port of each bloc
      - ports and edges
      - MIM area (um2)
    * - lna_core
-     - 489.2 x 154.2
-     - in left; src, vss bottom; drain, test_en, det_out top; iref, bias_en right; vdd top right
-     - 19,253
+     - 519.1 x 154.2
+     - in left; src, vss bottom; drain, test_en, det_out top; iref, bias_en, gain_low right; vdd top right
+     - 25,977
    * - lna_tank
      - 374.0 x 226.0
      - drain, feed bottom; rf_out, vdd left; vss on the ring, top
-     - 69,144
+     - 69,137
    * - lna_decap
      - 292.8 x 240.6
      - vdd and vss along the top edge
@@ -79,7 +82,7 @@ The macro is three drawn blocks and three spiral models. Every port of each bloc
 
 .. image:: lna_decap.png
 
-The pictures are written by the layout scripts (``make layout``) with the GDS they draw. The sizes are the layout scripts' printed figures and the MIM areas the merged MIM layer of each GDS, both of commit 66088f1.
+The pictures are written by the layout scripts (``make layout``) with the GDS they draw. The sizes are the layout scripts' printed figures and the MIM areas the merged MIM layer of each GDS, both of commit 3b90b82.
 
 Operating conditions
 --------------------
@@ -151,4 +154,4 @@ Known limits
 - Over 100 mismatch seeds at tt the input stage current spreads with a sigma of 1.48% (4.83 to 5.21 mA, every seed inside the row's 4.75 to 5.25 mA) with the 1:5 reference (commit 8dc96d6). The mean sits 3.1 sigma below the upper bound, so a rare die can still fall outside (Recorded runs, section Input stage current over 100 seeds at 1:5).
 - The model's noise figure reads 0.23 to 0.44 dB above ``.noise`` at the five corners (Design failures, section Model noise figure above the noise bench); the noise rows are judged by ``.noise`` alone.
 - The model's detector stops at the top of its block's drain levels, 0.6 V, which the model's linear gain reaches at about -13 dBm at ff_cold.
-- The macro holds 147,197 um2 of MIM in all, 84% of the kit's recommended total for a whole chip (MIM.gR, 174,800 um2), and the tank's feed filter is 69,144 um2 of it. The chip that takes the macro has little MIM left for other blocks under that recommendation (Design failures, section Decoupling bank over the kit's recommended MIM area).
+- The macro holds 153,914 um2 of MIM in all, 88% of the kit's recommended total for a whole chip (MIM.gR, 174,800 um2), and the tank's feed filter is 68,600 um2 of it (the GDS of commit 3b90b82). The chip that takes the macro has little MIM left for other blocks under that recommendation (Design failures, section Decoupling bank over the kit's recommended MIM area).

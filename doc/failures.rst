@@ -156,3 +156,18 @@ Compression record read the current across the source bus
 ---------------------------------------------------------
 
 The compression deck read M1's current as the voltage at src over the series loss of Ls. Once rsource_bus (0.120 ohm) sat between src and Ls, that voltage also held the bus's drop, so the reading came out 4.9% high: 5.28 mA at -30 dBm on the schematic at tt, where the mode-change testbench reads 5.03 mA from the operating point (records of both gain modes, 2026-12-25, on the circuits of commit 2674fd4). The record of 2026-12-24 predates rsource_bus and is not affected. The compression and transfer decks now read v(src_bus), below the bus.
+
+Cascode drain coupled to vdd in the first drawing of the split
+--------------------------------------------------------------
+
+The first drawing of M2a, M2b and M2c put M2c's vdd stripes beside the drain's in the gap between the two cascode rows, on the same metals. The drain's wiring went from 42.7 fF to 65 fF, 27 fF of it to vdd, which adds to the capacitance that resonates with Lout and detunes the tank. The drain and vdd stripes were moved to different metals in the gap, and the drain is now at 46.3 fF, 16.3 fF of it to the cascode node (extraction of the core at tt, mode-change layout worktree). The split still costs about 0.1 dB of S21 at tt against the single cascode, on the schematic (11.67 against 11.56 dB) as on the extracted core (10.49 against 10.41 dB), so the loss is the off device's own capacitance on the cascode node rather than the wiring.
+
+Model bench slowed by detector levels for low gain
+--------------------------------------------------
+
+The model's detector block first gained two drain levels, 0.015 and 0.06 V, so that the low gain's drain swing at -30 and -20 dBm (0.018 and 0.057 V at tt) fell between close levels of its monotone interpolation in amplitude. Each level is a transient of the extracted core, and the bench took about 12 minutes at tt (``signoff sim`` of model at tt on the extracted core, commit fa0ea14), against about 5 minutes before, which would have stretched CI's longest runs. The model now interpolates the detector in the square of the drain amplitude, on which the square-law part is a straight line, over the block's first five levels. From the same run's eight levels, the five-level interpolation in the square gives a detector rise of 201.98 mV in the normal mode and 14.05 mV in low gain at tt, against 202.18 and 14.24 mV with all eight levels in amplitude.
+
+Planted faults of the macro's netlist after gain_low
+----------------------------------------------------
+
+The first CI run after the mode was added (a fresh clone of commit 3b90b82) met all 40 items of the macro's spec check but ended SIGNOFF FAIL: the patches of ls_decimal_slip and lg_decimal_slip no longer applied, because the macro's subcircuit line and the core's instance line in their context had gained the gain_low port. Their context lines now carry it, and every patch under ``tests/faults`` applies to the current tree (``patch --dry-run -p1``).

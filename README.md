@@ -30,22 +30,22 @@ Three blocks are drawn: the core, lna_core, with the input stage, the bias and t
 
 | block | size (um) | contents |
 |---|---|---|
-| lna_core | 489.2 x 154.2 | lna_stage, lna_bias and lna_detector below |
-| lna_stage | 232.9 x 85.2 | M1 in two rows of 50 fingers of 5 um and M2 in one row of 50, with the reference (twenty fingers in four groups) at both ends of M1's rows and its cascode (two groups of five) at both ends of M2's row, all inside one substrate ring, and the reference's two source rppd beside the groups; DC block and cascode-gate bypass, eight 41 um cap_cmim |
-| lna_bias | 239.0 x 112.0 | long NMOS sinks and the PMOS mirror each in one interleaved row with dummies, the stack replica between two dummies, the switches, loop and filter capacitors |
+| lna_core | 519.1 x 154.2 | lna_stage, lna_bias and lna_detector below |
+| lna_stage | 232.9 x 135.0 | M1 in two rows of 50 fingers of 5 um and the cascode in two rows of 44, M2a (12 fingers), M2b (38) and M2c (38) interleaved in units of two fingers, with the reference (twenty fingers in four groups) at both ends of M1's rows and its cascode (two groups of five) at both ends of the lower cascode row, all inside one substrate ring, and the reference's two source rppd beside the groups; DC block and the three cascode gates' bypasses, twelve 41 um cap_cmim |
+| lna_bias | 265.4 x 122.9 | long NMOS sinks and the PMOS mirror each in one interleaved row with dummies, the stack replica between two dummies, the stack follower and the mode follower, the switches and the gain_low decode, loop and filter capacitors |
 | lna_detector | 16.8 x 51.6 | square-law device and replica as a common-centroid row with dummies, interleaved PMOS mirror, coupling, sense and bias capacitors |
 | lna_tank | 374.0 x 226.0 | fourteen 70 um filter cap_cmim on one Metal5 vss sheet, with the tuning and tap capacitors and the feed rppd in the fifteenth site, in a substrate-tie ring |
 | lna_decap | 292.8 x 240.6 | four direct and eight damped 70 um cap_cmim with the four damping rppd in a band between them, in a substrate-tie ring |
 
-Every port of each block reaches its edge, on the side that the macro meets it. The core takes in at the left, gives src and vss at the bottom to Ls and ground, drain at the top (on TopMetal1) to the tank and Lout, iref and bias_en at the right, and test_en and det_out at the top; vdd is at its upper right corner. The core's layout script places its blocks from their drawn extents and stops if a port misses the edge. The tank's drain and feed are on its lower edge, and the bank's vdd and vss along its upper edge. Each block passes the kit's DRC decks and LVS in its own configuration (`signoff/lna_core.toml`, `signoff/lna_tank.toml`, `signoff/lna_decap.toml`).
+Every port of each block reaches its edge, on the side that the macro meets it. The core takes in at the left, gives src and vss at the bottom to Ls and ground, drain at the top (on TopMetal1) to the tank and Lout, iref, bias_en and gain_low at the right, and test_en and det_out at the top; vdd is at its upper right corner. The core's layout script places its blocks from their drawn extents and stops if a port misses the edge. The tank's drain and feed are on its lower edge, and the bank's vdd and vss along its upper edge. Each block passes the kit's DRC decks and LVS in its own configuration (`signoff/lna_core.toml`, `signoff/lna_tank.toml`, `signoff/lna_decap.toml`).
 
-The reference is drawn inside M1's and M2's ring so that it shares M1's surroundings. Each group is a seven-finger row whose two outer fingers are dummies tied to their neighbouring column, so every live finger has diffusion on both sides, and the groups carry the same source stripes from Metal2 to TopMetal1 as M1's fingers. The groups are placed symmetrically about M1's centre, and the layout script prints the distance between the centroids of M1 and the reference, and of M2 and the reference cascode (0.000 um for both).
+The reference is drawn inside M1's and M2's ring so that it shares M1's surroundings. Each group is a seven-finger row whose two outer fingers are dummies tied to their neighbouring column, so every live finger has diffusion on both sides, and the groups carry the same source stripes from Metal2 to TopMetal1 as M1's fingers. The groups are placed symmetrically about M1's centre, and the layout script prints the distance between the centroids of M1 and the reference (0.000 um), and of the normal mode's cascode, M2a and M2b, and the reference cascode (5.088 um, because the reference cascode's groups stay at the ends of the lower cascode row only). The cascode's two rows are each other's image with M2b and M2c exchanged, and the centroids of M2a, M2b and M2c lie within 0.560 um of each other.
 
-The extraction holds capacitance only, so the layout scripts estimate the resistance on current paths as resistor networks with every via cut, at the kit's high-end sheet and via values (`layout/network.py`). M1's source bus, from every finger to the core's src port with TopVia1 along the lower stripe and a 22.8 x 6 um port stack, is 0.358 ohm. The reference's path, from its fingers through the groups' stripes, the resistors' heads, their return and the vss pin's strap to the core's lower edge, is 1.189 ohm besides its two rppd. The rppd are sized so that the whole path is five times Ls's DC loss plus the bus (14.14 ohm), and the macro's netlist carries what the two paths do not share, the bus less a fifth of the reference's route (0.120 ohm as rsource_bus between src and Ls). The tank's script estimates 0.387 ohm of wiring from vdd to feed besides its feed rppd, and the bank's script 0.226 ohm in the damping branch, which it takes off the rppd so that the branch stays at its 3.4 ohm (Recorded runs, section Damping branch with the drawn wiring). Each script stops with an error if its netlist differs from its estimate. Every path that carries more than 0.1 mA is drawn within half of the kit's DC current density rule for 11 years at 105 C (SG13G2 Process Specification, section 2.15: 2 mA per um of Metal2 to Metal5 and 0.4 mA per Via1 to Via4 cut). The bias's 1.40 mA supply feed enters the PMOS row through three columns of via arrays at 0.16 mA a cut, the worst branch of either source path is at 0.16 of its limit, and the tank's 5 mA feed path at 0.056.
+The extraction holds capacitance only, so the layout scripts estimate the resistance on current paths as resistor networks with every via cut, at the kit's high-end sheet and via values (`layout/network.py`). M1's source bus, from every finger to the core's src port with TopVia1 along the lower stripe and a 22.8 x 6 um port stack, is 0.358 ohm. The reference's path, from its fingers through the groups' stripes, the resistors' heads, their return and the vss pin's strap to the core's lower edge, is 1.189 ohm besides its two rppd. The rppd are sized so that the whole path is five times Ls's DC loss plus the bus (14.14 ohm), and the macro's netlist carries what the two paths do not share, the bus less a fifth of the reference's route (0.120 ohm as rsource_bus between src and Ls). The tank's script estimates 0.387 ohm of wiring from vdd to feed besides its feed rppd, and the bank's script 0.226 ohm in the damping branch, which it takes off the rppd so that the branch stays at its 3.4 ohm (Recorded runs, section Damping branch with the drawn wiring). Each script stops with an error if its netlist differs from its estimate. Every path that carries more than 0.1 mA is drawn within the kit's DC current density rule for 11 years at 105 C (SG13G2 Process Specification, section 2.15: 2 mA per um of Metal2 to Metal5 and 0.4 mA per Via1 to Via4 cut). The bias's 1.46 mA supply feed enters the PMOS row through three columns of via arrays, with its worst branch at 0.41 of its limit, the worst branch of either source path is at 0.16, and the tank's 5 mA feed path at 0.056. M2c's drain carries up to 4 mA to the core's vdd port in low gain, on Metal4 and Metal5 stripes and a TopMetal1 run of its own: 4.404 ohm at the high-end values, with its worst branch (Metal4) at 0.55 of its limit.
 
-The core's layout script also prints the gate resistance of M1 and M2 from the drawn gate contacts with the rshg and rgo of the kit's RF form (`layout/gate.py`): 0.785 ohm and 1.569 ohm. The simulated transistors are the kit's plain form, which leaves it out, so the model and the sizing script carry it and the model bench prints S21 and the noise figure with and without it (design review, finding R17).
+The core's layout script also prints the gate resistance of M1, M2a, M2b and M2c from the drawn gate contacts with the rshg and rgo of the kit's RF form (`layout/gate.py`): 0.785, 6.538, 2.065 and 2.065 ohm. The simulated transistors are the kit's plain form, which leaves it out, so the model and the sizing script carry it and the model bench prints S21 and the noise figure with and without it (design review, finding R17).
 
-`layout/rules.py` measures two groups of the kit's rules again on each built GDS and prints the worst figure of each rule for each block. On the core the worst distance from N+ outside a well to a substrate tie is 15.95 um (at most 20 um); the tank and the bank hold no transistor, so they are checked for having no N+ instead. Every space beside a wide line meets its rule (M1.e, M1.f, M2.e to M5.f and TM2.bR, each from the wide part of a line over a parallel run longer than the rule's, as the kit's deck writes them): on the core the least is 0.250 um on Metal2 and Metal3 beside lines over 0.39 um, and no wide line of the tank or the bank has a neighbour within twice its rule. The kit's deck as installed does not report the space between two wide lines, so the rule script stands in for it there (an open item of the tool in the pending list, and Recorded runs, section Rule script against the kit's deck). The figures of this section are from `make layout rules` on the commit that CI ran below.
+`layout/rules.py` measures two groups of the kit's rules again on each built GDS and prints the worst figure of each rule for each block. On the core the worst distance from N+ outside a well to a substrate tie is 18.20 um (at most 20 um); the tank and the bank hold no transistor, so they are checked for having no N+ instead. Every space beside a wide line meets its rule (M1.e, M1.f, M2.e to M5.f and TM2.bR, each from the wide part of a line over a parallel run longer than the rule's, as the kit's deck writes them): on the core the least is 0.250 um on Metal2 and Metal3 beside lines over 0.39 um, and no wide line of the tank or the bank has a neighbour within twice its rule. The kit's deck as installed does not report the space between two wide lines, so the rule script stands in for it there (an open item of the tool in the pending list, and Recorded runs, section Rule script against the kit's deck). The figures of this section are from `make layout rules` on the commit that CI ran below.
 
 ## Results
 
@@ -79,9 +79,9 @@ With test mode on and no tone, det_out idles at 77 mV at tt on the schematic, be
 
 ## Model
 
-`rapello/model.py` is the macro's small-signal model written as its equations: the input impedance Zin = R_Lg + R_Ls + Rg + jw(Lg + Ls) + 1/(jw Cgs) + wT Ls with the pad, DC block and gate-node shunts folded in one node at a time, Gm from the corner's Zin and not the matched-stage shortcut, the cascode node and the drain solved together with M1's and M2's gds and the cascode-node capacitance, the tank with the macro's Lout as its two-port into 50 ohm and the mixer capacitance, the noise figure from the spirals' loss, the gate feed, the gate resistance and M1's channel and gate noise, and the detector's transfer. Its parameters come from block simulations at the same corner, never from the transistor figures that it is compared with: the bench `model` (`rapello/model_bench.py`) runs the macro's operating point and reads the op values of every finger of M1, M2 and the detector on the extracted core, the admittance of the core's capacitors and resistors, the tank's two-port and the detector's output against drain amplitude, writes them to `model_parameters.json`, reads that file into the model, simulates the whole macro on transistors and prints `model.s21_error_db` for the row model_s21 (at most 0.7 dB at every corner), with the model's S21, S11, noise figure and detector rise, the matched-stage shortcut's error beside its own (design review, finding R5), and S21 and the noise figure with the drawn gate resistance of M1 and M2, which the row leaves out because the simulated transistors do (finding R17).
+`rapello/model.py` is the macro's small-signal model written as its equations: the input impedance Zin = R_Lg + R_Ls + Rg + jw(Lg + Ls) + 1/(jw Cgs) + wT Ls with the pad, DC block and gate-node shunts folded in one node at a time, Gm from the corner's Zin and not the matched-stage shortcut, the cascode node and the drain solved together with the gds of M1 and of the on cascode devices and the cascode-node capacitance, in either gain mode (M2a and M2b on in the normal mode, M2a and M2c in low gain, each with its own gate resistance and bypass, and the off device's junction and overlap capacitances), the tank with the macro's Lout as its two-port into 50 ohm and the mixer capacitance, the noise figure from the spirals' loss, the gate feed, the gate resistance and M1's channel and gate noise, and the detector's transfer. Its parameters come from block simulations at the same corner, never from the transistor figures that it is compared with: the bench `model` (`rapello/model_bench.py`) runs the macro's operating point and reads the op values of every finger of M1, M2a, M2b, M2c and the detector on the extracted core in each mode, the admittance of the core's capacitors and resistors, the tank's two-port and the detector's output against drain amplitude, writes them to `model_parameters.json`, reads that file into the model, simulates the whole macro on transistors and prints `model.s21_error_db` for the row model_s21 (at most 0.7 dB at every corner), with the model's S21, S11, noise figure and detector rise, the matched-stage shortcut's error beside its own (design review, finding R5), and S21 and the noise figure with the drawn gate resistance of M1 and the cascode, which the row leaves out because the simulated transistors do (finding R17). It simulates the macro in low gain too and prints the model's low-gain S21, S11, noise figure and detector rise, with its S21 and S11 against the transistors', which no row judges.
 
-`make -j 8 crossings RUN="commit, date"` runs every testbench at the six crossings of the ranges and writes their table in `doc/crossings_table.rst`, and `make rules-kit` runs the rule script's cases through the kit's deck. `make records` runs the longer records of `doc/records.rst`: compression and intercept on the schematic, the detector transfer and input stage current against input level and the detector's settled reading on the extracted core, and S21, the input stage current and the model's detector rise over 100 mismatch seeds. `make bias-seeds` runs the input stage current over 100 seeds alone, in about 6 minutes with four ngspice runs at once. `make datasheet RUN="commit, date"` writes the datasheet's table and plots from the files of the last `make check`.
+`make -j 8 crossings RUN="commit, date"` runs every testbench at the six crossings of the ranges and writes their table in `doc/crossings_table.rst`, and `make rules-kit` runs the rule script's cases through the kit's deck. `make records` runs the longer records of `doc/records.rst`: compression and intercept in both gain modes on the schematic, the detector transfer and input stage current against input level and the detector's settled reading on the extracted core, and S21, the input stage current and the model's detector rise over 100 mismatch seeds. `make bias-seeds` runs the input stage current over 100 seeds alone, in about 6 minutes with four ngspice runs at once. `make datasheet RUN="commit, date"` writes the datasheet's table and plots from the files of the last `make check`.
 
 ## Use
 
@@ -137,4 +137,4 @@ Items that are not met or not built yet, and where a tool cannot serve the desig
 | `layout/` | the layout scripts of lna_core, lna_tank and lna_decap, their shared kit helpers (`kit.py`), the resistance estimates (`network.py`), the gate resistance estimate (`gate.py`) and the project's rule script |
 | `doc/` | the datasheet with its generated table and plots, the design review table, the record of design failures, the recorded runs with the generated table of the crossings, and the layout pictures |
 
-`make sizing` runs the gm/ID sweep and prints the sizes of M1, M2, Lg, Ls and the tuning capacitor with the script's own estimate of S21, noise figure and input impedance at 3 GHz. The netlists are not generated; they carry those sizes as written (Lg 3.46 nH, Ls 0.59 nH, a 12.0 um tuning capacitor). The script's S21 agreed with the extracted macro within 0.27 dB at tt in the CI run of 66088f1, after four attempts (Design failures, section Sizing script against the extracted core). It prints a second estimate with the drawn gate resistance of M1 and M2 (0.785 and 1.569 ohm), 0.035 dB lower in S21 and 0.058 dB higher in noise figure at tt, while the agreement rows compare the estimate without it, as the transistors are simulated. It then runs `sizing/size_bias.py`, which sizes every PMOS copy and cascode of lna_bias from the PMOS tables (5 um fingers at 10 uA, l=1 um for the copies and 0.5 um for the cascodes) and the sinks from the sink table, takes the reference's rppd and rsource_bus as the layout script sets them, prints the gm/ID, overdrive and Vdsat of each and the spread of M1's current over mismatch by contributor (1.60% for the drawn core), and stops if the netlist differs from its sizes. Two of its inputs come from the bias testbench at tt, the mirror leg's current and M1's ratio to the reference, and it prints its own estimate of that ratio beside them.
+`make sizing` runs the gm/ID sweep and prints the sizes of M1, the cascode's split, Lg, Ls and the tuning capacitor with the script's own estimate of S21, noise figure and input impedance at 3 GHz. It estimates the gain step of each split of the cascode's 50 fingers between M2a and the pair M2b and M2c, with the off device's source junction and gate overlap on the cascode node in each mode, and takes the split nearest 12 dB, the middle of the step's row: 12 fingers for M2a and an estimated step of 12.00 dB. The netlists are not generated; they carry those sizes as written (Lg 3.46 nH, Ls 0.59 nH, an 11.7 um tuning capacitor), and the script stops if the cascode devices of lna_stage differ from its split. It prints a second estimate with the drawn gate resistance of M1, M2a, M2b and M2c (0.785, 6.538, 2.065 and 2.065 ohm), 0.030 dB lower in S21 and 0.059 dB higher in noise figure at tt, while the agreement rows compare the estimate without it, as the transistors are simulated. It then runs `sizing/size_bias.py`, which sizes every PMOS copy and cascode of lna_bias from the PMOS tables (5 um fingers at 10 uA, l=1 um for the copies and 0.5 um for the cascodes) and the sinks from the sink table, takes the reference's rppd and rsource_bus as the layout script sets them, prints the gm/ID, overdrive and Vdsat of each and the spread of M1's current over mismatch by contributor (1.60% for the drawn core), and stops if the netlist differs from its sizes. Two of its inputs come from the bias testbench at tt, the mirror leg's current and M1's ratio to the reference, and it prints its own estimate of that ratio beside them.
