@@ -163,7 +163,8 @@ MODES = (
     ("turn-on peak of M1, low gain (mA)", "mode", "run.log", "low_m1_peak_ma"),
     ("turn-on settling, low gain (us)", "mode", "run.log", "low_settle_us"),
     ("S21, model, low gain (dB)", "model", "command.log", "low_s21_db"),
-    ("model less transistors, low gain S21 (dB)", "model", "command.log", "low_s21_error_db"),
+    ("low-gain S21, |model - transistors| (dB)", "model", "command.log", "low_s21_error_db"),
+    ("low-gain S11, |model - transistors| (dB)", "model", "command.log", "low_s11_error_db"),
     ("detector rise, model, low gain (mV)", "model", "command.log", "low_rise_mv"),
 )
 
