@@ -36,10 +36,12 @@ sizing: build/sizing/estimate.json build/sizing/bias.json
 build/gds/lna_core.gds doc/lna_core.png &: layout/lna_core.py layout/kit.py layout/network.py layout/gate.py rapello/model.py rapello/blocks.py circuits/rapello.sp $(VENV)/ready
 	$(PYTHON) layout/lna_core.py build/gds/lna_core.gds doc/lna_core.png
 
-build/gds/lna_tank.gds doc/lna_tank.png &: layout/lna_tank.py layout/kit.py rapello/blocks.py layout/network.py circuits/lna_tank.sp $(VENV)/ready
+# the kit's PCell library writes and deletes one fixed file under /tmp when it loads, so two layout
+# scripts at once can stop each other; the order-only prerequisites run them one at a time under -j
+build/gds/lna_tank.gds doc/lna_tank.png &: layout/lna_tank.py layout/kit.py rapello/blocks.py layout/network.py circuits/lna_tank.sp $(VENV)/ready | build/gds/lna_core.gds
 	$(PYTHON) layout/lna_tank.py build/gds/lna_tank.gds doc/lna_tank.png
 
-build/gds/lna_decap.gds doc/lna_decap.png &: layout/lna_decap.py layout/kit.py rapello/blocks.py layout/network.py circuits/lna_decap.sp $(VENV)/ready
+build/gds/lna_decap.gds doc/lna_decap.png &: layout/lna_decap.py layout/kit.py rapello/blocks.py layout/network.py circuits/lna_decap.sp $(VENV)/ready | build/gds/lna_tank.gds
 	$(PYTHON) layout/lna_decap.py build/gds/lna_decap.gds doc/lna_decap.png
 
 layout: build/gds/lna_core.gds build/gds/lna_tank.gds build/gds/lna_decap.gds

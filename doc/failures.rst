@@ -171,3 +171,8 @@ Planted faults of the macro's netlist after gain_low
 ----------------------------------------------------
 
 The first CI run after the mode was added (a fresh clone of commit 3b90b82) met all 40 items of the macro's spec check but ended SIGNOFF FAIL: the patches of ls_decimal_slip and lg_decimal_slip no longer applied, because the macro's subcircuit line and the core's instance line in their context had gained the gain_low port. Their context lines now carry it, and every patch under ``tests/faults`` applies to the current tree (``patch --dry-run -p1``).
+
+Layout scripts in parallel
+--------------------------
+
+``make -j 8 crossings`` on commit 5b52e4c rebuilt the three GDS at once and stopped: the kit's PCell library writes a preprocessed module to one fixed file under /tmp as it loads and deletes it afterwards, so lna_decap's script found the file already deleted by another script and failed. The Makefile now runs the three layout scripts one after another through order-only prerequisites, also under ``-j``. ``make check`` in CI runs without ``-j`` and was not affected.

@@ -49,25 +49,31 @@ The core's layout script also prints the gate resistance of M1, M2a, M2b and M2c
 
 ## Results
 
-The extracted columns come from the sign-off run of `make check` in CI (named under Use), in which every row is judged with lna_core, lna_tank and lna_decap all extracted from their layouts (capacitance only) and the spirals as models, at the corners tt, ss_hot, ss_cold, ff_cold and ff_hot. The schematic column comes from `signoff sim signoff/rapello.toml ... --corner tt --schematic` of every testbench at tt on the commit that mended the bias, on 2026-12-24, with the first cut's Lg of 4.0 nH, 12.6 um tuning capacitor, 1:10 reference and 300 pF bank; it was not run again after the sizing for the drawn blocks.
+The extracted columns come from the sign-off run of `make check` in CI (named under Use), in which every row is judged with lna_core, lna_tank and lna_decap all extracted from their layouts (capacitance only) and the spirals as models, at the corners tt, ss_hot, ss_cold, ff_cold and ff_hot. The schematic column comes from `signoff sim signoff/rapello.toml ... --corner tt --schematic` of every testbench at tt on the commit that mended the bias, on 2026-12-24, with the first cut's Lg of 4.0 nH, 12.6 um tuning capacitor, 1:10 reference and 300 pF bank and a cascode of one device; it was not run again after the sizing for the drawn blocks, so the low-gain rows have no schematic figure there.
 
 | figure | limit | schematic, tt, Lg 4.0 nH | extracted, tt | extracted, worst | testbench |
 |---|---|---|---|---|---|
-| S21 at 3 GHz | at least 9 dB | 11.56 dB | 10.49 dB | 9.97 dB (ff_hot) | sp |
-| gain in transient, -30 dBm tone | at least 9 dB | 11.55 dB | 10.48 dB | 9.96 dB (ff_hot) | tran |
-| noise figure at 3 GHz | at most 5 dB | 2.27 dB | 2.42 dB | 2.82 dB (ff_hot) | noise |
-| worst S11, 2.9 to 3.1 GHz | at most -8 dB | -22.9 dB | -16.2 dB | -15.5 dB (ff_cold) | sp |
-| least Rollett K, 0.1 to 12 GHz | above 1 | 2.45 | 2.07 | 1.92 (ff_cold) | sp |
+| S21 at 3 GHz | at least 9 dB | 11.56 dB | 10.41 dB | 9.89 dB (ff_hot) | sp |
+| gain in transient, -30 dBm tone | at least 9 dB | 11.55 dB | 10.40 dB | 9.88 dB (ff_hot) | tran |
+| noise figure at 3 GHz | at most 5 dB | 2.27 dB | 2.46 dB | 2.86 dB (ff_hot) | noise |
+| worst S11, 2.9 to 3.1 GHz | at most -8 dB | -22.9 dB | -17.1 dB | -16.3 dB (ff_cold) | sp |
+| least Rollett K, 0.1 to 12 GHz | above 1 | 2.45 | 2.62 | 2.37 (ff_cold) | sp |
 | supply to output transfer, 10 MHz to 3 GHz | at most -20 dB | -31.4 dB | -30.4 dB | -29.4 dB (ff_cold) | supply |
-| total power, test mode off | at most 12 mW | 7.12 mW | 7.89 mW | typical only | power |
-| detector rise, -30 to -20 dBm, read at 50 ns | at least 30 mV | 256 mV | 191 mV | 125 mV (ss_hot) | detector |
-| S21 change with test mode on | at most 0.5 dB | 0.008 dB | 0.005 dB | 0.015 dB (ff_cold) | sp |
+| total power, test mode off | at most 12 mW | 7.12 mW | 7.97 mW | typical only | power |
+| detector rise, -30 to -20 dBm, read at 50 ns | at least 30 mV | 256 mV | 188 mV | 123 mV (ss_hot) | detector |
+| S21 change with test mode on | at most 0.5 dB | 0.008 dB | 0.006 dB | 0.016 dB (ff_cold) | sp |
 | S21 over 10 mismatch samples at tt | at least 9 dB | | | 10.36 dB | sp |
-| model S21 against the transistors at 3 GHz | at most 0.7 dB | | 0.17 dB | 0.20 dB (ff_cold) | model |
-| input stage current | 5 mA within 5% | 4.98 mA | 5.03 mA | 4.99 to 5.14 mA over the corners, 4.85 to 5.17 mA over 10 mismatch samples | bias |
+| model S21 against the transistors at 3 GHz | at most 0.7 dB | | 0.17 dB | 0.21 dB (ff_cold) | model |
+| input stage current | 5 mA within 5% | 4.98 mA | 5.03 mA | 4.99 to 5.14 mA over the corners, 4.96 to 5.11 mA over 10 mismatch samples | bias |
 | input stage current over the supply sweep | at most 5% from 5 mA | 2.33% | 1.23% | 4.53% (ff_hot) | bias |
+| gain step, normal mode less low gain | 10 to 14 dB | | 12.02 dB | 11.93 to 12.09 dB | sp |
+| worst S11 in low gain, 2.9 to 3.1 GHz | at most -8 dB | | -16.0 dB | -15.7 dB (ff_hot) | sp |
+| least Rollett K in low gain, 0.1 to 12 GHz | above 1 | | 18.7 | 16.7 (ff_cold) | sp |
+| settling after gain_low toggles | at most 1 us | | 0.39 us | 0.48 us (ss_hot) | mode |
+| cas_gate's excursion after gain_low toggles | at most 50 mV | | 1.35 mV | 1.45 mV (ff_cold) | mode |
+| off-state current with gain_low high | at most 10 uA | | 29 nA | 745 nA (ff_hot) | mode |
 
-In the same run the detector rise read at least 182.5 mV over the 10 mismatch samples at tt, the input IP3 2.03 dBm at tt from one tone pair at -30 dBm, and the sizing script's S21 agreed with the bench within 0.27 dB at tt. The model bench put the model's S21 within 0.13 to 0.20 dB of the transistors at the five corners, where the matched-stage shortcut of the design review's finding R5 read about 1 dB below them, and the drawn gate resistance, which the simulated transistors leave out, takes 0.045 to 0.047 dB off the model's S21 and adds 0.043 to 0.057 dB to its noise figure; the datasheet sets the model's figures beside the transistors' at every corner. At the six crossings of the ranges every row held, with the least S21 9.97 dB (ff, 1.08 V, 85 C), and the input stage current up to 5.24 mA and 4.72% over the supply sweep at ff, 1.32 V, 85 C (Recorded runs, section Crossings of the ranges). Over 100 mismatch seeds at tt the input stage current read 4.83 to 5.21 mA on commit 8dc96d6 (Recorded runs, section Input stage current over 100 seeds at 1:5).
+In the same run the detector rise read at least 186.2 mV over the 10 mismatch samples at tt, the input IP3 2.09 dBm at tt from one tone pair at -30 dBm, and the sizing script's S21 agreed with the bench within 0.20 dB at tt. The model bench put the model's S21 within 0.13 to 0.21 dB of the transistors at the five corners, where the matched-stage shortcut of the design review's finding R5 read 0.77 to 0.86 dB below them, and the drawn gate resistance, which the simulated transistors leave out, takes 0.043 to 0.045 dB off the model's S21 and adds 0.047 to 0.062 dB to its noise figure; the datasheet sets the model's figures beside the transistors' at every corner. At the six crossings of the ranges every row held on commit 8a66188, before the low-gain mode, with the least S21 9.97 dB (ff, 1.08 V, 85 C), and the input stage current up to 5.24 mA and 4.72% over the supply sweep at ff, 1.32 V, 85 C (Recorded runs, section Crossings of the ranges). Over 100 mismatch seeds at tt the input stage current read 4.83 to 5.21 mA on commit 8dc96d6 (Recorded runs, section Input stage current over 100 seeds at 1:5).
 
 Drawing the tank and the bank moved little. With the core as a schematic, the drawn tank read 11.678 dB of S21 at tt against 11.669 dB as a schematic, because its drain node gains only about 7 fF (most of it the capacitors' own plates) on the 0.9 pF that resonates with Lout, and the 276 fF of its feed node sits on the 100 pF filter (`signoff sim signoff/lna_tank.toml sp` with and without `--schematic`, tank worktree). The drawn bank read -30.40 dB of supply transfer at tt against -30.45 dB as a schematic. The estimated 15 fF wire load at rf_out went with the drawn tank. The supply row did move, by about 1 dB to -30.4 dB at tt, but through the bank's redesign: the planned 300 pF bank broke the kit's recommended MIM area per chip, and the 88 pF bank keeps the row 9 dB inside its bound because the tank's own feed filter carries most of the rejection (Design failures, section Decoupling bank over the kit's recommended MIM area). The core's vss pin now reaches its lower edge, which adds 0.043 ohm to the reference's return and takes rsource_bus from 0.128 to 0.120 ohm; M1's current at tt moved from 5.02 to 5.03 mA.
 
@@ -76,6 +82,28 @@ The 1:5 reference and its bias cost 0.8 mW against the 1:10 reference of the fir
 Extraction of the core moved the figures mostly through the input and the cascode. The DC-block bottom plates and the gate wiring add about 140 fF to M1's gate, so Lg went from 4.0 to 3.46 nH to bring the S11 minimum back near 3 GHz, and S21 at tt fell by about 1 dB. The sizing script follows the drawn core: its wiring capacitance is the extraction's, summed by net pair, its NMOS table is one finger as the extraction writes it, and the cascode gate has its drawn bypass bank, on which the drain swing leaves about 80 mV through M2's gate-drain capacitance. The first drawing left 44 fF between M2's drain and the cascode node, which took the least Rollett K to 0.64; the redrawn cascode row has 14.8 fF and K stays above 1.9 at every corner (Design failures, section Extracted core unstable near 12 GHz).
 
 With test mode on and no tone, det_out idles at 77 mV at tt on the schematic, because the detector idles at its bias current. It reads 110 mV at -30 dBm and 366 mV at -20 dBm, 50 ns after each tone starts (the same detector run, whose output file holds det_out before the tone). A tester therefore reads the rise between the two tone levels rather than an absolute voltage. The report of every row, with the project's own rows from the design review, is `build/signoff/rapello/spec/table.md` after `make check`.
+
+## Gain modes
+
+gain_low high steps S21 down by about 12 dB with the input still matched, so that a strong signal does not overdrive the mixer. M1's current is steered at the cascode: M2 is split into M2a (12 fingers, drain on the tank, always on), M2b (38 fingers, drain on the tank, on in the normal mode) and M2c (38 fingers, drain on vdd, on in low gain). The cascode node sees 50 on-fingers in both modes, so M1's current and the input impedance hardly move, and in low gain only M2a's share of the signal current reaches the tank. M2b's and M2c's gates are fed from a follower of their own, a copy of the stack follower on the same replica drain, each through a pass gate and pull-down and a 9 kohm filter into its own 7.5 pF bypass. The gates hand over with the same time constant in both directions, and cas_gate, which M2a keeps, carries none of their charge (design review, finding R16). bias_en low pulls all three cascode gates low.
+
+| figure, CI sign-off of commit 69c9cc3 | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| S21 at 3 GHz, normal mode (dB) | 10.41 | 10.10 | 11.12 | 10.60 | 9.89 |
+| S21 at 3 GHz, low gain (dB) | -1.61 | -1.85 | -0.91 | -1.49 | -2.04 |
+| gain step (dB) | 12.02 | 11.96 | 12.04 | 12.09 | 11.93 |
+| worst S11, 2.9 to 3.1 GHz, low gain (dB) | -16.0 | -15.8 | -16.6 | -16.3 | -15.7 |
+| least K, 0.1 to 12 GHz, low gain | 18.7 | 20.3 | 18.8 | 16.7 | 20.5 |
+| noise figure, normal mode (dB) | 2.46 | 2.83 | 1.88 | 1.99 | 2.86 |
+| noise figure, low gain (dB) | 7.68 | 8.33 | 6.33 | 6.74 | 8.47 |
+| M1's current in low gain against the normal mode (%) | -0.29 | -0.17 | -0.46 | -0.44 | +0.03 |
+| settling after gain_low rises or falls (us) | 0.39 | 0.48 | 0.45 | 0.32 | 0.47 |
+| cas_gate's largest excursion (mV) | 1.35 | 1.23 | 1.26 | 1.45 | 1.16 |
+| detector rise in low gain, model (mV) | 14.1 | 9.0 | 19.3 | 22.4 | 9.8 |
+
+The mode-change testbench (`benches/mode.sp`) starts from the operating point in the normal mode, raises gain_low at 0.5 us and lowers it at 2.5 us, at nanosecond steps and without a tone, and reads each state until the next change. The settling is the longest time until M1's current and cas_gate are within 1% of their final values and M2b's and M2c's gates within 1% of their on-level; M1's current alone settles in 0.22 to 0.36 us. The same testbench then repeats the enable sequence with gain_low held high: the off-state current is 4.5 to 745 nA at the five corners, and after bias_en rises M1's current peaks at 5.17 mA at most and settles within 1% in 0.45 to 0.83 us. The detector rise in low gain is the model's, since the detector testbench runs in the normal mode only.
+
+The mode costs the normal mode about 0.1 dB of S21. Against the CI sign-off of commit 66088f1, before the split, S21 at tt fell from 10.49 to 10.41 dB and at ff_hot from 9.97 to 9.89 dB, and the noise figure at tt rose from 2.42 to 2.46 dB. M2c's source junction and gate overlap, off in the normal mode, load the cascode node: with every block a schematic the split alone takes S21 at tt from 11.67 to 11.56 dB. The design review expected a step of 12.8 to 12.9 dB; the transistors give 11.9 to 12.1 dB, and the model follows them within 0.1 dB. In the model at tt on the schematic the finger ratio gives 12.4 dB and the drain side about 0.5 dB more, while M1's signal current rises by about 0.6 dB in low gain, because less of the drain's swing returns to the cascode node through the output conductance. The input 1 dB compression point rises by only 1.8 dB in low gain (-7.7 against -9.5 dBm on the schematic at tt), which points to the input stage as the limit in both modes (Recorded runs, section Compression and intercept in both gain modes).
 
 ## Model
 
@@ -92,7 +120,7 @@ make typical
 make check
 ```
 
-`make check` runs the tests of the Python reductions, the gate resistance estimate and the rule checks, `make layout rules` on all three blocks, then `signoff run` of `signoff/lna_core.toml`, `signoff/lna_tank.toml` and `signoff/lna_decap.toml` (each drawn block alone: DRC, LVS, extraction, its one row, and the planted layout faults of the core and the tank) and `signoff run signoff/rapello.toml` (the macro with the three blocks extracted). `.ci/run` installs the system packages it needs and then calls `make check`. On a fresh clone of commit 66088f1 with an empty HOME, started at 07:44 on 2026-12-25 on 8 cores with no other simulation running, `.ci/run` took 890 s (14.8 minutes) and passed (exit status 0). The tests (156 passed), the rule script on the three blocks and the three blocks' sign-offs (each SIGNOFF PASS) passed, and the macro's sign-off ended SIGNOFF PASS: its spec check met 33 of 33 items at the five corners and over the mismatch samples in 756 s, and its four planted faults were caught. The lock check had no ../shared/lock beside that clone and so compared nothing; in a clone beside the shared folder it passes. The longest single run was the detector testbench at tt, 344 s, and the model bench took 296 to 329 s at each corner, nearly all of it its detector block, both read from the file times of the run folders. The extracted figures above and the datasheet's table come from that run. A second `.ci/run` the same way on commit 3e513b8, whose changes since 66088f1 were documents and the table writers of the datasheet and the crossings, which CI does not run, took 907 s, passed, and gave every row the value of the first. A third on commit 54e6f65, after a clean-up of the netlist readers, the via cut placement and the rule cases that left every GDS the same (XOR of every layer empty), passed with every row at the same value again; it took 1315 s (21.9 minutes), with every run about 40% slower than in the first, the longest single run the detector testbench at tt, mismatch sample 10, 486 s, on a machine with no other job of this project running. The pending list holds two of the project's own items, pmos_sizing and bias_schematic, one item of the tool, drc_wide_pairs, and what was found in the shared documents, which the project does not edit.
+`make check` runs the tests of the Python reductions, the gate resistance estimate and the rule checks, `make layout rules` on all three blocks, then `signoff run` of `signoff/lna_core.toml`, `signoff/lna_tank.toml` and `signoff/lna_decap.toml` (each drawn block alone: DRC, LVS, extraction, its one row, and the planted layout faults of the core and the tank) and `signoff run signoff/rapello.toml` (the macro with the three blocks extracted). `.ci/run` installs the system packages it needs and then calls `make check`. On a fresh clone of commit 69c9cc3 with an empty HOME, started at 10:56 on 2026-12-25 on 8 cores with no other simulation running, `.ci/run` took 1314 s (21.9 minutes) and passed (exit status 0). The tests (169 passed), the rule script on the three blocks and the three blocks' sign-offs (each SIGNOFF PASS) passed, and the macro's sign-off ended SIGNOFF PASS: its spec check met 40 of 40 items at the five corners and over the mismatch samples in 1115 s, and its five planted faults were caught. The lock check had no ../shared/lock beside that clone and so compared nothing; in a clone beside the shared folder it passes. The longest single runs were the model bench, 489 to 518 s at each corner, most of it its detector block's five transients, and the detector testbench at ff_hot, 426 s, both read from the file times of the run folders. The extracted figures above and the datasheet's table come from that run. The run before it, on commit 3b90b82, met the same 40 items but failed the fault check, because two planted patches no longer applied (Design failures, section Planted faults of the macro's netlist after gain_low). Before the low-gain mode, two runs on the same circuits and drawings took 890 s (commit 66088f1) and 1315 s (commit 54e6f65), so the machine's own speed has moved the time by as much as 48%. Of the mode's additions the model bench grew most, from 296 to 329 s a corner in the run of commit 66088f1 to 489 to 518 s, with its low-gain blocks on a core of 88 cascode fingers; the mode-change testbench took 308 s of one core over the five corners. The spec check's runs add up to about 8100 s of one core by the run folders' file times, so on 8 cores it cannot end much before 17 minutes. The pending list holds two of the project's own items, pmos_sizing and bias_schematic, one item of the tool, drc_wide_pairs, and what was found in the shared documents, which the project does not edit.
 
 The transients of the extracted core are kept short (design review, finding R15): the gain transient runs 15.4 ns from the operating point and reads 20 carrier periods after 20 of settling, the detector testbench reads det_out at 50 ns in runs of 54 ns, the intercept comes from one tone pair over 50 ns, and the model's detector block runs five transients of 50.5 ns. Each short form was checked once against its long form at tt (Recorded runs, section Short testbenches against their long forms), and the detector's settled reading at 500 ns is the recorded run of finding R1 (Recorded runs, section Detector settled at 500 ns).
 
