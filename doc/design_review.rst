@@ -95,5 +95,5 @@ Findings R1 to R8 come from the design review of the plan, held before any circu
    * - R17
      - The plain form of sg13_lv_nmos that the schematic and the extraction use sets rshg and rgo to zero, so the poly and contact part of the Rg of Re(Zin) is absent from every simulated figure. The plain form keeps only the kit's silicide-to-poly term, 20 ohm a 5 um finger or 0.2 ohm over M1's 100 fingers.
      - minor
-     - ``layout/gate.py`` estimates the gate resistance from the drawn contacts with the rshg and rgo of the kit's RF form, one contact at one end of each finger (rshg W/3L plus rgo a finger, divided over the fingers): 0.785 ohm for M1 and 1.569 ohm for M2. For one 5 um finger contacted at one end the formula gives 78.46 ohm, where the kit's RF form reads 80.77 ohm of gate resistance in its own operating-point output (ngspice at tt, Vgs 0.48 V, Vds 0.6 V); the rest is the kit's term for the poly between contact and channel, which the formula leaves out. The core's layout script prints both figures and stops if the model carries others. The model and the sizing script carry them, and the model bench prints S21 and the noise figure with and without them at every corner.
+     - ``layout/gate.py`` estimates the gate resistance from the drawn contacts with the rshg and rgo of the kit's RF form, one contact at one end of each finger (rshg W/3L plus rgo a finger, divided over the fingers): 0.785 ohm for M1 and, since the cascode was split for the low-gain mode, 6.538 ohm for M2a and 2.065 ohm for each of M2b and M2c (1.569 ohm for the single M2 before). For one 5 um finger contacted at one end the formula gives 78.46 ohm, where the kit's RF form reads 80.77 ohm of gate resistance in its own operating-point output (ngspice at tt, Vgs 0.48 V, Vds 0.6 V); the rest is the kit's term for the poly between contact and channel, which the formula leaves out. The core's layout script prints both figures and stops if the model carries others. The model and the sizing script carry them, and the model bench prints S21 and the noise figure with and without them at every corner.
      - model bench (model.s21_rg_db, model.nf_rg_db and their differences); ``tests/test_gate.py

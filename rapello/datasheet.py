@@ -110,41 +110,21 @@ def table(run, run_name):
 
 
 COMPARISON = (
-    ("S21, model (dB)", "model", "s21_db"),
-    ("S21, transistors (dB)", "model", "transistor_s21_db"),
-    ("model error (dB)", "model", "s21_error_db"),
-    ("matched-stage shortcut less transistors (dB)", "model", "shortcut_error_db"),
-    ("S11, model (dB)", "model", "s11_db"),
-    ("S11, transistors (dB)", "model", "transistor_s11_db"),
-    ("NF, model (dB)", "model", "nf_db"),
-    ("NF, .noise (dB)", "noise", "nf_db"),
-    ("S21, model with the gate resistance (dB)", "model", "s21_rg_db"),
-    ("S21 moved by the gate resistance (dB)", "model", "s21_rg_change_db"),
-    ("NF, model with the gate resistance (dB)", "model", "nf_rg_db"),
-    ("NF moved by the gate resistance (dB)", "model", "nf_rg_change_db"),
-    ("detector rise, model (mV)", "model", "rise_mv"),
-    ("detector rise, detector bench (mV)", "detector", "rise_mv"),
+    ("S21, model (dB)", "model", "command.log", "s21_db"),
+    ("S21, transistors (dB)", "model", "command.log", "transistor_s21_db"),
+    ("model error (dB)", "model", "command.log", "s21_error_db"),
+    ("matched-stage shortcut less transistors (dB)", "model", "command.log", "shortcut_error_db"),
+    ("S11, model (dB)", "model", "command.log", "s11_db"),
+    ("S11, transistors (dB)", "model", "command.log", "transistor_s11_db"),
+    ("NF, model (dB)", "model", "command.log", "nf_db"),
+    ("NF, .noise (dB)", "noise", "post.log", "nf_db"),
+    ("S21, model with the gate resistance (dB)", "model", "command.log", "s21_rg_db"),
+    ("S21 moved by the gate resistance (dB)", "model", "command.log", "s21_rg_change_db"),
+    ("NF, model with the gate resistance (dB)", "model", "command.log", "nf_rg_db"),
+    ("NF moved by the gate resistance (dB)", "model", "command.log", "nf_rg_change_db"),
+    ("detector rise, model (mV)", "model", "command.log", "rise_mv"),
+    ("detector rise, detector bench (mV)", "detector", "post.log", "rise_mv"),
 )
-
-
-def comparison(run):
-    """The model against the transistors at 3 GHz at each corner, from the benches' printed figures."""
-    lines = [
-        "",
-        "The model against the transistors at 3 GHz, from the same run: the model bench's own figures"
-        " and those of the noise and detector benches.",
-        "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - figure",
-    ] + [f"     - {corner}" for corner in CORNERS]
-    for label, bench, name in COMPARISON:
-        lines.append(f"   * - {label}")
-        for corner in CORNERS:
-            log = run / "spec" / bench / corner / ("command.log" if bench == "model" else "post.log")
-            lines.append(f"     - {_printed(log, name):.4g}")
-    return "\n".join(lines) + "\n"
 
 
 MODES = (
@@ -169,22 +149,26 @@ MODES = (
 )
 
 
-def modes(run):
-    """The two gain modes at each corner, from the sp, noise, mode and model benches' printed figures."""
-    lines = [
-        "",
-        "The two gain modes at 3 GHz, from the same run.",
-        "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - figure",
-    ] + [f"     - {corner}" for corner in CORNERS]
-    for label, bench, log, name in MODES:
+def corner_table(run, intro, rows):
+    """A list-table of printed figures at each corner: rows of (label, bench, log file, figure name)."""
+    lines = ["", intro, "", ".. list-table::", "   :header-rows: 1", "", "   * - figure"]
+    lines += [f"     - {corner}" for corner in CORNERS]
+    for label, bench, log, name in rows:
         lines.append(f"   * - {label}")
         for corner in CORNERS:
             lines.append(f"     - {_printed(run / 'spec' / bench / corner / log, name):.4g}")
     return "\n".join(lines) + "\n"
+
+
+def comparison(run):
+    """The model against the transistors at 3 GHz at each corner, from the benches' printed figures."""
+    return corner_table(run, "The model against the transistors at 3 GHz, from the same run: the model bench's own"
+                        " figures and those of the noise and detector benches.", COMPARISON)
+
+
+def modes(run):
+    """The two gain modes at each corner, from the sp, noise, mode and model benches' printed figures."""
+    return corner_table(run, "The two gain modes at 3 GHz, from the same run.", MODES)
 
 
 def plot_modes(run, run_name, out):

@@ -79,7 +79,7 @@ Drawing the tank and the bank moved little. With the core as a schematic, the dr
 
 The 1:5 reference and its bias cost 0.8 mW against the 1:10 reference of the first drawing (7.10 mW in the CI sign-off of commit ad9701d). The supply row is closest to its bound at ff_hot, at 1.08 V and res_wcs, where the reference's rppd runs about 11% above its typical value while the spiral model's loss stays fixed, so M1's current sits 2.7% above 5 mA at 1.08 V before it rises with the supply. The extraction holds no resistance, so the source paths' resistance is the layout script's estimate (section Layout): the reference's route of 1.19 ohm is drawn into its rppd and is absent from the simulated netlist, and the macro carries the unshared remainder of M1's bus, 0.120 ohm.
 
-Extraction of the core moved the figures mostly through the input and the cascode. The DC-block bottom plates and the gate wiring add about 140 fF to M1's gate, so Lg went from 4.0 to 3.46 nH to bring the S11 minimum back near 3 GHz, and S21 at tt fell by about 1 dB. The sizing script follows the drawn core: its wiring capacitance is the extraction's, summed by net pair, its NMOS table is one finger as the extraction writes it, and the cascode gate has its drawn bypass bank, on which the drain swing leaves about 80 mV through M2's gate-drain capacitance. The first drawing left 44 fF between M2's drain and the cascode node, which took the least Rollett K to 0.64; the redrawn cascode row has 14.8 fF and K stays above 1.9 at every corner (Design failures, section Extracted core unstable near 12 GHz).
+Extraction of the core moved the figures mostly through the input and the cascode. The DC-block bottom plates and the gate wiring add about 140 fF to M1's gate, so Lg went from 4.0 to 3.46 nH to bring the S11 minimum back near 3 GHz, and S21 at tt fell by about 1 dB. The sizing script follows the drawn core: its wiring capacitance is the extraction's, summed by net pair, its NMOS table is one finger as the extraction writes it, and the cascode gate has its drawn bypass bank, on which the drain swing leaves about 80 mV through M2's gate-drain capacitance. The first drawing left 44 fF between M2's drain and the cascode node, which took the least Rollett K to 0.64; the redrawn cascode row had 14.8 fF, and the two rows of M2a, M2b and M2c have 16.3 fF, with K above 2.3 at every corner (Design failures, section Extracted core unstable near 12 GHz). The wiring capacitance that the sizing script carries is that of the split cascode's extraction at tt, summed by net pair with cas_gain and cas_dump as nodes of their own.
 
 With test mode on and no tone, det_out idles at 77 mV at tt on the schematic, because the detector idles at its bias current. It reads 110 mV at -30 dBm and 366 mV at -20 dBm, 50 ns after each tone starts (the same detector run, whose output file holds det_out before the tone). A tester therefore reads the rise between the two tone levels rather than an absolute voltage. The report of every row, with the project's own rows from the design review, is `build/signoff/rapello/spec/table.md` after `make check`.
 
