@@ -140,9 +140,9 @@ Enable sequences
 
 Turn-on. With the supply up and iref flowing, bias_en rising lets M1's gate and the cascode gate charge through their filters. The enable row (turn_on_settling) holds M1's current within 1% of its final value within 2 us of bias_en, and turn_on_peak holds its overshoot under 5.5 mA. In the CI sign-off of commit 69c9cc3 the settling took at most 0.83 us (ss_cold) and the peak was at most 5.14 mA (ff_hot), at the five corners. bias_en low pulls all three cascode gates low, so the same sequence holds M2b's and M2c's gates.
 
-Power-up. With bias_en tied high, the macro starts as the supply ramps from zero: the startup row reads M1's current 3 us after the ramp: 4.99 to 5.14 mA at the five corners in the CI sign-off of commit 69c9cc3, and 4.87 to 5.24 mA at the six crossings on commit 8a66188, before the low-gain mode (Recorded runs, section Crossings of the ranges).
+Power-up. With bias_en tied high, the macro starts as the supply ramps from zero: the startup row reads M1's current 3 us after the ramp: 4.99 to 5.14 mA at the five corners in the CI sign-off of commit 69c9cc3, and 4.87 to 5.24 mA at the six crossings on commit b51a9ad (Recorded runs, section Crossings of the ranges).
 
-Power-down. With bias_en low, iref still flows into a long NMOS diode that is its only path, the pin stays between the rails (rows iref_off and iref_off_headroom), and M1's gate and the cascode gate are pulled low. The supply current beyond iref is the off-state current, at most 10 uA by the off_current row; the CI sign-off of commit 69c9cc3 read at most 743 nA (ff_hot), 745 nA with gain_low high, and the crossings on commit 8a66188 at most 734 nA (ff, 1.32 V, 85 C).
+Power-down. With bias_en low, iref still flows into a long NMOS diode that is its only path, the pin stays between the rails (rows iref_off and iref_off_headroom), and M1's gate and the cascode gate are pulled low. The supply current beyond iref is the off-state current, at most 10 uA by the off_current row; the CI sign-off of commit 69c9cc3 read at most 743 nA (ff_hot), 745 nA with gain_low high, and the crossings on commit b51a9ad at most 795 nA, 798 nA with gain_low high (ff, 1.32 V, 85 C).
 
 Test mode. test_en high switches the detector's current on in its drain path, so its gate bias never moves and S21 changes by under 0.02 dB (test_shift). The pin's filter has a time constant of about 7.4 ns by the design values of its rppd and the tester's 2 pF (8.2 ns at res_wcs and 85 C, a hand estimate in the detector's netlist, not a simulated figure); the detector row reads det_out 50 ns after a tone starts, and a tester reads the rise between two tone levels, -30 and -20 dBm, rather than an absolute voltage, since det_out idles near 80 mV with no tone (77 mV at tt and 79 mV at ff_cold in the model's detector block, ``signoff sim`` of model on the circuits of commit 5031575).
 

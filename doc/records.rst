@@ -11,11 +11,11 @@ Input stage current over supply
 Crossings of the ranges
 -----------------------
 
-``make -j 8 crossings RUN="commit, date"`` runs every testbench once at each of the six crossings of the ranges, with the core, the tank and the bank all extracted, through ``signoff sim signoff/crossings.toml BENCHES --corner CROSSING --samples 0 -j 1``: tran, detector, iip3 and model each in a run folder of its own for each crossing, and the other testbenches together in one more, eight runs at a time. The configuration adds the crossings as corners to the sign-off configuration and is never run by ``make check``. ``python3 -m rapello.crossings`` then writes the table below from the run folders' rows and printed lines, with a miss in bold, and exits 1 on a miss or a row without a figure. The run recorded here was made on 2026-12-25 on commit 8a66188 and took about 12 minutes on the machine's 8 cores. Every row held at every crossing. The rows bound at tt alone are not part of the table, since the sizing script estimates tt only and the match is centred at tt and moves with process by design; with the crossings given as corners they were still judged, so each run of the other testbenches ended with exit status 1 where the sizing and input impedance agreement printed no figure. The input stage current at the crossings is the bias testbench's nominal run, since its row is judged over mismatch samples in the sign-off.
+``make -j 8 crossings RUN="commit, date"`` runs every testbench once at each of the six crossings of the ranges, with the core, the tank and the bank all extracted, through ``signoff sim signoff/crossings.toml BENCHES --corner CROSSING --samples 0 -j 1``: tran, detector, iip3 and model each in a run folder of its own for each crossing, and the other testbenches together in one more, eight runs at a time. The configuration adds the crossings as corners to the sign-off configuration and is never run by ``make check``. ``python3 -m rapello.crossings`` then writes the table below from the run folders' rows and printed lines, with a miss in bold, and exits 1 on a miss or a row without a figure. The run recorded here was made on 2026-12-25 on commit b51a9ad, with the low-gain mode and its rows, and took about 22 minutes on the machine's 8 cores. Every row held at every crossing, the mode's rows too: the gain step read 11.93 to 12.12 dB, the settling after a gain_low toggle at most 0.47 us and the off-state current with gain_low high at most 798 nA (ff, 1.32 V, 85 C). The least S21 is 9.89 dB (ff, 1.08 V, 85 C). Writing the table first stopped on the sp testbench's printed line, which signoff sim now shortens to its first figures and "and N more"; the table writer reads the figures before that and leaves the rest out, and no row's figure depends on them. The rows bound at tt alone are not part of the table, since the sizing script estimates tt only and the match is centred at tt and moves with process by design; with the crossings given as corners they were still judged, so each run of the other testbenches ended with exit status 1 where the sizing and input impedance agreement printed no figure. The input stage current at the crossings is the bias testbench's nominal run, since its row is judged over mismatch samples in the sign-off.
 
 .. include:: crossings_table.rst
 
-The table of commit ef5baf8, on the earlier drawing with the 1:10 reference and the tank and bank as schematics, held every row too. Its first run, on commit 571b03a, missed the input stage current at ss, -40 C, bcs (4.73 mA at 1.08 V, 5.40% over the supply sweep); its cause and fix are in Design failures, section Input stage current at the slow and cold crossings.
+The table of commit 8a66188, before the low-gain mode, held every row, and so did that of commit ef5baf8, on the earlier drawing with the 1:10 reference and the tank and bank as schematics. Its first run, on commit 571b03a, missed the input stage current at ss, -40 C, bcs (4.73 mA at 1.08 V, 5.40% over the supply sweep); its cause and fix are in Design failures, section Input stage current at the slow and cold crossings.
 
 Input compression and intercept at tt
 -------------------------------------

@@ -45,7 +45,10 @@ def met(row, value):
 
 
 def printed(folders):
-    """figures[(bench.name, crossing)] from the lines 'BENCH CROSSING: name=value, ...' of each FOLDER.log."""
+    """figures[(bench.name, crossing)] from the lines 'BENCH CROSSING: name=value, ...' of each FOLDER.log.
+
+    A figure that the shortened line leaves out is not read, and its row has no figure there.
+    """
     figures = {}
     names = {crossing for crossing, _ in CROSSINGS}
     for folder in folders:
@@ -57,9 +60,15 @@ def printed(folders):
             if not match or match.group(2) not in names:
                 continue
             bench, crossing = match.group(1), match.group(2)
+            # signoff sim shortens a long line to its first figures and "and N more"
             for pair in match.group(3).split(", "):
                 name, _, value = pair.partition("=")
+                value, _, rest = value.partition(" and ")
                 figures[(f"{bench}.{name}", crossing)] = float(value)
+                if rest:
+                    if not re.fullmatch(r"\d+ more", rest):
+                        raise ValueError(f"{log}: cannot read {pair!r}")
+                    break
     return figures
 
 

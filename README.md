@@ -73,7 +73,7 @@ The extracted columns come from the sign-off run of `make check` in CI (named un
 | cas_gate's excursion after gain_low toggles | at most 50 mV | | 1.35 mV | 1.45 mV (ff_cold) | mode |
 | off-state current with gain_low high | at most 10 uA | | 29 nA | 745 nA (ff_hot) | mode |
 
-In the same run the detector rise read at least 186.2 mV over the 10 mismatch samples at tt, the input IP3 2.09 dBm at tt from one tone pair at -30 dBm, and the sizing script's S21 agreed with the bench within 0.20 dB at tt. The model bench put the model's S21 within 0.13 to 0.21 dB of the transistors at the five corners, where the matched-stage shortcut of the design review's finding R5 read 0.77 to 0.86 dB below them, and the drawn gate resistance, which the simulated transistors leave out, takes 0.043 to 0.045 dB off the model's S21 and adds 0.047 to 0.062 dB to its noise figure; the datasheet sets the model's figures beside the transistors' at every corner. At the six crossings of the ranges every row held on commit 8a66188, before the low-gain mode, with the least S21 9.97 dB (ff, 1.08 V, 85 C), and the input stage current up to 5.24 mA and 4.72% over the supply sweep at ff, 1.32 V, 85 C (Recorded runs, section Crossings of the ranges). Over 100 mismatch seeds at tt the input stage current read 4.83 to 5.21 mA on commit 8dc96d6 (Recorded runs, section Input stage current over 100 seeds at 1:5).
+In the same run the detector rise read at least 186.2 mV over the 10 mismatch samples at tt, the input IP3 2.09 dBm at tt from one tone pair at -30 dBm, and the sizing script's S21 agreed with the bench within 0.20 dB at tt. The model bench put the model's S21 within 0.13 to 0.21 dB of the transistors at the five corners, where the matched-stage shortcut of the design review's finding R5 read 0.77 to 0.86 dB below them, and the drawn gate resistance, which the simulated transistors leave out, takes 0.043 to 0.045 dB off the model's S21 and adds 0.047 to 0.062 dB to its noise figure; the datasheet sets the model's figures beside the transistors' at every corner. At the six crossings of the ranges every row held on commit b51a9ad, the mode's rows too, with the least S21 9.89 dB (ff, 1.08 V, 85 C), the gain step 11.93 to 12.12 dB, and the input stage current up to 5.24 mA and 4.72% over the supply sweep at ff, 1.32 V, 85 C (Recorded runs, section Crossings of the ranges). Over 100 mismatch seeds at tt the input stage current read 4.83 to 5.21 mA on commit 8dc96d6 (Recorded runs, section Input stage current over 100 seeds at 1:5).
 
 Drawing the tank and the bank moved little. With the core as a schematic, the drawn tank read 11.678 dB of S21 at tt against 11.669 dB as a schematic, because its drain node gains only about 7 fF (most of it the capacitors' own plates) on the 0.9 pF that resonates with Lout, and the 276 fF of its feed node sits on the 100 pF filter (`signoff sim signoff/lna_tank.toml sp` with and without `--schematic`, tank worktree). The drawn bank read -30.40 dB of supply transfer at tt against -30.45 dB as a schematic. The estimated 15 fF wire load at rf_out went with the drawn tank. The supply row did move, by about 1 dB to -30.4 dB at tt, but through the bank's redesign: the planned 300 pF bank broke the kit's recommended MIM area per chip, and the 88 pF bank keeps the row 9 dB inside its bound because the tank's own feed filter carries most of the rejection (Design failures, section Decoupling bank over the kit's recommended MIM area). The core's vss pin now reaches its lower edge, which adds 0.043 ohm to the reference's return and takes rsource_bus from 0.128 to 0.120 ohm; M1's current at tt moved from 5.02 to 5.03 mA.
 
@@ -161,7 +161,7 @@ Items that are not met or not built yet, and where a tool cannot serve the desig
 | `rapello/` | Python reductions of S-parameters, noise, Fourier amplitude and detector readings, and the figures that each testbench prints; the model of the macro (`model.py`), its block simulations (`blocks.py`) and command bench (`model_bench.py`), the figures of the recorded runs (`records.py`) and the datasheet's table and plots (`datasheet.py`) |
 | `sizing/` | the gm/ID sweep of sg13_lv_nmos, sg13_lv_pmos and the bias sinks, the sizing script of the input stage and tank, and the bias sizing script |
 | `signoff/` | the sign-off configurations of the macro and of the three drawn blocks, the specification's limits, the configurations of the crossings and of the recorded runs, and the open items |
-| `tests/` | tests of the reductions, the gate resistance estimate and the rule script, their inputs in `tests/cases/` (the rule cases drawn by `rule_cases.py`), the planted faults in `tests/faults/`, and `kit_answers.py`, the recorded run of the rule cases through the kit's deck |
+| `tests/` | tests of the reductions, the gate resistance estimate, the rule script and the reader of the crossings' printed lines, their inputs in `tests/cases/` (the rule cases drawn by `rule_cases.py`), the planted faults in `tests/faults/`, and `kit_answers.py`, the recorded run of the rule cases through the kit's deck |
 | `layout/` | the layout scripts of lna_core, lna_tank and lna_decap, their shared kit helpers (`kit.py`), the resistance estimates (`network.py`), the gate resistance estimate (`gate.py`) and the project's rule script |
 | `doc/` | the datasheet with its generated table and plots, the design review table, the record of design failures, the recorded runs with the generated table of the crossings, and the layout pictures |
 
