@@ -80,7 +80,7 @@ supply-sweep: sizing layout
 # so make goes on past it (the leading -)
 RECORDS := build/records
 records: sizing layout
-	-signoff sim signoff/records.toml compression iip3 compression_low iip3_low --schematic --corner tt --samples 0 -j 1 --out $(RECORDS)/schematic
+	-signoff sim signoff/records.toml compression iip3 iip3_low --schematic --corner tt --samples 0 -j 1 --out $(RECORDS)/schematic
 	-signoff sim signoff/records.toml transfer --corner tt --samples 0 -j 1 --out $(RECORDS)/transfer
 	-signoff sim signoff/records.toml settled --corner tt --samples 0 -j 1 --out $(RECORDS)/settled
 	-signoff sim $(CONFIG) sp --corner tt --samples 100 -j 1 --out $(RECORDS)/mismatch_sp

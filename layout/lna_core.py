@@ -33,9 +33,6 @@ CASCODE_UNITS = "bcbcabcbcbacbcbcbacbcb"
 # m2c's current into vdd in low gain, at the fast corner
 DUMP_CURRENT = 4e-3
 
-
-
-
 # sheet resistance of each metal in ohm a square, high end of the kit's values
 SHEET_OHM = network.KIT["high"][0]
 

@@ -221,6 +221,11 @@ def _ac_sweep():
 
 # --- stage: operating point of the macro, op values of the core's devices -----
 
+def _gain_mode(gain_low):
+    """The harness parameters, file suffix and title words of a block run in either gain mode."""
+    return (" gain_from=1 gain_to=1", "_low", " in low gain") if gain_low else ("", "", "")
+
+
 STAGE_DEVICES = {
     "m1": ("gate", ("src", "xstage_cascode")),
     "m2a": ("cas_gate", ("xstage_cascode", "drain")),
@@ -244,8 +249,9 @@ def stage(folder, core, gain_low=False):
             lines.append("print " + " ".join(vectors))
     nodes = ["v(xbench.xdut.drain)", "v(xbench.vdd)", "v(xbench.xdut.src)"]
     names += nodes
-    mode, name = (" gain_from=1 gain_to=1", "stage_low") if gain_low else ("", "stage")
-    deck = (_head("model block: operating point of the macro" + (" in low gain" if gain_low else ""))
+    mode, suffix, title = _gain_mode(gain_low)
+    name = "stage" + suffix
+    deck = (_head("model block: operating point of the macro" + title)
             + f".include {ROOT}/benches/harness.sp\n"
             + "vsupply vdd_ext 0 {vdd}\nrsource rf_in 0 50\nrload rf_out 0 50\n"
             + f"xbench rf_in rf_out vdd_ext det_out harness{mode}\n"
@@ -390,8 +396,8 @@ def detector_transfer(folder, drain_v, core_vdd):
 
 def macro(folder, gain_low=False):
     """S-parameters of the whole macro in its harness, test mode off, over the model's frequencies."""
-    mode, name = (" gain_from=1 gain_to=1", "macro_low") if gain_low else ("", "macro")
-    return _two_port(folder, name, "model comparison: the macro on transistors" + (" in low gain" if gain_low else ""),
+    mode, suffix, title = _gain_mode(gain_low)
+    return _two_port(folder, "macro" + suffix, "model comparison: the macro on transistors" + title,
                      f".include {ROOT}/benches/harness.sp\n"
                      "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50\nvport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50\n"
                      f"vsupply vdd_ext 0 {{vdd}}\nxbench rf_in rf_out vdd_ext det_out harness{mode}\n")

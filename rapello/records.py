@@ -2,8 +2,9 @@
 
 Usage: python3 -m rapello.records compression|transfer|settled [FOLDER]
 
-compression  test mode off, one 3 GHz tone from -30 to +2 dBm on the schematic:
-             gain at each level, the input 1 dB compression point, M1's current
+compression  test mode off, one 3 GHz tone from -30 to +2 dBm on the schematic, with
+             gain_low low and then high: gain at each level, the input 1 dB
+             compression point, M1's current
 transfer     test mode on, -40 to -10 dBm on the extracted core: det_out read
              50 ns after the tone starts, M1's current and the gain at each level
 settled      the detector testbench's two runs carried on to 504 ns on the extracted
@@ -48,22 +49,26 @@ def _level(path, window):
 
 
 def compression(folder):
-    result, gains, inputs = {}, [], []
-    for index, nominal in enumerate(COMPRESSION_DBM):
-        _, _, available, delivered, current = _level(folder / f"compression_{index}.dat", (50e-9, 60e-9))
-        label = f"{'m' if nominal < 0 else 'p'}{abs(nominal)}"
-        result[f"gain_{label}_db"] = delivered - available
-        result[f"m1_{label}_ma"] = current * 1e3
-        gains.append(delivered - available)
-        inputs.append(available)
-    small = gains[0]
-    below = [k for k, gain in enumerate(gains) if gain <= small - 1]
-    if not below:
-        raise ValueError("the gain never falls 1 dB within the levels run")
-    k = below[0]
-    # straight line in dB between the last level above and the first at or below 1 dB down
-    fraction = (gains[k - 1] - (small - 1)) / (gains[k - 1] - gains[k])
-    result["input_p1db_dbm"] = inputs[k - 1] + fraction * (inputs[k] - inputs[k - 1])
+    """Gain, M1's current and the input 1 dB compression point, gain_low low and then high (prefix low_)."""
+    result = {}
+    for gain_low, prefix in ((0, ""), (1, "low_")):
+        gains, inputs = [], []
+        for index, nominal in enumerate(COMPRESSION_DBM):
+            _, _, available, delivered, current = _level(folder / f"compression_{gain_low}_{index}.dat",
+                                                         (50e-9, 60e-9))
+            label = f"{'m' if nominal < 0 else 'p'}{abs(nominal)}"
+            result[f"{prefix}gain_{label}_db"] = delivered - available
+            result[f"{prefix}m1_{label}_ma"] = current * 1e3
+            gains.append(delivered - available)
+            inputs.append(available)
+        small = gains[0]
+        below = [k for k, gain in enumerate(gains) if gain <= small - 1]
+        if not below:
+            raise ValueError("the gain never falls 1 dB within the levels run")
+        k = below[0]
+        # straight line in dB between the last level above and the first at or below 1 dB down
+        fraction = (gains[k - 1] - (small - 1)) / (gains[k - 1] - gains[k])
+        result[f"{prefix}input_p1db_dbm"] = inputs[k - 1] + fraction * (inputs[k] - inputs[k - 1])
     return result
 
 

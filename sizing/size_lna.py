@@ -23,8 +23,10 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "layout"), str(ROOT)]
 from gate import gate_resistance  # noqa: E402
+from rapello.blocks import instance_value  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_TEMPERATURE = 290.0
@@ -310,8 +312,7 @@ def choose_split(sizes, m1, m2):
     """M2a's fingers for the gain step nearest design["gain_step"], with each step estimated."""
     steps = {split: figures(sizes, m1, m2, split=split)["s21_db"] - figures(sizes, m1, m2, mode="low", split=split)["s21_db"]
              for split in range(6, 25)}
-    best = min(steps, key=lambda split: abs(steps[split] - design["gain_step"]))
-    return best, steps[best]
+    return min(steps, key=lambda split: abs(steps[split] - design["gain_step"]))
 
 
 def frequency_of_least(value, points=101):
@@ -359,6 +360,19 @@ def square_side(capacitance):
     return (-4 * MIM_EDGE + np.sqrt(16 * MIM_EDGE ** 2 + 4 * MIM_DENSITY * capacitance)) / (2 * MIM_DENSITY) * 1e6
 
 
+def check_stage(split):
+    """The cascode devices of circuits/lna_stage.sp against the split."""
+    path = ROOT / "circuits" / "lna_stage.sp"
+    rest = design["m2_fingers"] - split
+    problems = []
+    for name, fingers in (("xm2a", split), ("xm2b", rest), ("xm2c", rest)):
+        width = instance_value(path, name, "w")
+        count = instance_value(path, name, "ng")
+        if abs(width - fingers * design["finger_width"]) > 1e-9 or count != fingers:
+            problems.append(f"{name} w={width * 1e6:g}u ng={count:g}, sized ng={fingers}")
+    return problems
+
+
 def main(arguments):
     if len(arguments) not in (1, 2):
         sys.exit(__doc__)
@@ -370,7 +384,7 @@ def main(arguments):
     design["m2a_fingers"] = 12
     for _ in range(2):
         sizes = match(m1, m2)
-        design["m2a_fingers"], step = choose_split(sizes, m1, m2)
+        design["m2a_fingers"] = choose_split(sizes, m1, m2)
     sizes = match(m1, m2)
     estimate = figures(sizes, m1, m2)
     low = figures(sizes, m1, m2, mode="low")
@@ -425,21 +439,6 @@ def main(arguments):
         Path(arguments[1]).write_text(json.dumps(result, indent=1) + "\n")
     if netlist_problems:
         sys.exit("size_lna.py: circuits/lna_stage.sp differs from the sizing: " + "; ".join(netlist_problems))
-
-
-def check_stage(split):
-    """The cascode devices of circuits/lna_stage.sp against the split."""
-    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-    from rapello.blocks import instance_value
-    path = Path(__file__).resolve().parent.parent / "circuits" / "lna_stage.sp"
-    rest = design["m2_fingers"] - split
-    problems = []
-    for name, fingers in (("xm2a", split), ("xm2b", rest), ("xm2c", rest)):
-        width = instance_value(path, name, "w")
-        count = instance_value(path, name, "ng")
-        if abs(width - fingers * design["finger_width"]) > 1e-9 or count != fingers:
-            problems.append(f"{name} w={width * 1e6:g}u ng={count:g}, sized ng={fingers}")
-    return problems
 
 
 if __name__ == "__main__":
