@@ -160,7 +160,7 @@ The compression deck read M1's current as the voltage at src over the series los
 Cascode drain coupled to vdd in the first drawing of the split
 --------------------------------------------------------------
 
-The first drawing of M2a, M2b and M2c put M2c's vdd stripes beside the drain's in the gap between the two cascode rows, on the same metals. The drain's wiring went from 42.7 fF to 65 fF, 27 fF of it to vdd, which adds to the capacitance that resonates with Lout and detunes the tank. The drain and vdd stripes were moved to different metals in the gap, and the drain is now at 46.3 fF, 16.3 fF of it to the cascode node (extraction of the core at tt, mode-change layout worktree). The split still costs about 0.1 dB of S21 at tt against the single cascode, on the schematic (11.67 against 11.56 dB) as on the extracted core (10.49 against 10.41 dB), so the loss is the off device's own capacitance on the cascode node rather than the wiring.
+The first drawing of M2a, M2b and M2c put M2c's vdd stripes beside the drain's in the gap between the two cascode rows, on the same metals. The drain's wiring went from 42.7 fF to 65 fF, 27 fF of it to vdd, which adds to the capacitance that resonates with Lout and detunes the tank (the core's extraction at tt in the first cut of the split, before commit 2f50dbe). The drain and vdd stripes were moved to different metals in the gap, and the drain is now at 46.3 fF, 16.3 fF of it to the cascode node (the same on commit 2f50dbe). The split still costs about 0.1 dB of S21 at tt against the single cascode, on the schematic (11.67 dB on the circuits of commit accd228 against 11.56 dB on those of 2674fd4) as on the extracted core (10.49 dB in the CI sign-off of commit 66088f1 against 10.41 dB in ``signoff sim`` of sp at tt on commit 2f50dbe), so the loss is the off device's own capacitance on the cascode node rather than the wiring.
 
 Model bench slowed by detector levels for low gain
 --------------------------------------------------

@@ -60,7 +60,7 @@ The input 1 dB compression point is -9.6 dBm, on a straight line in dB between -
 Compression and intercept in both gain modes
 --------------------------------------------
 
-``make records`` also runs the compression deck and the intercept bench with gain_low high (``benches/records/compression_low.sp`` and ``benches/records/iip3_low.sp``, benches compression_low and iip3_low of ``signoff/records.toml``). The four runs recorded here were ``signoff sim signoff/records.toml BENCH --schematic --corner tt --samples 0 -j 1``, each in a run folder of its own, four at once, on 2026-12-25, on the circuits of commit 2674fd4, which split the cascode into M2a, M2b and M2c. Every block was a schematic, including the tank and the bank, whose sizes are set for the extracted core, so the normal mode's gain is about 1.1 dB above the extracted macro's.
+``make records`` runs the compression deck (``benches/records/compression.sp``), whose eight tone levels run first with gain_low low and then with it high, and the intercept bench in both modes (``benches/iip3.sp`` and ``benches/records/iip3_low.sp``, benches iip3 and iip3_low of ``signoff/records.toml``). The three runs recorded here were ``signoff sim signoff/records.toml BENCH --schematic --corner tt --samples 0 -j 1``, each in a run folder of its own, on 2026-12-25, with the decks of commit ee86158 on the circuits of commit fa0ea14 (the split cascode and the 11.7 um tuning capacitor, unchanged since). Every block was a schematic, including the tank and the bank, whose sizes are set for the extracted core, so the normal mode's gain is about 1.1 dB above the extracted macro's.
 
 .. list-table::
    :header-rows: 1
@@ -75,14 +75,14 @@ Compression and intercept in both gain modes
      - -1
      - +2
    * - gain, normal mode (dB)
-     - 11.56
-     - 11.51
-     - 11.38
-     - 10.77
-     - 9.42
-     - 7.28
-     - 4.82
-     - 2.25
+     - 11.54
+     - 11.49
+     - 11.36
+     - 10.75
+     - 9.40
+     - 7.27
+     - 4.81
+     - 2.24
    * - input stage current, normal mode (mA)
      - 5.04
      - 5.14
@@ -90,17 +90,17 @@ Compression and intercept in both gain modes
      - 6.00
      - 6.59
      - 7.29
-     - 7.99
-     - 8.74
+     - 8.00
+     - 8.75
    * - gain, low gain (dB)
-     - -0.63
      - -0.67
-     - -0.77
-     - -1.14
-     - -1.79
-     - -2.93
-     - -4.44
-     - -6.20
+     - -0.71
+     - -0.81
+     - -1.17
+     - -1.83
+     - -2.97
+     - -4.48
+     - -6.24
    * - input stage current, low gain (mA)
      - 5.06
      - 5.19
@@ -124,7 +124,7 @@ Compression and intercept in both gain modes
      - 1.31
      - 2.98
 
-The low-gain mode moves the input compression point up by only 1.8 dB, so the input stage limits the compression in both modes, and the mode gives the mixer 12 dB less drive at the same input. M1 rectifies large tones more in low gain (12.6 mA against 8.7 mA at +2 dBm). The input stage current was first read here across the source bus as well as Ls, 4.9% high; the table holds the second pair of compression runs, with the decks reading below the bus (Design failures, section Compression record read the current across the source bus). The intercept runs are the first pair.
+The low-gain mode moves the input compression point up by only 1.8 dB, so the input stage limits the compression in both modes, and the mode gives the mixer 12 dB less drive at the same input. M1 rectifies large tones more in low gain (12.6 mA against 8.75 mA at +2 dBm). Two earlier pairs of runs, on the circuits of commit 2674fd4 with the 12 um tuning capacitor and a deck for each mode, read the same compression points and intercepts within 0.01 dB; the first of them read the input stage current across the source bus as well as Ls, 4.9% high (Design failures, section Compression record read the current across the source bus).
 
 Detector transfer and input stage current against input level
 -------------------------------------------------------------

@@ -103,7 +103,7 @@ gain_low high steps S21 down by about 12 dB with the input still matched, so tha
 
 The mode-change testbench (`benches/mode.sp`) starts from the operating point in the normal mode, raises gain_low at 0.5 us and lowers it at 2.5 us, at nanosecond steps and without a tone, and reads each state until the next change. The settling is the longest time until M1's current and cas_gate are within 1% of their final values and M2b's and M2c's gates within 1% of their on-level; M1's current alone settles in 0.22 to 0.36 us. The same testbench then repeats the enable sequence with gain_low held high: the off-state current is 4.5 to 745 nA at the five corners, and after bias_en rises M1's current peaks at 5.17 mA at most and settles within 1% in 0.45 to 0.83 us. The detector rise in low gain is the model's, since the detector testbench runs in the normal mode only.
 
-The mode costs the normal mode about 0.1 dB of S21. Against the CI sign-off of commit 66088f1, before the split, S21 at tt fell from 10.49 to 10.41 dB and at ff_hot from 9.97 to 9.89 dB, and the noise figure at tt rose from 2.42 to 2.46 dB. M2c's source junction and gate overlap, off in the normal mode, load the cascode node: with every block a schematic the split alone takes S21 at tt from 11.67 to 11.56 dB. The design review expected a step of 12.8 to 12.9 dB; the transistors give 11.9 to 12.1 dB, and the model follows them within 0.1 dB. In the model at tt on the schematic the finger ratio gives 12.4 dB and the drain side about 0.5 dB more, while M1's signal current rises by about 0.6 dB in low gain, because less of the drain's swing returns to the cascode node through the output conductance. The input 1 dB compression point rises by only 1.8 dB in low gain (-7.7 against -9.5 dBm on the schematic at tt), which points to the input stage as the limit in both modes (Recorded runs, section Compression and intercept in both gain modes).
+The mode costs the normal mode about 0.1 dB of S21. Against the CI sign-off of commit 66088f1, before the split, S21 at tt fell from 10.49 to 10.41 dB and at ff_hot from 9.97 to 9.89 dB, and the noise figure at tt rose from 2.42 to 2.46 dB. M2c's source junction and gate overlap, off in the normal mode, load the cascode node: with every block a schematic the split alone takes S21 at tt from 11.67 to 11.56 dB (`signoff sim` of sp at tt with `--schematic` on the circuits of commits accd228 and 2674fd4). The design review expected a step of 12.8 to 12.9 dB; the transistors give 11.9 to 12.1 dB, and the model follows them within 0.1 dB. In the model (its bench at tt with `--schematic`, commit 8cd68c6) the finger ratio gives 12.4 dB and the drain side about 0.5 dB more, while M1's signal current rises by about 0.6 dB in low gain, because less of the drain's swing returns to the cascode node through the output conductance. The input 1 dB compression point rises by only 1.8 dB in low gain (-7.7 against -9.5 dBm on the schematic at tt), which points to the input stage as the limit in both modes (Recorded runs, section Compression and intercept in both gain modes).
 
 ## Model
 
