@@ -120,7 +120,7 @@ make typical
 make check
 ```
 
-`make check` runs the tests of the Python reductions, the gate resistance estimate and the rule checks, `make layout rules` on all three blocks, then `signoff run` of `signoff/lna_core.toml`, `signoff/lna_tank.toml` and `signoff/lna_decap.toml` (each drawn block alone: DRC, LVS, extraction, its one row, and the planted layout faults of the core and the tank) and `signoff run signoff/rapello.toml` (the macro with the three blocks extracted). `.ci/run` installs the system packages it needs and then calls `make check`. On a fresh clone of commit 69c9cc3 with an empty HOME, started at 10:56 on 2026-12-25 on 8 cores with no other simulation running, `.ci/run` took 1314 s (21.9 minutes) and passed (exit status 0). The tests (169 passed), the rule script on the three blocks and the three blocks' sign-offs (each SIGNOFF PASS) passed, and the macro's sign-off ended SIGNOFF PASS: its spec check met 40 of 40 items at the five corners and over the mismatch samples in 1115 s, and its five planted faults were caught. The lock check had no ../shared/lock beside that clone and so compared nothing; in a clone beside the shared folder it passes. The longest single runs were the model bench, 489 to 518 s at each corner, most of it its detector block's five transients, and the detector testbench at ff_hot, 426 s, both read from the file times of the run folders. The extracted figures above and the datasheet's table come from that run. A last `.ci/run` the same way on commit b0fea7d, whose changes since 69c9cc3 were the order of the layout scripts under `make -j`, the crossings table's reader and its tests, the datasheet's table writer and documents, started at 11:52 and took 1242 s (20.7 minutes): it passed (exit status 0) with 173 tests, every configuration SIGNOFF PASS, 40 of 40 spec items in 1048 s and the five faults caught, and every row read the same as in the run of 69c9cc3 to the four figures printed; its longest single runs were the model bench at 481 to 509 s a corner and the detector testbench at ff_hot, 423 s. The run before 69c9cc3, on commit 3b90b82, met the same 40 items but failed the fault check, because two planted patches no longer applied (Design failures, section Planted faults of the macro's netlist after gain_low). Before the low-gain mode, two runs on the same circuits and drawings took 890 s (commit 66088f1) and 1315 s (commit 54e6f65), so the machine's own speed has moved the time by as much as 48%. Of the mode's additions the model bench grew most, from 296 to 329 s a corner in the run of commit 66088f1 to 489 to 518 s, with its low-gain blocks on a core of 88 cascode fingers; the mode-change testbench took 308 s of one core over the five corners. The spec check's runs add up to about 8100 s of one core by the run folders' file times, so on 8 cores it cannot end much before 17 minutes. The pending list holds two of the project's own items, pmos_sizing and bias_schematic, one item of the tool, drc_wide_pairs, and what was found in the shared documents, which the project does not edit.
+`make check` runs the tests of the Python reductions, the gate resistance estimate and the rule checks, `make layout rules` on all three blocks, then `signoff run` of `signoff/lna_core.toml`, `signoff/lna_tank.toml` and `signoff/lna_decap.toml` (each drawn block alone: DRC, LVS, extraction, its one row, and the planted layout faults of the core and the tank) and `signoff run signoff/rapello.toml` (the macro with the three blocks extracted). `.ci/run` installs the system packages it needs and then calls `make check`. On a fresh clone of commit 69c9cc3 with an empty HOME, started at 10:56 on 2026-12-25 on 8 cores with no other simulation running, `.ci/run` took 1314 s (21.9 minutes) and passed (exit status 0). The tests (169 passed), the rule script on the three blocks and the three blocks' sign-offs (each SIGNOFF PASS) passed, and the macro's sign-off ended SIGNOFF PASS: its spec check met 40 of 40 items at the five corners and over the mismatch samples in 1115 s, and its five planted faults were caught. The lock check had no ../shared/lock beside that clone and so compared nothing; in a clone beside the shared folder it passes. The longest single runs were the model bench, 489 to 518 s at each corner, most of it its detector block's five transients, and the detector testbench at ff_hot, 426 s, both read from the file times of the run folders. The extracted figures above and the datasheet's table come from that run. A last `.ci/run` the same way on commit fb03061, whose changes since 69c9cc3 were the order of the layout scripts under `make -j`, the crossings table's reader and its tests, one compression deck for both modes, a shared mode switch in the model's block runs, the sizing script's imports, the datasheet's table writer and documents, started at 12:24 and took 1205 s (20.1 minutes): it passed (exit status 0) with 173 tests, every configuration SIGNOFF PASS, 40 of 40 spec items in 1055 s and the five faults caught, and every row and every figure of the model bench read the same as in the run of 69c9cc3 to the four figures printed; its longest single runs were the model bench at 486 to 516 s a corner and the detector testbench at ff_hot, 415 s. A run on commit b0fea7d between them passed the same way in 1242 s. The run before 69c9cc3, on commit 3b90b82, met the same 40 items but failed the fault check, because two planted patches no longer applied (Design failures, section Planted faults of the macro's netlist after gain_low). Before the low-gain mode, two runs on the same circuits and drawings took 890 s (commit 66088f1) and 1315 s (commit 54e6f65), so the machine's own speed has moved the time by as much as 48%. Of the mode's additions the model bench grew most, from 296 to 329 s a corner in the run of commit 66088f1 to 489 to 518 s, with its low-gain blocks on a core of 88 cascode fingers; the mode-change testbench took 308 s of one core over the five corners. The spec check's runs add up to about 8100 s of one core by the run folders' file times, so on 8 cores it cannot end much before 17 minutes. The pending list holds two of the project's own items, pmos_sizing and bias_schematic, one item of the tool, drc_wide_pairs, and what was found in the shared documents, which the project does not edit.
 
 The transients of the extracted core are kept short (design review, finding R15): the gain transient runs 15.4 ns from the operating point and reads 20 carrier periods after 20 of settling, the detector testbench reads det_out at 50 ns in runs of 54 ns, the intercept comes from one tone pair over 50 ns, and the model's detector block runs five transients of 50.5 ns. Each short form was checked once against its long form at tt (Recorded runs, section Short testbenches against their long forms), and the detector's settled reading at 500 ns is the recorded run of finding R1 (Recorded runs, section Detector settled at 500 ns).
 
